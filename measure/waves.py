@@ -1,0 +1,89 @@
+"""Waveform tables from ngspice and the edge arithmetic that the benches share."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed row ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} names")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name.lower(): rows[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, linearly interpolated, on rising or falling edges."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge {edge!r} is rise or fall")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+
+
+def frequency(time, value, level, start=None, stop=None, edge="rise", least=3):
+    """Mean frequency from the edges inside [start, stop]."""
+    edges = crossings(time, value, level, edge)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if len(edges) < least:
+        raise MeasureError(f"{len(edges)} {edge} edges in the window, fewer than {least}")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def ngspice(deck, folder, minutes=30):
+    """Run one deck in batch mode in folder and return its output; a failed run raises."""
+    folder = Path(folder)
+    path = folder / deck if not Path(deck).is_absolute() else Path(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{path.name}: ngspice ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    (folder / (path.stem + ".log")).write_text(text)
+    bad = re.search(r"(?im)^(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*no such vector.*)$", text)
+    if done.returncode != 0 or bad:
+        raise MeasureError(f"{path.name}: ngspice failed: {bad[0] if bad else 'exit ' + str(done.returncode)}")
+    return text
+
+
+def corner():
+    """The corner that signoff gives a command bench, as a dict; a missing variable raises."""
+    names = ("corner", "process", "vdd", "temp", "header", "netlist", "dir")
+    missing = [name for name in names if not os.environ.get("SIGNOFF_" + name.upper())]
+    if missing:
+        raise MeasureError("not run by signoff: no " + ", ".join("SIGNOFF_" + name.upper() for name in missing))
+    found = {name: os.environ["SIGNOFF_" + name.upper()] for name in names}
+    found["vdd"], found["temp"] = float(found["vdd"]), float(found["temp"])
+    return found
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,69 @@
+import numpy as np
+import pytest
+
+from measure import waves
+
+
+def square(frequency, duty=0.5, stop=100e-9, step=1e-12, delay=0.0):
+    time = np.arange(0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    return time, np.where(phase < duty, 1.2, 0.0)
+
+
+def test_frequency_known():
+    time, value = square(1.0e9)
+    assert waves.frequency(time, value, 0.6) == pytest.approx(1.0e9, rel=1e-4)
+    time, value = square(0.5e9)
+    assert waves.frequency(time, value, 0.6) == pytest.approx(0.5e9, rel=1e-4)
+
+
+def test_edges_not_swapped():
+    time, value = square(1.0e9, duty=0.3, delay=0.25e-9)
+    rise = waves.crossings(time, value, 0.6, "rise")
+    fall = waves.crossings(time, value, 0.6, "fall")
+    assert (fall[0] - rise[0]) == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def test_interpolation():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 1.0, 0.0])
+    assert waves.crossings(time, value, 0.25, "rise") == pytest.approx([0.25])
+    assert waves.crossings(time, value, 0.25, "fall") == pytest.approx([1.75])
+
+
+def test_window_too_short():
+    time, value = square(1.0e9, stop=2.5e-9)
+    with pytest.raises(waves.MeasureError):
+        waves.frequency(time, value, 0.6, least=4)
+
+
+def test_bad_edge():
+    with pytest.raises(waves.MeasureError):
+        waves.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_table(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(out)\n 0 0\n 1e-9 1.2\n 2e-9 0\n")
+    table = waves.read_table(good)
+    assert list(table) == ["time", "v(out)"]
+    assert table["v(out)"][1] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("text", ["", "time v(out)\n0 0\n", "time v(out)\n0 0\n1 x\n", "time v(out)\n0 0 1\n1 1 1\n", "time v\n0 nan\n1 1\n"])
+def test_table_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(waves.MeasureError):
+        waves.read_table(path)
+
+
+def test_table_missing(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        waves.read_table(tmp_path / "absent.txt")
+
+
+def test_corner_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(waves.MeasureError):
+        waves.corner()
