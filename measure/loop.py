@@ -17,7 +17,7 @@ HOLD_CYCLES = 10
 LOCK_PCT = 0.1
 POWER_WINDOW = 0.5e-6
 SLICE = 100e-9
-LOOP_STOP = 3.0e-6
+LOOP_STOP = 2.0e-6
 STEP = 20e-12
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -2,8 +2,8 @@
 .subckt bias vdd vss en ib_cp ib_vco vmid
 
 * enable inverter
-xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ logic only, minimum length for a sharp edge
-xenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ logic only, minimum length
+xenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u         $ logic only, minimum length
 
 * beta multiplier core
 xn1 nb nb vss vss sg13_lv_nmos w=4u l=2u ng=2          $ reference diode; long for mirror output resistance

@@ -1,0 +1,117 @@
+prescaler power in divide-by-2 with and without the second flop powered off
+.include spice/prescaler.spice
+.include spice/counter_first.spice
+.include spice/counter_rest.spice
+.include spice/outbuf.spice
+
+* Copy of the prescaler with the power-off feet held on and the qb2 hold device off, so
+* the second flop is always powered and clocked. Sizes must follow spice/prescaler.spice.
+.subckt prescaler_always vdd vss clk mc q
+
+* flop 1, d1 = nor(q1, q2) folded into the first stage as nand(qb1, qb2)
+xp1a n1 qb1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1            $ minimum length, the toggle loop runs at the input rate
+xp1b n1 qb2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xp1c x1 clk n1 vdd sg13_lv_pmos w=1u l=0.13u ng=1             $ two in series, doubled against one nmos
+xn1a x1 qb1 m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1            $ stacked pair
+xn1b m1 qb2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xp2 y1 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1            $ precharge within the clock low phase
+xn2a y1 x1 m2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1             $ evaluate before x1 can fall
+xn2b m2 clk vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xp3 qb1 y1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn3a qb1 clk m3 vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xn3b m3 y1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+
+* q1 for flop 2, and the output to the counter
+xp7 q1 qb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1            $ two gates of flop 2
+xn7 q1 qb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xp8 q qb1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1               $ the counter's clock buffer input
+xn8 q qb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* flop 2, d2 = and(q1, mc) folded into the first stage as nand(q1, mc)
+xp4a n4 q1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xp4b n4 mc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xp4c x2 clk n4 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn4a x2 mc m4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1             $ mc next to x2, so q1 toggling leaves m4 still with mc low
+xn4b m4 q1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+
+xp5 y2 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xn5a y2 x2 m5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1             $ three in series with the mc foot, widened
+xn5b m5 clk m5f vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xn5f m5f vdd vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1           $ foot held on
+xp6 qb2 y2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xp6m qb2 vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           $ held off
+xn6a qb2 clk m6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1           $ three in series with the mc foot, widened
+xn6b m6 y2 m6f vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xn6f m6f vdd vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1           $ foot held on
+
+* wire load estimate
+cwx1 x1 vss 1f
+cwy1 y1 vss 1f
+cwqb1 qb1 vss 2f
+cwq1 q1 vss 1f
+cwx2 x2 vss 1f
+cwy2 y2 vss 1f
+cwqb2 qb2 vss 2f
+cwq q vss 2f
+
+.ends prescaler_always
+
+.subckt bench_inverter vdd vss a y
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends bench_inverter
+
+* supplies, the prescalers' own apart from the rest
+vbench vdd_bench 0 {vdd}
+vcount vdd_count 0 {vdd}
+vpoweroff vdd_poweroff 0 {vdd}
+valways vdd_always 0 {vdd}
+
+* 1.0 ghz clock through the output buffer, one for each prescaler
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 450p 1n)
+xdrive1 vdd_bench 0 clk_src ring1 bench_inverter
+xbuf1 vdd_bench 0 ring1 root1 clk1 outbuf
+croot1 root1 0 200f
+xdrive2 vdd_bench 0 clk_src ring2 bench_inverter
+xbuf2 vdd_bench 0 ring2 root2 clk2 outbuf
+croot2 root2 0 200f
+
+* ratio 20 (p = 10, s = 0), so the counters hold mc low
+vp3 p3_src 0 0
+vp2 p2_src 0 {vdd}
+vp1 p1_src 0 0
+vp0 p0_src 0 {vdd}
+vs s_src 0 {vdd}
+xip3 vdd_bench 0 p3_src p3 bench_inverter
+xip2 vdd_bench 0 p2_src p2 bench_inverter
+xip1 vdd_bench 0 p1_src p1 bench_inverter
+xip0 vdd_bench 0 p0_src p0 bench_inverter
+xis vdd_bench 0 s_src s bench_inverter
+
+* prescalers, each loaded by a counter
+xpoweroff vdd_poweroff 0 clk1 mc1 q1 prescaler
+xfirst1 vdd_count 0 q1 l1 lb1 p0 ck1 c01 c0b1 counter_first
+xrest1 vdd_count 0 q1 ck1 c01 c0b1 p3 p2 p1 s l1 lb1 mc1 div1 counter_rest
+cdiv1 div1 0 10f
+xalways vdd_always 0 clk2 mc2 q2 prescaler_always
+xfirst2 vdd_count 0 q2 l2 lb2 p0 ck2 c02 c0b2 counter_first
+xrest2 vdd_count 0 q2 ck2 c02 c0b2 p3 p2 p1 s l2 lb2 mc2 div2 counter_rest
+cdiv2 div2 0 10f
+
+.option method=trap
+* the output buffers' coupling caps settle in about 20 ns
+.tran 10p 60n
+
+.control
+run
+meas tran ipoweroff avg i(vpoweroff) from=40n to=60n
+meas tran ialways avg i(valways) from=40n to=60n
+let half = v(vdd_poweroff)[0]/2
+meas tran qcycle trig v(q1) val=$&half rise=1 td=40n targ v(q1) val=$&half rise=2 td=40n
+let power_poweroff_uw = -ipoweroff*v(vdd_poweroff)[0]*1e6
+let power_always_uw = -ialways*v(vdd_always)[0]*1e6
+let saving_pct = 100*(1 - power_poweroff_uw/power_always_uw)
+let q_period_ns = qcycle*1e9
+print power_poweroff_uw power_always_uw saving_pct q_period_ns
+.endc
+.end

@@ -1,0 +1,274 @@
+"""Monitor divider bench: divide-by-8 at 1.1 GHz and at the ring's highest frequency, and its power."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import waves
+
+CHECK_GHZ = 1.1
+POWER_GHZ = 1.0
+RATIO = 8
+LEAST_PERIODS = 8
+TOLERANCE = 0.5
+EDGE_PS = 100.0
+ENABLE_NS = 8.0
+RING_ENABLE_NS = 15.0
+RING_SETTLE_NS = 10.0
+FASTEST_GHZ = 3.0
+
+
+def output_ratios(clock_edges, output_edges, start):
+    """Each output period after start, in periods of the input clock measured within it."""
+    clock_edges, output_edges = np.asarray(clock_edges, float), np.asarray(output_edges, float)
+    if np.sum(clock_edges >= start) < 2 * RATIO:
+        raise waves.MeasureError(f"{np.sum(clock_edges >= start)} input edges after {start:.3e} s")
+    edges = output_edges[output_edges >= start]
+    ratios = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = clock_edges[(clock_edges >= first) & (clock_edges <= last)]
+        if len(inside) < 2:
+            # a runt output period: count it as a short division, not as a missing clock
+            ratios.append(0.0)
+            continue
+        local = (inside[-1] - inside[0]) / (len(inside) - 1)
+        ratios.append((last - first) / local)
+    return ratios
+
+
+def divides(ratios, ratio=RATIO, least=LEAST_PERIODS, tolerance=TOLERANCE):
+    """1 when there are at least least periods and every one is ratio input periods long."""
+    ratios = list(ratios)
+    return int(len(ratios) >= least and all(abs(value - ratio) < tolerance for value in ratios))
+
+
+def held_low(time, value, start, stop, vdd):
+    """1 when value stays below a tenth of vdd inside [start, stop]."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    inside = (time >= start) & (time <= stop)
+    if np.sum(inside) < 2:
+        raise waves.MeasureError(f"no samples between {start:.3e} and {stop:.3e} s")
+    return int(np.max(value[inside]) < 0.1 * vdd)
+
+
+def mean_power(time, current, start, stop, vdd):
+    """Supply power in W over [start, stop] from the current of a source that feeds the cell."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if not stop > start:
+        raise waves.MeasureError(f"empty power window {start:.3e} to {stop:.3e} s")
+    inside = (time >= start) & (time <= stop)
+    if np.sum(inside) < 2 or time[0] > start or time[-1] < stop:
+        raise waves.MeasureError(f"table does not cover {start:.3e} to {stop:.3e} s")
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    # ngspice gives a source's current flowing in at its positive node
+    return -vdd * np.trapezoid(values, grid) / (stop - start)
+
+
+def columns(table, *names):
+    for name in names:
+        if name not in table:
+            raise waves.MeasureError(f"table has no {name}")
+    return [table[name] for name in names]
+
+
+BENCH_CELLS = """
+.subckt bench_inverter vdd vss a y
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+.ends bench_inverter
+
+.subckt logic_input vdd vss a
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+cy y vss 2f
+.ends logic_input
+"""
+
+# gate copy of the prescaler's clock devices, on the same clk_int net
+PRESCALER_LOAD = [
+    "xpre_p vdd clk vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=4",
+    "xpre_n 0 clk 0 0 sg13_lv_nmos w=3.2u l=0.13u ng=4",
+    "cwire_clk clk 0 5f",
+]
+
+
+def includes(setup, bias=False):
+    lines = [f".include {Path(setup['header']).resolve()}", f".include {Path(setup['netlist']).resolve()}"]
+    if bias and ".subckt bias " not in Path(setup["netlist"]).read_text().lower():
+        raise waves.MeasureError("the cells of this bench hold no bias")
+    return lines
+
+
+def enable_source(time):
+    edge = EDGE_PS * 1e-12
+    return [
+        f"ven en_src 0 pwl(0 0 {time:.4e} 0 {time + edge:.4e} {{vdd}})",
+        "xen vdd 0 en_src en_mid bench_inverter",
+        "xenb vdd 0 en_mid en bench_inverter",
+    ]
+
+
+def dut_lines():
+    return [
+        "vdiv vdiv 0 {vdd}",
+        "xdut vdiv 0 clk en mon_clk mondiv",
+        "xnext vdd 0 mon_clk logic_input",
+        "cwire_mon mon_clk 0 8f",
+    ]
+
+
+def clock_deck(setup, name, frequency, stop):
+    """Pulse source through a bench inverter pair and the real output buffer."""
+    period = 1.0 / frequency
+    edge = EDGE_PS * 1e-12
+    return "\n".join([
+        f"mondiv at {frequency / 1e9:.4g} GHz",
+        *includes(setup),
+        BENCH_CELLS,
+        "vdd vdd 0 {vdd}",
+        f"vclk clk_src 0 pulse(0 {{vdd}} 0 {edge:.4e} {edge:.4e} {0.5 * period - edge:.5e} {period:.5e})",
+        "xdrive vdd 0 clk_src clk_mid bench_inverter",
+        "xn_ring ring clk_mid 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "xp_ring ring clk_mid vdd vdd sg13_lv_pmos w=1.2u l=0.13u",
+        "cring ring 0 20f",
+        "xbuf vdd 0 ring clk_out clk outbuf",
+        "croot clk_out 0 200f",
+        *PRESCALER_LOAD,
+        *enable_source(ENABLE_NS * 1e-9),
+        *dut_lines(),
+        ".option method=trap",
+        # start the ring node at mid-rail, as the ring does, so the buffer's coupling cap needs no settling
+        ".ic v(ring)={vdd/2}",
+        f".tran {period / 50:.4e} {stop:.4e} 0 {period / 50:.4e}",
+        ".control",
+        "run",
+        "rusage tranpoints trantime",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt v(clk) v(en) v(mon_clk) i(vdiv)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def ring_deck(setup, stop, fastest=FASTEST_GHZ * 1e9):
+    """Ring in band 0 with vctrl at vdd and the real bias, through the output buffer."""
+    step = 1.0 / (50 * fastest)
+    return "\n".join([
+        "mondiv at the ring's highest frequency",
+        *includes(setup, bias=True),
+        BENCH_CELLS,
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 vdd ib_cp ib_vco vmid bias",
+        "xpcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=2u l=1u",
+        "xvco vdd 0 vdd vmid 0 0 0 0 0 0 ib_vco ring vco",
+        "xbuf vdd 0 ring clk_out clk outbuf",
+        "croot clk_out 0 200f",
+        *PRESCALER_LOAD,
+        *enable_source(RING_ENABLE_NS * 1e-9),
+        *dut_lines(),
+        ".option method=trap",
+        # one ring node off mid-rail starts the oscillation at once
+        ".ic v(xvco.r1)={vdd/2+0.1}",
+        f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        ".control",
+        "run",
+        "rusage tranpoints trantime",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata ring.txt v(ring) v(clk) v(en) v(mon_clk)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def enable_time(time, enable, vdd):
+    rising = waves.crossings(time, enable, vdd / 2, "rise")
+    if len(rising) != 1:
+        raise waves.MeasureError(f"en rose {len(rising)} times, once expected")
+    return rising[0]
+
+
+def judge_division(table, vdd):
+    time, clock, enable, output = columns(table, "time", "v(clk)", "v(en)", "v(mon_clk)")
+    start = enable_time(time, enable, vdd)
+    clock_edges = waves.crossings(time, clock, vdd / 2, "rise")
+    output_edges = waves.crossings(time, output, vdd / 2, "rise")
+    ratios = output_ratios(clock_edges, output_edges, start)
+    return divides(ratios), ratios, start
+
+
+def ring_frequency(table):
+    time, node = columns(table, "time", "v(ring)")
+    settled = time >= RING_SETTLE_NS * 1e-9
+    if np.sum(settled) < 2:
+        raise waves.MeasureError("ring run ends before it settles")
+    level = 0.5 * (node[settled].max() + node[settled].min())
+    return waves.frequency(time, node, level, start=RING_SETTLE_NS * 1e-9, least=20)
+
+
+def run_deck(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    waves.ngspice(f"{name}.sp", folder)
+    return waves.read_table(folder / f"{name}.txt")
+
+
+def measure(setup):
+    folder = Path(setup["dir"])
+    vdd = setup["vdd"]
+    check_stop = ENABLE_NS * 1e-9 + (LEAST_PERIODS + 2) * RATIO / (CHECK_GHZ * 1e9)
+    power_stop = ENABLE_NS * 1e-9 + 5 * RATIO / (POWER_GHZ * 1e9)
+    ring_stop = RING_ENABLE_NS * 1e-9 + (LEAST_PERIODS + 2) * RATIO / (CHECK_GHZ * 1e9)
+    ring = run_deck(folder, "ring", ring_deck(setup, ring_stop))
+    check = run_deck(folder, "check", clock_deck(setup, "check", CHECK_GHZ * 1e9, check_stop))
+    power = run_deck(folder, "power", clock_deck(setup, "power", POWER_GHZ * 1e9, power_stop))
+
+    figures = {}
+    figures["div8_ok"], ratios, start = judge_division(check, vdd)
+    print("1.1 GHz periods in input periods: " + " ".join(f"{value:.3f}" for value in ratios), file=sys.stderr)
+    time, clock, output, current = columns(check, "time", "v(clk)", "v(mon_clk)", "i(vdiv)")
+    figures["stopped_low_ok"] = held_low(time, output, 1e-9, start, vdd)
+    # whole clock periods only, so the gate coupling of the running clock averages out
+    edges = waves.crossings(time, clock, vdd / 2, "rise")
+    edges = edges[(edges > 1e-9) & (edges < start)]
+    if len(edges) < 2:
+        raise waves.MeasureError("no whole clock period before enable")
+    figures["stopped_power_uw"] = 1e6 * mean_power(time, current, edges[0], edges[-1], vdd)
+
+    time, output, current = columns(power, "time", "v(mon_clk)", "i(vdiv)")
+    start = enable_time(time, columns(power, "v(en)")[0], vdd)
+    edges = waves.crossings(time, output, vdd / 2, "rise")
+    edges = edges[edges > start]
+    if len(edges) < 4:
+        raise waves.MeasureError(f"{len(edges)} mon_clk edges in the power run, 4 needed")
+    figures["power_uw"] = 1e6 * mean_power(time, current, edges[1], edges[3], vdd)
+
+    highest = ring_frequency(ring)
+    needed = RING_ENABLE_NS * 1e-9 + (LEAST_PERIODS + 2) * RATIO / highest
+    if highest > FASTEST_GHZ * 1e9 or needed > ring_stop:
+        # the step or the length was set for another ring: run again for the measured one
+        fastest = max(1.1 * highest, FASTEST_GHZ * 1e9)
+        ring = run_deck(folder, "ring", ring_deck(setup, max(needed, ring_stop), fastest))
+        highest = ring_frequency(ring)
+    figures["fhigh_ghz"] = 1e-9 * highest
+    figures["div8_ok_fhigh"], ratios, _ = judge_division(ring, vdd)
+    print("fhigh periods in input periods: " + " ".join(f"{value:.3f}" for value in ratios), file=sys.stderr)
+    return figures
+
+
+def main():
+    try:
+        setup = waves.corner()
+        figures = measure(setup)
+    except waves.MeasureError as error:
+        print(f"mondiv: {error}", file=sys.stderr)
+        return 1
+    for name in ("div8_ok", "div8_ok_fhigh", "fhigh_ghz", "power_uw", "stopped_low_ok", "stopped_power_uw"):
+        waves.report(name, figures[name])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,114 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import divider, waves
+
+CASES = Path(__file__).parent / "cases"
+
+
+def edges(ratio, periods, period=1e-9, delay=0.3e-9, skip=()):
+    """Input rising edges, and output rising edges every ratio of them after a fixed delay."""
+    clock = np.arange(1, ratio * periods + len(skip) + 2) * period
+    output, index = [], 0
+    for number in range(periods + 1):
+        output.append(clock[index] + delay)
+        index += ratio + (1 if number in skip else 0)
+    return clock, np.array(output)
+
+
+def test_counts_known_answer():
+    clock, output = edges(12, 8)
+    counts = divider.period_counts(clock, output, 0.0, clock[-1], 12)
+    assert counts == [12] * (len(counts))
+    assert len(counts) >= 6
+    assert divider.ratio_ok(counts, 12)
+
+
+def test_factor_of_two_fails():
+    clock, output = edges(20, 8)
+    counts = divider.period_counts(clock, output, 0.0, clock[-1], 10)
+    assert set(counts) == {20}
+    assert not divider.ratio_ok(counts, 10)
+
+
+def test_one_long_period_fails_first_or_last():
+    for skip in ({2}, {6}):
+        clock, output = edges(11, 9, skip=skip)
+        counts = divider.period_counts(clock, output, 0.0, clock[-1], 11)
+        assert 12 in counts
+        assert not divider.ratio_ok(counts, 11)
+
+
+def test_settling_period_is_not_judged():
+    # a wrong first period ends inside the one output period allowed after the change
+    clock = np.arange(1, 120) * 1e-9
+    output = np.array([3.3e-9] + [(5 + 13 * k) * 1e-9 + 0.3e-9 for k in range(8)])
+    counts = divider.period_counts(clock, output, 0.0, clock[-1], 13)
+    assert counts == [13] * 6
+
+
+def test_too_few_periods_fail():
+    clock, output = edges(10, 5)
+    counts = divider.period_counts(clock, output, 0.0, clock[-1], 10)
+    assert not divider.ratio_ok(counts, 10)
+
+
+def test_table_known_answer_and_edge():
+    table = waves.read_table(CASES / "divider_ratio12.txt")
+    passed, log = divider.judge(table, [(12, 0.0, 108e-9), (13, 0.0, 108e-9)], 1.2)
+    assert passed == 1
+    assert log[0][1] and not log[1][1]
+    # the output is high for 3 of every 12 periods, so the falling edge is not the one counted
+    assert log[0][2] == [12] * len(log[0][2]) and len(log[0][2]) >= 6
+
+
+def test_missing_or_garbled_input_fails():
+    table = waves.read_table(CASES / "divider_ratio12.txt")
+    del table["v(div)"]
+    with pytest.raises(waves.MeasureError):
+        divider.judge(table, [(12, 0.0, 108e-9)], 1.2)
+    with pytest.raises(waves.MeasureError):
+        waves.read_table(CASES / "divider_garbled.txt")
+    with pytest.raises(waves.MeasureError):
+        divider.period_counts(np.array([]), np.array([1e-9, 2e-9]), 0.0, 1e-6, 10)
+
+
+def test_schedule_covers_every_ratio_and_both_codes():
+    period = 1 / 1.1e9
+    changes, windows, stop = divider.schedule(period)
+    assert sorted(ratio for ratio, _, _ in windows) == list(range(10, 21))
+    for ratio, start, stop_window in windows:
+        assert stop_window - start >= (8 * ratio + 3) * period
+    codes = [p for _, p, _ in changes]
+    assert 0 in codes and 15 in codes
+    assert all(b[0] > a[0] for a, b in zip(changes, changes[1:]))
+    for ratio, p, s, _ in divider.SEQUENCE:
+        assert 2 * p + s == ratio
+
+
+def test_sources_are_inverted_for_the_bench_inverters():
+    lines = divider.pwl_sources([(0.0, 5, 1), (10e-9, 10, 0)], 1.2)
+    source = {line.split()[0]: line for line in lines if line.startswith("v")}
+    # p = 5 is 0101, so p3 starts with its source high and p2 with it low
+    assert source["vp3"].split("pwl(")[1].split()[1] == "1.2"
+    assert source["vp2"].split("pwl(")[1].split()[1] == "0"
+    assert source["vs"].split("pwl(")[1].split()[1] == "0"
+    assert source["vs"].rstrip(")").split()[-1] == "1.2"
+
+
+def devices(text, name):
+    body = text[text.index(f".subckt {name} "):]
+    body = body[:body.index(f".ends {name}")]
+    return {line.split()[0]: line.split("$")[0].split() for line in body.splitlines() if line.startswith(("x", "c"))}
+
+
+def test_prescaler_variant_differs_only_in_the_power_off():
+    root = Path(__file__).parents[1]
+    cell = devices((root / "spice/prescaler.spice").read_text(), "prescaler")
+    variant = devices((root / "benches/prescaler.sp").read_text(), "prescaler_always")
+    assert cell.keys() == variant.keys()
+    changed = [name for name in cell if cell[name] != variant[name]]
+    assert changed == ["xn5f", "xp6m", "xn6f"]
+    assert all(cell[name][2] == "mc" and variant[name][2] == "vdd" for name in changed)

@@ -1,0 +1,191 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import pump, waves
+
+CASES = Path(__file__).parent / "cases"
+
+
+def control_wave(amplitude, slope=0.0, cycles=8, phase=0.3, step=10e-12):
+    time = np.arange(0, pump.CLOCK_START + cycles * pump.PERIOD + 1e-9, step)
+    cycle = (time - pump.CLOCK_START) / pump.PERIOD
+    ripple = amplitude * np.cos(2 * np.pi * cycle + phase) + 0.3 * amplitude * np.cos(4 * np.pi * cycle)
+    return time, 0.6 + ripple + slope * cycle
+
+
+# ripple amplitude
+
+def test_fundamental_known():
+    time, value = control_wave(1e-3)
+    assert pump.fundamental(time, value, pump.CLOCK_START + 3 * pump.PERIOD) == pytest.approx(1e-3, rel=1e-3)
+    time, value = control_wave(2e-3)
+    assert pump.fundamental(time, value, pump.CLOCK_START + 3 * pump.PERIOD) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_fundamental_ignores_drift():
+    time, value = control_wave(1e-3, slope=50e-6)
+    assert pump.fundamental(time, value, pump.CLOCK_START + 3 * pump.PERIOD) == pytest.approx(1e-3, rel=2e-3)
+
+
+def test_fundamental_outside_run():
+    time, value = control_wave(1e-3, cycles=3)
+    with pytest.raises(waves.MeasureError):
+        pump.fundamental(time, value, pump.CLOCK_START + 3 * pump.PERIOD)
+
+
+# spur
+
+def test_spur_known():
+    # 500 MHz/V and 3.557 mV at 50 MHz give a -35 dBc sideband
+    assert pump.spur_dbc(500e6, 3.557e-3) == pytest.approx(-35.0, abs=0.01)
+    assert pump.spur_dbc(500e6, 2 * 3.557e-3) == pytest.approx(-35.0 + 6.02, abs=0.01)
+
+
+def test_spur_needs_gain_and_ripple():
+    with pytest.raises(waves.MeasureError):
+        pump.spur_dbc(500e6, 0.0)
+    with pytest.raises(waves.MeasureError):
+        pump.spur_dbc(-500e6, 1e-3)
+
+
+def test_worst_end_both_orders():
+    assert pump.worst_end(-60.0, -70.0) == (-60.0, "low")
+    assert pump.worst_end(-70.0, -60.0) == (-60.0, "high")
+
+
+# offset search
+
+def test_drift_sign_and_size():
+    time, value = control_wave(1e-3, slope=20e-6)
+    assert pump.drift(time, value, value, 0.04, 8) == pytest.approx(20e-6, rel=1e-3)
+    time, value = control_wave(1e-3, slope=-5e-6)
+    assert pump.drift(time, value, value, 0.04, 8) == pytest.approx(-5e-6, rel=1e-3)
+
+
+def test_drift_ignores_shared_charge():
+    # a charge dump on the small capacitor relaxes into the large one without changing the total
+    ratio = 0.04
+    time, value = control_wave(1e-3, slope=2e-6)
+    relax = 3e-3 * np.exp(-(time - pump.CLOCK_START) / 13e-9)
+    assert pump.drift(time, value + relax, value - ratio * relax, ratio, 6) == pytest.approx(2e-6, rel=1e-3)
+    assert pump.drift(time, value + relax, value + relax, ratio, 6) != pytest.approx(2e-6, rel=0.5)
+
+
+def test_drift_short_run():
+    time, value = control_wave(1e-3, cycles=4)
+    with pytest.raises(waves.MeasureError):
+        pump.drift(time, value, value, 0.04, 8)
+
+
+def test_filter_ratio():
+    cells = CASES / "pump_filter_cells.spice"
+    assert pump.filter_ratio(cells) == pytest.approx(1.6 / 38, rel=1e-9)
+    with pytest.raises(waves.MeasureError):
+        pump.filter_ratio(CASES / "pump_vco_cells.spice")
+
+
+def test_charge_slope():
+    assert pump.charge_slope(-10e-12, -30e-6, 10e-12, 12e-6) == pytest.approx(2.1e6)
+    assert pump.charge_slope(10e-12, 12e-6, -10e-12, -30e-6) == pytest.approx(2.1e6)
+    with pytest.raises(waves.MeasureError):
+        pump.charge_slope(-10e-12, 12e-6, 10e-12, -30e-6)
+    with pytest.raises(waves.MeasureError):
+        pump.charge_slope(-10e-12, 5e-6, 10e-12, 5e-6)
+
+
+def test_input_skew_sign():
+    time = np.arange(0, 200e-9, 5e-12)
+
+    def clock(delay):
+        return np.where(((time - pump.CLOCK_START - delay) / pump.PERIOD) % 1.0 < 0.5, 1.2, 0.0) * (time >= pump.CLOCK_START + delay)
+
+    table = {"time": time, "v(ref)": clock(0.0), "v(div)": clock(30e-12)}
+    assert pump.input_skew(table, 1.2, 6) == pytest.approx(30e-12, abs=1e-12)
+    table = {"time": time, "v(ref)": clock(30e-12), "v(div)": clock(0.0)}
+    assert pump.input_skew(table, 1.2, 6) == pytest.approx(-30e-12, abs=1e-12)
+
+
+# band choice
+
+def test_nearest_band():
+    def falling(band):
+        return 1.9e9 / (1 + 0.1 * band)
+
+    # band 8 runs at 1.056 GHz and band 9 at 1.0 GHz exactly
+    assert pump.nearest_band(falling) == 9
+    assert pump.nearest_band(falling, target=1.03e9) == 8
+    assert pump.nearest_band(falling, target=1.01e9) == 9
+    assert pump.nearest_band(falling, target=2.5e9) == 0
+    assert pump.nearest_band(falling, target=0.1e9) == 31
+
+
+# pump currents
+
+def test_current_figures_both_orders():
+    vctrl = [0.35, 0.6, 0.85]
+    icp, worst = pump.current_figures(vctrl, [60e-6, 60e-6, 57e-6], [-59e-6, -60e-6, -60e-6], 1.2)
+    assert icp == pytest.approx(60e-6)
+    assert worst == pytest.approx(100 * 3 / 58.5, rel=1e-6)
+    icp, worst = pump.current_figures(vctrl, [57e-6, 60e-6, 60e-6], [-60e-6, -60e-6, -59e-6], 1.2)
+    assert worst == pytest.approx(100 * 3 / 58.5, rel=1e-6)
+
+
+def test_current_figures_wrong_sign():
+    with pytest.raises(waves.MeasureError):
+        pump.current_figures([0.35, 0.85], [60e-6, 60e-6], [60e-6, 60e-6], 1.2)
+
+
+def test_current_table_case():
+    vctrl, current = pump.current_table(CASES / "pump_sweep_up.txt")
+    assert list(vctrl) == pytest.approx([0.35, 0.6, 0.85])
+    assert current[0] == pytest.approx(60.4e-6)
+
+
+def test_current_table_garbled_or_missing():
+    with pytest.raises(waves.MeasureError):
+        pump.current_table(CASES / "pump_sweep_garbled.txt")
+    with pytest.raises(waves.MeasureError):
+        pump.current_table(CASES / "pump_sweep_absent.txt")
+
+
+def test_not_run_by_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(waves.MeasureError):
+        pump.main()
+
+
+# oscillator load copy
+
+def test_input_copy_renames():
+    text = (CASES / "pump_vco_cells.spice").read_text()
+    nodes = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl"}
+    copy = pump.input_copy(text, "vco", ("xnct", "xrct"), nodes, "load")
+    assert copy == [
+        "xnct_load load_pbias vctrl load_ns 0 sg13_lv_nmos w=16u l=0.26u ng=8",
+        "xrct_load load_ns 0 0 rppd w=0.5u l=32u b=0",
+    ]
+
+
+def test_input_copy_refuses():
+    text = (CASES / "pump_vco_cells.spice").read_text()
+    nodes = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl"}
+    with pytest.raises(waves.MeasureError):
+        pump.input_copy(text, "vco", ("xpin",), nodes, "load")
+    with pytest.raises(waves.MeasureError):
+        pump.input_copy(text, "vco", ("xring",), nodes, "load")
+    with pytest.raises(waves.MeasureError):
+        pump.input_copy(text, "pump", ("xnct",), nodes, "load")
+
+
+# deck order
+
+def test_bias_and_pump_come_first(monkeypatch):
+    # mismatch draws follow instance order, so every deck must give bias and pump the same draws
+    monkeypatch.setattr(pump, "vco_load", lambda netlist: ["xnct_load a b c 0 sg13_lv_nmos w=1u l=1u"])
+    corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    decks = [pump.vco_deck(corner, 7, [0.6]), pump.sweep_deck(corner), pump.pump_deck(corner, 0.35, 10e-12, 6, "low_0")]
+    for deck in decks:
+        instances = [line.split()[0] for line in deck if line[:1] in "xX"]
+        assert instances[:2] == ["xbias", "xpump"]
