@@ -104,14 +104,13 @@ cdiv2 div2 0 10f
 
 .control
 run
-meas tran ipoweroff avg i(vpoweroff) from=40n to=60n
-meas tran ialways avg i(valways) from=40n to=60n
+let ppoweroff = -i(vpoweroff)*v(vdd_poweroff)
+let palways = -i(valways)*v(vdd_always)
+meas tran power_poweroff_w avg ppoweroff from=40n to=60n
+meas tran power_always_w avg palways from=40n to=60n
 let half = v(vdd_poweroff)[0]/2
-meas tran qcycle trig v(q1) val=$&half rise=1 td=40n targ v(q1) val=$&half rise=2 td=40n
-let power_poweroff_uw = -ipoweroff*v(vdd_poweroff)[0]*1e6
-let power_always_uw = -ialways*v(vdd_always)[0]*1e6
-let saving_pct = 100*(1 - power_poweroff_uw/power_always_uw)
-let q_period_ns = qcycle*1e9
-print power_poweroff_uw power_always_uw saving_pct q_period_ns
+meas tran q_period_s trig v(q1) val=$&half rise=1 td=40n targ v(q1) val=$&half rise=2 td=40n
+let saving_pct = 100*(1 - power_poweroff_w/power_always_w)
+print saving_pct
 .endc
 .end

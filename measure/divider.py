@@ -1,7 +1,6 @@
 """Divider bench: every ratio from 10 to 20 at 1.1 GHz and at the ring's highest frequency."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -110,6 +109,11 @@ def judge(table, windows, vdd):
     return passed, log
 
 
+# The tspc stages leave nodes floating in dc, and the operating point fails at the slow corner
+# when cold. A 100 Gohm shunt on every node settles it. It draws at most 12 pA, which droops a
+# 1 fF dynamic node by 20 mV over the longest hold (two input periods at 1.1 GHz).
+OPERATING_POINT = ".option rshunt=1e11"
+
 BENCH_CELLS = """
 .subckt bench_inverter vdd vss a y
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u
@@ -123,9 +127,7 @@ def includes(setup):
     netlist = Path(setup["netlist"]).read_text().lower()
     lines.append(f".include {Path('spice/divider.spice').resolve()}")
     if ".subckt bias " not in netlist:
-        # the bench's cell list lacks the bias, so take the project's schematic
-        print("note: bias not in the signoff netlist, using spice/bias.spice", file=sys.stderr)
-        lines.append(f".include {Path('spice/bias.spice').resolve()}")
+        raise waves.MeasureError("the cells of this bench hold no bias")
     return lines
 
 
@@ -147,6 +149,7 @@ def vco_deck(setup, stop=40e-9):
         "vp3 p3 0 {vdd}", "vp2 p2 0 0", "vp1 p1 0 {vdd}", "vp0 p0 0 0", "vs s 0 0",
         "cdiv div 0 10f",
         ".option method=trap",
+        OPERATING_POINT,
         ".ic v(ring)=0 v(xvco.r1)={vdd}",
         f".tran 5p {stop:.4e}",
         ".control",
@@ -176,6 +179,7 @@ def divider_deck(setup, name, frequency, changes, stop):
         "xdut vdd 0 clk p3 p2 p1 p0 s div divider",
         "cdiv div 0 10f",
         ".option method=trap",
+        OPERATING_POINT,
         f".tran {period / 50:.4e} {stop:.4e}",
         ".control",
         "run",
@@ -207,10 +211,10 @@ def main():
     folder = Path(setup["dir"]).resolve()
 
     fhigh = highest_frequency(setup, folder)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        typical = pool.submit(run_ratios, setup, folder, "ratios_test", TEST_GHZ * 1e9)
-        fastest = pool.submit(run_ratios, setup, folder, "ratios_fhigh", fhigh)
-        results = {"ratios_ok": typical.result(), "ratios_ok_fhigh": fastest.result()}
+    results = {
+        "ratios_ok": run_ratios(setup, folder, "ratios_test", TEST_GHZ * 1e9),
+        "ratios_ok_fhigh": run_ratios(setup, folder, "ratios_fhigh", fhigh),
+    }
 
     for name, (passed, log) in results.items():
         for ratio, good, counts in log:

@@ -8,7 +8,9 @@ import numpy as np
 from measure import loop, waves
 
 ROOT = Path(__file__).resolve().parent.parent
-LOOP_TABLE = ROOT / "build/loop/spec/loop/typ/loop.txt"
+RUN = ROOT / "build/signoff/fanclk/spec"
+LOOP_TABLE = RUN / "loop/typ/loop.txt"
+VCO_RUN = RUN / "vco/typ"
 OUT = ROOT / "doc/plots"
 
 
@@ -40,15 +42,40 @@ def lock_transient(path=LOOP_TABLE, out=OUT / "lock_transient.png"):
     return out
 
 
+def tuning_curves(folder=VCO_RUN, out=OUT / "tuning_curves.png"):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from measure import vco
+
+    vdd = vco.supply((folder / "run.log").read_text())
+    points = vco.sweep(waves.read_table(folder / vco.TABLE), vdd) + vco.sweep(waves.read_table(folder / vco.HIGH_TABLE), vdd)
+    bands, _, _ = vco.curves(points, vdd)
+
+    figure, axis = plt.subplots(figsize=(6, 4.5), dpi=100)
+    for code, row in sorted(bands.items()):
+        axis.plot(row[:, 0], row[:, 1] / 1e9, ".-", lw=0.7, ms=3, color=plt.cm.viridis(code / 31))
+    axis.axhspan(0.5, 1.0, color="0.9")
+    axis.axvline(0.35, color="0.5", lw=0.6, ls="--")
+    axis.axvline(vdd - 0.35, color="0.5", lw=0.6, ls="--")
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("oscillator bands 0 (top) to 31, typical corner (schematic)", fontsize=9)
+    figure.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out)
+    return out
+
+
 def main(names):
     done = []
-    for name in names or ["lock"]:
+    for name in names or ["lock", "tuning"]:
         if name == "lock":
             done.append(lock_transient())
         elif name == "tuning":
-            from measure import vco
-
-            done.append(vco.plot_tuning(OUT / "tuning_curves.png"))
+            done.append(tuning_curves())
         else:
             raise waves.MeasureError(f"no plot named {name}")
     for path in done:

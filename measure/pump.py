@@ -16,11 +16,12 @@ WINDOW_MARGIN = 0.35
 BANDS = 32
 
 KVCO_STEP = 0.04
-VCO_STOP = 26e-9
-VCO_SETTLE = 8e-9
-VCO_STEP = 10e-12
+# 50 steps a cycle up to 1.25 GHz; the faster bands are only ranked in the search
+VCO_STEP = 16e-12
+SEARCH_RUN = (16e-9, 6e-9)
+GAIN_RUN = (26e-9, 8e-9)
 
-CLOCK_START = 2e-9
+CLOCK_START = 0.5e-9
 CLOCK_EDGE = 100e-12
 SEARCH_CYCLES = 6
 RIPPLE_CYCLES = 8
@@ -136,7 +137,7 @@ def bits(band):
     return [(band >> index) & 1 for index in (4, 3, 2, 1, 0)]
 
 
-def vco_deck(corner, band, points):
+def vco_deck(corner, band, points, stop):
     lines = head(corner, f"oscillator gain, band {band}") + core(True)
     for index, high in zip((4, 3, 2, 1, 0), bits(band)):
         lines += level(f"band{index}", high)
@@ -154,18 +155,20 @@ def vco_deck(corner, band, points):
     ]
     steps = []
     for index, point in enumerate(points):
-        steps += [f"alter vctl dc={point:g}", f"tran {VCO_STEP:g} {VCO_STOP:g} 0 {VCO_STEP:g}", f"wrdata vco_{band}_{index}.txt v(clk_int)"]
+        steps += [f"alter vctl dc={point:g}", f"tran {VCO_STEP:g} {stop:g} 0 {VCO_STEP:g}", f"wrdata vco_{band}_{len(points)}_{index}.txt v(clk_int)"]
     return lines + control(steps)
 
 
-def ring_frequencies(corner, folder, band, points):
-    deck = folder / f"vco_{band}.sp"
-    deck.write_text("\n".join(vco_deck(corner, band, points)) + "\n")
+def ring_frequencies(corner, folder, band, points, run):
+    """Frequency at each control voltage; run gives the stop time and the settling left out."""
+    stop, settle = run
+    deck = folder / f"vco_{band}_{len(points)}.sp"
+    deck.write_text("\n".join(vco_deck(corner, band, points, stop)) + "\n")
     waves.ngspice(deck.name, folder, minutes=5)
     found = []
     for index in range(len(points)):
-        table = waves.read_table(folder / f"vco_{band}_{index}.txt")
-        found.append(waves.frequency(table["time"], table["v(clk_int)"], corner["vdd"] / 2, start=VCO_SETTLE, least=4))
+        table = waves.read_table(folder / f"vco_{band}_{len(points)}_{index}.txt")
+        found.append(waves.frequency(table["time"], table["v(clk_int)"], corner["vdd"] / 2, start=settle, least=4))
     return found
 
 
@@ -190,16 +193,16 @@ def vco_gain(corner, folder):
 
     def at_vmid(band):
         if band not in measured:
-            measured[band] = ring_frequencies(corner, folder, band, [vdd / 2])[0]
+            measured[band] = ring_frequencies(corner, folder, band, [vdd / 2], SEARCH_RUN)[0]
         return measured[band]
 
     band = nearest_band(at_vmid)
     low, high = window(vdd)
     points = [low - KVCO_STEP / 2, low + KVCO_STEP / 2, high - KVCO_STEP / 2, high + KVCO_STEP / 2]
-    f = ring_frequencies(corner, folder, band, points)
-    gains = ((f[1] - f[0]) / KVCO_STEP, (f[3] - f[2]) / KVCO_STEP)
+    found = ring_frequencies(corner, folder, band, points, GAIN_RUN)
+    gains = ((found[1] - found[0]) / KVCO_STEP, (found[3] - found[2]) / KVCO_STEP)
     if min(gains) <= 0:
-        raise waves.MeasureError(f"band {band}: frequency does not rise with vctrl ({f})")
+        raise waves.MeasureError(f"band {band}: frequency does not rise with vctrl ({found})")
     return band, measured[band], gains
 
 
@@ -255,6 +258,8 @@ def pump_currents(corner, folder):
 
 def pump_deck(corner, start, skew, cycles, name):
     vdd = corner["vdd"]
+    if CLOCK_START + skew < 0:
+        raise waves.MeasureError(f"a skew of {skew * 1e12:.1f} ps puts the first div edge before the run")
     high = PERIOD / 2 - CLOCK_EDGE
     lines = head(corner, f"pump ripple from {start:.3f} v, skew {skew * 1e12:.2f} ps") + core(False)
     lines += [
@@ -270,7 +275,9 @@ def pump_deck(corner, start, skew, cycles, name):
         "* wire load estimate",
         "cwref ref 0 5f",
         "cwdiv div 0 5f",
-        f".ic v(vctrl)={start:g} v(xfilter.nz)={start:g}",
+        "* the operating point can leave one PFD output asserted, which drives the replica node to a rail and",
+        "* upsets the mirror gates for ten cycles; holding it and clocking early keeps that out of the search",
+        f".ic v(vctrl)={start:g} v(xfilter.nz)={start:g} v(xpump.rep)={start:g}",
         "* the default reltol loses about 1 fC a cycle, which moves the offset by 20 ps",
         ".options reltol=1e-4",
     ]

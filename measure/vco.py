@@ -10,12 +10,16 @@ import numpy as np
 from measure.waves import MeasureError, crossings, read_table, report
 
 TABLE = "vco_sweep.txt"
+HIGH_TABLE = "vco_high.txt"
 BANDS = 32
+CAL = 32
+CAL_TOLERANCE = 0.03
 WINDOW_EDGE = 0.35
 SPAN = 0.17
-KVCO_POINTS = 5
+KVCO_POINTS = 3
 LEVEL_TOLERANCE = 0.01
-SETTLE = 4.5e-9
+SETTLE = 2.0e-9
+GUARD = 0.3e-9
 SHORTEST_RUN = 3e-9
 RIPPLE = 0.015
 LEAST_STEPS = 50
@@ -56,20 +60,20 @@ def runs(time, vctrl, code, targets):
 def sweep(table, vdd):
     """Frequency of every steady run, as a list of (code, vctrl, frequency, steps a cycle).
 
-    Rising and falling edges are pooled, so a slow band needs only two periods after settling.
+    Rising and falling edges are pooled, so a slow band needs only 1.5 periods after settling.
     """
     for name in ("time", "v(out)", "v(vctrl)", "code"):
         if name not in table:
             raise MeasureError(f"sweep table has no column {name}")
     time, out, vctrl = table["time"], table["v(out)"], table["v(vctrl)"]
     code = np.rint(table["code"]).astype(int)
-    if np.any(np.abs(table["code"] - code) > 0.01) or code.min() < 0 or code.max() >= BANDS:
-        raise MeasureError("band code column is not a code from 0 to 31")
+    if np.any(np.abs(table["code"] - code) > 0.01) or code.min() < 0 or code.max() >= CAL + BANDS:
+        raise MeasureError("code column is not a band code with the cal bit above it")
     edges = {edge: crossings(time, out, vdd / 2, edge) for edge in ("rise", "fall")}
     points = []
     for start, stop in runs(time, vctrl, code, levels(vdd) + [vdd]):
         begin = time[start] + SETTLE
-        end = time[stop - 1]
+        end = time[stop - 1] - GUARD
         if end - begin <= 0:
             continue
         periods, duration, inside = 0, 0.0, 0
@@ -79,7 +83,7 @@ def sweep(table, vdd):
                 periods += len(found) - 1
                 duration += found[-1] - found[0]
                 inside += np.count_nonzero((time >= found[0]) & (time <= found[-1]))
-        if periods < 2:
+        if periods < 1:
             raise MeasureError(f"band {code[start]} at {vctrl[start]:.3f} V: {periods} periods after settling")
         value = periods / duration
         steps = inside / periods
@@ -89,15 +93,17 @@ def sweep(table, vdd):
 
 
 def curves(points, vdd):
-    """Per band, the frequencies at the expected control levels; also band 0 at vdd."""
+    """Per band, the frequencies at the expected control levels; band 0 at vdd; band 0 with cal high."""
     expected = levels(vdd)
     table = {}
-    high = None
+    high, calibrated = [], []
     for code, level, value, _ in points:
-        if code == 0 and abs(level - vdd) <= LEVEL_TOLERANCE:
-            high = value
-            continue
-        table.setdefault(code, []).append((level, value))
+        if code == CAL:
+            calibrated.append(value)
+        elif code == 0 and abs(level - vdd) <= LEVEL_TOLERANCE:
+            high.append(value)
+        elif code < BANDS:
+            table.setdefault(code, []).append((level, value))
     bands = {}
     for code in range(BANDS):
         found = table.get(code, [])
@@ -108,18 +114,31 @@ def curves(points, vdd):
                 raise MeasureError(f"band {code}: {len(near)} runs at {target:.3f} V")
             row.append(near[0])
         bands[code] = np.array(row)
-    if high is None:
-        raise MeasureError("no run of band 0 with vctrl at vdd")
-    return bands, high
+    if len(high) != 1:
+        raise MeasureError(f"{len(high)} runs of band 0 with vctrl at vdd")
+    if len(calibrated) != 1:
+        raise MeasureError(f"{len(calibrated)} runs of band 0 with cal high")
+    return bands, high[0], calibrated[0]
+
+
+def check_cal(bands, calibrated):
+    """With cal high the ring must run as with vctrl at vmid, whatever vctrl is."""
+    middle = bands[0][KVCO_POINTS // 2 + 1, 1]
+    if abs(calibrated / middle - 1) > CAL_TOLERANCE:
+        raise MeasureError(f"cal high gives {calibrated / 1e9:.4f} GHz, band 0 at vmid {middle / 1e9:.4f} GHz")
 
 
 def gain(row):
-    """Fitted Kvco/f and the largest local deviation from it, over the points about vmid."""
+    """Fitted Kvco/f over the points about vmid, and the largest deviation of d ln f / d vctrl from it.
+
+    The local gain is the slope of the parabola through the points, taken at every point, so a
+    curvature shows at the ends of the span rather than averaged over each half.
+    """
     level, value = row[1:-1, 0], np.log(row[1:-1, 1])
     slope = np.polyfit(level, value, 1)[0]
-    local = np.diff(value) / np.diff(level)
     if slope <= 0:
         raise MeasureError(f"frequency falls with vctrl (fitted slope {slope:.3g} per volt)")
+    local = np.polyval(np.polyder(np.polyfit(level, value, 2)), level)
     return slope, float(np.max(np.abs(local - slope)) / slope * 100)
 
 
@@ -156,12 +175,13 @@ def main():
     folder = Path(folder)
     log = folder / "run.log"
     vdd = supply(log.read_text() if log.is_file() else None)
-    points = sweep(read_table(folder / TABLE), vdd)
+    points = sweep(read_table(folder / TABLE), vdd) + sweep(read_table(folder / HIGH_TABLE), vdd)
     fewest = min(steps for *_, steps in points)
     if fewest < LEAST_STEPS:
         raise MeasureError(f"{fewest:.0f} time steps a cycle in one run, fewer than {LEAST_STEPS}")
     print(f"vco sweep: {len(points)} runs, at least {fewest:.0f} time steps a cycle", flush=True)
-    bands, high = curves(points, vdd)
+    bands, high, calibrated = curves(points, vdd)
+    check_cal(bands, calibrated)
     for name, value in figures(bands, high).items():
         report(name, value)
 

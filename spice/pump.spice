@@ -9,7 +9,7 @@ xcin calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u            $ logic only, minim
 xpd ib_cp ib_cp vdd vdd sg13_lv_pmos w=24u l=2u ng=12        $ takes the bias generator's 10 ua; long and wide like xpu
 xpm nd0 ib_cp vdd vdd sg13_lv_pmos w=23.4u l=2u ng=12        $ 10 ua copy, 2.5% narrow for its higher vds
 xncr nd0 vcn nb0 vss sg13_lv_nmos w=4u l=0.5u ng=2           $ cascode, keeps xnd at the sink's vds
-xnd nb0 nd0 vss vss sg13_lv_nmos w=4u l=1u ng=4              $ nmos reference, wide-swing connection
+xnd nb0 nd0 vss vss sg13_lv_nmos w=8u l=2u ng=8              $ nmos reference, wide-swing connection; 16 um2 for matching
 xpm2 vcn ib_cp vdd vdd sg13_lv_pmos w=24u l=2u ng=12         $ 10 ua for the cascode bias
 xncb vcn vcn vss vss sg13_lv_nmos w=2.5u l=4u                $ long diode, vcn near 0.2 v above the sink gate; balances slow against fast
 
@@ -25,7 +25,7 @@ xcng ng vss cap_cmim w=14u l=14u                             $ 0.3 pf, same for 
 
 * current sources
 xpu pu pg vdd vdd sg13_lv_pmos w=132u l=2u ng=66             $ 60 ua, 5.5 times xpd since its higher vds adds 9%; long for the top of the window
-xnu ns ng vss vss sg13_lv_nmos w=22u l=1u ng=22              $ 60 ua, 5.5 times xnd like xpu
+xnu ns ng vss vss sg13_lv_nmos w=44u l=2u ng=44            $ 60 ua, 5.5 times xnd like xpu
 xnc nu vcn ns vss sg13_lv_nmos w=24u l=0.5u ng=12            $ cascode, the sink alone loses 7% at the low end of the window
 
 * steering switches
@@ -41,7 +41,7 @@ xamn ain cal vmid vss sg13_lv_nmos w=0.5u l=0.13u            $ matched to the vc
 xamp ain calb vmid vdd sg13_lv_pmos w=0.5u l=0.13u           $ other half
 
 * unity-gain buffer, nmos and pmos pairs in parallel to cover the window
-xbnt nt nd0 vss vss sg13_lv_nmos w=8u l=1u ng=8              $ 20 ua tail
+xbnt nt nd0 vss vss sg13_lv_nmos w=16u l=2u ng=16            $ 20 ua tail
 xbn1 na ain nt vss sg13_lv_nmos w=4u l=0.5u ng=2             $ nmos pair covers the high end of the window
 xbn2 rep rep nt vss sg13_lv_nmos w=4u l=0.5u ng=2            $ matched to xbn1
 xbl1 na na vdd vdd sg13_lv_pmos w=4u l=1u ng=2               $ mirror load, long for gain

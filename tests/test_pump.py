@@ -185,7 +185,7 @@ def test_bias_and_pump_come_first(monkeypatch):
     # mismatch draws follow instance order, so every deck must give bias and pump the same draws
     monkeypatch.setattr(pump, "vco_load", lambda netlist: ["xnct_load a b c 0 sg13_lv_nmos w=1u l=1u"])
     corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
-    decks = [pump.vco_deck(corner, 7, [0.6]), pump.sweep_deck(corner), pump.pump_deck(corner, 0.35, 10e-12, 6, "low_0")]
+    decks = [pump.vco_deck(corner, 7, [0.6], 16e-9), pump.sweep_deck(corner), pump.pump_deck(corner, 0.35, 10e-12, 6, "low_0")]
     for deck in decks:
         instances = [line.split()[0] for line in deck if line[:1] in "xX"]
         assert instances[:2] == ["xbias", "xpump"]

@@ -60,11 +60,12 @@ def segments_table(segments, per_cycle=64):
     }
 
 
-def full_segments():
-    segments = [(0, VDD, model(0, VDD), 20e-9)]
+def full_segments(cal=1.0):
+    segments = []
     for code in range(vco.BANDS):
         order = vco.levels(VDD) if code % 2 == 0 else vco.levels(VDD)[::-1]
         segments += [(code, level, model(code, level), 12e-9) for level in order]
+    segments.append((vco.CAL, vco.WINDOW_EDGE, model(0, VDD / 2) * cal, 12e-9))
     return segments
 
 
@@ -81,8 +82,9 @@ def test_levels_cover_window_and_gain_span():
     assert found[0] == pytest.approx(0.35)
     assert found[-1] == pytest.approx(0.79)
     assert found[1] == pytest.approx(0.40)
-    assert found[5] == pytest.approx(0.74)
-    assert found[3] == pytest.approx(0.57)
+    assert found[2] == pytest.approx(0.57)
+    assert found[3] == pytest.approx(0.74)
+    assert len(found) == 5
 
 
 def test_figures_known_answer():
@@ -101,8 +103,7 @@ def test_gain_spread_from_curvature():
     curve = 0.3
     bands, high = band_curves({code: curve for code in range(vco.BANDS)})
     found = vco.figures(bands, high)
-    outer = vco.SPAN + vco.SPAN / 2
-    assert found["kvco_spread_pct"] == pytest.approx(curve * outer / GAIN * 100, rel=1e-6)
+    assert found["kvco_spread_pct"] == pytest.approx(2 * curve * vco.SPAN / GAIN * 100, rel=1e-6)
     assert found["kvco_per_v"] == pytest.approx(GAIN, rel=1e-6)
 
 
@@ -110,7 +111,7 @@ def test_gain_spread_from_curvature():
 def test_gain_spread_takes_worst_band(worse, better):
     bands, high = band_curves({worse: 0.4, better: 0.1})
     found = vco.figures(bands, high)
-    assert found["kvco_spread_pct"] == pytest.approx(0.4 * 1.5 * vco.SPAN / GAIN * 100, rel=1e-6)
+    assert found["kvco_spread_pct"] == pytest.approx(2 * 0.4 * vco.SPAN / GAIN * 100, rel=1e-6)
 
 
 @pytest.mark.parametrize("worse, milder", [(6, 20), (20, 6)])
@@ -147,7 +148,7 @@ def test_sweep_recovers_frequencies():
 
 
 def test_sweep_rejects_short_runs_and_bad_codes():
-    table = segments_table([(0, 0.35, 0.3e9, 6e-9), (1, 0.43, 1e9, 12e-9)])
+    table = segments_table([(0, 0.35, 0.2e9, 6e-9), (1, 0.43, 1e9, 12e-9)])
     with pytest.raises(MeasureError):
         vco.sweep(table, VDD)
     table = segments_table([(0, 0.35, 1e9, 12e-9)])
@@ -160,15 +161,30 @@ def test_sweep_rejects_short_runs_and_bad_codes():
         vco.sweep(table, VDD)
 
 
-def test_curves_need_every_level_and_band_zero_at_vdd():
+def test_curves_need_every_level_band_zero_at_vdd_and_cal():
     points = [(code, level, model(code, level), 60.0) for code in range(vco.BANDS) for level in vco.levels(VDD)]
     with pytest.raises(MeasureError):
-        vco.curves(points, VDD)
+        vco.curves(points + [(vco.CAL, 0.35, model(0, VDD / 2), 60.0)], VDD)
     points.append((0, VDD, model(0, VDD), 60.0))
-    bands, high = vco.curves(points, VDD)
+    with pytest.raises(MeasureError):
+        vco.curves(points, VDD)
+    points.append((vco.CAL, 0.35, model(0, VDD / 2), 60.0))
+    bands, high, calibrated = vco.curves(points, VDD)
     assert high == pytest.approx(model(0, VDD))
+    assert calibrated == pytest.approx(model(0, VDD / 2))
     with pytest.raises(MeasureError):
         vco.curves([point for point in points if not (point[0] == 17 and point[1] == 0.35)], VDD)
+
+
+@pytest.mark.parametrize("ratio, good", [(1.0, True), (1.02, True), (0.96, False), (model(0, 0.35) / model(0, VDD / 2), False)])
+def test_cal_must_select_vmid(ratio, good):
+    bands, _ = band_curves()
+    calibrated = model(0, VDD / 2) * ratio
+    if good:
+        vco.check_cal(bands, calibrated)
+    else:
+        with pytest.raises(MeasureError):
+            vco.check_cal(bands, calibrated)
 
 
 def test_supply_from_environment_or_log(monkeypatch):
@@ -193,8 +209,14 @@ def run_main(folder, vdd="1.2"):
     return subprocess.run([sys.executable, "-m", "measure.vco"], cwd=root, env=environment, capture_output=True, text=True)
 
 
+def write_run(folder, cal=1.0, per_cycle=64, high=True):
+    write_table(folder / vco.TABLE, segments_table(full_segments(cal), per_cycle))
+    if high:
+        write_table(folder / vco.HIGH_TABLE, segments_table([(0, VDD, model(0, VDD), 14e-9)], per_cycle))
+
+
 def test_main_end_to_end(tmp_path):
-    write_table(tmp_path / vco.TABLE, segments_table(full_segments()))
+    write_run(tmp_path)
     done = run_main(tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
@@ -203,14 +225,24 @@ def test_main_end_to_end(tmp_path):
     assert float(figures["fmin_ghz"]) == pytest.approx(model(31, 0.35) / 1e9, rel=2e-3)
     assert float(figures["kvco_per_v"]) == pytest.approx(GAIN, rel=0.02)
     assert float(figures["overlap_pct"]) == pytest.approx(expected_overlap(0), rel=0.02)
+    assert float(figures["fhigh_ghz"]) == pytest.approx(model(0, VDD) / 1e9, rel=2e-3)
 
 
-def test_main_fails_without_table_or_supply(tmp_path):
+def test_main_fails_without_tables_or_supply(tmp_path):
     assert run_main(tmp_path).returncode != 0
-    write_table(tmp_path / vco.TABLE, segments_table(full_segments()))
+    write_run(tmp_path, high=False)
+    assert run_main(tmp_path).returncode != 0
+    write_run(tmp_path)
     assert run_main(tmp_path, vdd=None).returncode != 0
 
 
+def test_main_fails_when_cal_follows_vctrl(tmp_path):
+    write_run(tmp_path, cal=model(0, 0.35) / model(0, VDD / 2))
+    done = run_main(tmp_path)
+    assert done.returncode != 0
+    assert "cal" in done.stderr
+
+
 def test_main_fails_on_coarse_time_steps(tmp_path):
-    write_table(tmp_path / vco.TABLE, segments_table(full_segments(), per_cycle=30))
+    write_run(tmp_path, per_cycle=30)
     assert run_main(tmp_path).returncode != 0
