@@ -59,12 +59,14 @@ First review
      - The transistor loop was budgeted at its 20 ps step cap. Overlapping edges make the average step 5 to 10 ps, so a corner run may exceed 30 minutes.
      - moderate
      - Measure the steps and CPU time of a 100 ns slice at each corner first, keep the whole loop at the typical corner, and use the two-run form where a corner exceeds 30 minutes.
-     - Loop bench: ``loop.slice_steps`` and ``loop.slice_cpu_s`` at every corner, recorded in the loop cost section of the datasheet.
+     - Loop bench: ``loop.slice_steps`` and ``loop.slice_cpu_s`` at every corner, recorded in the Simulation cost section of the datasheet.
    * - DR-10
      - During a search at the fast corner mon_clk reaches 158 to 230 MHz, above the monitor's 137.5 MHz.
      - moderate
      - The search counter is timed at the ring's highest frequency divided by 8 with the fast library.
      - Mondiv bench at the ring's highest frequency (``mondiv.div8_ok_fhigh``). Pending: flow slack at the fast library (``flow``).
+
+The benches have moved one figure that DR-5 and DR-10 rest on. The schematic ring reaches 2.02 GHz at the typical corner and 2.53 GHz at the fast corner in band 0 with vctrl at vdd (divider bench), against the 1.5 to 2 GHz assumed in the plan. Both dividers divide correctly there, but mon_clk then reaches about 317 MHz during a search, so the search counter must be timed at that frequency, not at 230 MHz, when the logic goes through the flow. The flow row stays pending with this figure.
 
 Second review
 -------------

@@ -109,4 +109,4 @@ Loop bench
 ----------
 
 A long dn pulse before the first reference edge
-   The first divided edge after the operating point comes before the first reference edge, and the pump then pulls vctrl down for up to a whole reference period. The loop bench finds the first divided edge in a 30 ns run with the reference held low, and starts the reference 1 ns after it, so the loop sees exactly the 1 ns phase step.
+   In the behavioural loop the first divided edge after the operating point came 19 ns before the first reference edge, and the pump pulled vctrl down for that whole time, so the loop settled from a 19 ns error instead of the intended step. The loop bench finds the first divided edge in a 30 ns run with the reference held low, and starts the reference 1 ns after it, so the loop sees exactly the 1 ns phase step.

@@ -24,9 +24,24 @@ The divider is what sets the design apart. Its TSPC 2/3 prescaler cuts the prech
 
 ## Results
 
-RESULTS_TABLE
+Figures from one run of `signoff run signoff/fanclk.toml` through `.ci/run` in a fresh clone of commit c4829a0. Every one comes from the schematic (pre-layout junction areas, estimated wire loads). Nothing is extracted yet, and the loop model is not built.
 
-The datasheet (doc/datasheet.rst) gives each figure with its corner and its run, and the design review (doc/design_review.rst) names the run that covers each review finding. Every figure that is not met yet, and every part of the specification that is not built yet, is listed in `signoff/pending`.
+| row | limit | worst over corners | where | bench |
+|---|---|---|---|---|
+| lowest frequency, slowest band at 0.35 V | at most 0.5 GHz | 0.408 GHz | fast | vco |
+| highest frequency, fastest band at vdd - 0.35 V | at least 1.0 GHz | 1.611 GHz | slow | vco |
+| least overlap of adjacent bands | at least 10% | 42.2% | slow | vco |
+| divider ratios 10 to 20 correct at 1.1 GHz | 11 | 11 | every corner | divider |
+| monitor divide-by-8 correct at 1.1 GHz | 1 | 1 | every corner | mondiv |
+| reference spur | at most -35 dBc | -69.4 dBc | fast | pump |
+| reference spur, 8 mismatch samples | at most -35 dBc | -69.6 dBc | typ | pump |
+| lock on transistors, typical corner | at most 0.1% | 0.00047% | typ | loop |
+| loop power at 1.0 GHz | at most 14 mW | 1.40 mW | typ | loop |
+| prescaler saving in divide-by-2 (stretch) | at least 30% | 41.6% | typ | prescaler |
+
+Lock at the slow and fast corners, the model's rows (relock, phase margin, monitor accuracy, agreement), the jitter estimate, the logic and its flow are not done yet and stand in `signoff/pending`.
+
+The datasheet (doc/datasheet.rst) gives every figure at each corner with its run, and the design review (doc/design_review.rst) names the run that covers each review finding. Every figure that is not met yet, and every part of the specification that is not built yet, is listed in `signoff/pending`.
 
 ## Sign-off
 
