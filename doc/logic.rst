@@ -25,7 +25,7 @@ The table holds one band for each ratio. A return to a ratio loads its band with
 Lock and loss of lock
 ---------------------
 
-Lock is asserted after 16 reference cycles in a row without late and dropped after 4 cycles in a row with late. A RATIO write or the start of a search clears lock and holds off loss-of-lock detection until lock is asserted again.
+Lock is asserted after 16 reference cycles in a row without late and dropped after 4 cycles in a row with late. The PFD updates late when each comparison ends, and in lock that is at least 0.55 ns after the rising edge of ref (fast corner, ``benches/pfd.sp``), so the lock detector samples late on the rising edge of ref. After a missing div edge, late rises when the long comparison ends, about one cycle later than the edge that went missing. A RATIO write or the start of a search clears lock and holds off loss-of-lock detection until lock is asserted again.
 
 A lock time-out of 128 reference cycles starts whenever a ratio or a band is applied with the loop closed, and when cal is released. A time-out counts as a loss of lock. A loss of lock at an unchanged ratio sets the sticky lol bit, invalidates the ratio's entry and, with auto_recal set, starts a new search. A second time-out at the same ratio raises cal_fail, holds cal high so that the ring sits at vmid, and clears busy.
 
