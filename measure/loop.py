@@ -1,6 +1,5 @@
 """Closed-loop bench: the oscillator at the corner, then the whole transistor loop at N = 20."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -253,12 +252,13 @@ def closed_loop(corner, folder, band, vctrl):
     text = waves.ngspice(deck.name, folder, minutes=90)
     table = waves.read_table(folder / "loop.txt")
     edges = waves.crossings(table["time"], table["v(xtop.div)"], vdd / 2, "rise")
+    steps, seconds = rusage(text)
     return {
         "freq_error_pct": frequency_error_pct(edges),
         "settle_us": settle_time(edges, step_at) * 1e6,
         "power_mw": mean_power(table["time"], table["i(vsup)"], vdd, LOOP_STOP - POWER_WINDOW, LOOP_STOP) * 1e3,
-        "cpu_s": rusage(text)[1],
-        "steps": rusage(text)[0],
+        "cpu_s": seconds,
+        "steps": steps,
     }, table
 
 

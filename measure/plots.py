@@ -14,11 +14,24 @@ VCO_RUN = RUN / "vco/typ"
 OUT = ROOT / "doc/plots"
 
 
-def lock_transient(path=LOOP_TABLE, out=OUT / "lock_transient.png"):
+def pyplot():
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+
+    return plt
+
+
+def save(figure, out):
+    figure.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out)
+    return out
+
+
+def lock_transient(path=LOOP_TABLE, out=OUT / "lock_transient.png"):
+    plt = pyplot()
 
     table = waves.read_table(path)
     time = table["time"]
@@ -36,17 +49,11 @@ def lock_transient(path=LOOP_TABLE, out=OUT / "lock_transient.png"):
     bottom.set_ylabel("divided frequency error (%)")
     bottom.set_xlabel("time (us)")
     top.set_title("transistor loop, N = 20, 1 ns phase step, typical corner (schematic)", fontsize=9)
-    figure.tight_layout()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out)
-    return out
+    return save(figure, out)
 
 
 def tuning_curves(folder=VCO_RUN, out=OUT / "tuning_curves.png"):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     from measure import vco
 
@@ -63,10 +70,7 @@ def tuning_curves(folder=VCO_RUN, out=OUT / "tuning_curves.png"):
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
     axis.set_title("oscillator bands 0 (top) to 31, typical corner (schematic)", fontsize=9)
-    figure.tight_layout()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out)
-    return out
+    return save(figure, out)
 
 
 def main(names):
