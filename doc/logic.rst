@@ -1,68 +1,277 @@
 Logic
 =====
 
-The logic is not built yet. This page holds the behaviour that it must have, so that the logic bench can be written against it. Every rule here is also a row of ``signoff/pending`` until the logic bench covers it.
+The logic starts the loop, searches and keeps the oscillator band of every ratio, detects lock and loss of lock, changes the ratio on request and measures the output frequency. It is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``fanclk_logic`` at the top. It runs on the 50 MHz reference, except the two counters of mon_clk (the ring divided by 8), which run on mon_clk and are read across a Gray-code crossing.
 
-The logic runs on the reference clock. The band search counter and the frequency monitor counter run on mon_clk.
+.. list-table::
+   :header-rows: 1
 
-Start-up
---------
+   * - module
+     - function
+   * - ``fanclk_logic``
+     - top: resets, instances and the output register on the falling edge of ref
+   * - ``sequencer``
+     - start-up, band table fill, closing the loop, time-out, loss of lock and ratio changes
+   * - ``band_search``
+     - successive approximation of the band, with the last bracketing pair
+   * - ``band_table``
+     - one band and a valid bit for each ratio from 10 to 20
+   * - ``lock_detector``
+     - lock and loss of lock from late
+   * - ``freq_monitor``
+     - monitor windows, MON_COUNT and freq_fault
+   * - ``registers``
+     - register port, control and status
+   * - ``clock_counter``
+     - free-running mon_clk counter read as Gray code in the reference domain
+   * - ``synchronizer``, ``reset_sync``
+     - two-flop synchroniser, and reset asserted at once and released after two clock edges
 
-After enable the sequencer turns on the bias and waits 64 reference cycles. It then searches the band of every ratio from 10 to 20 and fills the band table, which takes about 35 us. A RATIO write during the fill only stores the new ratio, and the fill is completed. The loop is then closed at the stored ratio and the sequencer waits for lock.
+Ports
+-----
 
-Band search
------------
+.. list-table::
+   :header-rows: 1
 
-The search is a 5-bit successive approximation made with cal high, so the ring runs at vmid. Each decision counts mon_clk on the search counter, after 2 cycles of settling, over 16 reference cycles for the first three decisions and 32 for the last two. The other band that brackets the target is then counted over 32 cycles, and the band whose count is nearer 4N is kept. A kept count more than one band step plus one count from 4N raises cal_fail.
+   * - port
+     - direction
+     - function
+   * - ref_clk
+     - input
+     - 50 MHz reference, the logic's clock
+   * - reset_n
+     - input
+     - asynchronous reset, active low, released through a synchroniser in each clock domain
+   * - address[3:0], write_data[7:0], write_enable, read_enable
+     - input
+     - register port, sampled on the rising edge of ref_clk
+   * - read_data[7:0]
+     - output
+     - register read data, valid from the rising edge that samples read_enable
+   * - en, cal, band[4:0], p[3:0], s, mon_en
+     - output
+     - to the analog top, each from a flop on the falling edge of ref_clk
+   * - mon_clk, late
+     - input
+     - from the analog top
 
-The analog mon_en pin is driven by the mon_en bit of CTRL ORed with search active. It is asserted before the settling cycles, so that a search never runs without mon_clk.
-
-Band table
-----------
-
-The table holds one band for each ratio. A return to a ratio loads its band without a search, and the band in use is written back whenever lock is asserted. A loss of lock that forces a new search refills the whole table, as at start-up, before the loop is closed at the programmed ratio, because drift that moved one entry has moved the others too.
-
-Lock and loss of lock
----------------------
-
-Lock is asserted after 16 reference cycles in a row without late and dropped after 4 cycles in a row with late. The PFD updates late when each comparison ends, and in lock that is at least 0.55 ns after the rising edge of ref (fast corner, ``benches/pfd.sp``), so the lock detector samples late on the rising edge of ref. After a missing div edge, late rises when the long comparison ends, about one cycle later than the edge that went missing. A RATIO write or the start of a search clears lock and holds off loss-of-lock detection until lock is asserted again.
-
-A lock time-out of 128 reference cycles starts whenever a ratio or a band is applied with the loop closed, and when cal is released. A time-out counts as a loss of lock. A loss of lock at an unchanged ratio sets the sticky lol bit, invalidates the ratio's entry and, with auto_recal set, starts a new search. A second time-out at the same ratio raises cal_fail, holds cal high so that the ring sits at vmid, and clears busy.
-
-Ratio change
-------------
-
-A RATIO write gives N. The new p, s and band are driven on the falling edge of ref, half a period away from the divider's reload in lock. A value outside 10 to 20 is refused and sets err. A write during a search, other than during the start-up fill, restarts the search for the new ratio.
-
-Frequency monitor
------------------
-
-The monitor counts mon_clk over 256 reference cycles, so the count is 32N in lock. The start and stop of the window pass through the same synchroniser, so its latency cancels. A window restarts after a RATIO write, a search or a loss of lock, and freq_fault is judged only on a window that starts and ends in lock, outside 32N plus or minus MON_TOL. Reading the low byte of MON_COUNT holds its high bits for the read of address 5.
+Every output is driven by a flop with an asynchronous reset, so all of them are known as soon as reset_n is low. After reset, en is 0, cal is 1, band is 16, p is 5, s is 0, mon_en is 0 and read_data is 0.
 
 Registers
 ---------
+
+A write is sampled on the rising edge of ref_clk with write_enable high. A read is sampled the same way and its data appear on read_data after that edge, where they stay until the next read. The reference domain leaves reset on the second rising edge after reset_n rises, and a write before that edge is lost.
 
 .. list-table::
    :header-rows: 1
 
    * - address
      - register
-     - contents
+     - access
+     - reset
+     - bits
    * - 0
      - CTRL
-     - enable, auto_recal, mon_en, flush (clears the band table)
+     - read, write
+     - 0x00
+     - 0 enable, 1 auto_recal, 2 mon_en, 3 flush (reads 0), 7:4 ignored
    * - 1
      - RATIO
-     - n[4:0], 10 to 20
+     - read, write
+     - 10
+     - 4:0 n, from 10 to 20
    * - 2
      - STATUS
-     - lock, lol (sticky, write 1 to clear), cal_fail, freq_fault, busy, err
+     - read, write 1 to clear
+     - 0x00
+     - 0 lock, 1 lol, 2 cal_fail, 3 freq_fault, 4 busy, 5 err
    * - 3
      - BAND
-     - the band in use
-   * - 4, 5
-     - MON_COUNT
-     - last monitor count, 11 bits
+     - read
+     - 16
+     - 4:0 the band driven to the oscillator
+   * - 4
+     - MON_COUNT low
+     - read
+     - 0
+     - 7:0 of the last monitor count
+   * - 5
+     - MON_COUNT high
+     - read
+     - 0
+     - 2:0 count bits 10:8
    * - 6
      - MON_TOL
-     - monitor window half-width in counts, reset value 6
+     - read, write
+     - 6
+     - 7:0 monitor window half-width in counts
+
+lock and busy follow the logic. lol, cal_fail, freq_fault and err are sticky and are cleared by writing 1 to their bit of STATUS. An event in the same cycle as the clear wins. busy is high from enable until lock, through every search and while the loop waits for lock, and low in lock, in the failed state and while enable is clear.
+
+A write of a RATIO outside 10 to 20, or to any address other than 0, 1, 2 and 6, is refused. It sets err and changes nothing else. A read of an unused address returns 0.
+
+The analog mon_en pin is the CTRL mon_en bit ORed with search active. It rises on the same falling edge as the first band of a search is driven, before the settling cycles, so that a search always has mon_clk even with the bit clear.
+
+Start-up
+--------
+
+Setting enable turns on the bias (en) and starts a wait of 64 reference cycles. The sequencer then searches the band of every ratio from 10 to 20 in turn, with cal high, and stores each in the band table. The fill takes 170 cycles a ratio, 1870 cycles in all, so the loop closes 1935 cycles (38.7 us) after enable. It closes at the ratio in RATIO, with the band from its entry, and waits for lock. A RATIO write during the fill only stores the ratio. The fill completes all eleven searches and then closes the loop at the stored ratio.
+
+Clearing enable stops whatever the sequencer is doing, turns off the bias, raises cal and clears lock. The band table is kept, and the next enable fills it again.
+
+Band search
+-----------
+
+The search is a 5-bit successive approximation made with cal high, so the ring runs at vmid. Band 0 is the fastest. Each decision drives a trial band and counts mon_clk on the search counter over a window that opens 2 reference cycles after the band is chosen (1.5 cycles after it is driven), so the ring and vmid settle first. The window is 16 cycles long for the first three decisions and 32 for the last two, and its count is compared with 2N and 4N. A count above the target means that the ring runs too fast, so the trial bit is kept and the search moves towards slower bands. The result is the slowest band whose count is above the target.
+
+The last decision counted one band of the pair that brackets the target. The search then counts the other band of the pair over 32 cycles and keeps whichever count is nearer 4N. On a tie it keeps the band of the last decision. When the last decision kept band 31, which is still too fast, band 30 is counted as the other band. A kept count further from 4N than the difference of the two counts plus one (one band step plus one count) raises cal_fail. The band is still stored and the sequence goes on.
+
+Each decision takes its window plus 4 cycles, since the count reaches the reference domain 2 cycles after the window closes. A search takes 168 cycles (3.36 us), and 170 cycles from the sequencer's request to its next step.
+
+A RATIO write during a search other than a fill restarts the search for the new ratio.
+
+Band table
+----------
+
+The table holds one band and a valid bit for each ratio. A change to a ratio with a valid entry loads its band without a search. An entry is written at the end of its search, and the band in use is written back whenever lock is asserted. A loss of lock invalidates the entry of the ratio in use. A write of 1 to CTRL flush clears every valid bit, including that of the ratio in use, whose entry is written back at the next lock.
+
+Lock and loss of lock
+---------------------
+
+Lock is asserted after 16 reference cycles in a row without late and dropped after 4 cycles in a row with late. The PFD updates late when each comparison ends, and in lock that is at least 0.55 ns after the rising edge of ref (fast corner, ``benches/pfd.sp``), so the lock detector samples late on the rising edge of ref. The sample passes a second flop before it is counted, because out of lock late can change close to that edge, so lock follows late 2 cycles later. After a missing div edge, late rises when the long comparison ends, about one cycle later than the edge that went missing.
+
+A RATIO write or the start of a search clears lock and holds off loss-of-lock detection until lock is asserted again. Only a drop of an asserted lock, or a time-out, counts as a loss of lock.
+
+A lock time-out of 128 reference cycles starts whenever a ratio or a band is applied with the loop closed, and when cal is released. If lock is not asserted within it, that counts as a loss of lock. A loss of lock at an unchanged ratio sets the sticky lol bit and invalidates the ratio's entry. With auto_recal set it starts a refill: all eleven entries are searched again, as at start-up, and the loop then closes at the ratio in RATIO, because drift that moved one entry has moved the others too. With auto_recal clear the loop stays closed with the same band, and a new time-out starts.
+
+A second time-out at the same ratio raises cal_fail, holds cal high so that the ring sits at vmid, and clears busy. The count of time-outs is cleared when lock is asserted, when a RATIO write is accepted and at enable. The failed state is left by a RATIO write, which applies the new ratio, or by clearing enable.
+
+Ratio change
+------------
+
+A RATIO write with the loop closed applies the new ratio at once. p and s are n[4:1] and n[0]. When the new ratio has a valid entry, its band is loaded and the loop stays closed. Otherwise cal rises and the band is searched first. The new p, s and band are driven on the falling edge of ref, half a period away from the divider's reload in lock. Every other output to the analog top changes on that edge too.
+
+Frequency monitor
+-----------------
+
+The monitor counts mon_clk over windows of 256 reference cycles, so the count is 32N in lock and one count is 0.31% at 0.5 GHz. It runs while the CTRL mon_en bit is set and the loop is closed. Windows follow each other without a gap, and each window's end sample is the next one's start sample. Both samples are taken from the same synchronised Gray count, so the synchroniser's latency cancels. A window restarts after a RATIO write, after a search and after a loss of lock, and a window cut short reports nothing.
+
+Every complete window updates MON_COUNT. freq_fault is judged only on a window that starts and ends in lock, and is set when the count lies outside 32N plus or minus MON_TOL.
+
+MON_COUNT is read in two bytes. Reading the low byte (address 4) holds the high bits for the next read of address 5, and reading the high byte first holds the low byte for the next read of address 4, so both orders return one count even when a window ends between the two reads.
+
+Clock domains
+-------------
+
+Each mon_clk counter is a binary counter with a registered Gray copy, which passes a two-flop synchroniser into the reference domain and is converted back to binary there. The search counter has 9 bits and wraps at 512 counts in a 32-cycle window (a ring above 6.4 GHz), and the monitor counter has 11 bits and wraps at 2048 counts in a window (above 3.2 GHz). The Gray bus needs a skew below one mon_clk period between its bits rather than a single-cycle path. The mon_clk flops must meet timing at the ring's highest frequency over 8, 317 MHz for the schematic ring at the fast corner, because mon_clk runs there during a search. The falling-edge output register sees half-period paths from the rising-edge logic.
+
+mon_clk has its own reset synchroniser, so the counters leave reset on mon_clk edges, and hold their reset state while mon_clk is stopped.
+
+Testbench
+---------
+
+The logic bench, ``tb/logic_bench.sv``, closes the loop around the real-number model of the Loop model chapter, with its nominal parameters, through ``tb/system.sv``. ``system`` joins ``fanclk_logic`` to ``fanclk_model``, runs a 50 MHz reference and asserts reset at time zero, and offers tasks for register writes and reads, reset, the ring's scale and waiting for lock. It also gives the logic its own copies of mon_clk and late (``core_mon_clk``, ``core_late``), which a bench may force without reaching the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - task of ``system``
+     - action
+   * - ``write_register(address, value)``
+     - one write on the register port, from falling edge to falling edge
+   * - ``read_register(address, value)``
+     - one read, returning read_data
+   * - ``read_mon_count(count)``
+     - MON_COUNT, low byte first
+   * - ``apply_reset()``
+     - reset for four cycles, returning once the logic accepts writes; the model keeps its state
+   * - ``set_scale(value)``
+     - the model's ``vco.scale``
+   * - ``wait_cycles(cycles)``
+     - rising edges of ref_clk
+   * - ``wait_lock(most, cycles)``
+     - cycles until lock is asserted, or -1 after most cycles; a lock held from before a write counts once it has dropped
+
+The tasks drive the port from one process at a time.
+
+``python3 -m measure.logic`` compiles the logic, the model and the bench with Icarus, runs them and prints ``failures``, ``cases`` and ``x_outputs``, with ``cpu_s``. It exits non-zero when Icarus is missing, the compile or the run fails or runs past its time limit, or a case line is missing, repeated or unparsed. A case that fails stays in its place and is printed as a miss. An ERROR line from the model's own checks fails the case in progress.
+
+Each case checks its result with assertions, and a few rules are checked in every case: p, s and band change only on the falling edge of ref, no output is unknown after reset, cal and mon_en are high while a search runs, and busy is low in lock. A case that needs a locked loop takes over the loop that the previous case left, when that case passed and left it locked at the nominal ring speed with the entry it needs, and otherwise starts from reset and a cold start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what it checks
+     - review finding
+   * - reset
+     - outputs known from the assertion of reset, with late and mon_clk unknown, and after its release; their reset values; the count of unknown output bits is ``x_outputs``
+     -
+   * - cold_start
+     - bias wait of 64 cycles, eleven searches for ratios 10 to 20 in order, every entry valid and each no slower than the one below it, lock at 16 within the time-out, BAND equal to entry 16, clk_out at 16 times the reference
+     - DR-2
+   * - relock_auto_recal, relock_manual
+     - steps 16, 20, 16, 20, then 10 and 20, with auto_recal set and clear: lock within the time-out, no search, no loss of lock, lol clear, BAND from the table, clk_out at the new ratio; late must stay high for at least 4 cycles in a row during the steps (22 to 25 with the nominal model on the steps through 10), so that the hold-off is exercised
+     - DR-1
+   * - mon_count_read
+     - MON_COUNT read low byte first and high byte first across a window update, at N = 16 with the monitor's input moved 0.2% either side of 512 counts in turn; freq_fault clear inside the tolerance and set with a tolerance of 0, then cleared
+     - DR-7
+   * - mon_step
+     - a step from 16 to 20 in the middle of a window: no freq_fault, the window restarted, the same relock time as without the monitor, MON_COUNT of 640
+     - DR-8
+   * - refused_writes
+     - RATIO 9, 21 and 255, writes to BAND, MON_COUNT and addresses 7 and 15: err set and cleared by writing 1, no other register or output changed; RATIO 10 and 20 accepted
+     -
+   * - stale_entry
+     - a step to 20 whose entry holds band 31: time-out after 128 cycles, lol, a refill and lock with another band
+     - SR-1
+   * - refill_on_recal
+     - the ring slowed to 0.75 of its speed in lock: lol, eleven searches in order, no entry slower than before, entry 16 faster, lock at 16
+     - SR-2
+   * - flushed_search
+     - 10 to 20 after a flush: exactly one search, for 20, only entry 20 valid, lock
+     - DR-2
+   * - search_clock
+     - a search with the CTRL mon_en bit clear: the mon_en pin high from the search's start, mon_clk running when the first window opens, lock, no cal_fail, the pin low after the search
+     - SR-4
+   * - write_mid_search
+     - a RATIO write of 12 at the third decision of a search for 20: the search restarts for 12, lock at 12, entry 20 left invalid
+     - DR-5
+   * - write_during_fill
+     - a RATIO write of 12 about 10 us into the fill: stored, the fill goes on through all eleven ratios, the loop closes and locks at 12
+     - SR-3
+   * - unreachable_auto_recal, unreachable_manual
+     - a ring at 0.4 of its speed, ratio 20: with auto_recal, fill, time-out, refill and a second time-out; without it, two time-outs; then cal_fail, cal held, busy and lock low for 300 cycles with no search; a write of 10 then locks
+     - DR-5
+   * - nearer_band
+     - over every search in the run, the kept band is the one whose count the bench itself took nearer 4N, at least one search kept the other band of the pair
+     - DR-3
+
+Results
+-------
+
+These figures come from one run of ``signoff sim signoff/fanclk.toml logic --corner typ`` on the logic and the loop model with its nominal parameters, so they are model figures and not those of any transistor corner. Relock times run from the RATIO write to the assertion of lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - failures
+     - 0
+   * - cases
+     - 16
+   * - x_outputs
+     - 0
+   * - CPU time of the bench
+     - 97 s
+   * - enable to the loop closing at 16
+     - 1935 cycles (38.7 us)
+   * - relock from the table, 16 to 20 and 20 to 16
+     - 24 cycles (0.48 us)
+   * - relock from the table, 10 to 20
+     - 49 cycles (0.98 us)
+   * - relock 10 to 20 with a search for a flushed entry
+     - 198 cycles (3.96 us)
+
+The bench's planted fault, ``tests/faults/search_wrong_way.patch``, makes the search compare the wrong way, and is caught by the ``logic_bench`` row.

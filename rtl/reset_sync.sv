@@ -1,0 +1,16 @@
+`timescale 1ns / 1ps
+
+// asserts at once, releases on the second clock edge
+module reset_sync (
+    input  logic clock,
+    input  logic reset_n,
+    output logic synced_reset_n
+);
+
+    logic stage;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) {synced_reset_n, stage} <= 2'b00;
+        else {synced_reset_n, stage} <= {stage, 1'b1};
+
+endmodule
