@@ -1,0 +1,240 @@
+Loop model
+==========
+
+The loop model is a set of real-number SystemVerilog block models in ``model/``, one module a file, that Icarus runs with ``iverilog -g2012``. It stands in for the analog top around the real logic, for cold start, band search, relock and the monitor, and it runs from parameters fitted to the transistor blocks at the corner being judged. The time unit is 1 ns with a resolution of 1 fs.
+
+Top
+---
+
+``fanclk_model`` has the ports of the analog top ``fanclk`` less its supplies, in the same order. ``ref`` is a keyword of SystemVerilog, so that port is named ``ref_clk``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - model
+   * - ref_clk
+     - input
+     - reference clock at the PFD
+   * - en
+     - input
+     - bias enable; while it is low the ring stops and the pump is off
+   * - cal
+     - input
+     - pump off, vctrl pulled to vmid, ring run at vmid, clk_out held low
+   * - band[4:0]
+     - input
+     - band code, 0 the fastest
+   * - p[3:0], s
+     - input
+     - divider ratio N = 2P + S, loaded at each divided edge
+   * - mon_en
+     - input
+     - enables the divide-by-8
+   * - clk_out
+     - output
+     - ring edges while cal is low, switched only while the ring is low, so no runt pulse
+   * - mon_clk
+     - output
+     - ring divided by 8
+   * - late
+     - output
+     - late flag of the PFD
+
+The instances are ``pfd`` (``fanclk_pfd``), ``pump`` (``fanclk_pump``, pump and filter), ``vco`` (``fanclk_vco``), ``divider`` (``fanclk_divider``) and ``mondiv`` (``fanclk_mondiv``). A testbench may read and set these names hierarchically:
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - use
+   * - ``fanclk_model.vctrl``
+     - control voltage in volts, refreshed at every pump event and every 1 ns
+   * - ``fanclk_model.vco.scale``
+     - real, 1.0 by default, multiplies the ring frequency from the moment it is written
+   * - ``fanclk_model.pump.preset(v)``
+     - task that sets vctrl and the voltage on C1 to v
+   * - ``fanclk_model.ring``, ``fanclk_model.div``
+     - ring output (clk_int) and divided clock at the PFD
+   * - ``fanclk_model.vco.edges``
+     - count of ring edges, rising and falling
+
+Parameters
+----------
+
+Every block reads its parameters from an instance of ``fanclk_params``, which includes one parameter file. A testbench selects a fitted file with ``-DFANCLK_PARAMS='"path"'`` on the iverilog command line, and must give ``-I model``. Without the define, ``model/fanclk_nominal.svh`` is read, which holds the first-cut design values and serves the logic bench. A missing file stops the compilation.
+
+The file is a list of SystemVerilog declarations with initial values, in SI units, in the order below. Its first line names its generator, ``measure/fit.py``, and the corner. The table sizes are fixed: 32 bands, 9 oscillator levels and 25 pump levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - declaration
+     - contents
+   * - ``string corner``
+     - corner name, or ``nominal``
+   * - ``real vdd``, ``real vmid``
+     - supply, and the bias generator's vmid
+   * - ``real window_low``, ``real window_high``
+     - control window, 0.35 V to vdd - 0.35 V
+   * - ``real osc_v [0:8]``
+     - oscillator levels: 0.1 V, seven levels evenly across the window, vdd - 0.1 V
+   * - ``real osc_hz [0:31][0:8]``
+     - clk_int frequency of each band at each level, Hz
+   * - ``real pump_v [0:24]``
+     - pump levels, 0 to vdd
+   * - ``real pump_up_a [0:24]``, ``real pump_dn_a [0:24]``
+     - up and dn current magnitudes, A
+   * - ``real cal_ohm``
+     - resistance that holds vctrl at vmid while cal is high
+   * - ``real r_ohm``, ``real c1_f``, ``real c2_f``
+     - filter resistor, integrating and ripple capacitors
+   * - ``real c_load_f``
+     - further capacitance on vctrl: pump output, oscillator input and wiring
+   * - ``real pfd_delay_s``
+     - input edge to up or dn
+   * - ``real pfd_reset_s``
+     - up and dn pulse width at zero phase error
+   * - ``real late_up_s``, ``real late_dn_s``
+     - phase error above which late is set, with up or with dn leading
+   * - ``real divider_delay_s``
+     - ring edge to divided edge
+
+PFD
+---
+
+A rising edge of ref_clk sets the up state and a rising edge of div sets the dn state, unless the state is already set. When both are set, both clear ``pfd_reset_s`` later. up and dn follow their states after ``pfd_delay_s``. When a comparison ends, late takes the value of
+
+.. math::
+
+   |t_\mathrm{ref} - t_\mathrm{div}| > t_\mathrm{late}
+
+where the two times are those of the edges that set the states, and :math:`t_\mathrm{late}` is ``late_up_s`` when ref came first and ``late_dn_s`` when div came first. late also changes ``pfd_delay_s`` after the comparison ends.
+
+Pump and filter
+---------------
+
+vctrl (:math:`v_2`) is the voltage on :math:`C_2 + C_\mathrm{load}`, and :math:`v_1` the voltage on :math:`C_1` behind :math:`R`:
+
+.. math::
+
+   (C_2 + C_\mathrm{load}) \dot v_2 = i + g (v_\mathrm{mid} - v_2) - (v_2 - v_1)/R, \qquad
+   C_1 \dot v_1 = (v_2 - v_1)/R
+
+With cal low, :math:`g = 0` and :math:`i = I_\mathrm{up}(v_2)\,\mathrm{up} - I_\mathrm{dn}(v_2)\,\mathrm{dn}`, with both currents interpolated linearly in the pump table and held at its end values beyond it. With cal high, :math:`i = 0` and :math:`g = 1/R_\mathrm{cal}`. With en low, both are zero. The currents are evaluated at every change of up, dn, cal or en, and every 50 ps while up or dn is high, and are held in between.
+
+Between events :math:`i` and :math:`g` are constant and the equations are solved exactly. With :math:`g = 0`, the charge :math:`Q = C_2' v_2 + C_1 v_1` (with :math:`C_2' = C_2 + C_\mathrm{load}`) and the difference :math:`d = v_2 - v_1` give
+
+.. math::
+
+   Q(t) = Q_0 + i t, \qquad d(t) = d_\infty + (d_0 - d_\infty) e^{-t/\tau}, \qquad
+   \tau = \frac{R C_1 C_2'}{C_1 + C_2'}, \qquad d_\infty = \frac{i \tau}{C_2'}
+
+   v_2 = \frac{Q + C_1 d}{C_1 + C_2'}, \qquad v_1 = \frac{Q - C_2' d}{C_1 + C_2'}
+
+With :math:`g > 0` both states relax to :math:`v_\infty = v_\mathrm{mid} + i/g` along the two eigenvalues :math:`\lambda_{1,2}` of the system matrix :math:`A`, and with :math:`y = (v_2, v_1) - v_\infty`
+
+.. math::
+
+   y(t) = \frac{(A - \lambda_2) y_0}{\lambda_1 - \lambda_2} e^{\lambda_1 t} + \frac{(\lambda_1 - A) y_0}{\lambda_1 - \lambda_2} e^{\lambda_2 t}
+
+In both cases vctrl takes the form :math:`a + b t + c_1 e^{-k_1 t} + c_2 e^{-k_2 t}` from the start of the segment, and these coefficients pass to the oscillator with every new segment.
+
+Oscillator
+----------
+
+The frequency of band :math:`b` is
+
+.. math::
+
+   f = s \, F_b(v), \qquad v = v_2 \text{ (cal low) or } v_\mathrm{mid} \text{ (cal high)}
+
+where :math:`F_b` is linear in :math:`v` between the levels of the band's table and beyond its ends, and :math:`s` is ``scale``. The ring toggles each time its phase advances by half a cycle:
+
+.. math::
+
+   \int_{t_k}^{t_{k+1}} f\big(v(t)\big)\, dt = \tfrac{1}{2}
+
+The integral over a span is taken as the span times :math:`f(\bar v)`, where :math:`\bar v` is the exact mean of the segment's vctrl over the span, which is exact where :math:`F_b` is linear over the values of vctrl in it. The next edge time comes from four fixed-point steps on that mean, and a change of segment, band, cal, en or scale first adds the phase gained so far and then solves for the rest of the half cycle. The phase left over at each edge is carried on, so rounding to the 1 fs resolution does not accumulate.
+
+Dividers
+--------
+
+The feedback divider counts rising ring edges. At its N-th edge the divided clock rises ``divider_delay_s`` later, and N = 2P + S is loaded from p and s at that edge, as the transistor counter loads at its reload. The divided clock falls after N/2 further edges. The monitor divider toggles mon_clk every fourth rising ring edge while mon_en is high and is cleared while it is low. mon_clk and clk_out have no delay of their own.
+
+Assertions
+----------
+
+Each block reports an unknown input while it is in use with ``$error``, and the model checks that vctrl stays within 50 mV of the rails, that up and dn are never high together for more than twice the reset delay, that the ring's phase at each edge is within 1% of a half cycle, that a loaded ratio has P from 5 to 10, and that each mon_clk period holds eight ring periods. A bench counts any ``ERROR`` line as a failure.
+
+Fit
+---
+
+``measure/fit.py`` fits every parameter from transistor runs at the corner being judged, through the corner's model header and netlist, in the decks ``benches/model_*.sp``. Each deck includes ``model_corner.spice`` (models, leaf netlist, the divider and the analog top, and ``benches/drivers.spice``) and, where it needs one, a values file with its sources and its step and stop times, both written by the script in the run folder. The runs follow one another, each with one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameters
+     - deck
+     - run
+   * - vmid, pump tables, cal_ohm
+     - ``model_pump.sp``
+     - bias and pump, vctrl forced by a source. The operating point gives vmid. dc sweeps from 0 V to vdd in 25 steps give the up and dn currents, and a sweep of 0.1 V about vmid with cal high gives cal_ohm from its slope.
+   * - r_ohm, c1_f, c2_f, c_load_f
+     - ``model_filter.sp``
+     - ac from 10 kHz to 200 MHz. The filter cell alone gives R, C1 and C2 from its admittance, which must match the fitted network within 2% at every point. The vctrl node without the filter (pump off, oscillator input, wire estimate) gives c_load_f at 10 MHz.
+   * - pfd_delay_s, pfd_reset_s, late_up_s, late_dn_s
+     - ``model_pfd.sp``
+     - PFD driving the pump, inputs through ``bench_buffer``, 20 ns comparisons. Two comparisons at zero error give the delay and the reset width. Errors of 0.5 to 2.0 ns in 0.3 ns steps on both sides bracket each late window, and a second run with five errors inside each bracket sets it to within 25 ps.
+   * - osc_hz
+     - ``model_vco.sp``
+     - bias, oscillator and output buffer with 200 fF on clk_out and 30 fF on clk_int, vctrl through 100 ohm (C2 at the ring frequency), band bits through 1 kohm. A probe run at the four corners of the band and level ranges sets each level's hold time and each run's time step (60 steps a cycle at its fastest point). Each level must give two periods within 0.5% of each other after settling, or the fit fails.
+   * - divider_delay_s
+     - ``model_divider.sp``
+     - bias, oscillator, output buffer, divider and monitor divider at ratio 20 with the ring near 1 GHz. The delay runs from a clk_int edge through the prescaler edge that it causes to the divided edge, and each divided period must hold 20 clk_int periods.
+
+Every band is measured at vmid, so the band search sees each band as measured. Bands 0, 4, 8 and so on to 28, and band 31, are measured at all nine levels. The other bands take the shape :math:`\ln F(v) - \ln F(v_\mathrm{mid})` of the two profiled bands that bracket them in :math:`\ln F(v_\mathrm{mid})`, interpolated in that quantity. One run of the fit at the typical corner with every band profiled, made on the schematic outside CI while the fit was written, agreed with the filled table within 0.5% inside the window and within 0.75% at 0.1 V. It took 164 CPU seconds against 66.
+
+Loop transfer
+-------------
+
+``measure/transfer.py`` gives the loop's transfer functions from the same parameters. The open-loop gain is
+
+.. math::
+
+   G(s) = \frac{I_\mathrm{cp}\, Z(s)\, K_\mathrm{vco}}{N s}\, e^{-s (T/2 + t_\mathrm{pfd} + t_\mathrm{div})}, \qquad
+   Z(s) = \frac{1 + s R C_1}{s (C_1 + C_2') (1 + s R C_1 C_2' / (C_1 + C_2'))}
+
+with :math:`K_\mathrm{vco}` in Hz/V, :math:`T` the reference period, :math:`I_\mathrm{cp}` the mean of the up and dn currents at vctrl, and :math:`K_\mathrm{vco} = (d \ln F_b / dv) \cdot N \cdot 50\ \mathrm{MHz}`. The phase margin at a ratio is the least over every band and over both ends of every table segment inside the control window, taken with that segment's slope, which are the extremes of :math:`K_\mathrm{vco}/f` for a table that is linear between its points. :math:`K_\mathrm{vco}/N` does not depend on N, so the margins at ratios 10 and 20 are equal. The closed-loop transfers for the noise budget are :math:`NG/(1+G)` from reference or divider phase, :math:`2\pi K_\mathrm{vco} Z / (s (1+G))` from pump current, the same with :math:`C_1 / (C_1 + C_2' + s R C_1 C_2')` in place of :math:`Z` from a voltage in series with R, and :math:`1/(1+G)` from the oscillator's own phase.
+
+Phase step
+----------
+
+``measure.model.phase_step`` runs ``model/tb_phase_step.sv`` from the transistor loop's preset: the band and ratio are applied, both filter voltages are set to the preset vctrl, the PFD and pump are idle, and the ring starts at phase zero. The reference's first edge follows the first divided edge by the phase step. The returned edge times are moved so that the first divided edge falls where the transistor loop's did. A fit with fewer than 32 bands is written with each missing band copied from its nearest fitted band, which serves a run that stays in one band.
+
+Model bench
+-----------
+
+``python3 -m measure.model`` is the bench model. It fits the blocks, writes ``fanclk_params.svh`` into its run folder, computes the phase margins, measures the ring's drift from -40 to 125 C at the band preset for 1.0 GHz with cal high (two runs of ``model_vco.sp`` with the header's temperature changed), and then runs ``model/tb_model_bench.sv`` with the logic in ``rtl/`` and ``tb/system.sv``. The testbench writes an event log, and the script computes every figure from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - case
+   * - relock_16_20_us
+     - cold start at 16 with auto_recal set, which fills all eleven entries, then the first step to 20
+   * - monitor_error_pct
+     - mon_en set, each ratio from 10 to 20 written in turn; after lock, the count of a window that starts and ends in lock is read, and compared with the ring edges over the same window
+   * - relock_10_20_us
+     - locked at 10, the table flushed, then a step to 20, which searches
+   * - dr3_failures
+     - for ratios 10 and 20, the ring scaled so that the target lies at 16 points evenly inside the step between the band at or above the target at vmid and the next slower band; each case flushes the table and writes the ratio with auto_recal clear
+   * - relock_drift_us
+     - a fresh cold start at 16, the ring's scale ramped by the measured drift in 0.2% steps every 10 reference cycles, then a step to 20; once with the drift and once with its inverse, and the worse is printed
+   * - drift_unlocked_cycles
+     - reference cycles with lock low during the worse drift ramp
+
+A relock time runs from the reference edge at which the RATIO write takes effect to the later of two moments: the end of the last divided period whose frequency is more than 0.1% from 50 MHz, and the assertion of lock. Both must hold to the end of the case, at least 1 us later, or the case has not relocked, and its figure is then the length of the case (8 us, or 12 us for relock_10_20). A dr3 case fails if it has not relocked in 8 us, or if any vctrl sample from the relock to the end of the case lies outside the control window. The monitor reads :math:`\mathrm{count} \cdot 8 \cdot 50\ \mathrm{MHz} / 256`. The bench also prints the fitted figures icp_ua (at vmid), kvco_min_per_v and kvco_max_per_v (over every band and the window, as the phase margin takes them), r_kohm, c1_pf, c2_pf, bandwidth_n10_mhz and bandwidth_n20_mhz (crossover at the band and vctrl preset for each ratio), pfd_reset_ps, late_window_ns, divider_delay_ps, drift_pct and cpu_s.

@@ -1,0 +1,426 @@
+"""Model bench: the blocks fitted at the corner, then the loop model around the logic in Icarus."""
+
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import fit as blocks
+from measure import transfer, waves
+
+REFERENCE_HZ = 50e6
+PERIOD = 1 / REFERENCE_HZ
+LOCK_PCT = 0.1
+HOLD = 1e-6
+MONITOR_CYCLES = 256
+MONITOR_DIVIDE = 8
+RATIOS = range(10, 21)
+DR3_RATIOS = (10, 20)
+DR3_POSITIONS = 16
+DRIFT_COLD, DRIFT_HOT = -40.0, 125.0
+RELOCK_RATIO = 20
+CORNER_RATIOS = (10, 20)
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ["fanclk_params.sv", "fanclk_pfd.sv", "fanclk_pump.sv", "fanclk_vco.sv", "fanclk_divider.sv",
+         "fanclk_mondiv.sv", "fanclk_model.sv"]
+
+
+# icarus
+
+def model_sources():
+    return [ROOT / "model" / name for name in MODEL]
+
+
+def compile_model(folder, params, top, sources):
+    """iverilog on the model, the given sources and the parameter file; returns the vvp file."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params = Path(params).resolve()
+    if not params.is_file():
+        raise waves.MeasureError(f"{params}: no parameter file")
+    output = folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), f'-DFANCLK_PARAMS="{params}"', "-s", top,
+               "-o", str(output), *map(str, model_sources()), *map(str, sources)]
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+    except FileNotFoundError:
+        raise waves.MeasureError("iverilog is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise waves.MeasureError("iverilog ran past 5 minutes") from None
+    (folder / f"{top}.compile.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise waves.MeasureError(f"iverilog failed on {top}: {(done.stdout + done.stderr).strip()[:400]}")
+    return output
+
+
+def run_vvp(program, folder, arguments, minutes=20):
+    """vvp on a compiled model; an ERROR line or a missing $finish fails the run."""
+    folder = Path(folder).resolve()
+    try:
+        done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise waves.MeasureError("vvp is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise waves.MeasureError(f"{Path(program).name} ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    (folder / (Path(program).stem + ".log")).write_text(text)
+    errors = [line for line in text.splitlines() if line.startswith(("ERROR", "FATAL")) or "fatal" in line.lower()]
+    if done.returncode != 0 or errors or "$finish called" not in text:
+        raise waves.MeasureError(f"{Path(program).name} failed: {errors[0] if errors else 'exit ' + str(done.returncode)}")
+    return text
+
+
+def partial_params(fit, path, title):
+    """A parameter file from a fit that may lack bands: each missing band copies its nearest fitted
+    band, which serves a run that stays in one band."""
+    fitted = sorted(fit["oscillator"])
+    whole = dict(fit)
+    whole["oscillator"] = {band: fit["oscillator"][min(fitted, key=lambda b: abs(b - band))]
+                           for band in range(blocks.BANDS)}
+    return blocks.write_params(whole, path, title)
+
+
+# phase step
+
+def events(path):
+    """Lines of an event log as (kind, words)."""
+    path = Path(path)
+    if not path.is_file():
+        raise waves.MeasureError(f"{path}: no event log")
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words:
+            found.append((words[0], words[1:]))
+    return found
+
+
+def phase_step_table(path):
+    """ref and div rising edges and vctrl samples, in seconds and volts, from tb_phase_step's log."""
+    ref, div, samples, ended = [], [], [], False
+    try:
+        for kind, words in events(path):
+            if kind == "ref":
+                ref.append(float(words[0]) * 1e-9)
+            elif kind == "div":
+                div.append(float(words[0]) * 1e-9)
+            elif kind == "vctrl":
+                samples.append((float(words[0]) * 1e-9, float(words[1])))
+            elif kind == "end":
+                ended = True
+    except (IndexError, ValueError):
+        raise waves.MeasureError(f"{path}: unparsed line") from None
+    if not ended or len(div) < 2 or not ref or not samples:
+        raise waves.MeasureError(f"{path}: the run did not finish with edges and vctrl")
+    samples = np.array(samples)
+    return np.array(ref), np.array(div), samples[:, 0], samples[:, 1]
+
+
+def phase_step(fit, folder, ratio, band, vctrl, first_div_edge, step, stop):
+    """The model from the transistor loop's preset: band, vctrl on both filter capacitors, PFD and
+    pump idle, the ring starting at phase zero, and the reference starting step after the first
+    divided edge. Times are moved so that the first divided edge falls at first_div_edge, and the
+    run ends at stop on that time axis.
+
+    Returns {"ref": ..., "div": ... (rising edges, s), "time": ..., "vctrl": ... (s, V)}."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params = partial_params(fit, folder / "fanclk_params.svh", f"phase step at corner {fit.get('corner', 'unnamed')}")
+    program = compile_model(folder, params, "tb_phase_step", [ROOT / "model" / "tb_phase_step.sv"])
+    first = ratio / blocks.frequency(fit, band, vctrl)
+    length = stop - first_div_edge + first + 2 * PERIOD
+    log = folder / "phase_step.txt"
+    run_vvp(program, folder, [f"+ratio={ratio}", f"+band={band}", f"+vctrl={vctrl:.9f}", f"+step_ns={step * 1e9:.9f}",
+                              f"+stop_ns={length * 1e9:.6f}", f"+log={log}"])
+    ref, div, sample_time, sample_v = phase_step_table(log)
+    shift = first_div_edge - div[0]
+    keep = lambda times: times[times + shift <= stop] + shift
+    inside = sample_time + shift <= stop
+    return {"ref": keep(ref), "div": keep(div), "time": sample_time[inside] + shift, "vctrl": sample_v[inside]}
+
+
+# scenario log
+
+def cases(path):
+    """Scenario log: {case: {write, ratio, div, lock, vctrl, end}} and the monitor, cold start and
+    drift lines."""
+    found, current, monitors, starts, drifted = {}, None, [], [], []
+    try:
+        for kind, words in events(path):
+            if kind == "case":
+                current = {"write": None, "ratio": None, "div": [], "lock": [], "vctrl": [], "end": None}
+                found[words[0]] = current
+            elif kind == "write" and current is not None and current["end"] is None:
+                current["write"], current["ratio"] = float(words[0]) * 1e-9, int(words[1])
+            elif kind == "div" and current is not None:
+                current["div"].append(float(words[0]) * 1e-9)
+            elif kind == "lock" and current is not None:
+                current["lock"].append((float(words[0]) * 1e-9, int(words[1])))
+            elif kind == "vctrl" and current is not None:
+                current["vctrl"].append((float(words[0]) * 1e-9, float(words[1])))
+            elif kind == "end" and current is not None:
+                current["end"] = float(words[0]) * 1e-9
+                current = None
+            elif kind == "monitor":
+                monitors.append((int(words[0]), int(words[1]), int(words[2]), float(words[3]) * 1e-9))
+            elif kind == "cold_start":
+                starts.append((float(words[0]) * 1e-9, int(words[1])))
+            elif kind == "drifted":
+                drifted.append((float(words[0]) * 1e-9, int(words[1]), int(words[2])))
+    except (IndexError, ValueError):
+        raise waves.MeasureError(f"{path}: unparsed line") from None
+    for name, case in found.items():
+        if case["write"] is None or case["end"] is None:
+            raise waves.MeasureError(f"{path}: case {name} has no write or no end")
+    return found, monitors, starts, drifted
+
+
+def lock_held_from(lock, start, initial=0):
+    """Time from which the lock flag stays asserted to the end, or None; initial is its level at start."""
+    level, since = initial, start if initial else None
+    for moment, value in sorted(lock):
+        if moment < start:
+            level, since = value, (start if value else None)
+            continue
+        if value and not level:
+            since = moment
+        elif not value:
+            since = None
+        level = value
+    return since if level else None
+
+
+def frequency_settled_from(div, start, limit=LOCK_PCT, period=PERIOD):
+    """End of the last divided period after start whose frequency is outside the limit; start if none.
+    None when the last period is outside."""
+    div = np.asarray(div, float)
+    div = div[div >= start]
+    if len(div) < 3:
+        return None
+    error = np.abs(np.diff(div) - period) / period * 100
+    outside = np.nonzero(error > limit)[0]
+    if not len(outside):
+        return float(start)
+    if outside[-1] == len(error) - 1:
+        return None
+    return float(div[outside[-1] + 1])
+
+
+def relock_time(case, hold=HOLD):
+    """Seconds from the RATIO write to frequency within 0.1% with the lock flag asserted, both held
+    to the end of the case, which must leave hold after it; None if it did not relock."""
+    start = case["write"]
+    locked = lock_held_from(case["lock"], start, initial=lock_level_before(case))
+    settled = frequency_settled_from(case["div"], start)
+    if locked is None or settled is None:
+        return None
+    moment = max(locked, settled)
+    if case["end"] - moment < hold:
+        return None
+    return moment - start
+
+
+def lock_level_before(case):
+    """Lock flag at the write: a case starts with the flag as its first event left it, or low."""
+    before = [value for moment, value in case["lock"] if moment < case["write"]]
+    return before[-1] if before else 0
+
+
+def relock_figure(case):
+    """relock time in us, or the length of the case when the loop did not relock within it."""
+    found = relock_time(case)
+    if found is None:
+        return (case["end"] - case["write"]) * 1e6, False
+    return found * 1e6, True
+
+
+def monitor_error_pct(monitors, ratios=RATIOS):
+    """Worst monitor reading against the true frequency, in percent, over every ratio.
+
+    A count of mon_clk over 256 reference cycles reads count x 8 x 50 MHz / 256; the true frequency
+    is the ring edges over the time that they span in the same window."""
+    seen = {}
+    for ratio, count, edges, span in monitors:
+        if span <= 0 or edges <= 0:
+            raise waves.MeasureError(f"ratio {ratio}: no ring edges in the monitor window")
+        reading = count * MONITOR_DIVIDE * REFERENCE_HZ / MONITOR_CYCLES
+        truth = edges / span
+        seen[ratio] = abs(reading - truth) / truth * 100
+    missing = [ratio for ratio in ratios if ratio not in seen]
+    if missing:
+        raise waves.MeasureError(f"no monitor reading at ratio {', '.join(map(str, missing))}")
+    worst = max(seen, key=seen.get)
+    return seen[worst], worst
+
+
+def vctrl_inside(case, moment, window):
+    """Every vctrl sample from moment to the end of the case lies inside the window."""
+    low, high = window
+    values = [v for t, v in case["vctrl"] if t >= moment]
+    if not values:
+        return False
+    return low <= min(values) and max(values) <= high
+
+
+def dr3_failures(found, window):
+    """Cases dr3_* that did not relock, or whose vctrl left the window after relocking."""
+    failures, names = [], sorted(name for name in found if name.startswith("dr3_"))
+    if not names:
+        raise waves.MeasureError("no dr3 case ran")
+    for name in names:
+        case = found[name]
+        moment = relock_time(case)
+        if moment is None or not vctrl_inside(case, case["write"] + moment, window):
+            failures.append(name)
+    return failures, len(names)
+
+
+def worst(values):
+    """Largest value and its index."""
+    if not values:
+        raise waves.MeasureError("nothing to pick a worst from")
+    index = max(range(len(values)), key=lambda i: values[i])
+    return values[index], index
+
+
+# plan
+
+def dr3_scales(fit, ratio, positions=DR3_POSITIONS):
+    """Scales that place the target at positions evenly inside one band step: the band at or above
+    the target at vmid, and the next slower band."""
+    target = ratio * REFERENCE_HZ
+    middle = fit["vmid"]
+    above = [band for band in sorted(fit["oscillator"]) if blocks.frequency(fit, band, middle) >= target]
+    band = max(above) if above else 0
+    if band + 1 not in fit["oscillator"]:
+        band -= 1
+    fast, slow = blocks.frequency(fit, band, middle), blocks.frequency(fit, band + 1, middle)
+    return [target / (fast ** (1 - x) * slow ** x) for x in (np.arange(positions) + 0.5) / positions]
+
+
+def plan(fit, drift):
+    lines = [f"dr3 {ratio} {scale:.9f}" for ratio in DR3_RATIOS for scale in dr3_scales(fit, ratio)]
+    lines += [f"drift {drift:.9f}", f"drift {1 / drift:.9f}"]
+    return "\n".join(lines) + "\n"
+
+
+# drift
+
+def header_at(corner, temp, folder):
+    """A copy of the corner's header at another temperature, and the corner that uses it."""
+    text = Path(corner["header"]).read_text()
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
+    if len(found) != 1:
+        raise waves.MeasureError(f"{corner['header']}: {len(found)} .temp lines, not one")
+    lines[found[0]] = f".temp {temp:g}"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"header_{temp:g}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return dict(corner, header=str(path), temp=temp)
+
+
+def ring_drift(corner, folder, band):
+    """Ring frequency at the band and vmid (cal high) at the hot end over that at the cold end."""
+    folder = Path(folder)
+    cold = blocks.ring_at_vmid(header_at(corner, DRIFT_COLD, folder / "cold"), folder / "cold", band)
+    hot = blocks.ring_at_vmid(header_at(corner, DRIFT_HOT, folder / "hot"), folder / "hot", band)
+    return hot / cold
+
+
+# bench
+
+def cpu_seconds(start):
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime - start
+
+
+def main():
+    corner = waves.corner()
+    folder = Path(corner["dir"])
+    folder.mkdir(parents=True, exist_ok=True)
+    start = cpu_seconds(0.0)
+
+    fit = blocks.fit_blocks(corner, folder / "fit")
+    stages = [("fit", cpu_seconds(start))]
+    params = blocks.write_params(fit, folder / "fanclk_params.svh",
+                                 f"fanclk model parameters at corner {corner['corner']} ({corner['process']}, "
+                                 f"{corner['vdd']:g} V, {corner['temp']:g} C)")
+    print(f"parameter file {params}", file=sys.stderr)
+
+    margins = {ratio: transfer.phase_margin(fit, ratio) for ratio in CORNER_RATIOS}
+    band_20, vctrl_20 = blocks.preset(fit, RELOCK_RATIO * REFERENCE_HZ)
+    drift = ring_drift(corner, folder / "drift", band_20)
+    stages.append(("drift", cpu_seconds(start)))
+
+    (folder / "plan.txt").write_text(plan(fit, drift))
+    program = compile_model(folder / "bench", params, "tb_model_bench",
+                            [*sorted((ROOT / "rtl").glob("*.sv")), ROOT / "tb" / "system.sv", ROOT / "model" / "tb_model_bench.sv"])
+    log = folder / "bench" / "events.txt"
+    run_vvp(program, folder / "bench", [f"+plan={folder / 'plan.txt'}", f"+log={log}"])
+    found, monitors, starts, drifted = cases(log)
+    stages.append(("icarus", cpu_seconds(start)))
+
+    relock_16_20, ok_16_20 = relock_figure(found["relock_16_20"])
+    relock_10_20, ok_10_20 = relock_figure(found["relock_10_20"])
+    monitor, monitor_ratio = monitor_error_pct(monitors)
+    failures, tried = dr3_failures(found, fit["window"])
+    drift_figures = [relock_figure(found[name]) for name in sorted(name for name in found if name.startswith("drift_"))]
+    if len(drift_figures) != 2:
+        raise waves.MeasureError(f"{len(drift_figures)} drift cases ran, not two")
+    relock_drift, drift_index = worst([value for value, _ in drift_figures])
+
+    points = transfer.operating_points(fit)
+    per_volt = [point[2] for point in points]
+    waves.report("relock_16_20_us", relock_16_20)
+    waves.report("relock_10_20_us", relock_10_20)
+    waves.report("pm_n10_deg", margins[10][0])
+    waves.report("pm_n20_deg", margins[20][0])
+    waves.report("monitor_error_pct", monitor)
+    waves.report("dr3_failures", len(failures))
+    waves.report("dr3_cases", tried)
+    waves.report("relock_drift_us", relock_drift)
+    waves.report("drift_pct", (drift - 1) * 100)
+    waves.report("drift_unlocked_cycles", max(lost for _, _, lost in drifted))
+    waves.report("icp_ua", blocks.pump_current(fit, fit["vmid"]) * 1e6)
+    waves.report("kvco_min_per_v", min(per_volt))
+    waves.report("kvco_max_per_v", max(per_volt))
+    waves.report("r_kohm", fit["r_ohm"] / 1e3)
+    waves.report("c1_pf", fit["c1_f"] * 1e12)
+    waves.report("c2_pf", fit["c2_f"] * 1e12)
+    for ratio in CORNER_RATIOS:
+        band, vctrl = blocks.preset(fit, ratio * REFERENCE_HZ)
+        waves.report(f"bandwidth_n{ratio}_mhz", transfer.bandwidth_hz(fit, ratio, band, vctrl) / 1e6)
+    waves.report("pfd_reset_ps", fit["pfd_reset_s"] * 1e12)
+    waves.report("late_window_ns", fit["late_window_s"] * 1e9)
+    waves.report("divider_delay_ps", fit["divider_delay_s"] * 1e12)
+    waves.report("cpu_s", cpu_seconds(start))
+
+    notes = [f"least margin at N = {ratio}: {m[0]:.2f} deg, band {m[1]}, vctrl {m[2]:.3f} V, crossover {m[3] / 1e6:.2f} MHz"
+             for ratio, m in margins.items()]
+    notes.append("cpu seconds at the end of " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in stages))
+    notes.append(f"monitor worst at ratio {monitor_ratio}")
+    notes.append(f"drift {DRIFT_COLD:g} to {DRIFT_HOT:g} C at band {band_20}: x{drift:.5f}; worst drift case {drift_index}")
+    if not ok_16_20 or not ok_10_20:
+        notes.append("a relock case did not relock within its run; its figure is the run's length")
+    if failures:
+        notes.append("dr3 failures: " + ", ".join(failures))
+    notes += [f"cold start locked at {t * 1e6:.2f} us after {cycles} cycles" for t, cycles in starts]
+    notes += [f"drifted ring at {t * 1e6:.2f} us, lock {held}, {lost} cycles out of lock during the drift"
+              for t, held, lost in drifted]
+    print("\n".join(notes), file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (waves.MeasureError, KeyError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,193 @@
+`timescale 1ns / 1fs
+
+// scenarios of the model bench, around the logic and the loop model in system
+//   +plan=PATH   lines "dr3 RATIO SCALE" and "drift SCALE"
+//   +log=PATH    events for measure/model.py: case, write, div, lock, vctrl, monitor, end
+// monitor lines give the ratio, the count read, and the ring edges and the time that they span over
+// the monitor's last window
+module tb_model_bench;
+  system sys ();
+
+  localparam int START_CYCLES = 4000;
+  localparam int LOCK_CYCLES = 1000;
+  localparam int SETTLE_CYCLES = 100;
+  localparam int RELOCK_CYCLES = 400;
+  localparam int SEARCH_RELOCK_CYCLES = 600;
+  localparam int WINDOW_CYCLES = 256;
+  localparam real RAMP_STEP = 0.002;
+  localparam int RAMP_CYCLES = 10;
+
+  int log;
+  bit logging = 1'b0;
+  int dr3_ratios [$];
+  real dr3_scales [$];
+  real drift_scales [$];
+
+  // ring edges, counted with the time of the last one, for the true frequency
+  longint ring_edges = 0;
+  realtime last_ring_edge = 0;
+  always @(posedge sys.model.ring) begin
+    ring_edges++;
+    last_ring_edge = $realtime;
+  end
+
+  // span of the monitor's last window, sampled where the monitor samples its count
+  longint window_edges [0:1] = '{0, 0};
+  realtime window_time [0:1] = '{0, 0};
+  always @(posedge sys.ref_clk)
+    if (sys.core.monitor.counting !== 1'b1 || sys.core.monitor.cycle == 8'd255) begin
+      window_edges[0] = window_edges[1];
+      window_time[0] = window_time[1];
+      window_edges[1] = ring_edges;
+      window_time[1] = last_ring_edge;
+    end
+
+  always @(posedge sys.model.div) if (logging) $fdisplay(log, "div %.6f", $realtime);
+  always @(sys.core.lock) if (logging) $fdisplay(log, "lock %.6f %0d", $realtime, sys.core.lock === 1'b1);
+  always @(posedge sys.ref_clk) if (logging) $fdisplay(log, "vctrl %.6f %.6f", $realtime, sys.model.vctrl);
+
+  task automatic read_plan();
+    string path, kind;
+    int file, ratio, found;
+    real value;
+    if (!$value$plusargs("plan=%s", path)) $fatal(1, "tb_model_bench needs +plan");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot read %s", path);
+    while (!$feof(file)) begin
+      found = $fscanf(file, "%s", kind);
+      if (found != 1) break;
+      if (kind == "dr3") begin
+        found = $fscanf(file, "%d %f", ratio, value);
+        if (found != 2) $fatal(1, "%s: a dr3 line needs a ratio and a scale", path);
+        dr3_ratios.push_back(ratio);
+        dr3_scales.push_back(value);
+      end else if (kind == "drift") begin
+        found = $fscanf(file, "%f", value);
+        if (found != 1) $fatal(1, "%s: a drift line needs a scale", path);
+        drift_scales.push_back(value);
+      end else
+        $fatal(1, "%s: unknown line %s", path, kind);
+    end
+    $fclose(file);
+  endtask
+
+  task automatic begin_case(input string name);
+    $fdisplay(log, "case %s", name);
+    logging = 1'b1;
+  endtask
+
+  task automatic end_case();
+    logging = 1'b0;
+    $fdisplay(log, "end %.6f", $realtime);
+  endtask
+
+  // the ratio takes effect at the rising edge inside the write cycle, half a period before it ends
+  task automatic write_ratio(input int ratio);
+    sys.write_register(sys.RATIO, 8'(ratio));
+    $fdisplay(log, "write %.6f %0d", $realtime - sys.REF_HALF_PERIOD, ratio);
+  endtask
+
+  task automatic step_and_watch(input string name, input int ratio, input int cycles);
+    begin_case(name);
+    write_ratio(ratio);
+    sys.wait_cycles(cycles);
+    end_case();
+  endtask
+
+  task automatic settle_at(input int ratio);
+    int cycles;
+    write_ratio(ratio);
+    sys.wait_lock(LOCK_CYCLES, cycles);
+    sys.wait_cycles(SETTLE_CYCLES);
+  endtask
+
+  // a fresh logic with the table filled at ratio 16
+  task automatic cold_start(input logic [7:0] control);
+    int cycles;
+    sys.apply_reset();
+    sys.write_register(sys.RATIO, 8'd16);
+    sys.write_register(sys.CTRL, control | sys.ENABLE);
+    sys.wait_lock(START_CYCLES, cycles);
+    $fdisplay(log, "cold_start %.6f %0d", $realtime, cycles);
+    sys.wait_cycles(SETTLE_CYCLES);
+  endtask
+
+  // temperature moves slowly against the loop, so the scale moves in 0.2% steps, each a phase error of
+  // about 0.1 ns; the cycles out of lock during the ramp are counted
+  int ramp_losses;
+  task automatic ramp_scale(input real target);
+    real start, step;
+    int steps;
+    ramp_losses = 0;
+    start = sys.model.vco.scale;
+    steps = $rtoi((target > start ? target - start : start - target) / RAMP_STEP) + 1;
+    for (int index = 1; index <= steps; index++) begin
+      sys.set_scale(start + (target - start) * index / steps);
+      repeat (RAMP_CYCLES) begin
+        @(posedge sys.ref_clk);
+        if (sys.core.lock !== 1'b1) ramp_losses++;
+      end
+    end
+  endtask
+
+  task automatic monitor_at(input int ratio);
+    logic [10:0] count;
+    longint edges;
+    realtime span;
+    int cycles;
+    write_ratio(ratio);
+    sys.wait_lock(LOCK_CYCLES, cycles);
+    // the window that the write restarted may straddle the relock; the next one lies in lock
+    sys.wait_cycles(2 * WINDOW_CYCLES + 8);
+    edges = window_edges[1] - window_edges[0];
+    span = window_time[1] - window_time[0];
+    sys.read_mon_count(count);
+    $fdisplay(log, "monitor %0d %0d %0d %.6f %0d", ratio, count, edges, span, cycles);
+  endtask
+
+  initial begin
+    string path;
+    if (!$value$plusargs("log=%s", path)) $fatal(1, "tb_model_bench needs +log");
+    log = $fopen(path, "w");
+    if (log == 0) $fatal(1, "cannot write %s", path);
+    read_plan();
+    $fdisplay(log, "corner %s", sys.model.pump.p.corner);
+
+    // cold start at 16 fills every entry, then the first step to 20 uses the table
+    cold_start(sys.AUTO_RECAL);
+    step_and_watch("relock_16_20", 20, RELOCK_CYCLES);
+
+    // monitor reading at every ratio, each read a window after the one that straddles the relock
+    sys.write_register(sys.CTRL, sys.ENABLE | sys.AUTO_RECAL | sys.MON_EN);
+    for (int ratio = 10; ratio <= 20; ratio++)
+      monitor_at(ratio);
+
+    // entry 20 flushed, so the step from 10 searches
+    sys.write_register(sys.CTRL, sys.ENABLE | sys.AUTO_RECAL);
+    settle_at(10);
+    sys.write_register(sys.CTRL, sys.ENABLE | sys.AUTO_RECAL | sys.FLUSH);
+    step_and_watch("relock_10_20", 20, SEARCH_RELOCK_CYCLES);
+
+    // target placed across one band step by the ring's scale, each case a flush and a search
+    for (int index = 0; index < dr3_ratios.size(); index++) begin
+      sys.write_register(sys.CTRL, sys.ENABLE | sys.FLUSH);
+      sys.set_scale(dr3_scales[index]);
+      step_and_watch($sformatf("dr3_%0d_%0d", dr3_ratios[index], index), dr3_ratios[index], RELOCK_CYCLES);
+    end
+    sys.set_scale(1.0);
+
+    // table filled, ring drifted, then a step from 16 to 20 on the drifted entries
+    foreach (drift_scales[index]) begin
+      cold_start(sys.AUTO_RECAL);
+      ramp_scale(drift_scales[index]);
+      sys.wait_cycles(SETTLE_CYCLES);
+      $fdisplay(log, "drifted %.6f %0d %0d", $realtime, sys.core.lock === 1'b1, ramp_losses);
+      step_and_watch($sformatf("drift_%0d", index), 20, RELOCK_CYCLES);
+      sys.set_scale(1.0);
+    end
+
+    $fdisplay(log, "done %.6f", $realtime);
+    $fflush(log);
+    $finish;
+  end
+endmodule

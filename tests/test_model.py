@@ -1,0 +1,273 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import fit, model, waves
+
+CASES = Path(__file__).parent / "cases"
+WINDOW = (0.35, 0.85)
+
+
+def divided(start, slow, length, slow_period=20.5e-9):
+    """Divided edges from start: slow periods of slow_period, then 20 ns periods up to length."""
+    edges, t = [], start
+    for _ in range(slow):
+        t += slow_period
+        edges.append(t)
+    while t < start + length:
+        t += model.PERIOD
+        edges.append(t)
+    return edges
+
+
+def case(lock, slow=10, length=4e-6, vctrl=0.6):
+    write = 1e-6
+    return {"write": write, "ratio": 20, "div": divided(write, slow, length), "lock": lock,
+            "vctrl": [(write + k * model.PERIOD, vctrl) for k in range(200)], "end": write + length}
+
+
+# relock arithmetic
+
+def test_relock_lock_later_than_frequency():
+    found = case([(1.02e-6, 0), (1.46e-6, 1)])
+    # ten 20.5 ns periods end 205 ns after the write; lock follows at 460 ns
+    assert model.relock_time(found) == pytest.approx(0.46e-6, rel=1e-9)
+
+
+def test_relock_frequency_later_than_lock():
+    found = case([(1.02e-6, 0), (1.1e-6, 1)], slow=30)
+    assert model.relock_time(found) == pytest.approx(30 * 20.5e-9, rel=1e-9)
+
+
+def test_relock_lock_dropped_and_regained():
+    found = case([(1.02e-6, 0), (1.3e-6, 1), (1.5e-6, 0), (2.0e-6, 1)])
+    assert model.relock_time(found) == pytest.approx(1.0e-6, rel=1e-9)
+
+
+def test_relock_lock_lost_at_end():
+    assert model.relock_time(case([(1.02e-6, 0), (1.3e-6, 1), (4.5e-6, 0)])) is None
+
+
+def test_relock_never_locked():
+    assert model.relock_time(case([(1.02e-6, 0)])) is None
+
+
+def test_relock_held_too_short():
+    assert model.relock_time(case([(1.02e-6, 0), (4.6e-6, 1)])) is None
+
+
+def test_relock_lock_held_through_the_write():
+    # a flag that never dropped counts from the write; the frequency then decides
+    found = case([(0.5e-6, 1)])
+    assert model.relock_time(found) == pytest.approx(10 * 20.5e-9, rel=1e-9)
+
+
+def test_relock_frequency_wrong_at_the_end():
+    found = case([(1.02e-6, 0), (1.3e-6, 1)])
+    found["div"][-1] += 1e-9
+    assert model.relock_time(found) is None
+
+
+def test_relock_figure_when_not_relocked():
+    value, relocked = model.relock_figure(case([(1.02e-6, 0)]))
+    assert not relocked
+    assert value == pytest.approx(4.0)
+
+
+def test_frequency_limit_is_a_tenth_of_a_percent():
+    write = 0.0
+    inside = [write + 10e-9] + list(write + 10e-9 + np.cumsum([model.PERIOD * 1.0009] * 50))
+    outside = [write + 10e-9] + list(write + 10e-9 + np.cumsum([model.PERIOD * 1.0011] * 49 + [model.PERIOD]))
+    assert model.frequency_settled_from(inside, write) == pytest.approx(write)
+    assert model.frequency_settled_from(outside, write) == pytest.approx(outside[-2])
+
+
+# monitor
+
+def test_monitor_exact_and_one_count():
+    monitors = [(ratio, 32 * ratio, 256 * ratio, 5.12e-6) for ratio in model.RATIOS]
+    assert model.monitor_error_pct(monitors)[0] == pytest.approx(0.0, abs=1e-12)
+    monitors[0] = (10, 321, 2560, 5.12e-6)
+    error, ratio = model.monitor_error_pct(monitors)
+    assert ratio == 10
+    assert error == pytest.approx(100 / 320, rel=1e-9)
+
+
+@pytest.mark.parametrize("place", [0, -1])
+def test_monitor_worst_in_either_order(place):
+    monitors = [(ratio, 32 * ratio, 256 * ratio, 5.12e-6) for ratio in model.RATIOS]
+    big = monitors[place][0]
+    monitors[place] = (big, 32 * big - 1, 256 * big, 5.12e-6)
+    small = monitors[5][0]
+    monitors[5] = (small, 32 * small, 256 * small + 1, 5.12e-6)
+    error, ratio = model.monitor_error_pct(monitors)
+    assert ratio == big
+    assert error == pytest.approx(100 / (32 * big), rel=1e-9)
+
+
+def test_monitor_true_frequency_from_edges():
+    # the ring 0.2% fast reads 0.2% low against its own frequency
+    monitors = [(ratio, 32 * ratio, 256 * ratio, 5.12e-6) for ratio in model.RATIOS]
+    monitors[3] = (13, 416, round(3328 * 1.002), 5.12e-6)
+    error, ratio = model.monitor_error_pct(monitors)
+    assert ratio == 13
+    assert error == pytest.approx((1 - 3328 / round(3328 * 1.002)) * 100, rel=1e-6)
+
+
+def test_monitor_missing_ratio():
+    with pytest.raises(waves.MeasureError):
+        model.monitor_error_pct([(ratio, 32 * ratio, 256 * ratio, 5.12e-6) for ratio in range(10, 20)])
+
+
+def test_monitor_empty_window():
+    monitors = [(ratio, 32 * ratio, 256 * ratio, 5.12e-6) for ratio in model.RATIOS]
+    monitors[2] = (12, 384, 0, 0.0)
+    with pytest.raises(waves.MeasureError):
+        model.monitor_error_pct(monitors)
+
+
+# dr3 and worst picks
+
+def test_dr3_failures():
+    found = {
+        "dr3_10_0": case([(1.02e-6, 0), (1.46e-6, 1)]),
+        "dr3_10_1": case([(1.02e-6, 0), (1.46e-6, 1)], vctrl=0.3),
+        "dr3_20_2": case([(1.02e-6, 0)]),
+        "relock_16_20": case([(1.02e-6, 0)]),
+    }
+    failures, tried = model.dr3_failures(found, WINDOW)
+    assert tried == 3
+    assert failures == ["dr3_10_1", "dr3_20_2"]
+
+
+def test_dr3_none_ran():
+    with pytest.raises(waves.MeasureError):
+        model.dr3_failures({"relock_16_20": case([])}, WINDOW)
+
+
+@pytest.mark.parametrize("values, expected", [([0.5, 1.9, 0.7], (1.9, 1)), ([1.9, 0.5], (1.9, 0)), ([0.5, 1.9], (1.9, 1))])
+def test_worst_both_orders(values, expected):
+    assert model.worst(values) == expected
+
+
+def test_worst_empty():
+    with pytest.raises(waves.MeasureError):
+        model.worst([])
+
+
+def test_dr3_scales_span_one_step():
+    found = fit.nominal()
+    target = 20 * model.REFERENCE_HZ
+    scales = model.dr3_scales(found, 20, positions=4)
+    # the first-cut bands 6 and 7 run at 1.031 and 0.967 GHz at vmid
+    fast = fit.frequency(found, 6, found["vmid"])
+    slow = fit.frequency(found, 7, found["vmid"])
+    assert fast >= target > slow
+    placed = [np.log(target / (scale * slow)) / np.log(fast / slow) for scale in scales]
+    assert placed == pytest.approx([0.875, 0.625, 0.375, 0.125])
+
+
+# logs
+
+def events_text(tmp_path):
+    lines = ["corner nominal", "cold_start 39790.000000 1980", "case relock_16_20", "write 41810.000000 20",
+             "lock 41830.000000 0"]
+    lines += [f"div {t * 1e9:.6f}" for t in divided(41810e-9, 10, 4e-6)]
+    lines += ["lock 42270.000000 1", "vctrl 41830.000000 0.600000", "end 45810.000000",
+              "monitor 10 320 2560 5120.000000 52", "drifted 50000.000000 1 0", "done 46000.000000"]
+    path = tmp_path / "events.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_cases_parse(tmp_path):
+    found, monitors, starts, drifted = model.cases(events_text(tmp_path))
+    relock = found["relock_16_20"]
+    assert relock["ratio"] == 20
+    assert relock["write"] == pytest.approx(41.81e-6)
+    assert model.relock_time(relock) == pytest.approx(0.46e-6, rel=1e-6)
+    assert monitors == [(10, 320, 2560, pytest.approx(5.12e-6))]
+    assert starts == [(pytest.approx(39.79e-6), 1980)]
+    assert drifted == [(pytest.approx(50e-6), 1, 0)]
+
+
+@pytest.mark.parametrize("name", ["model_events_garbled.txt", "model_events_unended.txt", "missing.txt"])
+def test_cases_bad_logs(name):
+    with pytest.raises(waves.MeasureError):
+        model.cases(CASES / name)
+
+
+def test_phase_step_table():
+    ref, div, time, vctrl = model.phase_step_table(CASES / "model_phase_step.txt")
+    assert list(div) == pytest.approx([25e-9, 45.188825e-9])
+    assert list(ref) == pytest.approx([26e-9, 46e-9])
+    assert len(time) == len(vctrl) == 59
+
+
+def test_phase_step_table_unfinished(tmp_path):
+    path = tmp_path / "step.txt"
+    path.write_text("\n".join((CASES / "model_phase_step.txt").read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(waves.MeasureError):
+        model.phase_step_table(path)
+
+
+def test_header_at(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_tt\n.temp 27\n.param vdd=1.2\n")
+    corner = {"header": str(header), "temp": 27.0}
+    cold = model.header_at(corner, -40, tmp_path)
+    assert ".temp -40" in Path(cold["header"]).read_text()
+    assert cold["temp"] == -40
+    header.write_text(".lib models mos_tt\n.temp 27\n.temp 30\n")
+    with pytest.raises(waves.MeasureError):
+        model.header_at(corner, -40, tmp_path)
+
+
+# the model in icarus
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="icarus is not installed")
+
+
+@needs_icarus
+def test_phase_step_corrects_the_step(tmp_path):
+    found = fit.nominal()
+    band, vctrl = fit.preset(found, 20 * model.REFERENCE_HZ)
+    run = model.phase_step(found, tmp_path, 20, band, vctrl, 30e-9, 1e-9, 1e-6)
+    skew = run["div"][:10] - run["ref"][:10]
+    assert run["div"][0] == pytest.approx(30e-9)
+    assert skew[0] == pytest.approx(-1e-9, abs=1e-15)
+    # the divided clock leads, so dn pulls vctrl down and the lead shrinks
+    assert min(run["vctrl"][run["time"] < 100e-9]) < vctrl - 1e-3
+    assert abs(skew[5]) < 0.3e-9
+    assert run["time"][-1] <= 1e-6
+
+
+@needs_icarus
+def test_preset_in_lock_stays(tmp_path):
+    found = fit.nominal()
+    band, vctrl = fit.preset(found, 10 * model.REFERENCE_HZ)
+    run = model.phase_step(found, tmp_path, 10, band, vctrl, 0.0, 0.0, 0.5e-6)
+    # equal up and dn pulses at zero error leave vctrl and the ring at the table's frequency
+    assert np.diff(run["div"]) == pytest.approx(model.PERIOD, abs=1e-15)
+    assert run["vctrl"] == pytest.approx(vctrl, abs=1e-9)
+
+
+@needs_icarus
+def test_filter_solution_after_the_first_pulse(tmp_path):
+    found = fit.nominal()
+    band, vctrl = fit.preset(found, 20 * model.REFERENCE_HZ)
+    run = model.phase_step(found, tmp_path, 20, band, vctrl, 30e-9, 1e-9, 60e-9)
+    # dn alone runs from the first divided edge to the first reference edge at 60 uA; up and dn then
+    # overlap for the reset delay with equal currents, which adds no charge
+    begin = run["div"][0] + found["pfd_delay_s"]
+    end = run["ref"][0] + found["pfd_delay_s"]
+    c1, c2, r, current = found["c1_f"], found["c2_f"] + found["c_load_f"], found["r_ohm"], -60e-6
+    tau = r * c1 * c2 / (c1 + c2)
+    charge = (c1 + c2) * vctrl + current * (end - begin)
+    spread = current * tau / c2 * (1 - np.exp(-(end - begin) / tau))
+    pick = (run["time"] > end + 1e-9) & (run["time"] < run["div"][1])
+    for moment, value in zip(run["time"][pick], run["vctrl"][pick]):
+        expected = (charge + c1 * spread * np.exp(-(moment - end) / tau)) / (c1 + c2)
+        assert value == pytest.approx(expected, abs=2e-6)
