@@ -1,8 +1,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
+LOOP_RUNS ?= build/loop/{corner}/spec/loop/{corner}
+VCO_RUN ?= build/signoff/fanclk/spec/vco/typ
+NOISE_TABLE ?= build/signoff/fanclk/spec/noise/typ/noise_budget.txt
 
-.PHONY: all test pytest signoff loop behavioural slices plots clean
+.PHONY: all test pytest signoff loop plots clean crossings
 
 all: test
 
@@ -20,18 +23,14 @@ signoff:
 	done
 
 loop:
-	signoff sim signoff/fanclk.toml loop --corner $(CORNER) --out build/loop
+	signoff sim signoff/fanclk.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
 
-behavioural:
-	signoff sim signoff/fanclk.toml behavioural --corner $(CORNER) --out build/behavioural
-
-slices:
-	for corner in slow fast; do \
-		signoff sim signoff/fanclk.toml loop --corner $$corner --out build/slice_$$corner || exit 1; \
-	done
+crossings:
+	$(PYTHON) -m measure.crossings
 
 plots:
-	$(PYTHON) -m measure.plots
+	$(PYTHON) -m measure.plots --loop-runs '$(LOOP_RUNS)' --vco-run $(VCO_RUN)
+	$(PYTHON) -m measure.noise_plot $(NOISE_TABLE)
 
 clean:
 	rm -rf build

@@ -1,7 +1,11 @@
-"""Closed-loop bench: the oscillator at the corner, then the whole transistor loop at N = 20."""
+"""Closed-loop bench: the model's phase-step response at the corner, then the whole transistor loop at N = 20."""
 
+import importlib
+import math
 import re
+import resource
 import sys
+import traceback
 from pathlib import Path
 
 import numpy as np
@@ -9,18 +13,42 @@ import numpy as np
 from measure import waves
 
 REFERENCE_HZ = 50e6
+PERIOD = 1 / REFERENCE_HZ
 RATIO = 20
 TARGET_HZ = REFERENCE_HZ * RATIO
+BANDS = 32
+WINDOW_MARGIN = 0.35
 PHASE_STEP = 1e-9
-HOLD_CYCLES = 10
+
 LOCK_PCT = 0.1
-POWER_WINDOW = 0.5e-6
-SLICE = 100e-9
-LOOP_STOP = 2.0e-6
-STEP = 20e-12
+HOLD_PERIODS = 16
+PHASE_CYCLES = 10
+LATE_CYCLES = 16
+KICK_CYCLES = 10
+AGREEMENT_CYCLES = 40
+
+STEPS_PER_CYCLE = 50
+SEARCH_RUN = 20e-9
+OSCILLATOR_RUN = 40e-9
+PRESET_TOLERANCE = 2e-4
+PRESET_REFINEMENTS = 2
+REST_RUN = 20e-9
+START_RUN = 30e-9
+EDGE = 50e-12
+STEP_TOLERANCE = 5e-12
+PRESET_TOLERANCE_V = 1e-3
+MODEL_CYCLES = 100
+SETTLE_MARGIN = 1.5
+# keeps a slow corner's run inside the bench's minutes, about twice the agreement's cycles
+LONGEST_CYCLES = 80
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ("spice/divider.spice", "spice/fanclk.spice")
+BENCHES = ROOT / "benches"
+PARENTS = ("spice/divider.spice", "spice/fanclk.spice", "benches/drivers.spice")
+
+# the analog top's blocks in each state run, and the top's nets and ports that the run gives them
+RING_STATE = (("xbias.", "xvco.", "xbuf.", "xdiv.", "xmon."), ("ring", "clk_int", "div", "vmid", "ib_vco"), ("clk_out", "mon_clk"))
+REST_STATE = (("xpfd.", "xpump.", "xfilter."), ("up", "upb", "dn", "dnb", "vctrl", "ib_cp"), ("late",))
 
 
 def bits(value, width):
@@ -33,69 +61,54 @@ def ratio_code(ratio):
     return ratio // 2, ratio % 2
 
 
-def includes(corner):
-    lines = [f".include {corner['header']}", f".include {corner['netlist']}"]
-    return "\n".join(lines + [f".include {ROOT / path}" for path in PARENTS])
+def code_params(band, ratio=RATIO):
+    p, s = ratio_code(ratio)
+    names = [f"bit{index}" for index in range(4, -1, -1)] + [f"pbit{index}" for index in range(3, -1, -1)] + ["sbit"]
+    return dict(zip(names, bits(band, 5) + bits(p, 4) + [s]))
 
 
-def logic_sources(names, levels, vdd):
-    """Static control bits, each through 1 kohm as from a logic driver."""
-    lines = []
-    for name, level in zip(names, levels):
-        lines.append(f"v{name} {name}_src 0 {vdd * level:g}")
-        lines.append(f"r{name} {name}_src {name} 1k")
-    return lines
+def param_lines(values):
+    return [".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items())]
 
 
-def driver(name, node, vdd_node):
-    """Two kit inverters between a bench source and the input it drives."""
-    return [
-        f"xdrvp1_{name} {name}_mid {name}_raw {vdd_node} {vdd_node} sg13_lv_pmos w=4u l=0.13u",
-        f"xdrvn1_{name} {name}_mid {name}_raw 0 0 sg13_lv_nmos w=2u l=0.13u",
-        f"xdrvp2_{name} {node} {name}_mid {vdd_node} {vdd_node} sg13_lv_pmos w=4u l=0.13u",
-        f"xdrvn2_{name} {node} {name}_mid 0 0 sg13_lv_nmos w=2u l=0.13u",
-    ]
+def write_setup(corner, folder):
+    paths = [Path(corner["header"]).resolve(), Path(corner["netlist"]).resolve()] + [ROOT / path for path in PARENTS]
+    lines = ["* written by measure/loop.py for this run"] + [f".include {path}" for path in paths]
+    (Path(folder) / "loop_setup.spice").write_text("\n".join(lines) + "\n")
 
 
-def oscillator_deck(corner, band, vctrl, stop):
-    vdd = corner["vdd"]
-    p, s = ratio_code(RATIO)
-    names = ["en", "cal", "band4", "band3", "band2", "band1", "band0", "p3", "p2", "p1", "p0", "s"]
-    levels = [1, 0, *bits(band, 5), *bits(p, 4), s]
-    lines = [f"oscillator at band {band}", includes(corner), f"vsup vdd 0 {vdd:g}", f"vctl vctrl_src 0 {vctrl:g}", "rctl vctrl_src vctrl 1k"]
-    lines += logic_sources(names, levels, vdd)
-    lines += [
-        "xbias vdd 0 en ib_cp ib_vco vmid bias",
-        "xvco vdd 0 vctrl vmid cal band4 band3 band2 band1 band0 ib_vco ring vco",
-        "xbuf vdd 0 ring clk_out clk_int outbuf",
-        "xdiv vdd 0 clk_int p3 p2 p1 p0 s div divider",
-        "cclk clk_out 0 200f",
-        "cmon clk_int 0 8f",
-        "cdiv div 0 10f",
-        "* the forced ring node keeps the operating point off the ring's metastable one",
-        ".ic v(ring)=0",
-        f".tran {STEP:g} {stop:g}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata oscillator.txt v(clk_int)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def run_deck(name, folder, lines, minutes, keep=None):
+    """Write NAME_run.spice and run benches/NAME.sp in folder; keep renames its table and log so a later run leaves them."""
+    folder = Path(folder)
+    (folder / f"{name}_run.spice").write_text("* written by measure/loop.py for this run\n" + "\n".join(lines) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = waves.ngspice(str(BENCHES / f"{name}.sp"), folder, minutes=minutes)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    table = waves.read_table(folder / f"{name}.txt")
+    if keep:
+        for suffix in (".txt", ".log", "_run.spice"):
+            (folder / f"{name}{suffix}").replace(folder / f"{keep}{suffix}")
+    return table, text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def oscillator_frequency(corner, folder, band, vctrl, stop=40e-9):
-    deck = folder / "oscillator.sp"
-    deck.write_text(oscillator_deck(corner, band, vctrl, stop))
-    waves.ngspice(deck.name, folder, minutes=5)
-    table = waves.read_table(folder / "oscillator.txt")
-    return waves.frequency(table["time"], table["v(clk_int)"], corner["vdd"] / 2, start=stop / 2, least=5)
+# preset band and control voltage
+
+def oscillator_frequency(folder, band, vctrl, vdd, stop=OSCILLATOR_RUN):
+    """clk_int's frequency over the second half of a run."""
+    values = {**code_params(band), "vctrl": vctrl, "step": 1 / (STEPS_PER_CYCLE * TARGET_HZ), "stop": stop}
+    table, _, _ = run_deck("loop_oscillator", folder, param_lines(values), minutes=5)
+    frequency = waves.frequency(table["time"], table["v(clk_int)"], vdd / 2, start=stop / 2, least=5)
+    print(f"oscillator band {band}, vctrl {vctrl:.4f} V: {frequency / 1e9:.5f} GHz", flush=True)
+    return frequency
 
 
-def choose_band(measure, target, bands=32):
+def ring_state(folder, band, vctrl, vdd):
+    """The oscillator's frequency and its every node at the end of a run, the running state that the closed loop starts from."""
+    frequency = oscillator_frequency(folder, band, vctrl, vdd)
+    return frequency, top_state(waves.read_table(Path(folder) / "loop_oscillator_state.txt"), *RING_STATE)
+
+
+def choose_band(measure, target, bands=BANDS):
     """Band whose frequency at the middle of the window is nearest the target; the frequency falls with the band code."""
     low, high = 0, bands - 1
     seen = {}
@@ -115,7 +128,7 @@ def choose_band(measure, target, bands=32):
 def control_for(target, points):
     """Control voltage for the target from a straight line through two measured (voltage, frequency) points."""
     (v0, f0), (v1, f1) = points
-    if f1 == f0:
+    if f1 == f0 or v1 == v0:
         raise waves.MeasureError("the oscillator does not tune between the two points")
     slope = (f1 - f0) / (v1 - v0)
     if slope <= 0:
@@ -123,162 +136,385 @@ def control_for(target, points):
     return v0 + (target - f0) / slope
 
 
-def reference_pwl(first_edge, stop, vdd, step_at=None, step=0.0, edge=50e-12):
-    """Reference clock edges from first_edge on, every period; from step_at on, every edge is moved later by step."""
-    period = 1 / REFERENCE_HZ
+def preset(folder, vdd, measure=None):
+    """Band and vctrl for the target on the corner's own oscillator, refined by secant steps.
+
+    The band is chosen on short runs, which only rank the bands, and the control voltage on longer ones.
+    """
+    measure = measure or (lambda band, vctrl, stop=OSCILLATOR_RUN: oscillator_frequency(folder, band, vctrl, vdd, stop))
+    middle = vdd / 2
+    band, _ = choose_band(lambda code: measure(code, middle, SEARCH_RUN), TARGET_HZ)
+    seen = {band: measure(band, middle)}
+    offset = 0.1 if seen[band] < TARGET_HZ else -0.1
+    points = [(middle, seen[band]), (middle + offset, measure(band, middle + offset))]
+    for _ in range(PRESET_REFINEMENTS + 1):
+        vctrl = control_for(TARGET_HZ, points[-2:])
+        if not WINDOW_MARGIN <= vctrl <= vdd - WINDOW_MARGIN:
+            raise waves.MeasureError(f"band {band} needs vctrl {vctrl:.3f} V for {TARGET_HZ / 1e9:g} GHz, outside the control window")
+        points.append((vctrl, measure(band, vctrl)))
+        if abs(points[-1][1] / TARGET_HZ - 1) <= PRESET_TOLERANCE:
+            break
+    vctrl, frequency = min(points[2:], key=lambda point: abs(point[1] - TARGET_HZ))
+    return band, vctrl, frequency
+
+
+# preset state
+
+def top_state(table, blocks, nets, ports):
+    """Final voltages of a state run, named as the nodes of the closed loop; device-internal nodes are left out."""
+    state = {}
+    for name, values in table.items():
+        if "#" in name or name.startswith("n."):
+            continue
+        if name.startswith(blocks) or name in nets:
+            state[f"xtop.{name}"] = float(values[-1])
+        elif name in ports:
+            state[name] = float(values[-1])
+    missing = [name for name in nets if f"xtop.{name}" not in state] + [name for name in ports if name not in state]
+    missing += [block.rstrip(".") for block in blocks if not any(name.startswith("xtop." + block) for name in state)]
+    if missing:
+        raise waves.MeasureError(f"the state run holds no {' '.join(missing)}")
+    return state
+
+
+def buffer_delay(table, vdd):
+    """Delay of the reference buffer at the pfd's input, from the rest run's one edge."""
+    raw = waves.crossings(table["time"], table["v(ref_raw)"], vdd / 2, "rise")
+    buffered = waves.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+    if len(raw) != 1 or len(buffered) != 1:
+        raise waves.MeasureError(f"the rest run's reference has {len(raw)} and {len(buffered)} rising edges, not one")
+    return float(buffered[0] - raw[0])
+
+
+def rest_run(folder, vctrl, div_high, vdd):
+    values = {"vctrl": vctrl, "divlevel": int(div_high), "step": 10e-12, "stop": REST_RUN}
+    table, _, _ = run_deck("loop_preset", folder, param_lines(values), minutes=5)
+    return top_state(table, *REST_STATE), buffer_delay(waves.read_table(Path(folder) / "loop_preset_edge.txt"), vdd)
+
+
+def ic_lines(state, per_line=4):
+    items = [f"v({name})={value:.6g}" for name, value in sorted(state.items())]
+    return [".ic " + " ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
+
+
+def initial_solution(text):
+    """Node voltages of ngspice's initial transient solution, as printed in its log."""
+    match = re.search(r"Initial Transient Solution\s*\n-+\s*\n\s*Node\s+Voltage\s*\n[ \t-]+\n(.*?)(?:\n[ \t]*\n|\Z)", text, re.S)
+    if not match:
+        raise waves.MeasureError("the log holds no initial transient solution")
+    solution = {}
+    for line in match[1].splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise waves.MeasureError(f"unparsed line in the initial solution: {line!r}")
+        try:
+            solution[words[0].lower()] = float(words[1])
+        except ValueError:
+            raise waves.MeasureError(f"unparsed line in the initial solution: {line!r}") from None
+    return solution
+
+
+def check_preset(solution, state, tolerance=PRESET_TOLERANCE_V):
+    """Every preset node is in the closed loop and starts at its preset voltage."""
+    missing = sorted(name for name in state if name not in solution)
+    if missing:
+        raise waves.MeasureError(f"{len(missing)} preset nodes are not in the closed loop, such as {missing[0]}")
+    wrong = sorted(name for name in state if abs(solution[name] - state[name]) > tolerance)
+    if wrong:
+        name = wrong[0]
+        raise waves.MeasureError(f"{len(wrong)} nodes start away from their preset, such as {name} at {solution[name]:.4f} V against {state[name]:.4f} V")
+
+
+# reference
+
+def reference_source(target, delay, stop, vdd, edge=EDGE):
+    """The reference PWL, placed so that its edges reach the pfd (after the buffer's delay) at target plus whole periods."""
     points = [(0.0, 0.0)]
-    rise = first_edge
+    rise = target - delay - edge / 2
+    if rise <= 0:
+        raise waves.MeasureError(f"the first reference edge would start at {rise * 1e9:.3f} ns")
     while rise < stop:
-        shift = step if step_at is not None and rise >= step_at else 0.0
-        for time, level in ((rise + shift, 0.0), (rise + shift + edge, vdd), (rise + shift + period / 2, vdd), (rise + shift + period / 2 + edge, 0.0)):
-            if time > points[-1][0]:
-                points.append((time, level))
-        rise += period
-    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+        for time, level in ((rise, 0.0), (rise + edge, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + edge, 0.0)):
+            points.append((time, level))
+        rise += PERIOD
+    words = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    return f"vref ref_raw 0 pwl({words})"
 
 
-def loop_deck(corner, band, vctrl, reference, stop, save):
-    vdd = corner["vdd"]
-    p, s = ratio_code(RATIO)
-    names = ["en", "cal", "band4", "band3", "band2", "band1", "band0", "p3", "p2", "p1", "p0", "s", "mon_en"]
-    levels = [1, 0, *bits(band, 5), *bits(p, 4), s, 0]
-    lines = [f"closed loop at N = {RATIO}, band {band}", includes(corner), f"vsup vdd 0 {vdd:g}", f"vbench vbench 0 {vdd:g}"]
-    lines += logic_sources(names, levels, vdd)
-    lines += [f"vref ref_raw 0 pwl({reference})"] if reference else ["vref ref_raw 0 0"]
-    lines += driver("ref", "ref", "vbench")
-    lines += [
-        "xtop vdd 0 ref en cal band4 band3 band2 band1 band0 p3 p2 p1 p0 s mon_en clk_out mon_clk late fanclk",
-        "cclk clk_out 0 200f",
-        "cmon mon_clk 0 10f",
-        "clate late 0 5f",
-        f".ic v(xtop.vctrl)={vctrl:.6f} v(xtop.ring)=0",
-        f".tran {STEP:g} {stop:g}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "rusage all",
-        f"wrdata loop.txt {' '.join(save)}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def held_reference():
+    return "vref ref_raw 0 0"
 
 
-def rusage(text):
-    """Accepted time points and analysis seconds from ngspice's rusage output."""
-    steps = re.findall(r"(?m)^Accepted timepoints\s*=\s*(\d+)", text)
-    seconds = re.findall(r"(?m)^Transient analysis time\s*=\s*([\d.eE+-]+)", text)
-    if not steps or not seconds:
-        raise waves.MeasureError("ngspice printed no accepted time points or analysis time")
-    return int(steps[-1]), float(seconds[-1])
+# loop runs
+
+def loop_lines(band, vctrl, state, reference, step, stop):
+    values = {**code_params(band), "step": step, "stop": stop}
+    return param_lines(values) + [f"* preset at vctrl {vctrl:.6f} V"] + ic_lines(state) + [reference]
 
 
-def periods(edges):
-    edges = np.asarray(edges, float)
-    if len(edges) < 2:
-        raise waves.MeasureError("fewer than two divided edges")
-    return edges[1:], np.diff(edges)
+def first_edge(table, vdd):
+    edges = waves.crossings(table["time"], table["v(xtop.div)"], vdd / 2, "rise")
+    if not len(edges):
+        raise waves.MeasureError(f"the divider gave no edge in the first {START_RUN * 1e9:g} ns")
+    return float(edges[0])
 
 
-def frequency_error_pct(edges, cycles=HOLD_CYCLES, reference=REFERENCE_HZ):
-    """Largest deviation of the divided frequency from the reference over the last cycles periods."""
-    ends, lengths = periods(edges)
-    if len(lengths) < cycles:
-        raise waves.MeasureError(f"{len(lengths)} divided periods, fewer than {cycles}")
-    return float(np.max(np.abs(1 / lengths[-cycles:] - reference)) / reference * 100)
+def start_run(folder, band, vctrl, vdd, step, ring):
+    """The ring's running state, the pfd and pump at rest with div at its level there, and the first divided edge.
+
+    The loop runs with the reference held low until that edge; the preset is checked against its initial solution.
+    """
+    rest, delay = rest_run(folder, vctrl, ring["xtop.div"] > vdd / 2, vdd)
+    state = {**ring, **rest}
+    table, text, _ = run_deck("loop", folder, loop_lines(band, vctrl, state, held_reference(), step, START_RUN), minutes=20, keep="loop_start")
+    check_preset(initial_solution(text), state)
+    return state, delay, first_edge(table, vdd)
 
 
-def settle_time(edges, start, limit=LOCK_PCT, reference=REFERENCE_HZ):
-    """Time from start to the end of the last divided period whose frequency is outside the limit."""
-    ends, lengths = periods(edges)
-    error = np.abs(1 / lengths - reference) / reference * 100
-    outside = np.nonzero((error > limit) & (ends > start))[0]
-    if not len(outside):
-        return 0.0
-    if outside[-1] == len(ends) - 1:
-        raise waves.MeasureError("the divided frequency is still outside the limit at the end of the run")
-    return float(ends[outside[-1]] - start)
+# figures
+
+def rising(table, name, vdd):
+    return waves.crossings(table["time"], table[name], vdd / 2, "rise")
+
+
+def cycle_skews(reference, divided, first, end=math.inf, period=PERIOD):
+    """Reference edges from first on, and each one's skew to its nearest divided edge (reference minus divided).
+
+    A cycle with no divided edge within half a period, or two cycles on one divided edge, fails.
+    Reference edges within half a period of end are left out.
+    """
+    reference, divided = np.asarray(reference, float), np.asarray(divided, float)
+    reference = reference[(reference >= first) & (reference + period / 2 <= end)]
+    if not len(reference) or not len(divided):
+        raise waves.MeasureError("no reference or no divided edge to compare")
+    nearest = np.abs(reference[:, None] - divided[None, :]).argmin(axis=1)
+    skews = reference - divided[nearest]
+    missing = np.nonzero(np.abs(skews) >= period / 2)[0]
+    if len(missing):
+        raise waves.MeasureError(f"cycle {missing[0]} at {reference[missing[0]] * 1e6:.4f} us has no divided edge within half a period")
+    shared = np.nonzero(np.diff(nearest) == 0)[0]
+    if len(shared):
+        raise waves.MeasureError(f"cycles {shared[0]} and {shared[0] + 1} fall on one divided edge")
+    return reference, skews
+
+
+def frequency_error_pct(divided, start, limit=LOCK_PCT, hold=HOLD_PERIODS, reference=REFERENCE_HZ):
+    """Largest error of the divided periods after settling, and the settling time from start.
+
+    Settling ends with the last period outside the limit. With fewer than hold periods after it, the figure
+    is the largest error of the last hold periods, which holds that period, so a run that ends too soon fails.
+    """
+    divided = np.asarray(divided, float)
+    divided = divided[divided >= start]
+    if len(divided) < hold + 1:
+        raise waves.MeasureError(f"{len(divided) - 1} divided periods, fewer than {hold}")
+    error = np.abs(1 / np.diff(divided) / reference - 1) * 100
+    outside = np.nonzero(error > limit)[0]
+    after = outside[-1] + 1 if len(outside) else 0
+    settle = divided[after] - start
+    held = error[after:] if len(error) - after >= hold else error[-hold:]
+    return float(np.max(held)), float(settle)
+
+
+def phase_error_ps(skews, cycles=PHASE_CYCLES):
+    if len(skews) < cycles:
+        raise waves.MeasureError(f"{len(skews)} compared cycles, fewer than {cycles}")
+    return float(np.max(np.abs(skews[-cycles:]))) * 1e12
+
+
+def late_count(time, late, reference, vdd, cycles=LATE_CYCLES):
+    """Comparisons with late high among the last cycles; late is sampled on each reference rising edge after the first."""
+    samples = np.interp(np.asarray(reference, float)[1:], time, late)
+    if len(samples) < cycles:
+        raise waves.MeasureError(f"{len(samples)} late samples, fewer than {cycles}")
+    return int(np.count_nonzero(samples[-cycles:] > vdd / 2))
+
+
+def vctrl_kick_mv(time, vctrl, start, stop, step=PHASE_STEP):
+    """Peak deviation of vctrl from its value at start over [start, stop], positive when it slows the ring for a late reference."""
+    time, vctrl = np.asarray(time, float), np.asarray(vctrl, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise waves.MeasureError("the vctrl window lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    deviation = vctrl[inside] - np.interp(start, time, vctrl)
+    peak = deviation[np.argmax(np.abs(deviation))]
+    return float(-np.sign(step) * peak * 1e3)
 
 
 def mean_power(time, current, vdd, start, stop):
     """Supply power averaged over [start, stop]; current is the source current, negative while the supply delivers."""
     time, current = np.asarray(time, float), np.asarray(current, float)
     inside = (time >= start) & (time <= stop)
-    if stop <= start or np.count_nonzero(inside) < 3 or time[-1] < stop:
+    if stop <= start or np.count_nonzero(inside) < 3 or time[0] > start or time[-1] < stop:
         raise waves.MeasureError("the power window lies outside the run")
     energy = np.trapezoid(-current[inside], time[inside]) * vdd
     return float(energy / (time[inside][-1] - time[inside][0]))
 
 
-def preset(corner, folder):
-    """Band and control voltage for the target, measured on the corner's own oscillator and loads."""
-    vdd = corner["vdd"]
-    middle = vdd / 2
-    band, seen = choose_band(lambda code: oscillator_frequency(corner, folder, code, middle), TARGET_HZ)
-    offset = 0.1 if seen[band] < TARGET_HZ else -0.1
-    points = [(middle, seen[band]), (middle + offset, oscillator_frequency(corner, folder, band, middle + offset))]
-    vctrl = control_for(TARGET_HZ, points)
-    if not 0.35 <= vctrl <= vdd - 0.35:
-        raise waves.MeasureError(f"band {band} needs vctrl = {vctrl:.3f} V for {TARGET_HZ / 1e9:g} GHz, outside the control window")
-    return band, vctrl, oscillator_frequency(corner, folder, band, vctrl)
+def agreement_pct(model, transistors, step=PHASE_STEP, cycles=AGREEMENT_CYCLES):
+    """Largest difference of the per-cycle skews over the first cycles, as a share of the phase step."""
+    model, transistors = np.asarray(model, float), np.asarray(transistors, float)
+    if len(model) < cycles or len(transistors) < cycles:
+        raise waves.MeasureError(f"{len(model)} model and {len(transistors)} transistor cycles, fewer than {cycles}")
+    return float(np.max(np.abs(model[:cycles] - transistors[:cycles])) / abs(step) * 100)
 
 
-def slice_run(corner, folder, band, vctrl):
-    """The whole transistor loop for a short slice: its cost, for planning the corner runs."""
-    deck = folder / "slice.sp"
-    deck.write_text(loop_deck(corner, band, vctrl, reference_pwl(10e-9, SLICE, corner["vdd"]), SLICE, ["v(xtop.div)"]))
-    text = waves.ngspice(deck.name, folder, minutes=30)
-    return rusage(text)
+def rusage(text):
+    """Accepted time points from ngspice's rusage output."""
+    steps = re.findall(r"(?m)^Accepted timepoints\s*=\s*(\d+)", text)
+    if not steps:
+        raise waves.MeasureError("ngspice printed no accepted time points")
+    return int(steps[-1])
 
 
-def closed_loop(corner, folder, band, vctrl):
-    vdd = corner["vdd"]
+def lock_figures(table, vdd, stop):
+    """The lock figures of one run; the first divided edge opens the first comparison, and the phase step is its skew."""
+    time = table["time"]
+    reference, divided = rising(table, "v(ref)", vdd), rising(table, "v(xtop.div)", vdd)
+    if not len(divided):
+        raise waves.MeasureError("the divider gave no edge")
+    first = divided[0]
+    compared, skews = cycle_skews(reference, divided, first, end=stop)
+    if len(compared) <= max(KICK_CYCLES, LATE_CYCLES, HOLD_PERIODS):
+        raise waves.MeasureError(f"{len(compared)} compared cycles, too few for the lock figures")
+    error, settle = frequency_error_pct(divided, first)
+    figures = {
+        "step_ps": skews[0] * 1e12,
+        "freq_error_pct": error,
+        "settle_us": settle * 1e6,
+        "phase_error_ps": phase_error_ps(skews),
+        "late_count": late_count(time, table["v(late)"], compared, vdd),
+        "vctrl_kick_mv": vctrl_kick_mv(time, table["v(xtop.vctrl)"], first, compared[KICK_CYCLES]),
+        "power_mw": mean_power(time, table["i(vsup)"], vdd, compared[-1 - HOLD_PERIODS], compared[-1]) * 1e3,
+    }
+    return figures, compared, skews
 
-    # first divided edge with the reference held low, in an otherwise identical run
-    deck = folder / "start.sp"
-    deck.write_text(loop_deck(corner, band, vctrl, None, 30e-9, ["v(xtop.div)"]))
-    waves.ngspice(deck.name, folder, minutes=10)
-    start = waves.read_table(folder / "loop.txt")
-    first = waves.crossings(start["time"], start["v(xtop.div)"], vdd / 2, "rise")
-    if not len(first):
-        raise waves.MeasureError("the divider gave no edge in the first 30 ns")
 
-    # the reference lags the first divided edge by the phase step
-    step_at = first[0] + PHASE_STEP
-    deck = folder / "loop.sp"
-    deck.write_text(loop_deck(corner, band, vctrl, reference_pwl(step_at, LOOP_STOP, vdd), LOOP_STOP, ["v(xtop.div)", "v(xtop.vctrl)", "i(vsup)"]))
-    text = waves.ngspice(deck.name, folder, minutes=90)
-    table = waves.read_table(folder / "loop.txt")
-    edges = waves.crossings(table["time"], table["v(xtop.div)"], vdd / 2, "rise")
-    steps, seconds = rusage(text)
-    return {
-        "freq_error_pct": frequency_error_pct(edges),
-        "settle_us": settle_time(edges, step_at) * 1e6,
-        "power_mw": mean_power(table["time"], table["i(vsup)"], vdd, LOOP_STOP - POWER_WINDOW, LOOP_STOP) * 1e3,
-        "cpu_s": seconds,
-        "steps": steps,
-    }, table
+# model
+
+def model_response(result):
+    """The model's (reference edges, divided edges, time, vctrl), from its mapping of ref, div, time and vctrl."""
+    names = ("ref", "div", "time", "vctrl")
+    if not isinstance(result, dict):
+        raise waves.MeasureError("the model's phase step gives no mapping")
+    missing = [name for name in names if name not in result]
+    if missing:
+        raise waves.MeasureError(f"the model's phase step gives no {', '.join(missing)}")
+    reference, divided, time, vctrl = (np.asarray(result[name], float) for name in names)
+    if len(time) != len(vctrl) or len(time) < 2 or not all(np.all(np.isfinite(values)) for values in (reference, divided, time, vctrl)):
+        raise waves.MeasureError("the model's vctrl does not match its time, or a value is not finite")
+    return reference, divided, time, vctrl
+
+
+def model_bands(band, bands=BANDS):
+    """The preset band and one neighbour, since the oscillator fit needs two bands to set its hold times."""
+    return [band, band + 1] if band + 1 < bands else [band - 1, band]
+
+
+def run_model(corner, folder, band, vctrl, first):
+    fit, model = importlib.import_module("measure.fit"), importlib.import_module("measure.model")
+    folder = Path(folder) / "model"
+    folder.mkdir(exist_ok=True)
+    fitted = fit.fit_blocks(corner, folder, bands=model_bands(band))
+    stop = first + PHASE_STEP + MODEL_CYCLES * PERIOD
+    return model_response(model.phase_step(fitted, folder, RATIO, band, vctrl, first, PHASE_STEP, stop))
+
+
+def loop_stop(first, model_settle=None):
+    """End of the transistor run: the agreement's cycles, or the model's settling with margin and the hold, whichever is longer."""
+    cycles = AGREEMENT_CYCLES + 1
+    if model_settle is not None:
+        cycles = min(max(cycles, math.ceil(model_settle * SETTLE_MARGIN / PERIOD) + HOLD_PERIODS + 1), LONGEST_CYCLES)
+    return first + PHASE_STEP + (cycles + 0.5) * PERIOD
+
+
+def model_step(corner, folder, band, vctrl, first):
+    """The model's response and its settling time, or the reason why it did not run."""
+    try:
+        model = run_model(corner, folder, band, vctrl, first)
+        _, settle = frequency_error_pct(model[1], model[1][0])
+    except Exception as error:
+        where = traceback.extract_tb(error.__traceback__)[-1]
+        return None, None, f"the model did not run: {type(error).__name__} at {Path(where.filename).name}:{where.lineno}: {error}"
+    return model, settle, None
+
+
+def model_agreement(model, compared, skews, folder):
+    """agreement_pct against the transistors' skews; the model's tables are written on the transistors' time."""
+    reference, divided, time, vctrl = model
+    model_compared, model_skews = cycle_skews(reference, divided, divided[0], end=time[-1])
+    shift = compared[0] - skews[0] - divided[0]
+    write_table(Path(folder) / "model_skew.txt", ["cycle", "time", "skew"], [np.arange(len(model_skews)), model_compared + shift, model_skews])
+    write_table(Path(folder) / "model_vctrl.txt", ["time", "vctrl"], [time + shift, vctrl])
+    return agreement_pct(model_skews, skews)
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack([np.asarray(column, float) for column in columns])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main():
     corner = waves.corner()
     folder = Path(corner["dir"])
-    band, vctrl, frequency = preset(corner, folder)
+    vdd = corner["vdd"]
+    write_setup(corner, folder)
+    failures = []
+
+    # band and vctrl on the corner's own oscillator
+    band, vctrl, frequency = preset(folder, vdd)
     waves.report("preset_band", band)
     waves.report("preset_vctrl_v", vctrl)
     waves.report("preset_ghz", frequency / 1e9)
-    steps, seconds = slice_run(corner, folder, band, vctrl)
-    waves.report("slice_steps", steps)
-    waves.report("slice_cpu_s", seconds)
-    if corner["corner"] != "typ":
-        print(f"the whole loop runs at the typical corner only; {corner['corner']} gives its 100 ns slice cost")
-        return 0
-    figures, _ = closed_loop(corner, folder, band, vctrl)
+    step = 1 / (STEPS_PER_CYCLE * frequency)
+
+    # the running ring, the pfd and pump at rest, and the first divided edge
+    frequency, ring = ring_state(folder, band, vctrl, vdd)
+    waves.report("ring_ghz", frequency / 1e9)
+    state, delay, first = start_run(folder, band, vctrl, vdd, step, ring)
+    waves.report("preset_nodes", len(state))
+    waves.report("first_div_ns", first * 1e9)
+
+    # the model from the same preset and step
+    before = cpu_seconds()
+    model, model_settle, failure = model_step(corner, folder, band, vctrl, first)
+    waves.report("model_cpu_s", cpu_seconds() - before)
+    failures += [failure] if failure else []
+
+    # the whole transistor loop
+    stop = loop_stop(first, model_settle)
+    reference = reference_source(first + PHASE_STEP, delay, stop, vdd)
+    table, text, seconds = run_deck("loop", folder, loop_lines(band, vctrl, state, reference, step, stop), minutes=40)
+    check_preset(initial_solution(text), state)
+    waves.report("loop_steps", rusage(text))
+    waves.report("loop_cpu_s", seconds)
+
+    figures, compared, skews = lock_figures(table, vdd, stop)
+    if abs(figures["step_ps"] * 1e-12 - PHASE_STEP) > STEP_TOLERANCE:
+        failures.append(f"the phase step reached the pfd as {figures['step_ps']:.1f} ps")
     for name, value in figures.items():
         waves.report(name, value)
-    return 0
+    write_table(folder / "loop_skew.txt", ["cycle", "time", "skew"], [np.arange(len(skews)), compared, skews])
+    grid = np.arange(0.0, table["time"][-1], PERIOD / 80)
+    write_table(folder / "loop_vctrl.txt", ["time", "vctrl"], [grid, np.interp(grid, table["time"], table["v(xtop.vctrl)"])])
+
+    # agreement with the model
+    if model is not None:
+        try:
+            waves.report("agreement_pct", model_agreement(model, compared, skews, folder))
+        except waves.MeasureError as error:
+            failures.append(f"no agreement figure: {error}")
+
+    waves.report("bench_cpu_s", cpu_seconds())
+    for failure in failures:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -12,6 +12,9 @@ class MeasureError(RuntimeError):
     pass
 
 
+PASSIVES = ("typ", "bcs", "wcs")
+
+
 def read_table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -82,7 +85,30 @@ def corner():
         raise MeasureError("not run by signoff: no " + ", ".join("SIGNOFF_" + name.upper() for name in missing))
     found = {name: os.environ["SIGNOFF_" + name.upper()] for name in names}
     found["vdd"], found["temp"] = float(found["vdd"]), float(found["temp"])
+    found["passives"] = os.environ.get("SIGNOFF_PASSIVES")
+    if found["passives"]:
+        found["header"] = str(crossed_header(found["header"], found["passives"], found["dir"]))
     return found
+
+
+def crossed_header(header, passives, folder):
+    """A copy of the corner's model header with the resistor and capacitor sections of another corner.
+
+    Crossing rows set the parameter passives (typ, bcs or wcs) to run the devices of one corner
+    against the passives of another.
+    """
+    if passives not in PASSIVES:
+        raise MeasureError(f"passives {passives!r} is not one of {', '.join(PASSIVES)}")
+    text = Path(header).read_text()
+    for library, section in (("cornerRES.lib", "res"), ("cornerCAP.lib", "cap")):
+        pattern = rf"(?m)^(\.lib\s+\S*{re.escape(library)}\s+){section}_\w+\s*$"
+        text, count = re.subn(pattern, rf"\g<1>{section}_{passives}", text)
+        if count != 1:
+            raise MeasureError(f"{header}: {count} lines load {library}, not one")
+    path = Path(folder) / "header_crossed.spice"
+    path.write_text(text)
+    print(f"passives crossed to {passives}: {path}", flush=True)
+    return path
 
 
 def report(name, value):

@@ -67,3 +67,45 @@ def test_corner_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(waves.MeasureError):
         waves.corner()
+
+
+HEADER = """* slow
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.temp 125
+"""
+
+
+def test_crossed_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    text = waves.crossed_header(header, "bcs", tmp_path).read_text()
+    assert ".lib /kit/models/cornerRES.lib res_bcs" in text
+    assert ".lib /kit/models/cornerCAP.lib cap_bcs" in text
+    assert "mos_ss" in text and "wcs" not in text
+
+
+@pytest.mark.parametrize("passives", ["nokit", "WCS", ""])
+def test_crossed_header_bad_name(tmp_path, passives):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    with pytest.raises(waves.MeasureError):
+        waves.crossed_header(header, passives, tmp_path)
+
+
+def test_crossed_header_without_passives(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(".lib /kit/models/cornerCAP.lib cap_wcs\n", ""))
+    with pytest.raises(waves.MeasureError):
+        waves.crossed_header(header, "bcs", tmp_path)
+
+
+def test_corner_with_passives(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    for name, value in (("corner", "slow"), ("process", "ss"), ("vdd", "1.14"), ("temp", "-40"), ("header", str(header)), ("netlist", "cells.spice"), ("dir", str(tmp_path)), ("passives", "bcs")):
+        monkeypatch.setenv("SIGNOFF_" + name.upper(), value)
+    found = waves.corner()
+    assert found["passives"] == "bcs"
+    assert "res_bcs" in open(found["header"]).read()

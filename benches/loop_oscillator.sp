@@ -1,0 +1,68 @@
+* oscillator at one band and control voltage, with the analog top's bias, buffer and dividers as loads
+
+* The instances below carry the analog top's instance and node names, so that the final node voltages
+* can be preset in the closed loop under xtop.
+* Run in a run folder of measure/loop.py, which writes the two includes:
+* loop_setup.spice holds the corner's models, the cells, the divider, the analog top and the bench drivers,
+* loop_oscillator_run.spice holds .param lines for the band, ratio and vctrl bits, step and stop.
+.include loop_setup.spice
+.include loop_oscillator_run.spice
+
+vsup vdd 0 {vdd}
+
+* control inputs through a logic output resistance
+xen en 0 bench_level level={vdd}
+xcal cal 0 bench_level level=0
+xmonen mon_en 0 bench_level level=0
+xb4 band4 0 bench_level level={vdd*bit4}
+xb3 band3 0 bench_level level={vdd*bit3}
+xb2 band2 0 bench_level level={vdd*bit2}
+xb1 band1 0 bench_level level={vdd*bit1}
+xb0 band0 0 bench_level level={vdd*bit0}
+xp3 p3 0 bench_level level={vdd*pbit3}
+xp2 p2 0 bench_level level={vdd*pbit2}
+xp1 p1 0 bench_level level={vdd*pbit1}
+xp0 p0 0 bench_level level={vdd*pbit0}
+xs s 0 bench_level level={vdd*sbit}
+
+* control voltage, as the filter holds it
+vctl vctrl_src 0 {vctrl}
+rctl vctrl_src vctrl 1k
+
+* the analog top's blocks around the oscillator, with its wire loads
+xbias vdd 0 en ib_cp ib_vco vmid bias
+xvco vdd 0 vctrl vmid cal band4 band3 band2 band1 band0 ib_vco ring vco
+xbuf vdd 0 ring clk_out clk_int outbuf
+xdiv vdd 0 clk_int p3 p2 p1 p0 s div divider
+xmon vdd 0 clk_int mon_en mon_clk mondiv
+cw_vctrl vctrl 0 15f
+cw_clk_int clk_int 0 12f
+cw_div div 0 10f
+cw_vmid vmid 0 10f
+
+* loads: the tile's clock root, the logic pin, the pfd's div input
+cclk clk_out 0 200f
+cmon mon_clk 0 10f
+cpfd div 0 2f
+
+* the forced ring node keeps the operating point off the ring's metastable one
+.ic v(ring)=0
+
+.option method=trap reltol=1e-4
+.csparam step={step}
+.csparam stop={stop}
+.csparam sample={stop/8}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save all
+tran $&sample $&stop 0 $&step
+wrdata loop_oscillator.txt v(clk_int)
+* every node on a coarse time grid, whose last point is the state that the closed loop starts from
+linearize
+wrdata loop_oscillator_state.txt all
+.endc
+
+.end

@@ -1,0 +1,27 @@
+import pytest
+
+from measure import plots, waves
+
+
+def write_points(path, rows):
+    path.write_text("code vctrl frequency steps\n" + "".join(f"{code} {level} {value} 70\n" for code, level, value in rows))
+    return path
+
+
+def test_tuning_points(tmp_path):
+    path = write_points(tmp_path / "vco_points.txt", [(0, 0.85, 1.8e9), (0, 0.35, 1.4e9), (1, 0.35, 1.3e9), (1, 0.85, 1.6e9), (32, 0.6, 1.5e9)])
+    bands = plots.tuning_points(path)
+    assert sorted(bands) == [0, 1]
+    assert bands[0].tolist() == [[0.35, 1.4e9], [0.85, 1.8e9]]
+    assert bands[1][:, 1].tolist() == [1.3e9, 1.6e9]
+
+
+def test_tuning_points_one_level(tmp_path):
+    path = write_points(tmp_path / "vco_points.txt", [(0, 0.35, 1.4e9), (0, 0.85, 1.8e9), (1, 0.35, 1.3e9)])
+    with pytest.raises(waves.MeasureError):
+        plots.tuning_points(path)
+
+
+def test_tuning_points_missing(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        plots.tuning_points(tmp_path / "vco_points.txt")
