@@ -108,34 +108,6 @@ def ring_state(folder, band, vctrl, vdd):
     return frequency, top_state(waves.read_table(Path(folder) / "loop_oscillator_state.txt"), *RING_STATE)
 
 
-def choose_band(measure, target, bands=BANDS):
-    """Band whose frequency at the middle of the window is nearest the target; the frequency falls with the band code."""
-    low, high = 0, bands - 1
-    seen = {}
-    while high - low > 1:
-        middle = (low + high) // 2
-        seen[middle] = measure(middle)
-        if seen[middle] > target:
-            low = middle
-        else:
-            high = middle
-    for band in (low, high):
-        if band not in seen:
-            seen[band] = measure(band)
-    return min((low, high), key=lambda band: abs(seen[band] - target)), seen
-
-
-def control_for(target, points):
-    """Control voltage for the target from a straight line through two measured (voltage, frequency) points."""
-    (v0, f0), (v1, f1) = points
-    if f1 == f0 or v1 == v0:
-        raise waves.MeasureError("the oscillator does not tune between the two points")
-    slope = (f1 - f0) / (v1 - v0)
-    if slope <= 0:
-        raise waves.MeasureError("the oscillator's frequency falls with vctrl")
-    return v0 + (target - f0) / slope
-
-
 def preset(folder, vdd, measure=None):
     """Band and vctrl for the target on the corner's own oscillator, refined by secant steps.
 
@@ -143,12 +115,12 @@ def preset(folder, vdd, measure=None):
     """
     measure = measure or (lambda band, vctrl, stop=OSCILLATOR_RUN: oscillator_frequency(folder, band, vctrl, vdd, stop))
     middle = vdd / 2
-    band, _ = choose_band(lambda code: measure(code, middle, SEARCH_RUN), TARGET_HZ)
+    band, _ = waves.nearest_band(lambda code: measure(code, middle, SEARCH_RUN), TARGET_HZ, BANDS)
     seen = {band: measure(band, middle)}
     offset = 0.1 if seen[band] < TARGET_HZ else -0.1
     points = [(middle, seen[band]), (middle + offset, measure(band, middle + offset))]
     for _ in range(PRESET_REFINEMENTS + 1):
-        vctrl = control_for(TARGET_HZ, points[-2:])
+        vctrl = waves.control_for(TARGET_HZ, points[-2:])
         if not WINDOW_MARGIN <= vctrl <= vdd - WINDOW_MARGIN:
             raise waves.MeasureError(f"band {band} needs vctrl {vctrl:.3f} V for {TARGET_HZ / 1e9:g} GHz, outside the control window")
         points.append((vctrl, measure(band, vctrl)))

@@ -184,32 +184,6 @@ def ring_frequency(table, name, vdd, skip):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def nearest_band(frequency_of, target=TARGET_HZ, bands=BANDS):
-    """Band whose frequency is nearest the target, for a frequency that falls with the band code."""
-    low, high = 0, bands - 1
-    seen = {}
-    while high - low > 1:
-        middle = (low + high) // 2
-        seen[middle] = frequency_of(middle)
-        if seen[middle] > target:
-            low = middle
-        else:
-            high = middle
-    for band in (low, high):
-        if band not in seen:
-            seen[band] = frequency_of(band)
-    return min((low, high), key=lambda band: abs(seen[band] - target)), seen
-
-
-def control_for(target, points):
-    """vctrl for the target by a secant through the two latest (vctrl, frequency) points."""
-    (v0, f0), (v1, f1) = points[-2:]
-    slope = (f1 - f0) / (v1 - v0)
-    if not slope > 0:
-        raise waves.MeasureError(f"the ring's frequency does not rise with vctrl ({f0 / 1e9:.4f} to {f1 / 1e9:.4f} GHz)")
-    return v1 + (target - f1) / slope
-
-
 def settle_time(edges, tolerance=SETTLED, tail=10):
     """End of the last period that differs from the mean of the last tail periods by more than tolerance."""
     periods = np.diff(edges)
@@ -233,14 +207,14 @@ def find_ring(corner, folder, ring, log):
         table = ring_run(folder, ring, band, vctrl, step, cycles_stop)
         return table, ring_frequency(table, ring.names[-1], vdd, SEARCH_SKIP)
 
-    band, seen = nearest_band(lambda code: at(code, vmid, search_stop)[1])
+    band, seen = waves.nearest_band(lambda code: at(code, vmid, search_stop)[1], TARGET_HZ, BANDS)
     log("band search at vmid: " + ", ".join(f"{code}: {value / 1e9:.4f}" for code, value in sorted(seen.items())) + " GHz")
     points = [(vmid, seen[band])]
     probe = vmid + (CONTROL_PROBE if seen[band] < TARGET_HZ else -CONTROL_PROBE)
     points.append((probe, at(band, probe, search_stop)[1]))
     quiet_stop = QUIET_CYCLES / TARGET_HZ
     for _ in range(CONTROL_STEPS):
-        vctrl = control_for(TARGET_HZ, points)
+        vctrl = waves.control_for(TARGET_HZ, points[-2:])
         if not CONTROL_MARGIN <= vctrl <= vdd - CONTROL_MARGIN:
             raise waves.MeasureError(f"band {band} needs vctrl = {vctrl:.3f} V for 1.0 GHz")
         step = 1 / points[-1][1] / STEPS_PER_CYCLE

@@ -111,5 +111,33 @@ def crossed_header(header, passives, folder):
     return path
 
 
+
+def nearest_band(frequency_of, target, bands=32):
+    """Band whose frequency is nearest the target, by bisection over a frequency that falls with the band code."""
+    low, high = 0, bands - 1
+    seen = {}
+    while high - low > 1:
+        middle = (low + high) // 2
+        seen[middle] = frequency_of(middle)
+        if seen[middle] > target:
+            low = middle
+        else:
+            high = middle
+    for band in (low, high):
+        if band not in seen:
+            seen[band] = frequency_of(band)
+    return min((low, high), key=lambda band: abs(seen[band] - target)), seen
+
+
+def control_for(target, points):
+    """Control voltage for the target by a secant through two (voltage, frequency) points."""
+    (v0, f0), (v1, f1) = points
+    if f1 == f0 or v1 == v0:
+        raise MeasureError("the oscillator does not tune between the two points")
+    slope = (f1 - f0) / (v1 - v0)
+    if slope <= 0:
+        raise MeasureError(f"the oscillator's frequency falls with its control ({f0 / 1e9:.4f} to {f1 / 1e9:.4f} GHz)")
+    return v1 + (target - f1) / slope
+
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)

@@ -438,20 +438,6 @@ def test_preset_outside_the_window():
         loop.preset(None, 1.2, lambda band, vctrl, stop=None: 1.6e9 / (1 + band / 12) * (1 + 0.01 * (vctrl - 0.6)))
 
 
-def test_choose_band():
-    table = 1.6e9 / (1 + np.arange(32) / 20)
-    band, seen = loop.choose_band(lambda code: table[code], 1.0e9)
-    assert band == int(np.argmin(np.abs(table - 1.0e9)))
-    assert len(seen) <= 7
-
-
-def test_control_for():
-    assert loop.control_for(1.0e9, [(0.6, 0.95e9), (0.7, 1.0e9)]) == pytest.approx(0.7)
-    assert loop.control_for(1.0e9, [(0.7, 1.0e9), (0.6, 0.95e9)]) == pytest.approx(0.7)
-    with pytest.raises(waves.MeasureError):
-        loop.control_for(1.0e9, [(0.6, 1.05e9), (0.7, 1.0e9)])
-
-
 def test_codes():
     assert loop.ratio_code(20) == (10, 0)
     assert loop.ratio_code(11) == (5, 1)

@@ -109,3 +109,29 @@ def test_corner_with_passives(tmp_path, monkeypatch):
     found = waves.corner()
     assert found["passives"] == "bcs"
     assert "res_bcs" in open(found["header"]).read()
+
+
+@pytest.mark.parametrize("target", [1.0e9, 0.7e9, 1.37e9])
+def test_nearest_band(target):
+    table = 1.6e9 / (1 + np.arange(32) / 20)
+    band, seen = waves.nearest_band(lambda code: table[code], target)
+    assert band == int(np.argmin(np.abs(table - target)))
+    assert len(seen) <= 7
+
+
+def test_nearest_band_ends():
+    table = 1.6e9 / (1 + np.arange(32) / 20)
+    assert waves.nearest_band(lambda code: table[code], 2.0e9)[0] == 0
+    assert waves.nearest_band(lambda code: table[code], 0.1e9)[0] == 31
+
+
+def test_control_for_either_order():
+    assert waves.control_for(1.0e9, [(0.6, 0.95e9), (0.7, 1.0e9)]) == pytest.approx(0.7)
+    assert waves.control_for(1.0e9, [(0.7, 1.0e9), (0.6, 0.95e9)]) == pytest.approx(0.7)
+    assert waves.control_for(0.9e9, [(0.6, 0.95e9), (0.7, 1.0e9)]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("points", [[(0.6, 1.05e9), (0.7, 1.0e9)], [(0.6, 1.0e9), (0.7, 1.0e9)], [(0.6, 0.9e9), (0.6, 1.0e9)]])
+def test_control_for_fails_without_a_rising_slope(points):
+    with pytest.raises(waves.MeasureError):
+        waves.control_for(1.0e9, points)
