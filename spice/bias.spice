@@ -1,37 +1,54 @@
-* bias generator, beta multiplier with rppd
+* bias generator, beta multiplier with a gate-source over rppd branch
 .subckt bias vdd vss en ib_cp ib_vco vmid
 
 * enable inverter
-xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ logic only, minimum length
-xenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u         $ logic only, minimum length
+xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * beta multiplier core
-xn1 nb nb vss vss sg13_lv_nmos w=4u l=2u ng=2          $ reference diode; long for mirror output resistance
+xn1 nb nb vss vss sg13_lv_nmos w=4u l=2u ng=2          $ long for mirror output resistance
 xn2 pb nb nr vss sg13_lv_nmos w=16u l=2u ng=8          $ four times xn1, sets i*r near 0.1 v
-xr nr vss vss rppd w=1u l=37.5u b=0                    $ 9.8 kohm, 10 ua at typ; 1 um wide for matching
-xp1 pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4          $ pmos mirror diode, long for low vds sensitivity
-xp2 nb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4          $ matched to xp1
+xr nr vss vss rppd w=1u l=37.5u b=0                    $ 9.8 kohm, 10 ua at typ
+xp1 pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4          $ long for low vds sensitivity
+xp2 nb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4
 xcpb vdd pb cap_cmim w=10u l=10u                       $ 0.15 pf, holds the mirror gate against supply steps
 
 * start-up
 xs1 st enb vdd vdd sg13_lv_pmos w=0.15u l=10u          $ weak pull-up, about 0.3 ua
-xs2 st nb vss vss sg13_lv_nmos w=1u l=0.5u             $ senses the core running and releases st
-xs3 st enb vss vss sg13_lv_nmos w=0.3u l=0.13u         $ holds st low while disabled
-xs4 pb st vss vss sg13_lv_nmos w=0.5u l=0.5u           $ pulls the pmos gate down to kick the core
+xs2 st nb vss vss sg13_lv_nmos w=1u l=0.5u
+xs3 st enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs4 pb st vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* gate-source over rppd
+* The core current rises about 80% from -40 to 125 C while the starved ring at a fixed current runs
+* faster hot, so the ring is fed from this branch, whose current falls about a third over the range.
+xpc1 g pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4          $ core current into the sensing device
+xnc1 g a vss vss sg13_lv_nmos w=18u l=1u               $ near weak inversion, so its gate-source voltage falls about 0.5 mv/k
+xnc2 pc g a vss sg13_lv_nmos w=4u l=1u
+xrc a vss vss rppd w=0.5u l=45.5u b=0                  $ about 24 kohm, 10 ua at typ
+xcg g vss cap_cmim w=5u l=5u                           $ dominant pole of the local loop
+xpcd pc pc vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+xpcm nc pc vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+xncd nc nc vss vss sg13_lv_nmos w=4u l=2u ng=2
 
 * disable clamps
-xoffp pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u        $ pmos gates to vdd when en is low
-xoffn nb enb vss vss sg13_lv_nmos w=0.5u l=0.13u       $ nmos gates to vss when en is low
+xoffp pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoffn nb enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoffg g enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoffc pc en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoffd nc enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * output sinks
-xocp ib_cp nb vss vss sg13_lv_nmos w=4u l=2u ng=2      $ 1:1 with xn1, 10 ua for the pump
-xovco ib_vco nb vss vss sg13_lv_nmos w=4u l=2u ng=2    $ 1:1 with xn1, 10 ua for the vco
+* The pump takes half of each current, so its sum moves little with temperature.
+xocp ib_cp nb vss vss sg13_lv_nmos w=2u l=2u
+xocc ib_cp nc vss vss sg13_lv_nmos w=2u l=2u
+xovco ib_vco nc vss vss sg13_lv_nmos w=4u l=2u ng=2
 
 * vmid divider
 xdp dtop enb vdd vdd sg13_lv_pmos w=2u l=0.13u         $ switch, 0.2% of the divider resistance
 xrt dtop vmid vss rppd w=0.5u l=240u b=0               $ about 120 kohm, 5 ua through the pair
-xrb vmid dbot vss rppd w=0.5u l=240u b=0               $ matched to xrt
-xdn dbot en vss vss sg13_lv_nmos w=1u l=0.13u          $ switch, resistance matched to xdp
+xrb vmid dbot vss rppd w=0.5u l=240u b=0
+xdn dbot en vss vss sg13_lv_nmos w=1u l=0.13u          $ resistance matched to xdp
 xcm vmid vss cap_cmim w=36u l=36u                      $ 2 pf decoupling, 120 ns with the divider
 
 * wire load estimate
@@ -41,4 +58,8 @@ cw3 st vss 1f
 cw4 enb vss 1f
 cw5 nr vss 1f
 cw6 vmid vss 5f
+cw7 g vss 2f
+cw8 a vss 2f
+cw9 pc vss 2f
+cw10 nc vss 2f
 .ends bias
