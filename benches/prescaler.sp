@@ -1,8 +1,5 @@
 prescaler power in divide-by-2 with and without the second flop powered off
-.include spice/prescaler.spice
-.include spice/counter_first.spice
-.include spice/counter_rest.spice
-.include spice/outbuf.spice
+.include benches/drivers.spice
 
 * Copy of the prescaler with the power-off feet held on and the qb2 hold device off, so
 * the second flop is always powered and clocked. Sizes must follow spice/prescaler.spice.
@@ -56,37 +53,28 @@ cwq q vss 2f
 
 .ends prescaler_always
 
-.subckt bench_inverter vdd vss a y
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u
-xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
-.ends bench_inverter
-
-* supplies, the prescalers' own apart from the rest
-vbench vdd_bench 0 {vdd}
-vcount vdd_count 0 {vdd}
-vpoweroff vdd_poweroff 0 {vdd}
-valways vdd_always 0 {vdd}
+* supplies, the prescalers' own apart from the rest, ramped from zero
+vbench vdd_bench 0 pwl(0 0 1n {vdd})
+vcount vdd_count 0 pwl(0 0 1n {vdd})
+vpoweroff vdd_poweroff 0 pwl(0 0 1n {vdd})
+valways vdd_always 0 pwl(0 0 1n {vdd})
 
 * 1.0 ghz clock through the output buffer, one for each prescaler
+xcal cal 0 bench_level level=0
 vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 450p 1n)
-xdrive1 vdd_bench 0 clk_src ring1 bench_inverter
-xbuf1 vdd_bench 0 ring1 root1 clk1 outbuf
+xdrive1 clk_src ring1 vdd_bench 0 bench_buffer
+xbuf1 vdd_bench 0 ring1 cal root1 clk1 outbuf
 croot1 root1 0 200f
-xdrive2 vdd_bench 0 clk_src ring2 bench_inverter
-xbuf2 vdd_bench 0 ring2 root2 clk2 outbuf
+xdrive2 clk_src ring2 vdd_bench 0 bench_buffer
+xbuf2 vdd_bench 0 ring2 cal root2 clk2 outbuf
 croot2 root2 0 200f
 
 * ratio 20 (p = 10, s = 0), so the counters hold mc low
-vp3 p3_src 0 0
-vp2 p2_src 0 {vdd}
-vp1 p1_src 0 0
-vp0 p0_src 0 {vdd}
-vs s_src 0 {vdd}
-xip3 vdd_bench 0 p3_src p3 bench_inverter
-xip2 vdd_bench 0 p2_src p2 bench_inverter
-xip1 vdd_bench 0 p1_src p1 bench_inverter
-xip0 vdd_bench 0 p0_src p0 bench_inverter
-xis vdd_bench 0 s_src s bench_inverter
+xp3 p3 0 bench_level level={vdd}
+xp2 p2 0 bench_level level=0
+xp1 p1 0 bench_level level={vdd}
+xp0 p0 0 bench_level level=0
+xs s 0 bench_level level=0
 
 * prescalers, each loaded by a counter
 xpoweroff vdd_poweroff 0 clk1 mc1 q1 prescaler
@@ -99,18 +87,35 @@ xrest2 vdd_count 0 q2 ck2 c02 c0b2 p3 p2 p1 s l2 lb2 mc2 div2 counter_rest
 cdiv2 div2 0 10f
 
 .option method=trap
+* The dynamic nodes float at dc, and the operating point failed at typ or at slow and -40 C
+* whatever the solver and shunt. The supplies therefore start at zero and ramp up.
 * the output buffers' coupling caps settle in about 20 ns
 .tran 10p 60n
 
 .control
+set num_threads=1
 run
 let ppoweroff = -i(vpoweroff)*v(vdd_poweroff)
 let palways = -i(valways)*v(vdd_always)
 meas tran power_poweroff_w avg ppoweroff from=40n to=60n
 meas tran power_always_w avg palways from=40n to=60n
-let half = v(vdd_poweroff)[0]/2
-meas tran q_period_s trig v(q1) val=$&half rise=1 td=40n targ v(q1) val=$&half rise=2 td=40n
+
+* five output periods of each prescaler, which must be ten input periods
+let half = vecmax(v(vdd_poweroff))/2
+meas tran span_poweroff trig v(q1) val=$&half rise=1 td=40n targ v(q1) val=$&half rise=6 td=40n
+meas tran span_always trig v(q2) val=$&half rise=1 td=40n targ v(q2) val=$&half rise=6 td=40n
+
 let saving_pct = 100*(1 - power_poweroff_w/power_always_w)
-print saving_pct
+let poweroff_uw = 1e6*power_poweroff_w
+let always_uw = 1e6*power_always_w
+let ratio_poweroff = span_poweroff/5e-9
+let ratio_always = span_always/5e-9
+let div2_ok = (abs(ratio_poweroff - 2) lt 0.05)*(abs(ratio_always - 2) lt 0.05)
+echo "saving_pct = $&saving_pct"
+echo "poweroff_uw = $&poweroff_uw"
+echo "always_uw = $&always_uw"
+echo "ratio_poweroff = $&ratio_poweroff"
+echo "ratio_always = $&ratio_always"
+echo "div2_ok = $&div2_ok"
 .endc
 .end

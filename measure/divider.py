@@ -1,16 +1,21 @@
-"""Divider bench: every ratio from 10 to 20 at 1.1 GHz and at the ring's highest frequency."""
+"""Divider bench: every ratio from 10 to 20 at 1.1 GHz, or at the ring's highest frequency (argument fhigh).
+
+The argument codes writes the ratios deck's include for 1.1 GHz, which a run by hand uses.
+"""
 
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import waves
+from measure import deck, waves
 
 TEST_GHZ = 1.1
 LEAST_PERIODS = 6
-WARMUP_NS = 30.0
+WARMUP_NS = 5.0
 EDGE_PS = 50.0
+RING_RUN_NS = 40.0
+RING_SETTLE_NS = 20.0
 
 # (ratio, p, s, intermediate p code held before the final one)
 SEQUENCE = [
@@ -53,8 +58,8 @@ def schedule(period, sequence=SEQUENCE, warmup=WARMUP_NS * 1e-9):
     return changes, windows, time
 
 
-def pwl_sources(changes, vdd, edge=EDGE_PS * 1e-12):
-    """PWL lines for p3..p0 and s, inverted because each passes a bench inverter."""
+def pwl_sources(changes, edge=EDGE_PS * 1e-12):
+    """PWL lines for p3..p0 and s, each through 1 kohm as from a logic output."""
     lines = []
     names = ["p3", "p2", "p1", "p0", "s"]
     for bit, name in enumerate(names):
@@ -62,17 +67,27 @@ def pwl_sources(changes, vdd, edge=EDGE_PS * 1e-12):
         level = None
         for time, p, s in changes:
             value = (s if name == "s" else (p >> (3 - bit)) & 1)
-            drive = 0.0 if value else vdd
+            drive = "{vdd}" if value else "0"
             if level is None:
                 points.append((0.0, drive))
             elif drive != level:
                 points.append((time, level))
                 points.append((time + edge, drive))
             level = drive
-        text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+        text = " ".join(f"{t:.6e} {v}" for t, v in points)
         lines.append(f"v{name} {name}_src 0 pwl({text})")
-        lines.append(f"xi{name} vdd_bench 0 {name}_src {name} bench_inverter")
+        lines.append(f"r{name} {name}_src {name} 1k")
     return lines
+
+
+def codes(frequency):
+    """The include of the ratios deck for one input frequency: its frequency, stop time and code sources."""
+    changes, _, stop = schedule(1.0 / frequency)
+    return "\n".join([
+        f"* ratios 10 to 20 in turn at {frequency / 1e9:.6g} ghz, written by measure.divider",
+        f".param freq={frequency:.6e} stop={stop:.6e}",
+        *pwl_sources(changes),
+    ]) + "\n"
 
 
 def period_counts(clock_edges, output_edges, start, stop, ratio):
@@ -93,11 +108,16 @@ def ratio_ok(counts, ratio, least=LEAST_PERIODS):
     return len(counts) >= least and all(count == ratio for count in counts)
 
 
-def judge(table, windows, vdd):
-    """Number of ratios that divide correctly, and the counts of each for the log."""
-    for name in ("time", "v(clk)", "v(div)"):
+def columns(table, *names):
+    for name in names:
         if name not in table:
             raise waves.MeasureError(f"table has no {name}")
+    return [table[name] for name in names]
+
+
+def judge(table, windows, vdd):
+    """Number of ratios that divide correctly, and the counts of each for the log."""
+    columns(table, "time", "v(clk)", "v(div)")
     clock = waves.crossings(table["time"], table["v(clk)"], vdd / 2, "rise")
     output = waves.crossings(table["time"], table["v(div)"], vdd / 2, "rise")
     passed, log = 0, []
@@ -109,124 +129,68 @@ def judge(table, windows, vdd):
     return passed, log
 
 
-# The tspc stages leave nodes floating in dc, and the operating point fails at the slow corner
-# when cold. A 100 Gohm shunt on every node settles it. It draws at most 12 pA, which droops a
-# 1 fF dynamic node by 20 mV over the longest hold (two input periods at 1.1 GHz).
-OPERATING_POINT = ".option rshunt=1e11"
-
-BENCH_CELLS = """
-.subckt bench_inverter vdd vss a y
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u
-xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
-.ends bench_inverter
-"""
-
-
-def includes(setup):
-    lines = [f".include {Path(setup['header']).resolve()}", f".include {Path(setup['netlist']).resolve()}"]
-    netlist = Path(setup["netlist"]).read_text().lower()
-    lines.append(f".include {Path('spice/divider.spice').resolve()}")
-    if ".subckt bias " not in netlist:
-        raise waves.MeasureError("the cells of this bench hold no bias")
-    return lines
+def mc_delay(table, vdd):
+    """Longest time from a prescaler output edge to the modulus control settling after it."""
+    time, prescaled, control = columns(table, "time", "v(xdut.q)", "v(xdut.mc)")
+    edges = waves.crossings(time, prescaled, vdd / 2, "rise")
+    changes = np.sort(np.concatenate([waves.crossings(time, control, vdd / 2, edge) for edge in ("rise", "fall")]))
+    changes = changes[changes > edges[0]] if len(edges) else changes[:0]
+    if len(changes) < 2:
+        raise waves.MeasureError(f"{len(changes)} mc edges after the first prescaler edge, at least 2 needed")
+    before = edges[np.searchsorted(edges, changes) - 1]
+    return float(np.max(changes - before))
 
 
-def vco_deck(setup, stop=40e-9):
-    """Ring in band 0 with vctrl at vdd, through the output buffer."""
-    return "\n".join([
-        "ring highest frequency",
-        *includes(setup),
-        BENCH_CELLS,
-        "vdd vdd 0 {vdd}",
-        "ren en vdd 1k",
-        "vctrl vctrl 0 {vdd}",
-        "xbias vdd 0 en ib_cp ib_vco vmid bias",
-        "xpcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=2u l=1u",
-        "xvco vdd 0 vctrl vmid 0 0 0 0 0 0 ib_vco ring vco",
-        "xbuf vdd 0 ring clk_out clk outbuf",
-        "croot clk_out 0 200f",
-        "xload vdd 0 clk p3 p2 p1 p0 s div divider",
-        "vp3 p3 0 {vdd}", "vp2 p2 0 0", "vp1 p1 0 {vdd}", "vp0 p0 0 0", "vs s 0 0",
-        "cdiv div 0 10f",
-        ".option method=trap",
-        OPERATING_POINT,
-        ".ic v(ring)=0 v(xvco.r1)={vdd}",
-        f".tran 5p {stop:.4e}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata vco.txt v(clk)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-def divider_deck(setup, name, frequency, changes, stop):
-    period = 1.0 / frequency
-    high = 0.5 * period - EDGE_PS * 1e-12
-    return "\n".join([
-        f"divider ratios at {frequency / 1e9:.4g} GHz",
-        *includes(setup),
-        BENCH_CELLS,
-        "vdd vdd 0 {vdd}",
-        "vbench vdd_bench 0 {vdd}",
-        f"vclk clk_src 0 pulse(0 {{vdd}} 0 {EDGE_PS}p {EDGE_PS}p {high:.5e} {period:.5e})",
-        "xdrive vdd_bench 0 clk_src ring bench_inverter",
-        "xbuf vdd_bench 0 ring clk_out clk outbuf",
-        "croot clk_out 0 200f",
-        *pwl_sources(changes, setup["vdd"]),
-        "xdut vdd 0 clk p3 p2 p1 p0 s div divider",
-        "cdiv div 0 10f",
-        ".option method=trap",
-        OPERATING_POINT,
-        f".tran {period / 50:.4e} {stop:.4e}",
-        ".control",
-        "run",
-        "rusage tranpoints trantime",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.txt v(clk) v(div)",
-        ".endc",
-        ".end",
-    ]) + "\n"
+RING_DECK = "benches/divider_ring.sp"
+RATIO_DECK = "benches/divider.sp"
+CODES = "benches/divider_codes.spice"
 
 
 def highest_frequency(setup, folder):
-    (folder / "vco.sp").write_text(vco_deck(setup))
-    waves.ngspice("vco.sp", folder)
-    table = waves.read_table(folder / "vco.txt")
-    return waves.frequency(table["time"], table["v(clk)"], setup["vdd"] / 2, start=20e-9, least=10)
+    if ".subckt bias " not in Path(setup["netlist"]).read_text().lower():
+        raise waves.MeasureError("the cells of this bench hold no bias")
+    deck.run(setup, RING_DECK, "divider_ring.sp", {"stop": f"{RING_RUN_NS * 1e-9:.4e}"})
+    table = waves.read_table(folder / "divider_ring.txt")
+    return waves.frequency(table["time"], table["v(clk)"], setup["vdd"] / 2, start=RING_SETTLE_NS * 1e-9, least=10)
 
 
 def run_ratios(setup, folder, name, frequency):
-    changes, windows, stop = schedule(1.0 / frequency)
-    (folder / f"{name}.sp").write_text(divider_deck(setup, name, frequency, changes, stop))
-    waves.ngspice(f"{name}.sp", folder, minutes=60)
-    return judge(waves.read_table(folder / f"{name}.txt"), windows, setup["vdd"])
+    _, windows, _ = schedule(1.0 / frequency)
+    (folder / f"{name}_codes.spice").write_text(codes(frequency))
+    deck.run(setup, RATIO_DECK, f"{name}.sp", files={CODES: folder / f"{name}_codes.spice"}, minutes=60)
+    (folder / "divider.txt").replace(folder / f"{name}.txt")
+    table = waves.read_table(folder / f"{name}.txt")
+    passed, log = judge(table, windows, setup["vdd"])
+    for ratio, good, counts in log:
+        print(f"{name} ratio {ratio}: {'pass' if good else 'FAIL'}, counts {' '.join(map(str, counts))}", file=sys.stderr)
+    return passed, mc_delay(table, setup["vdd"])
 
 
-def main():
-    setup = waves.corner()
+def main(arguments):
+    if arguments == ["codes"]:
+        Path(CODES).write_text(codes(TEST_GHZ * 1e9))
+        return
+    if arguments not in ([], ["fhigh"]):
+        raise waves.MeasureError("usage: python3 -m measure.divider [fhigh | codes]")
+    setup = deck.corner()
     folder = Path(setup["dir"]).resolve()
 
-    fhigh = highest_frequency(setup, folder)
-    results = {
-        "ratios_ok": run_ratios(setup, folder, "ratios_test", TEST_GHZ * 1e9),
-        "ratios_ok_fhigh": run_ratios(setup, folder, "ratios_fhigh", fhigh),
-    }
-
-    for name, (passed, log) in results.items():
-        for ratio, good, counts in log:
-            print(f"{name} ratio {ratio}: {'pass' if good else 'FAIL'}, counts {' '.join(map(str, counts))}")
-    waves.report("ratios_ok", results["ratios_ok"][0])
-    waves.report("ratios_ok_fhigh", results["ratios_ok_fhigh"][0])
-    waves.report("fhigh_ghz", fhigh / 1e9)
+    if arguments:
+        frequency = highest_frequency(setup, folder)
+        passed, delay = run_ratios(setup, folder, "ratios_fhigh", frequency)
+        waves.report("ratios_ok_fhigh", passed)
+        waves.report("fhigh_ghz", frequency / 1e9)
+    else:
+        frequency = TEST_GHZ * 1e9
+        passed, delay = run_ratios(setup, folder, "ratios_test", frequency)
+        waves.report("ratios_ok", passed)
+    waves.report("mc_delay_ps", delay * 1e12)
+    waves.report("period_ps", 1e12 / frequency)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except waves.MeasureError as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,14 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import waves
+from measure import deck, waves
 
 CHECK_GHZ = 1.1
 POWER_GHZ = 1.0
 RATIO = 8
 LEAST_PERIODS = 8
 TOLERANCE = 0.5
-EDGE_PS = 100.0
 ENABLE_NS = 8.0
 RING_ENABLE_NS = 15.0
 RING_SETTLE_NS = 10.0
@@ -73,115 +72,8 @@ def columns(table, *names):
     return [table[name] for name in names]
 
 
-BENCH_CELLS = """
-.subckt bench_inverter vdd vss a y
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u
-xp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-.ends bench_inverter
-
-.subckt logic_input vdd vss a
-xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
-cy y vss 2f
-.ends logic_input
-"""
-
-# gate copy of the prescaler's clock devices, on the same clk_int net
-PRESCALER_LOAD = [
-    "xpre_p vdd clk vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=4",
-    "xpre_n 0 clk 0 0 sg13_lv_nmos w=3.2u l=0.13u ng=4",
-    "cwire_clk clk 0 5f",
-]
-
-
-def includes(setup, bias=False):
-    lines = [f".include {Path(setup['header']).resolve()}", f".include {Path(setup['netlist']).resolve()}"]
-    if bias and ".subckt bias " not in Path(setup["netlist"]).read_text().lower():
-        raise waves.MeasureError("the cells of this bench hold no bias")
-    return lines
-
-
-def enable_source(time):
-    edge = EDGE_PS * 1e-12
-    return [
-        f"ven en_src 0 pwl(0 0 {time:.4e} 0 {time + edge:.4e} {{vdd}})",
-        "xen vdd 0 en_src en_mid bench_inverter",
-        "xenb vdd 0 en_mid en bench_inverter",
-    ]
-
-
-def dut_lines():
-    return [
-        "vdiv vdiv 0 {vdd}",
-        "xdut vdiv 0 clk en mon_clk mondiv",
-        "xnext vdd 0 mon_clk logic_input",
-        "cwire_mon mon_clk 0 8f",
-    ]
-
-
-def clock_deck(setup, name, frequency, stop):
-    """Pulse source through a bench inverter pair and the real output buffer."""
-    period = 1.0 / frequency
-    edge = EDGE_PS * 1e-12
-    return "\n".join([
-        f"mondiv at {frequency / 1e9:.4g} GHz",
-        *includes(setup),
-        BENCH_CELLS,
-        "vdd vdd 0 {vdd}",
-        f"vclk clk_src 0 pulse(0 {{vdd}} 0 {edge:.4e} {edge:.4e} {0.5 * period - edge:.5e} {period:.5e})",
-        "xdrive vdd 0 clk_src clk_mid bench_inverter",
-        "xn_ring ring clk_mid 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-        "xp_ring ring clk_mid vdd vdd sg13_lv_pmos w=1.2u l=0.13u",
-        "cring ring 0 20f",
-        "xbuf vdd 0 ring clk_out clk outbuf",
-        "croot clk_out 0 200f",
-        *PRESCALER_LOAD,
-        *enable_source(ENABLE_NS * 1e-9),
-        *dut_lines(),
-        ".option method=trap",
-        # start the ring node at mid-rail, as the ring does, so the buffer's coupling cap needs no settling
-        ".ic v(ring)={vdd/2}",
-        f".tran {period / 50:.4e} {stop:.4e} 0 {period / 50:.4e}",
-        ".control",
-        "run",
-        "rusage tranpoints trantime",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.txt v(clk) v(en) v(mon_clk) i(vdiv)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-def ring_deck(setup, stop, fastest=FASTEST_GHZ * 1e9):
-    """Ring in band 0 with vctrl at vdd and the real bias, through the output buffer."""
-    step = 1.0 / (50 * fastest)
-    return "\n".join([
-        "mondiv at the ring's highest frequency",
-        *includes(setup, bias=True),
-        BENCH_CELLS,
-        "vdd vdd 0 {vdd}",
-        "xbias vdd 0 vdd ib_cp ib_vco vmid bias",
-        "xpcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=2u l=1u",
-        "xvco vdd 0 vdd vmid 0 0 0 0 0 0 ib_vco ring vco",
-        "xbuf vdd 0 ring clk_out clk outbuf",
-        "croot clk_out 0 200f",
-        *PRESCALER_LOAD,
-        *enable_source(RING_ENABLE_NS * 1e-9),
-        *dut_lines(),
-        ".option method=trap",
-        # one ring node off mid-rail starts the oscillation at once
-        ".ic v(xvco.r1)={vdd/2+0.1}",
-        f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-        ".control",
-        "run",
-        "rusage tranpoints trantime",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata ring.txt v(ring) v(clk) v(en) v(mon_clk)",
-        ".endc",
-        ".end",
-    ]) + "\n"
+CLOCK_DECK = "benches/mondiv.sp"
+RING_DECK = "benches/mondiv_ring.sp"
 
 
 def enable_time(time, enable, vdd):
@@ -209,21 +101,32 @@ def ring_frequency(table):
     return waves.frequency(time, node, level, start=RING_SETTLE_NS * 1e-9, least=20)
 
 
-def run_deck(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    waves.ngspice(f"{name}.sp", folder)
-    return waves.read_table(folder / f"{name}.txt")
+def run_deck(setup, source, name, settings):
+    deck.run(setup, source, f"{name}.sp", settings)
+    table = Path(setup["dir"]) / (Path(source).stem + ".txt")
+    table.replace(Path(setup["dir"]) / f"{name}.txt")
+    return waves.read_table(Path(setup["dir"]) / f"{name}.txt")
+
+
+def clock_run(setup, name, frequency, stop):
+    return run_deck(setup, CLOCK_DECK, name, {"freq": f"{frequency:.6e}", "stop": f"{stop:.6e}"})
+
+
+def ring_run(setup, stop, fastest=FASTEST_GHZ * 1e9):
+    """Ring run with 50 steps a period of the fastest ring expected."""
+    if ".subckt bias " not in Path(setup["netlist"]).read_text().lower():
+        raise waves.MeasureError("the cells of this bench hold no bias")
+    return run_deck(setup, RING_DECK, "ring", {"step": f"{1.0 / (50 * fastest):.4e}", "stop": f"{stop:.6e}"})
 
 
 def measure(setup):
-    folder = Path(setup["dir"])
     vdd = setup["vdd"]
     check_stop = ENABLE_NS * 1e-9 + (LEAST_PERIODS + 2) * RATIO / (CHECK_GHZ * 1e9)
     power_stop = ENABLE_NS * 1e-9 + 5 * RATIO / (POWER_GHZ * 1e9)
     ring_stop = RING_ENABLE_NS * 1e-9 + (LEAST_PERIODS + 2) * RATIO / (CHECK_GHZ * 1e9)
-    ring = run_deck(folder, "ring", ring_deck(setup, ring_stop))
-    check = run_deck(folder, "check", clock_deck(setup, "check", CHECK_GHZ * 1e9, check_stop))
-    power = run_deck(folder, "power", clock_deck(setup, "power", POWER_GHZ * 1e9, power_stop))
+    ring = ring_run(setup, ring_stop)
+    check = clock_run(setup, "check", CHECK_GHZ * 1e9, check_stop)
+    power = clock_run(setup, "power", POWER_GHZ * 1e9, power_stop)
 
     figures = {}
     figures["div8_ok"], ratios, start = judge_division(check, vdd)
@@ -250,7 +153,7 @@ def measure(setup):
     if highest > FASTEST_GHZ * 1e9 or needed > ring_stop:
         # the step or the length was set for another ring: run again for the measured one
         fastest = max(1.1 * highest, FASTEST_GHZ * 1e9)
-        ring = run_deck(folder, "ring", ring_deck(setup, max(needed, ring_stop), fastest))
+        ring = ring_run(setup, max(needed, ring_stop), fastest)
         highest = ring_frequency(ring)
     figures["fhigh_ghz"] = 1e-9 * highest
     figures["div8_ok_fhigh"], ratios, _ = judge_division(ring, vdd)
@@ -260,7 +163,7 @@ def measure(setup):
 
 def main():
     try:
-        setup = waves.corner()
+        setup = deck.corner()
         figures = measure(setup)
     except waves.MeasureError as error:
         print(f"mondiv: {error}", file=sys.stderr)

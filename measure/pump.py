@@ -1,13 +1,13 @@
 """Reference spur bench: PFD, pump and filter at both ends of the control window, with the oscillator gain measured in the same run."""
 
-import os
+import re
 import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import waves
+from measure import deck, waves
 
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
@@ -32,49 +32,16 @@ DRIFT_TOLERANCE = 3e-6
 SEARCH_LIMIT = 5
 PERIODIC_TOLERANCE = 0.05
 
-SWEEP_STEP = 0.01
+GAIN_DECK = "benches/pump_gain.sp"
+SWEEP_DECK = "benches/pump_sweep.sp"
+RIPPLE_DECK = "benches/pump_ripple.sp"
 
-OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 VCO_INPUT = ("xcalp", "xcaln", "xtvn", "xtvp", "xtmn", "xtmp", "xnct", "xrct", "xpbd", "xpin")
 
 
 def window(vdd):
     return WINDOW_MARGIN, vdd - WINDOW_MARGIN
-
-
-def spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}.osdi" for name in OSDI]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def head(corner, title):
-    return [title, f".include {corner['header']}", f".include {corner['netlist']}", ".options method=trap", "vsup vdd 0 {vdd}"]
-
-
-def level(name, high):
-    """A static logic input through 1 kohm, as from a logic driver."""
-    value = "{vdd}" if high else "0"
-    return [f"v{name} {name}_src 0 {value}", f"r{name} {name}_src {name} 1k"]
-
-
-def buffer(name, source, node):
-    """Two kit inverters between a bench source and the input it drives."""
-    return [
-        f"xbp1_{name} {name}_mid {source} vdd vdd sg13_lv_pmos w=2u l=0.13u",
-        f"xbn1_{name} {name}_mid {source} 0 0 sg13_lv_nmos w=1u l=0.13u",
-        f"xbp2_{name} {node} {name}_mid vdd vdd sg13_lv_pmos w=2u l=0.13u",
-        f"xbn2_{name} {node} {name}_mid 0 0 sg13_lv_nmos w=1u l=0.13u",
-    ]
-
-
-def core(cal_high):
-    """Bias and pump come first in every deck, so that a mismatch seed gives them the same draws everywhere."""
-    return level("en", True) + level("cal", cal_high) + [
-        "xbias vdd 0 en ib_cp ib_vco vmid bias",
-        "xpump vdd 0 up upb dn dnb cal ib_cp vmid vctrl pump",
-    ]
 
 
 def subcircuit(text, name):
@@ -120,15 +87,13 @@ def input_copy(text, name, devices, nodes, prefix):
     return copy
 
 
-def vco_load(netlist):
-    """The oscillator's control input and bias diode, as the pump and the bias generator see them."""
+def vco_input(netlist, folder):
+    """The oscillator's control input and bias diode, as the pump and the bias generator see them, as an include file."""
     text = Path(netlist).read_text()
     nodes = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "vmid": "vmid", "cal": "vcocal", "ib_vco": "ib_vco"}
-    return level("vcocal", False) + input_copy(text, "vco", VCO_INPUT, nodes, "load")
-
-
-def control(steps):
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *steps, ".endc", ".end"]
+    path = Path(folder) / "pump_vco_input.spice"
+    path.write_text("\n".join(["* control input of the oscillator", *input_copy(text, "vco", VCO_INPUT, nodes, "load")]) + "\n")
+    return path
 
 
 # oscillator gain
@@ -137,37 +102,16 @@ def bits(band):
     return [(band >> index) & 1 for index in (4, 3, 2, 1, 0)]
 
 
-def vco_deck(corner, band, points, stop):
-    lines = head(corner, f"oscillator gain, band {band}") + core(True)
-    for index, high in zip((4, 3, 2, 1, 0), bits(band)):
-        lines += level(f"band{index}", high)
-    lines += level("vcocal", False)
-    lines += [
-        f"vctl vctl_src 0 {points[0]:g}",
-        "rctl vctl_src vcoctl 1k",
-        "xfilter vctrl 0 filter",
-        "xvco vdd 0 vcoctl vmid vcocal band4 band3 band2 band1 band0 ib_vco ring vco",
-        "xbuf vdd 0 ring clk_out clk_int outbuf",
-        "cclk clk_out 0 200f",
-        "cint clk_int 0 20f",
-        "* the forced ring node keeps the start off the ring's metastable point",
-        ".ic v(ring)=0",
-    ]
-    steps = []
-    for index, point in enumerate(points):
-        steps += [f"alter vctl dc={point:g}", f"tran {VCO_STEP:g} {stop:g} 0 {VCO_STEP:g}", f"wrdata vco_{band}_{len(points)}_{index}.txt v(clk_int)"]
-    return lines + control(steps)
-
-
 def ring_frequencies(corner, folder, band, points, run):
     """Frequency at each control voltage; run gives the stop time and the settling left out."""
     stop, settle = run
-    deck = folder / f"vco_{band}_{len(points)}.sp"
-    deck.write_text("\n".join(vco_deck(corner, band, points, stop)) + "\n")
-    waves.ngspice(deck.name, folder, minutes=5)
+    settings = {f"band{index}": high for index, high in zip((4, 3, 2, 1, 0), bits(band))}
+    settings.update(step=f"{VCO_STEP:g}", stop=f"{stop:g}")
     found = []
-    for index in range(len(points)):
-        table = waves.read_table(folder / f"vco_{band}_{len(points)}_{index}.txt")
+    for index, point in enumerate(points):
+        settings["vcontrol"] = f"{point:g}"
+        deck.run(corner, GAIN_DECK, f"gain_{band}_{len(points)}_{index}.sp", settings, minutes=5)
+        table = waves.read_table(folder / "pump_gain.txt")
         found.append(waves.frequency(table["time"], table["v(clk_int)"], corner["vdd"] / 2, start=settle, least=4))
     return found
 
@@ -187,6 +131,21 @@ def nearest_band(frequency_of, target=TARGET_HZ, bands=BANDS):
     return code if above - target <= target - below else code + 1
 
 
+def gain_points(low, high, step=KVCO_STEP):
+    """Control voltages of the two gain pairs, one pair about each end of the window."""
+    return [low - step / 2, low + step / 2, high - step / 2, high + step / 2]
+
+
+def gain_pair(points, found):
+    """Oscillator gain in Hz/V about each end of the window, from the frequencies at the four gain points."""
+    if len(points) != 4 or len(found) != 4:
+        raise waves.MeasureError(f"{len(found)} frequencies at {len(points)} points, four of each needed")
+    gains = tuple((found[index + 1] - found[index]) / (points[index + 1] - points[index]) for index in (0, 2))
+    if min(gains) <= 0:
+        raise waves.MeasureError(f"frequency does not rise with vctrl ({', '.join(f'{value:.4g}' for value in found)} Hz)")
+    return gains
+
+
 def vco_gain(corner, folder):
     vdd = corner["vdd"]
     measured = {}
@@ -197,31 +156,12 @@ def vco_gain(corner, folder):
         return measured[band]
 
     band = nearest_band(at_vmid)
-    low, high = window(vdd)
-    points = [low - KVCO_STEP / 2, low + KVCO_STEP / 2, high - KVCO_STEP / 2, high + KVCO_STEP / 2]
+    points = gain_points(*window(vdd))
     found = ring_frequencies(corner, folder, band, points, GAIN_RUN)
-    gains = ((found[1] - found[0]) / KVCO_STEP, (found[3] - found[2]) / KVCO_STEP)
-    if min(gains) <= 0:
-        raise waves.MeasureError(f"band {band}: frequency does not rise with vctrl ({found})")
-    return band, measured[band], gains
+    return band, measured[band], gain_pair(points, found)
 
 
 # pump currents
-
-def sweep_deck(corner):
-    low, high = window(corner["vdd"])
-    lines = head(corner, "pump currents across the window") + core(False)
-    lines += level("up", True) + level("upb", False) + level("dn", False) + level("dnb", True)
-    lines += vco_load(corner["netlist"]) + ["vforce vctrl 0 0.6"]
-    steps = [
-        f"dc vforce {low:g} {high + SWEEP_STEP / 2:g} {SWEEP_STEP:g}",
-        "wrdata sweep_up.txt i(vforce)",
-        "alter vup dc=0", f"alter vupb dc={corner['vdd']:g}", f"alter vdn dc={corner['vdd']:g}", "alter vdnb dc=0",
-        f"dc vforce {low:g} {high + SWEEP_STEP / 2:g} {SWEEP_STEP:g}",
-        "wrdata sweep_dn.txt i(vforce)",
-    ]
-    return lines + control(steps)
-
 
 def current_table(path):
     table = waves.read_table(path)
@@ -232,23 +172,35 @@ def current_table(path):
 
 
 def current_figures(vctrl, up, dn, vdd):
-    """Mean pump current at vdd/2 and the worst up/dn mismatch in percent of their mean."""
+    """Up and dn currents at the window ends and at vmid (vdd/2), their mean at vmid, and the worst mismatch.
+
+    The mismatch is the largest |up - dn| over the sweep points inside the window, in percent of the mean
+    of the two at that point.
+    """
     vctrl, up, dn = np.asarray(vctrl, float), np.asarray(up, float), -np.asarray(dn, float)
-    if np.any(up <= 0) or np.any(dn <= 0):
+    low, high = window(vdd)
+    if vctrl[0] > low + 1e-3 or vctrl[-1] < high - 1e-3:
+        raise waves.MeasureError(f"the sweep covers {vctrl[0]:.3f} to {vctrl[-1]:.3f} V, not the window {low:.3f} to {high:.3f} V")
+    inside = (vctrl >= low - 1e-3) & (vctrl <= high + 1e-3)
+    if np.any(up[inside] <= 0) or np.any(dn[inside] <= 0):
         raise waves.MeasureError("pump current has the wrong sign or is absent")
-    if not vctrl[0] <= vdd / 2 <= vctrl[-1]:
-        raise waves.MeasureError("the sweep does not reach vdd/2")
-    mean = (np.interp(vdd / 2, vctrl, up) + np.interp(vdd / 2, vctrl, dn)) / 2
-    worst = float(np.max(np.abs(up - dn) / ((up + dn) / 2)) * 100)
-    return float(mean), worst
+    figures = {}
+    for name, point in (("low", low), ("mid", vdd / 2), ("high", high)):
+        figures[f"up_{name}"] = float(np.interp(point, vctrl, up))
+        figures[f"dn_{name}"] = float(np.interp(point, vctrl, dn))
+    figures["icp"] = (figures["up_mid"] + figures["dn_mid"]) / 2
+    share = np.abs(up[inside] - dn[inside]) / ((up[inside] + dn[inside]) / 2)
+    figures["mismatch_pct"] = float(np.max(share) * 100)
+    return figures
 
 
-def pump_currents(corner, folder):
-    deck = folder / "sweep.sp"
-    deck.write_text("\n".join(sweep_deck(corner)) + "\n")
-    waves.ngspice(deck.name, folder, minutes=5)
-    vctrl, up = current_table(folder / "sweep_up.txt")
-    vctrl_dn, dn = current_table(folder / "sweep_dn.txt")
+def pump_currents(corner, folder, load):
+    tables = []
+    for name, up_on in (("up", 1), ("dn", 0)):
+        deck.run(corner, SWEEP_DECK, f"sweep_{name}.sp", {"up_on": up_on}, {"pump_vco_input.spice": load}, minutes=5)
+        (folder / "pump_sweep.txt").replace(folder / f"sweep_{name}.txt")
+        tables.append(current_table(folder / f"sweep_{name}.txt"))
+    (vctrl, up), (vctrl_dn, dn) = tables
     if len(vctrl) != len(vctrl_dn) or not np.allclose(vctrl, vctrl_dn):
         raise waves.MeasureError("the up and dn sweeps do not share their points")
     return current_figures(vctrl, up, dn, corner["vdd"])
@@ -256,56 +208,25 @@ def pump_currents(corner, folder):
 
 # ripple
 
-def pump_deck(corner, start, skew, cycles, name):
-    vdd = corner["vdd"]
+def run_pump(corner, folder, load, start, skew, cycles, name):
     if CLOCK_START + skew < 0:
         raise waves.MeasureError(f"a skew of {skew * 1e12:.1f} ps puts the first div edge before the run")
-    high = PERIOD / 2 - CLOCK_EDGE
-    lines = head(corner, f"pump ripple from {start:.3f} v, skew {skew * 1e12:.2f} ps") + core(False)
-    lines += [
-        "xpfd vdd 0 ref div up upb dn dnb late pfd",
-        "xfilter vctrl 0 filter",
-        *vco_load(corner["netlist"]),
-        "xlatep lateb late vdd vdd sg13_lv_pmos w=0.5u l=0.13u",
-        "xlaten lateb late 0 0 sg13_lv_nmos w=0.3u l=0.13u",
-        f"vref ref_src 0 pulse(0 {vdd:g} {CLOCK_START:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {PERIOD:g})",
-        f"vdiv div_src 0 pulse(0 {vdd:g} {CLOCK_START + skew:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {PERIOD:g})",
-        *buffer("ref", "ref_src", "ref"),
-        *buffer("div", "div_src", "div"),
-        "* wire load estimate",
-        "cwref ref 0 5f",
-        "cwdiv div 0 5f",
-        "* the operating point can leave one PFD output asserted, which drives the replica node to a rail and",
-        "* upsets the mirror gates for ten cycles; holding it and clocking early keeps that out of the search",
-        f".ic v(vctrl)={start:g} v(xfilter.nz)={start:g} v(xpump.rep)={start:g}",
-        "* the default reltol loses about 1 fC a cycle, which moves the offset by 20 ps",
-        ".options reltol=1e-4",
-    ]
-    stop = CLOCK_START + cycles * PERIOD
-    return lines + control([f"tran 5p {stop:g} 0 200p", f"wrdata {name}.txt v(vctrl) v(xfilter.nz) v(ref) v(div)"])
-
-
-def run_pump(corner, folder, start, skew, cycles, name):
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(pump_deck(corner, start, skew, cycles, name)) + "\n")
-    waves.ngspice(deck.name, folder, minutes=5)
+    settings = {"vstart": f"{start:g}", "skew": f"{skew:.6g}", "cycles": cycles}
+    deck.run(corner, RIPPLE_DECK, f"{name}.sp", settings, {"pump_vco_input.spice": load}, minutes=5)
+    (folder / "pump_ripple.txt").replace(folder / f"{name}.txt")
     return waves.read_table(folder / f"{name}.txt")
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?")
 
 
 def si(text):
     """A SPICE number with an optional scale suffix."""
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    text = text.lower()
-    for suffix in ("meg", "f", "p", "n", "u", "m", "k", "g"):
-        if text.endswith(suffix):
-            try:
-                return float(text[: -len(suffix)]) * scales[suffix]
-            except ValueError:
-                break
-    try:
-        return float(text)
-    except ValueError:
-        raise waves.MeasureError(f"{text!r} is not a number") from None
+    match = NUMBER.fullmatch(text.lower())
+    if not match:
+        raise waves.MeasureError(f"{text!r} is not a number")
+    return float(match[1]) * SCALES.get(match[2], 1.0)
 
 
 def filter_ratio(netlist):
@@ -340,8 +261,6 @@ def drift(time, vctrl, inner, ratio, cycles):
     into the small capacitor, and its share into the large one looks like drift for several cycles.
     """
     charge = (samples(time, inner, cycles) + ratio * samples(time, vctrl, cycles)) / (1 + ratio)
-    if len(charge) < 3:
-        raise waves.MeasureError("fewer than three settled cycles")
     return float(np.polyfit(np.arange(len(charge)), charge, 1)[0])
 
 
@@ -381,7 +300,7 @@ def spur_dbc(kvco, amplitude, reference=REFERENCE_HZ):
     return 20 * np.log10(kvco * amplitude / (2 * reference))
 
 
-def ripple(corner, folder, start, label):
+def ripple(corner, folder, load, start, label):
     """Ripple amplitude at the skew where the net charge a cycle is zero, and that skew at the PFD inputs."""
     vdd = corner["vdd"]
     ratio = filter_ratio(corner["netlist"])
@@ -389,7 +308,7 @@ def ripple(corner, folder, start, label):
 
     def run(skew, cycles):
         nonlocal count
-        table = run_pump(corner, folder, start, skew, cycles, f"{label}_{count}")
+        table = run_pump(corner, folder, load, start, skew, cycles, f"{label}_{count}")
         count += 1
         return table, drift(table["time"], table["v(vctrl)"], table["v(xfilter.nz)"], ratio, cycles)
 
@@ -423,30 +342,38 @@ def worst_end(low, high):
     return (low, "low") if low >= high else (high, "high")
 
 
+def worst_offset(low, high):
+    """The static offset of larger size, with its sign."""
+    return low if abs(low) >= abs(high) else high
+
+
 def main():
-    corner = waves.corner()
+    corner = deck.corner()
     folder = Path(corner["dir"])
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
     vdd = corner["vdd"]
 
     band, frequency, (kvco_low, kvco_high) = vco_gain(corner, folder)
-    icp, worst_mismatch = pump_currents(corner, folder)
+    load = vco_input(corner["netlist"], folder)
+    currents = pump_currents(corner, folder, load)
     low, high = window(vdd)
-    amplitude_low, offset_low = ripple(corner, folder, low, "low")
-    amplitude_high, offset_high = ripple(corner, folder, high, "high")
+    amplitude_low, offset_low = ripple(corner, folder, load, low, "low")
+    amplitude_high, offset_high = ripple(corner, folder, load, high, "high")
 
     spur_low = spur_dbc(kvco_low, amplitude_low)
     spur_high = spur_dbc(kvco_high, amplitude_high)
     spur, end = worst_end(spur_low, spur_high)
-    offset = offset_low if abs(offset_low) >= abs(offset_high) else offset_high
+    offset = worst_offset(offset_low, offset_high)
 
     waves.report("spur_dbc", spur)
     waves.report("spur_low_dbc", spur_low)
     waves.report("spur_high_dbc", spur_high)
     waves.report("offset_ps", offset * 1e12)
-    waves.report("icp_ua", icp * 1e6)
-    waves.report("mismatch_pct", worst_mismatch)
+    waves.report("icp_ua", currents["icp"] * 1e6)
+    waves.report("mismatch_pct", currents["mismatch_pct"])
+    for end_name in ("low", "mid", "high"):
+        waves.report(f"up_{end_name}_ua", currents[f"up_{end_name}"] * 1e6)
+        waves.report(f"dn_{end_name}_ua", currents[f"dn_{end_name}"] * 1e6)
     waves.report("band", band)
     waves.report("vmid_ghz", frequency / 1e9)
     waves.report("kvco_low_mhz_v", kvco_low / 1e6)
@@ -461,6 +388,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (waves.MeasureError, KeyError, ValueError) as error:
+    except waves.MeasureError as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

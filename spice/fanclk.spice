@@ -5,7 +5,7 @@ xpfd vdd vss ref div up upb dn dnb late pfd
 xpump vdd vss up upb dn dnb cal ib_cp vmid vctrl pump
 xfilter vctrl vss filter
 xvco vdd vss vctrl vmid cal band4 band3 band2 band1 band0 ib_vco ring vco
-xbuf vdd vss ring clk_out clk_int outbuf
+xbuf vdd vss ring cal clk_out clk_int outbuf
 xdiv vdd vss clk_int p3 p2 p1 p0 s div divider
 xmon vdd vss clk_int mon_en mon_clk mondiv
 

@@ -3,9 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import divider, waves
+from measure import deck, divider, waves
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 def edges(ratio, periods, period=1e-9, delay=0.3e-9, skip=()):
@@ -88,14 +89,69 @@ def test_schedule_covers_every_ratio_and_both_codes():
         assert 2 * p + s == ratio
 
 
-def test_sources_are_inverted_for_the_bench_inverters():
-    lines = divider.pwl_sources([(0.0, 5, 1), (10e-9, 10, 0)], 1.2)
+def test_sources_follow_the_code():
+    lines = divider.pwl_sources([(0.0, 5, 1), (10e-9, 10, 0)])
     source = {line.split()[0]: line for line in lines if line.startswith("v")}
-    # p = 5 is 0101, so p3 starts with its source high and p2 with it low
-    assert source["vp3"].split("pwl(")[1].split()[1] == "1.2"
-    assert source["vp2"].split("pwl(")[1].split()[1] == "0"
-    assert source["vs"].split("pwl(")[1].split()[1] == "0"
-    assert source["vs"].rstrip(")").split()[-1] == "1.2"
+    # p = 5 is 0101 and p = 10 is 1010
+    assert source["vp3"].split("pwl(")[1].split()[1] == "0"
+    assert source["vp2"].split("pwl(")[1].split()[1] == "{vdd}"
+    assert source["vp3"].rstrip(")").split()[-1] == "{vdd}"
+    assert source["vs"].split("pwl(")[1].split()[1] == "{vdd}"
+    assert source["vs"].rstrip(")").split()[-1] == "0"
+    assert [line.split()[1:] for line in lines if line.startswith("r")][0] == ["p3_src", "p3", "1k"]
+
+
+def test_committed_codes_are_the_test_frequency():
+    assert (ROOT / divider.CODES).read_text() == divider.codes(divider.TEST_GHZ * 1e9)
+
+
+@pytest.mark.parametrize("name", [divider.RATIO_DECK, divider.RING_DECK])
+def test_decks_fill(name, tmp_path):
+    codes = tmp_path / "codes.spice"
+    codes.write_text(divider.codes(2.5e9))
+    files = {divider.CODES: codes} if name == divider.RATIO_DECK else {}
+    lines = deck.fill(ROOT / name, "header.spice", "cells.spice", ROOT, files=files)
+    assert any(line.endswith(str(codes.resolve())) for line in lines) == bool(files)
+    assert not any(line.lower().startswith(".lib") for line in lines)
+
+
+# modulus control timing
+
+def control_table(delays, period=0.4e-9, step=2e-12):
+    """Prescaler output rising every two periods, and mc toggling the given delays after chosen rising edges."""
+    time = np.arange(0, 40 * period, step)
+    rises = np.arange(1, 19) * 2 * period
+    prescaled = np.where(((time / (2 * period)) % 1.0) < 0.5, 1.2, 0.0)
+    level, control = 0.0, np.zeros_like(time)
+    toggles = sorted((rises[2 + 3 * index] + delay) for index, delay in enumerate(delays))
+    for moment in toggles:
+        level = 1.2 - level
+        control[time >= moment] = level
+    return {"time": time, "v(xdut.q)": prescaled, "v(xdut.mc)": control}
+
+
+def test_mc_delay_known_and_worst_in_both_orders():
+    assert divider.mc_delay(control_table([150e-12, 150e-12]), 1.2) == pytest.approx(150e-12, abs=3e-12)
+    assert divider.mc_delay(control_table([120e-12, 260e-12, 180e-12]), 1.2) == pytest.approx(260e-12, abs=3e-12)
+    assert divider.mc_delay(control_table([260e-12, 120e-12, 180e-12]), 1.2) == pytest.approx(260e-12, abs=3e-12)
+
+
+def test_mc_delay_needs_edges():
+    with pytest.raises(waves.MeasureError):
+        divider.mc_delay(control_table([150e-12]), 1.2)
+    table = control_table([150e-12, 150e-12])
+    del table["v(xdut.mc)"]
+    with pytest.raises(waves.MeasureError):
+        divider.mc_delay(table, 1.2)
+
+
+def test_usage_and_corner(monkeypatch):
+    with pytest.raises(waves.MeasureError):
+        divider.main(["fast"])
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(waves.MeasureError):
+        divider.main(["fhigh"])
 
 
 def devices(text, name):

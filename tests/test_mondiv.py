@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import mondiv, waves
+from measure import deck, mondiv, waves
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
@@ -129,3 +129,18 @@ def test_garbled_table_raises():
         waves.read_table(CASES / "mondiv_garbled.txt")
     with pytest.raises(waves.MeasureError):
         waves.read_table(CASES / "mondiv_absent.txt")
+
+
+@pytest.mark.parametrize("name", [mondiv.CLOCK_DECK, mondiv.RING_DECK])
+def test_decks_fill_with_their_settings(name):
+    root = Path(__file__).parents[1]
+    settings = {"freq": "1.1e9", "stop": "70n"} if name == mondiv.CLOCK_DECK else {"step": "6p", "stop": "90n"}
+    lines = deck.fill(root / name, "header.spice", "cells.spice", root, settings)
+    assert sum(line.startswith(".param") for line in lines) == 1
+    assert not any(line.lower().startswith(".lib") for line in lines)
+
+
+def test_enable_times_match_the_decks():
+    root = Path(__file__).parents[1]
+    assert f"{mondiv.ENABLE_NS:g}n 0 {mondiv.ENABLE_NS + 0.1:g}n" in (root / mondiv.CLOCK_DECK).read_text()
+    assert f"{mondiv.RING_ENABLE_NS:g}n 0 {mondiv.RING_ENABLE_NS + 0.1:g}n" in (root / mondiv.RING_DECK).read_text()

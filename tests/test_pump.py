@@ -3,9 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import pump, waves
+from measure import deck, pump, waves
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 def control_wave(amplitude, slope=0.0, cycles=8, phase=0.3, step=10e-12):
@@ -55,6 +56,13 @@ def test_worst_end_both_orders():
     assert pump.worst_end(-70.0, -60.0) == (-60.0, "high")
 
 
+def test_worst_offset_both_orders():
+    assert pump.worst_offset(30e-12, -45e-12) == -45e-12
+    assert pump.worst_offset(-45e-12, 30e-12) == -45e-12
+    assert pump.worst_offset(52e-12, 41e-12) == 52e-12
+    assert pump.worst_offset(41e-12, 52e-12) == 52e-12
+
+
 # offset search
 
 def test_drift_sign_and_size():
@@ -86,6 +94,16 @@ def test_filter_ratio():
         pump.filter_ratio(CASES / "pump_vco_cells.spice")
 
 
+def test_si():
+    assert pump.si("100u") == pytest.approx(1e-4)
+    assert pump.si("18e-6") == pytest.approx(18e-6)
+    assert pump.si("2.5meg") == pytest.approx(2.5e6)
+    assert pump.si("0.5") == pytest.approx(0.5)
+    for text in ("", "u", "1e", "10x", "1.2.3u"):
+        with pytest.raises(waves.MeasureError):
+            pump.si(text)
+
+
 def test_charge_slope():
     assert pump.charge_slope(-10e-12, -30e-6, 10e-12, 12e-6) == pytest.approx(2.1e6)
     assert pump.charge_slope(10e-12, 12e-6, -10e-12, -30e-6) == pytest.approx(2.1e6)
@@ -107,6 +125,30 @@ def test_input_skew_sign():
     assert pump.input_skew(table, 1.2, 6) == pytest.approx(-30e-12, abs=1e-12)
 
 
+# oscillator gain
+
+def test_gain_pair_known():
+    # 0.8 GHz at 0.35 V rising 500 MHz/V, with a square term that makes the slope 600 MHz/V at 0.85 V
+    points = pump.gain_points(0.35, 0.85)
+    assert points == pytest.approx([0.33, 0.37, 0.83, 0.87])
+    found = [0.8e9 + 500e6 * (v - 0.35) + 100e6 * (v - 0.35) ** 2 for v in points]
+    assert pump.gain_pair(points, found) == pytest.approx((500e6, 600e6), rel=1e-9)
+    half = pump.gain_points(0.35, 0.85, step=0.02)
+    found = [0.8e9 + 500e6 * (v - 0.35) for v in half]
+    assert pump.gain_pair(half, found) == pytest.approx((500e6, 500e6), rel=1e-9)
+
+
+def test_gain_pair_swapped_or_short():
+    points = pump.gain_points(0.35, 0.85)
+    found = [0.8e9 + 500e6 * (v - 0.35) for v in points]
+    with pytest.raises(waves.MeasureError):
+        pump.gain_pair(points, found[::-1])
+    with pytest.raises(waves.MeasureError):
+        pump.gain_pair(points, [found[1], found[0], found[2], found[3]])
+    with pytest.raises(waves.MeasureError):
+        pump.gain_pair(points, found[:3])
+
+
 # band choice
 
 def test_nearest_band():
@@ -123,18 +165,40 @@ def test_nearest_band():
 
 # pump currents
 
+def test_current_figures_known():
+    vctrl = np.arange(0.35, 0.8501, 0.01)
+    up = 60e-6 - 8e-6 * (vctrl - 0.6)
+    dn = -(60e-6 + 4e-6 * (vctrl - 0.6))
+    found = pump.current_figures(vctrl, up, dn, 1.2)
+    assert found["up_low"] == pytest.approx(62e-6)
+    assert found["dn_low"] == pytest.approx(59e-6)
+    assert found["up_mid"] == pytest.approx(60e-6)
+    assert found["dn_mid"] == pytest.approx(60e-6)
+    assert found["up_high"] == pytest.approx(58e-6)
+    assert found["dn_high"] == pytest.approx(61e-6)
+    assert found["icp"] == pytest.approx(60e-6)
+    assert found["mismatch_pct"] == pytest.approx(100 * 3 / 59.5, rel=1e-6)
+
+
 def test_current_figures_both_orders():
     vctrl = [0.35, 0.6, 0.85]
-    icp, worst = pump.current_figures(vctrl, [60e-6, 60e-6, 57e-6], [-59e-6, -60e-6, -60e-6], 1.2)
-    assert icp == pytest.approx(60e-6)
-    assert worst == pytest.approx(100 * 3 / 58.5, rel=1e-6)
-    icp, worst = pump.current_figures(vctrl, [57e-6, 60e-6, 60e-6], [-60e-6, -60e-6, -59e-6], 1.2)
-    assert worst == pytest.approx(100 * 3 / 58.5, rel=1e-6)
+    found = pump.current_figures(vctrl, [60e-6, 60e-6, 57e-6], [-59e-6, -60e-6, -60e-6], 1.2)
+    assert found["icp"] == pytest.approx(60e-6)
+    assert found["mismatch_pct"] == pytest.approx(100 * 3 / 58.5, rel=1e-6)
+    found = pump.current_figures(vctrl, [57e-6, 60e-6, 60e-6], [-60e-6, -60e-6, -59e-6], 1.2)
+    assert found["mismatch_pct"] == pytest.approx(100 * 3 / 58.5, rel=1e-6)
 
 
 def test_current_figures_wrong_sign():
     with pytest.raises(waves.MeasureError):
         pump.current_figures([0.35, 0.85], [60e-6, 60e-6], [60e-6, 60e-6], 1.2)
+
+
+def test_current_figures_short_sweep():
+    with pytest.raises(waves.MeasureError):
+        pump.current_figures([0.35, 0.6, 0.75], [60e-6] * 3, [-60e-6] * 3, 1.2)
+    with pytest.raises(waves.MeasureError):
+        pump.current_figures([0.45, 0.6, 0.85], [60e-6] * 3, [-60e-6] * 3, 1.2)
 
 
 def test_current_table_case():
@@ -143,15 +207,20 @@ def test_current_table_case():
     assert current[0] == pytest.approx(60.4e-6)
 
 
-def test_current_table_garbled_or_missing():
+def test_current_table_garbled_or_missing(tmp_path):
     with pytest.raises(waves.MeasureError):
         pump.current_table(CASES / "pump_sweep_garbled.txt")
     with pytest.raises(waves.MeasureError):
         pump.current_table(CASES / "pump_sweep_absent.txt")
+    alone = tmp_path / "alone.txt"
+    alone.write_text("i(vforce)\n6.0e-05\n6.1e-05\n")
+    with pytest.raises(waves.MeasureError):
+        pump.current_table(alone)
 
 
-def test_not_run_by_signoff(monkeypatch):
+def test_not_run_by_signoff_needs_the_kit(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(waves.MeasureError):
         pump.main()
 
@@ -179,13 +248,39 @@ def test_input_copy_refuses():
         pump.input_copy(text, "pump", ("xnct",), nodes, "load")
 
 
+def test_skew_before_the_run_refused(tmp_path):
+    corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "dir": str(tmp_path)}
+    with pytest.raises(waves.MeasureError):
+        pump.run_pump(corner, tmp_path, tmp_path / "load.spice", 0.35, -pump.CLOCK_START - 1e-12, 6, "low_0")
+
+
 # deck order
 
-def test_bias_and_pump_come_first(monkeypatch):
+@pytest.mark.parametrize("name", [pump.GAIN_DECK, pump.SWEEP_DECK, pump.RIPPLE_DECK])
+def test_bias_and_pump_come_first(name):
     # mismatch draws follow instance order, so every deck must give bias and pump the same draws
-    monkeypatch.setattr(pump, "vco_load", lambda netlist: ["xnct_load a b c 0 sg13_lv_nmos w=1u l=1u"])
-    corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
-    decks = [pump.vco_deck(corner, 7, [0.6], 16e-9), pump.sweep_deck(corner), pump.pump_deck(corner, 0.35, 10e-12, 6, "low_0")]
-    for deck in decks:
-        instances = [line.split()[0] for line in deck if line[:1] in "xX"]
-        assert instances[:2] == ["xbias", "xpump"]
+    lines = (ROOT / name).read_text().splitlines()
+    instances = [line.split() for line in lines if line.lower().startswith("x")]
+    drawn = [words[0] for words in instances if words[-1] != "bench_level" and not any("level=" in word for word in words)]
+    assert drawn[:2] == ["xbias", "xpump"]
+
+
+@pytest.mark.parametrize("name", [pump.GAIN_DECK, pump.SWEEP_DECK, pump.RIPPLE_DECK])
+def test_decks_fill(name, tmp_path):
+    load = tmp_path / "pump_vco_input.spice"
+    load.write_text("* load\n")
+    files = {"pump_vco_input.spice": load} if name != pump.GAIN_DECK else {}
+    lines = deck.fill(ROOT / name, "header.spice", "cells.spice", ROOT, files=files)
+    assert lines[1].endswith("header.spice") and lines[2].endswith("cells.spice")
+
+
+def test_mismatch_only_inside_the_window():
+    vctrl = np.arange(0.30, 0.9601, 0.01)
+    up = np.full_like(vctrl, 60e-6)
+    dn = -np.full_like(vctrl, 60e-6)
+    up[vctrl < 0.345] = 30e-6
+    dn[vctrl > 0.855] = -90e-6
+    found = pump.current_figures(vctrl, up, dn, 1.2)
+    assert found["mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
+    up[np.argmin(np.abs(vctrl - 0.36))] = 57e-6
+    assert pump.current_figures(vctrl, up, dn, 1.2)["mismatch_pct"] == pytest.approx(100 * 3 / 58.5, rel=1e-6)
