@@ -1,109 +1,301 @@
-"""Oscillator range, band overlap and gain from the vco bench sweep."""
+"""Oscillator bench: range, band overlap, gain, pull margin, history and drift of the ring, with its real bias and output buffer."""
 
 import os
-import re
+import resource
+import shutil
 import sys
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from measure.waves import MeasureError, crossings, read_table, report
+from measure import deck, waves
+from measure.waves import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+SWEEP_DECK = ROOT / "benches/vco.sp"
+DRIFT_DECK = ROOT / "benches/vco_drift.sp"
+START_DECK = ROOT / "benches/vco_start.sp"
+DRIVERS = ROOT / "benches/drivers.spice"
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+WORKERS = 2
 
 TABLE = "vco_sweep.txt"
-HIGH_TABLE = "vco_high.txt"
 BANDS = 32
 CAL = 32
-CAL_TOLERANCE = 0.03
 WINDOW_EDGE = 0.35
 SPAN = 0.17
 KVCO_POINTS = 3
-LEVEL_TOLERANCE = 0.01
-SETTLE = 2.0e-9
-GUARD = 0.3e-9
-SHORTEST_RUN = 3e-9
-RIPPLE = 0.015
+MIDDLE = 2
+TARGET_HZ = 1.0e9
+
+REFERENCE_HZ = 50e6
+SEARCH_REFERENCE_CYCLES = 32
+MONITOR_DIVIDE = 8
+RATIOS = (10, 20)
+
+SEGMENT_BANDS = 8
+RETURN_BANDS = (16, 15, 8, 7)
+HISTORY_BANDS = (15, 7)
+CAL_BAND = 7
+SEARCH_SETTLE = 2 / REFERENCE_HZ
+
 LEAST_STEPS = 50
-GAIN_BAND_TARGET = 1.0e9
+STEP_MARGIN = 1.1
+RIPPLE = 0.015
+LEVEL_TOLERANCE = 0.01
+CAL_TOLERANCE = 0.03
+CONTROL_EDGE = 0.4e-9
+LOGIC_EDGE = 0.1e-9
 
+PROBE_HOLD = 20e-9
+PROBE_STEP = 6e-12
+PROBE_SLOW_HOLD = 40e-9
+PROBE_SLOW_STEP = 25e-12
+PROBE_BAND_HOLD = 100e-9
+PROBE_TRIES = 3
+PROBE_PERIODS = 3
+SETTLED_SHARE = 0.005
+# near the history figure's resolution, tighter than the probe's own settling
+BAND_SHARE = 0.001
 
-def supply(log_text=None):
-    """Supply from SIGNOFF_VDD, else from the line that the deck echoes."""
-    if os.environ.get("SIGNOFF_VDD"):
-        return float(os.environ["SIGNOFF_VDD"])
-    found = re.search(r"vco bench supply\s+(\S+)\s+volt", log_text or "")
-    if not found:
-        raise MeasureError("no supply: SIGNOFF_VDD unset and no supply line in the deck output")
-    return float(found[1])
+SETTLE_MARGIN = 1.5
+LEAST_SETTLE = 1e-9
+HOLD_PERIODS = 1.5
+PERIOD_MARGIN = 1.2
+GUARD = 0.3e-9
+SWEEP_TRIES = 2
+
+COLD = -40.0
+HOT = 125.0
+DRIFT_PERIODS = 6
+DRIFT_TRIES = 2
+
+RAMP_SLOW = 10e-6
+RAMP_FAST = 10e-9
+ENABLE_AT = 1e-6
+START_STOP = 20e-6
+START_STEP = 20e-9
+START_TAIL = 0.1
+LEAST_BIAS_UA = 5.0
+BIAS_AGREEMENT = 0.02
+VMID_TOLERANCE = 0.05
+
+Window = namedtuple("Window", "code level start stop settle")
 
 
 def levels(vdd):
-    """Control levels of each band: the two window ends and the gain points about vmid."""
+    """Control levels of each band: the low window edge, the gain points about vmid and the high edge."""
     middle = vdd / 2
     gain = list(middle + np.linspace(-SPAN, SPAN, KVCO_POINTS))
     return [WINDOW_EDGE] + gain + [vdd - WINDOW_EDGE]
 
 
-def runs(time, vctrl, code, targets):
-    """Spans [start, stop) of samples with one band code and vctrl steady at one of the targets."""
-    targets = np.asarray(targets)
-    nearest = np.argmin(np.abs(vctrl[:, None] - targets[None, :]), axis=1)
-    label = np.where(np.abs(vctrl - targets[nearest]) <= RIPPLE, nearest, -1)
-    change = np.nonzero((np.diff(code) != 0) | (np.diff(label) != 0))[0] + 1
-    bounds = np.concatenate(([0], change, [len(time)]))
-    found = []
-    for start, stop in zip(bounds[:-1], bounds[1:]):
-        if label[start] >= 0 and time[stop - 1] - time[start] >= SHORTEST_RUN:
-            found.append((int(start), int(stop)))
-    return found
+# schedules
 
+def period(probe, code, level, vdd):
+    """Estimated period of a band at a control level from the probe's periods.
 
-def sweep(table, vdd):
-    """Frequency of every steady run, as a list of (code, vctrl, frequency, steps a cycle).
-
-    Rising and falling edges are pooled, so a slow band needs only 1.5 periods after settling.
+    The period is taken as linear in the code, since the bank adds one unit capacitor a code, and
+    every band is taken to shorten across the window as band 31 does.
     """
-    for name in ("time", "v(out)", "v(vctrl)", "code"):
+    shrink = probe["slow_high"] / probe["slow"]
+    share = (level - WINDOW_EDGE) / (vdd - 2 * WINDOW_EDGE)
+    fast_low = probe["fast_high"] / shrink
+    low = fast_low + (probe["slow"] - fast_low) * min(code, BANDS - 1) / (BANDS - 1)
+    return low * (1 + (shrink - 1) * share)
+
+
+def probe_windows(targets, holds):
+    """Each (code, level) target held for its own hold, from the start of the run."""
+    windows, now = [], 0.0
+    for (code, level), hold in zip(targets, holds, strict=True):
+        windows.append(Window(code, level, now, now + hold, 0.0))
+        now += hold
+    return windows
+
+
+def released(before, after):
+    """True when the change from band before to band after turns off a bank bit."""
+    return bool(before % CAL & ~(after % CAL))
+
+
+def band_wait(before, after, probe):
+    """Least wait after a change from band before to band after, from the probe's settling after the same kind of change.
+
+    A bit that turns off leaves its plates to the weak pull-ups, which can take tens of ns to set
+    them, while a bit that turns on is pulled down by its strong switch.
+    """
+    if before is None or before % CAL == after % CAL:
+        return 0.0
+    return SETTLE_MARGIN * probe["release" if released(before, after) else "engage"]
+
+
+def step_key(before, after):
+    return round(before, 3), round(after, 3)
+
+
+def control_wait(before, after, probe):
+    """The probe's settling time after the same control step, or nothing for a step it did not make."""
+    if before is None or abs(after - before) < LEVEL_TOLERANCE:
+        return 0.0
+    return probe["steps"].get(step_key(before, after), 0.0)
+
+
+def segments(vdd):
+    """The sweep's runs, each a list of (code, level) visits: groups of bands, up in even bands and down in odd ones."""
+    order = levels(vdd)
+    runs = []
+    for first in range(0, BANDS, SEGMENT_BANDS):
+        visits = []
+        for code in range(first, first + SEGMENT_BANDS):
+            visits += [(code, level) for level in (order if code % 2 == 0 else order[::-1])]
+        runs.append(visits)
+    return runs
+
+
+def return_pass(vdd):
+    """Bands revisited at vmid, each entered from a band above it, then CAL_BAND with cal high and vctrl at the low edge.
+
+    Codes from CAL up are bands with cal high. Bands 15 and 7 turn off the plates of bits 4 and 3
+    here, and turn on only bit 0 in the sweep. Bands 16 and 8 lead into them.
+    """
+    return [(code, vdd / 2) for code in RETURN_BANDS] + [(CAL + CAL_BAND, WINDOW_EDGE)]
+
+
+def timed(visits, vdd, probe, stretch=1.0, least=0.0):
+    """Windows for a run's visits.
+
+    Each window settles for the probe's settling time after its 0.35 V control step, twice the
+    largest step of the sweep, or after the same step at the slow end where the probe made it, for
+    one more period where the band changes, and for the ring's start-up in the first window. The
+    first window of a band waits at least as long as the probe's ring took to settle after the same
+    kind of band change, with margin, and no window waits less than least. It then holds 1.5
+    estimated periods with 20% to spare.
+    """
+    windows, now, last, before = [], 0.0, None, None
+    for code, level in visits:
+        cycle = period(probe, code % CAL, level, vdd)
+        settle = max(LEAST_SETTLE, probe["settle"], control_wait(before, level, probe))
+        lead = settle + (cycle if code != last else 0.0) + (SETTLE_MARGIN * probe["start"] if not windows else 0.0)
+        lead = max(lead, band_wait(last, code, probe), least)
+        hold = lead + stretch * HOLD_PERIODS * PERIOD_MARGIN * cycle + GUARD
+        windows.append(Window(code, level, now, now + hold, lead))
+        now += hold
+        last, before = code, level
+    return windows
+
+
+def step_cap(windows, vdd, probe):
+    """The largest time step that keeps LEAST_STEPS steps in the shortest estimated period of a run."""
+    shortest = min(period(probe, window.code % CAL, window.level, vdd) for window in windows)
+    return shortest / (LEAST_STEPS * STEP_MARGIN)
+
+
+def pwl(name, node, points, per_line=6):
+    rows = [points[index:index + per_line] for index in range(0, len(points), per_line)]
+    lines = []
+    for number, row in enumerate(rows):
+        body = " ".join(f"{time * 1e9:.4f}n {value:.6g}" for time, value in row)
+        lines.append(("+ " if number else f"{name} {node} 0 pwl(") + body)
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
+def stepped(windows, value, edge):
+    """PWL points that hold value(window) over each window and move to the next over edge."""
+    points = [(0.0, value(windows[0]))]
+    for before, after in zip(windows[:-1], windows[1:]):
+        if value(after) != value(before):
+            points += [(after.start, value(before)), (after.start + edge, value(after))]
+    points.append((windows[-1].stop, value(windows[-1])))
+    return points
+
+
+def schedule_text(windows, vdd, tmax, title):
+    """The sources and run parameters that benches/vco.sp includes."""
+    stop = windows[-1].stop
+    lines = [f"* {title}", f".param tstep={tmax:.4e} tstop={stop:.5e} tmax={tmax:.4e}"]
+    lines += [f".csparam {name}={{{name}}}" for name in ("tstep", "tstop", "tmax")]
+    lines.append(pwl("vc", "vsrc", stepped(windows, lambda window: window.level, CONTROL_EDGE)))
+    for bit in range(5):
+        lines.append(pwl(f"vb{bit}", f"s{bit}", stepped(windows, lambda window: vdd * (window.code % CAL >> bit & 1), LOGIC_EDGE)))
+    lines.append(pwl("vcal", "calsrc", stepped(windows, lambda window: vdd * (window.code >= CAL), LOGIC_EDGE)))
+    return "\n".join(lines) + "\n"
+
+
+# edges
+
+def columns(table, *names):
+    for name in names:
         if name not in table:
-            raise MeasureError(f"sweep table has no column {name}")
-    time, out, vctrl = table["time"], table["v(out)"], table["v(vctrl)"]
-    code = np.rint(table["code"]).astype(int)
-    if np.any(np.abs(table["code"] - code) > 0.01) or code.min() < 0 or code.max() >= CAL + BANDS:
-        raise MeasureError("code column is not a band code with the cal bit above it")
-    edges = {edge: crossings(time, out, vdd / 2, edge) for edge in ("rise", "fall")}
+            raise MeasureError(f"table has no column {name}")
+    return [table[name] for name in names]
+
+
+def periods_between(time, out, vdd, begin, end):
+    """Periods, duration and time steps inside [begin, end], rising and falling edges pooled."""
+    count, duration, inside = 0, 0.0, 0
+    for edge in ("rise", "fall"):
+        found = waves.crossings(time, out, vdd / 2, edge)
+        found = found[(found >= begin) & (found <= end)]
+        if len(found) >= 2:
+            count += len(found) - 1
+            duration += found[-1] - found[0]
+            inside += np.count_nonzero((time >= found[0]) & (time <= found[-1]))
+    return count, duration, inside
+
+
+def settled(time, out, vdd, begin, end, least=PROBE_PERIODS, share=SETTLED_SHARE):
+    """Settled frequency over the second half of [begin, end], the time from begin until every period is within share of it, and time steps a cycle."""
+    edges = waves.crossings(time, out, vdd / 2, "rise")
+    edges = edges[(edges >= begin) & (edges <= end)]
+    late = edges[edges >= (begin + end) / 2]
+    if len(late) < least + 1:
+        raise MeasureError(f"{max(len(late) - 1, 0)} periods in the settled half of {begin * 1e9:.1f} to {end * 1e9:.1f} ns")
+    cycle = (late[-1] - late[0]) / (len(late) - 1)
+    off = np.nonzero(np.abs(np.diff(edges) / cycle - 1) > share)[0]
+    if len(off) and edges[off[-1] + 1] >= late[0]:
+        raise MeasureError(f"periods still move in the second half of {begin * 1e9:.1f} to {end * 1e9:.1f} ns")
+    since = edges[off[-1] + 1] - begin if len(off) else 0.0
+    count, _, inside = periods_between(time, out, vdd, late[0], late[-1])
+    return 1 / cycle, since, inside / max(count, 1)
+
+
+# sweep
+
+def sweep(table, windows, vdd):
+    """Frequency in each window, as a list of (code, vctrl, frequency, steps a cycle)."""
+    time, out, vctrl, code = columns(table, "time", "v(out)", "v(vctrl)", "code")
+    if time[-1] < windows[-1].stop - GUARD:
+        raise MeasureError(f"sweep table ends at {time[-1] * 1e9:.1f} ns, the schedule at {windows[-1].stop * 1e9:.1f} ns")
     points = []
-    for start, stop in runs(time, vctrl, code, levels(vdd) + [vdd]):
-        begin = time[start] + SETTLE
-        end = time[stop - 1] - GUARD
-        if end - begin <= 0:
-            continue
-        periods, duration, inside = 0, 0.0, 0
-        for found in edges.values():
-            found = found[(found >= begin) & (found <= end)]
-            if len(found) >= 2:
-                periods += len(found) - 1
-                duration += found[-1] - found[0]
-                inside += np.count_nonzero((time >= found[0]) & (time <= found[-1]))
-        if periods < 1:
-            raise MeasureError(f"band {code[start]} at {vctrl[start]:.3f} V: {periods} periods after settling")
-        value = periods / duration
-        steps = inside / periods
-        steady = vctrl[start:stop][time[start:stop] >= begin]
-        points.append((int(code[start]), float(np.mean(steady)), value, steps))
+    for window in windows:
+        begin, end = window.start + window.settle, window.stop - GUARD
+        inside = (time >= begin) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"band {window.code} at {window.level:.3f} V: no samples after settling")
+        if np.max(np.abs(vctrl[inside] - window.level)) > RIPPLE:
+            raise MeasureError(f"band {window.code}: vctrl is not at {window.level:.3f} V after settling")
+        found = np.rint(code[inside])
+        if np.any(np.abs(code[inside] - found) > 0.01) or np.any(found != window.code):
+            raise MeasureError(f"band {window.code} at {window.level:.3f} V: the band code read back is not {window.code}")
+        count, duration, steps = periods_between(time, out, vdd, begin, end)
+        if count < 1:
+            raise MeasureError(f"band {window.code} at {window.level:.3f} V: no whole period after settling")
+        points.append((window.code, float(np.mean(vctrl[inside])), count / duration, steps / count))
     return points
 
 
 def curves(points, vdd):
-    """Per band, the frequencies at the expected control levels; band 0 at vdd; band 0 with cal high."""
+    """Per band, the (vctrl, frequency) rows at the five levels, from the sweep's points."""
     expected = levels(vdd)
     table = {}
-    high, calibrated = [], []
     for code, level, value, _ in points:
-        if code == CAL:
-            calibrated.append(value)
-        elif code == 0 and abs(level - vdd) <= LEVEL_TOLERANCE:
-            high.append(value)
-        elif code < BANDS:
-            table.setdefault(code, []).append((level, value))
+        if not 0 <= code < BANDS:
+            raise MeasureError(f"code {code} is not a band of the sweep")
+        table.setdefault(code, []).append((level, value))
     bands = {}
     for code in range(BANDS):
         found = table.get(code, [])
@@ -113,23 +305,45 @@ def curves(points, vdd):
             if len(near) != 1:
                 raise MeasureError(f"band {code}: {len(near)} runs at {target:.3f} V")
             row.append(near[0])
+        if len(found) != len(expected):
+            raise MeasureError(f"band {code}: {len(found)} runs, {len(expected)} expected")
         bands[code] = np.array(row)
-    if len(high) != 1:
-        raise MeasureError(f"{len(high)} runs of band 0 with vctrl at vdd")
+    return bands
+
+
+def returned(points, vdd):
+    """The return pass's vmid frequency of each band, and the frequency of CAL_BAND with cal high."""
+    revisits, calibrated = {}, []
+    for code, level, value, _ in points:
+        if code == CAL + CAL_BAND:
+            calibrated.append(value)
+        elif abs(level - vdd / 2) <= LEVEL_TOLERANCE and code not in revisits:
+            revisits[code] = value
+        else:
+            raise MeasureError(f"return pass: band {code} at {level:.3f} V is not a single vmid visit")
+    if set(revisits) != set(RETURN_BANDS):
+        raise MeasureError(f"return pass visited bands {sorted(revisits)}, not {sorted(RETURN_BANDS)}")
     if len(calibrated) != 1:
-        raise MeasureError(f"{len(calibrated)} runs of band 0 with cal high")
-    return bands, high[0], calibrated[0]
+        raise MeasureError(f"{len(calibrated)} runs of band {CAL_BAND} with cal high")
+    return revisits, calibrated[0]
 
 
-def check_cal(bands, calibrated):
-    """With cal high the ring must run as with vctrl at vmid, whatever vctrl is."""
-    middle = bands[0][KVCO_POINTS // 2 + 1, 1]
-    if abs(calibrated / middle - 1) > CAL_TOLERANCE:
-        raise MeasureError(f"cal high gives {calibrated / 1e9:.4f} GHz, band 0 at vmid {middle / 1e9:.4f} GHz")
+def cal_error_pct(bands, calibrated, code=CAL_BAND):
+    """A band with cal high against the same band at vmid, in percent.
 
+    A ring whose cal switch follows vctrl runs nearer its 0.35 V frequency, since the cal window holds
+    vctrl at the low window edge, and fails.
+    """
+    middle, low = bands[code][MIDDLE, 1], bands[code][0, 1]
+    if abs(calibrated - low) <= abs(calibrated - middle):
+        raise MeasureError(f"cal high gives {calibrated / 1e9:.4f} GHz, nearer band {code} at 0.35 V ({low / 1e9:.4f} GHz) than at vmid ({middle / 1e9:.4f} GHz)")
+    return (calibrated / middle - 1) * 100
+
+
+# figures
 
 def gain(row):
-    """Fitted Kvco/f over the points about vmid, and the largest deviation of d ln f / d vctrl from it.
+    """Fitted Kvco/f over the points about vmid, and the largest deviation of d ln f / d vctrl from it, in percent.
 
     The local gain is the slope of the parabola through the points, taken at every point, so a
     curvature shows at the ends of the span rather than averaged over each half.
@@ -142,11 +356,46 @@ def gain(row):
     return slope, float(np.max(np.abs(local - slope)) / slope * 100)
 
 
-def figures(bands, high):
-    """The bench's figures from the band curves."""
+def local_gains(row):
+    """d ln f / d vctrl between each pair of neighbouring levels, from the low window edge to the high."""
+    return np.diff(np.log(row[:, 1])) / np.diff(row[:, 0])
+
+
+def search_count_pct(frequency):
+    """One count of the band search as a share of the frequency, at the ratio that the band serves.
+
+    The search counts mon_clk, the ring divided by 8, over 32 reference cycles, so the target count
+    is 4N. N is the ratio whose N x 50 MHz lies nearest the band, held to 10 to 20.
+    """
+    ratio = int(np.clip(np.rint(frequency / REFERENCE_HZ), *RATIOS))
+    return 100 / (SEARCH_REFERENCE_CYCLES * ratio / MONITOR_DIVIDE)
+
+
+def pull_margins(bands):
+    """Pull margin of each band and side, as {(band, side): percent}.
+
+    The reach from f(b, vmid) to the frequency at that edge of the window, less half the step to the
+    vmid frequency of the adjacent band on that side (band b - 1 above, band b + 1 below, and the one
+    neighbour for bands 0 and 31), less one search count, as shares of f(b, vmid).
+    """
+    middle = np.array([bands[code][MIDDLE, 1] for code in range(BANDS)])
+    found = {}
+    for code in range(BANDS):
+        low, high = bands[code][0, 1], bands[code][-1, 1]
+        faster = code - 1 if code > 0 else code + 1
+        slower = code + 1 if code < BANDS - 1 else code - 1
+        count = search_count_pct(middle[code])
+        for side, reach, neighbour in (("up", high - middle[code], faster), ("down", middle[code] - low, slower)):
+            step = abs(middle[neighbour] - middle[code])
+            found[(code, side)] = (reach - step / 2) / middle[code] * 100 - count
+    return found
+
+
+def figures(bands, fhigh):
+    """The figures of the band curves and the highest frequency."""
     low = np.array([bands[code][0, 1] for code in range(BANDS)])
     top = np.array([bands[code][-1, 1] for code in range(BANDS)])
-    middle = np.array([bands[code][KVCO_POINTS // 2 + 1, 1] for code in range(BANDS)])
+    middle = np.array([bands[code][MIDDLE, 1] for code in range(BANDS)])
     if np.any(top <= low):
         raise MeasureError("a band's frequency does not rise across the window")
     span = top - low
@@ -156,34 +405,328 @@ def figures(bands, high):
         overlap.append(shared / min(span[code], span[code + 1]) * 100)
     step = np.abs(np.diff(middle)) / np.minimum(middle[:-1], middle[1:]) * 100
     slopes, spreads = zip(*(gain(bands[code]) for code in range(BANDS)))
-    nearest = int(np.argmin(np.abs(middle - GAIN_BAND_TARGET)))
+    local = np.concatenate([local_gains(bands[code]) for code in range(BANDS)])
     return {
         "fmin_ghz": float(low.min()) / 1e9,
         "fmax_ghz": float(top.max()) / 1e9,
         "overlap_pct": float(min(overlap)),
-        "max_step_pct": float(step.max()),
+        "step_max_pct": float(step.max()),
         "kvco_spread_pct": float(max(spreads)),
-        "kvco_per_v": float(slopes[nearest]),
-        "fhigh_ghz": high / 1e9,
+        "kvco_per_v": float(slopes[target_band(bands)]),
+        "kvco_min_per_v": float(local.min()),
+        "kvco_max_per_v": float(local.max()),
+        "pull_margin_pct": float(min(pull_margins(bands).values())),
+        "fhigh_ghz": fhigh / 1e9,
     }
 
 
+def target_band(bands, target=TARGET_HZ):
+    """The band whose vmid frequency lies nearest target."""
+    middle = np.array([bands[code][MIDDLE, 1] for code in range(BANDS)])
+    return int(np.argmin(np.abs(middle - target)))
+
+
+def history_pct(bands, revisits):
+    """Largest difference of a band's vmid frequency between the sweep and the return pass, as a share of the sweep's."""
+    if not revisits:
+        raise MeasureError("the return pass measured no band")
+    return max(abs(value / bands[code][MIDDLE, 1] - 1) * 100 for code, value in revisits.items())
+
+
+def drift_pct(cold, own, hot):
+    """Frequency change from -40 C to 125 C as a share of the frequency at the corner's temperature."""
+    if min(cold, own, hot) <= 0:
+        raise MeasureError("a drift run has no frequency")
+    return abs(hot - cold) / own * 100
+
+
+def power_mw(time, out, current, vdd):
+    """Mean supply power over the whole periods of the settled second half of a run."""
+    edges = waves.crossings(time, out, vdd / 2, "rise")
+    edges = edges[edges >= time[-1] / 2]
+    if len(edges) < PROBE_PERIODS + 1:
+        raise MeasureError(f"{max(len(edges) - 1, 0)} periods for the power, fewer than {PROBE_PERIODS}")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    drawn = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return abs(drawn) * vdd * 1e3
+
+
+# bias start-up
+
+def start_figures(table, vdd):
+    """bias_starts (1 when all three cases reach the same current and vmid), ib_cp in uA and the start time after the enable edge."""
+    names = ("i(vcpslow)", "i(vcpfast)", "i(vcpedge)")
+    time, *currents = columns(table, "time", *names)
+    middles = columns(table, "v(midslow)", "v(midfast)", "v(midedge)")
+    (enable,) = columns(table, "v(enedge)")
+    tail = time >= time[-1] * (1 - START_TAIL)
+    if np.count_nonzero(tail) < 2:
+        raise MeasureError("start-up table has no samples in its last tenth")
+    finals = np.array([np.mean(current[tail]) for current in currents]) * 1e6
+    mids = np.array([np.mean(middle[tail]) for middle in middles])
+    starts = bool(np.all(finals >= LEAST_BIAS_UA)
+                  and np.ptp(finals) <= BIAS_AGREEMENT * np.max(finals)
+                  and np.all(np.abs(mids / (vdd / 2) - 1) <= VMID_TOLERANCE))
+    rising = waves.crossings(time, enable, vdd / 2, "rise")
+    if len(rising) != 1:
+        raise MeasureError(f"the enable edge crossed {len(rising)} times, once expected")
+    reached = np.nonzero((time > rising[0]) & (currents[2] * 1e6 >= 0.9 * finals[2]))[0]
+    since = time[reached[0]] - rising[0] if len(reached) and finals[2] > 0 else float("nan")
+    return {"bias_starts": int(starts), "ib_cp_ua": float(finals[2]), "bias_start_us": since * 1e6}, finals, mids
+
+
+# runs
+
+def prepare(folder):
+    """A run folder with the drivers and a start-up file, so that its decks also run by hand."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise MeasureError("PDK_ROOT is not set")
+    osdi = Path(kit) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [f"osdi {osdi / name}.osdi" for name in OSDI]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    shutil.copyfile(DRIVERS, folder / "drivers.spice")
+    return folder
+
+
+def run(setup, folder, source, name, include, text, minutes=20):
+    """Write the deck's own include file, place the deck with the corner's models and cells, and run it."""
+    (folder / include).write_text(text)
+    lines = deck.fill(source, setup["header"], setup["netlist"], folder)
+    (folder / name).write_text("\n".join(lines) + "\n")
+    return waves.ngspice(name, folder, minutes=minutes)
+
+
+def probe_run(setup, folder, targets, holds, step, title, shares=None):
+    """Settled frequency, settling time and time steps a cycle of each target, held for its hold; retried longer or finer.
+
+    A target is settled when every period is within its share of the settled one.
+    """
+    vdd = setup["vdd"]
+    holds, shares = list(holds), list(shares or [SETTLED_SHARE] * len(targets))
+    for attempt in range(PROBE_TRIES):
+        windows = probe_windows(targets, holds)
+        run(setup, folder, SWEEP_DECK, "vco_probe.sp", "vco_schedule.spice", schedule_text(windows, vdd, step, title))
+        time, out = columns(waves.read_table(folder / TABLE), "time", "v(out)")
+        try:
+            found = [settled(time, out, vdd, window.start, window.stop, share=share) for window, share in zip(windows, shares, strict=True)]
+        except MeasureError as error:
+            print(f"vco {title}: {error}; holding each level twice as long", flush=True)
+            holds = [2 * hold for hold in holds]
+            continue
+        fewest = min(steps for *_, steps in found)
+        if fewest >= LEAST_STEPS:
+            return found
+        print(f"vco {title}: {fewest:.0f} time steps a cycle; tightening the step cap", flush=True)
+        step *= fewest / (LEAST_STEPS * STEP_MARGIN)
+    raise MeasureError(f"{title}: no settled ring in {PROBE_TRIES} runs")
+
+
+def control_targets(vdd):
+    """The slow probe's control steps on band 31: up through the sweep's levels and back down.
+
+    Each step is timed on its own, since a step into vmid can settle several times slower than one
+    at the window edges, where the fast probe makes its step.
+    """
+    order = levels(vdd)
+    return [(BANDS - 1, level) for level in order + order[-2::-1]]
+
+
+def band_targets():
+    """The slow probe's band changes at the low window edge: bit 4 off, bit 4 on, then bits 0 to 3 off."""
+    top, half = BANDS - 1, BANDS // 2
+    return [(half - 1, WINDOW_EDGE), (top, WINDOW_EDGE), (half, WINDOW_EDGE)]
+
+
+def control_settling(visits, times):
+    """Settling time after each control step of the probe, as {(level before, level after): seconds}."""
+    if len(times) != len(visits) - 1 or not times:
+        raise MeasureError(f"{len(times)} settling times for {len(visits) - 1} control steps")
+    found = {}
+    for (before, low), (after, high), since in zip(visits[:-1], visits[1:], times):
+        if before != after or abs(high - low) < LEVEL_TOLERANCE:
+            raise MeasureError(f"probe target {after} at {high:.3f} V is not a control step")
+        if not np.isfinite(since) or since < 0:
+            raise MeasureError(f"settling time {since} after the step from {low:.3f} to {high:.3f} V")
+        key = step_key(low, high)
+        found[key] = max(found.get(key, 0.0), since)
+    return found
+
+
+def probe(setup, folder):
+    """Start-up and settling times, the highest frequency and the periods of bands 0 and 31, from two short runs of the sweep deck.
+
+    Band 0 runs on a step fine enough for any ring of this kit, and band 31 on a coarser step with
+    longer holds, since its period is not known yet. The slow run steps band 31 through the sweep's
+    levels and then makes the band changes of band_targets at the low window edge, and times the
+    ring's settling after each step and change.
+    """
+    vdd = setup["vdd"]
+    fast_targets = [(0, vdd), (0, vdd - WINDOW_EDGE)]
+    steps, changes = control_targets(vdd), band_targets()
+    slow_targets = steps + changes
+    slow_holds = [PROBE_SLOW_HOLD] * len(steps) + [PROBE_BAND_HOLD] * len(changes)
+    slow_shares = [SETTLED_SHARE] + [BAND_SHARE] * (len(slow_targets) - 1)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        fast = pool.submit(probe_run, setup, prepare(folder / "probe_fast"), fast_targets, [PROBE_HOLD] * 2, PROBE_STEP, "fast probe",
+                           [SETTLED_SHARE, BAND_SHARE])
+        slow = pool.submit(probe_run, setup, prepare(folder / "probe_slow"), slow_targets, slow_holds, PROBE_SLOW_STEP, "slow probe", slow_shares)
+        (fhigh, start, _), (fast_high, settle, _) = fast.result()
+        timed_slow = slow.result()
+    values, times = [value for value, *_ in timed_slow], [since for _, since, _ in timed_slow]
+    found = {"fhigh": fhigh, "start": start, "settle": settle, "fast_high": 1 / fast_high,
+             "slow_high": 1 / values[len(steps) // 2], "slow": 1 / values[len(steps) - 1]}
+    found["steps"] = control_settling(steps, times[1:len(steps)])
+    found.update(band_settling(slow_targets[len(steps) - 1:], times[len(steps):]))
+    print("vco probe: highest {:.4f} GHz; band 0 at the high window edge {:.4f} GHz; band 31 at the high and low edges {:.4f} and {:.4f} GHz; "
+          "start-up {:.2f} ns, control step {:.2f} ns".format(
+              fhigh / 1e9, 1 / found["fast_high"] / 1e9, 1 / found["slow_high"] / 1e9, 1 / found["slow"] / 1e9, start * 1e9, settle * 1e9), flush=True)
+    print("vco probe: band 31 settles in {} ns after the steps {}; band changes settle in {:.2f} ns with a bit turned off, {:.2f} ns with bits only turned on".format(
+        ", ".join(f"{since * 1e9:.1f}" for since in found["steps"].values()),
+        ", ".join(f"{low:.2f} to {high:.2f} V" for low, high in found["steps"]), found["release"] * 1e9, found["engage"] * 1e9), flush=True)
+    return found
+
+
+def band_settling(visits, times):
+    """The longest settling time after a band change that turns a bit off and after one that only turns bits on.
+
+    visits are the probe's (code, level) targets from the one before the first change, and times the
+    settling time of each target after it.
+    """
+    if len(times) != len(visits) - 1 or not times:
+        raise MeasureError(f"{len(times)} settling times for {len(visits) - 1} band changes")
+    found = {"release": [], "engage": []}
+    for (before, _), (after, _), since in zip(visits[:-1], visits[1:], times):
+        if before % CAL == after % CAL:
+            raise MeasureError(f"probe target {after} does not change the band")
+        if not np.isfinite(since) or since < 0:
+            raise MeasureError(f"settling time {since} after the change from band {before} to {after}")
+        found["release" if released(before, after) else "engage"].append(since)
+    if not all(found.values()):
+        raise MeasureError("the probe needs a band change that turns a bit off and one that only turns bits on")
+    return {name: max(values) for name, values in found.items()}
+
+
+def sweep_run(setup, folder, visits, found, title, least=0.0):
+    """One run of the sweep deck over visits, in its own folder; retried with a finer step or longer holds."""
+    vdd, stretch = setup["vdd"], 1.0
+    windows = timed(visits, vdd, found, least=least)
+    tmax = step_cap(windows, vdd, found)
+    for attempt in range(SWEEP_TRIES):
+        run(setup, folder, SWEEP_DECK, "vco_sweep.sp", "vco_schedule.spice", schedule_text(windows, vdd, tmax, title))
+        try:
+            points = sweep(waves.read_table(folder / TABLE), windows, vdd)
+        except MeasureError as error:
+            print(f"vco {title}: {error}; holding each level twice as long", flush=True)
+            stretch *= 2
+            windows = timed(visits, vdd, found, stretch, least)
+            continue
+        fewest = min(steps for *_, steps in points)
+        if fewest >= LEAST_STEPS:
+            print(f"vco {title}: {len(points)} windows, {windows[-1].stop * 1e9:.0f} ns, step cap {tmax * 1e12:.1f} ps, "
+                  f"at least {fewest:.0f} time steps a cycle", flush=True)
+            return points
+        print(f"vco {title}: {fewest:.0f} time steps a cycle in one window; tightening the step cap", flush=True)
+        tmax *= fewest / (LEAST_STEPS * STEP_MARGIN)
+    raise MeasureError(f"{title}: no clean run in {SWEEP_TRIES} tries")
+
+
+def write_points(path, points):
+    """The sweep's frequencies, for plots and for reading by hand."""
+    lines = ["code vctrl frequency steps"] + [f"{code} {level:.5f} {value:.6e} {steps:.1f}" for code, level, value, steps in points]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def drift_run(setup, folder, code, cycle, start):
+    """Frequencies of one band with cal high at -40 C, the corner's temperature and 125 C, and the ring and bias power at the corner's temperature."""
+    vdd = setup["vdd"]
+    bits = " ".join(f"bit{bit}={code >> bit & 1}" for bit in range(5))
+    stop = 2 * (SETTLE_MARGIN * start + DRIFT_PERIODS * PERIOD_MARGIN * cycle)
+    tmax = cycle / (LEAST_STEPS * STEP_MARGIN)
+    for attempt in range(DRIFT_TRIES):
+        text = "\n".join([
+            "* drift run setup",
+            f".param {bits}",
+            f".param tstep={tmax:.4e} tstop={stop:.5e} tmax={tmax:.4e} cold={COLD:g} own={setup['temp']:g} hot={HOT:g}",
+            *[f".csparam {name}={{{name}}}" for name in ("tstep", "tstop", "tmax", "cold", "own", "hot")],
+        ]) + "\n"
+        run(setup, folder, DRIFT_DECK, "vco_drift.sp", "vco_drift_setup.spice", text)
+        try:
+            found = []
+            for name in ("cold", "own", "hot"):
+                table = waves.read_table(folder / f"vco_drift_{name}.txt")
+                time, out, current = columns(table, "time", "v(out)", "i(vring)")
+                value, _, steps = settled(time, out, vdd, 0.0, time[-1])
+                if steps < LEAST_STEPS:
+                    raise MeasureError(f"{steps:.0f} time steps a cycle in the {name} drift run")
+                found.append(value)
+                if name == "own":
+                    power = power_mw(time, out, current, vdd)
+            return found, power
+        except MeasureError as error:
+            print(f"vco drift: {error}; running twice as long", flush=True)
+            stop *= 2
+            tmax /= 1.5
+    raise MeasureError(f"no settled drift runs in {DRIFT_TRIES} tries")
+
+
+def start_run(setup, folder):
+    text = "\n".join([
+        "* start-up setup",
+        f".param ramp_slow={RAMP_SLOW:.4e} ramp_fast={RAMP_FAST:.4e} enable={ENABLE_AT:.4e}",
+        f".param tstep={START_STEP:.4e} tstop={START_STOP:.4e} tmax={START_STEP:.4e}",
+        *[f".csparam {name}={{{name}}}" for name in ("tstep", "tstop", "tmax")],
+    ]) + "\n"
+    run(setup, folder, START_DECK, "vco_start.sp", "vco_start_setup.spice", text)
+    found, finals, mids = start_figures(waves.read_table(folder / "vco_start.txt"), setup["vdd"])
+    print("vco bias start: ib_cp {} uA, vmid {} V after the slow ramp, the fast ramp and the enable edge".format(
+        ", ".join(f"{value:.3f}" for value in finals), ", ".join(f"{value:.4f}" for value in mids)), flush=True)
+    return found
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    folder = Path(folder)
-    log = folder / "run.log"
-    vdd = supply(log.read_text() if log.is_file() else None)
-    points = sweep(read_table(folder / TABLE), vdd) + sweep(read_table(folder / HIGH_TABLE), vdd)
-    fewest = min(steps for *_, steps in points)
-    if fewest < LEAST_STEPS:
-        raise MeasureError(f"{fewest:.0f} time steps a cycle in one run, fewer than {LEAST_STEPS}")
-    print(f"vco sweep: {len(points)} runs, at least {fewest:.0f} time steps a cycle", flush=True)
-    bands, high, calibrated = curves(points, vdd)
-    check_cal(bands, calibrated)
-    for name, value in figures(bands, high).items():
-        report(name, value)
+    setup = deck.corner()
+    folder = prepare(Path(setup["dir"]).resolve())
+    vdd = setup["vdd"]
+    results = start_run(setup, folder)
+    found = probe(setup, folder)
+
+    # the return pass holds every band for the band search's own settling time before it counts
+    runs = [(visits, f"sweep {index}", 0.0) for index, visits in enumerate(segments(vdd))] + [(return_pass(vdd), "return pass", SEARCH_SETTLE)]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(sweep_run, setup, prepare(folder / title.replace(" ", "_")), visits, found, title, least) for visits, title, least in runs]
+        try:
+            done = [job.result() for job in jobs]
+        except MeasureError:
+            for job in jobs:
+                job.cancel()
+            raise
+    points = [point for part in done[:-1] for point in part]
+    write_points(folder / "vco_points.txt", points)
+    write_points(folder / "vco_return.txt", done[-1])
+    bands = curves(points, vdd)
+    revisits, calibrated = returned(done[-1], vdd)
+    results.update(figures(bands, found["fhigh"]))
+    results["cal_error_pct"] = cal_error_pct(bands, calibrated)
+    results["history_pct"] = history_pct(bands, {code: revisits[code] for code in HISTORY_BANDS})
+    print("vco return pass: vmid frequency against the sweep's, " + ", ".join(
+        f"band {code} {(value / bands[code][MIDDLE, 1] - 1) * 100:+.2f}%" for code, value in revisits.items()), flush=True)
+
+    code = target_band(bands)
+    (cold, own, hot), power = drift_run(setup, folder, code, 1 / bands[code][MIDDLE, 1], found["start"])
+    middle = bands[code][MIDDLE, 1]
+    if abs(own / middle - 1) > abs(results["cal_error_pct"]) / 100 + CAL_TOLERANCE:
+        raise MeasureError(f"drift run at the corner's temperature gives {own / 1e9:.4f} GHz, the sweep {middle / 1e9:.4f} GHz in band {code}")
+    print(f"vco drift: band {code}, {cold / 1e9:.4f} GHz at {COLD:g} C, {own / 1e9:.4f} GHz at {setup['temp']:g} C, "
+          f"{hot / 1e9:.4f} GHz at {HOT:g} C", flush=True)
+    results["drift_pct"] = drift_pct(cold, own, hot)
+    results["drift_headroom_pct"] = results["pull_margin_pct"] - results["drift_pct"]
+    results["power_mw"] = power
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in results.items():
+        waves.report(name, value)
 
 
 if __name__ == "__main__":

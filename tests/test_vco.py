@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -15,17 +16,16 @@ TOP = 2.0e9
 UNIT = 0.15
 
 
-def model(code, level, curve=0.0):
+def model(code, level, curve=0.0, gain=GAIN):
     offset = level - VDD / 2
-    return TOP * np.exp(GAIN * offset + curve * offset**2) / (1 + UNIT * code)
+    return TOP * np.exp(gain * offset + curve * offset**2) / (1 + UNIT * code)
 
 
-def band_curves(curve=None, scale=None):
-    curve = curve or {}
-    scale = scale or {}
+def band_curves(curve=None, scale=None, gain=None):
+    curve, scale, gain = curve or {}, scale or {}, gain or {}
     bands = {}
     for code in range(vco.BANDS):
-        row = [(level, model(code, level, curve.get(code, 0.0)) * scale.get(code, 1.0)) for level in vco.levels(VDD)]
+        row = [(level, model(code, level, curve.get(code, 0.0), gain.get(code, GAIN)) * scale.get(code, 1.0)) for level in vco.levels(VDD)]
         bands[code] = np.array(row)
     return bands, model(0, VDD)
 
@@ -37,13 +37,247 @@ def expected_overlap(code):
     return (high_next - low) / span_next * 100
 
 
+def step_pct(first, second):
+    return abs(first - second) / min(first, second) * 100
+
+
+# schedules
+
+def test_levels_cover_window_and_gain_span():
+    found = vco.levels(1.14)
+    assert found == pytest.approx([0.35, 0.40, 0.57, 0.74, 0.79])
+
+
+PROBE = {"fhigh": 2.0e9, "start": 6e-9, "settle": 2e-9, "fast_high": 0.5e-9, "slow_high": 2.0e-9, "slow": 3.0e-9,
+         "release": 30e-9, "engage": 3e-9, "steps": {}}
+
+
+def test_period_estimate_from_probe():
+    assert vco.period(PROBE, 0, VDD - 0.35, VDD) == pytest.approx(0.5e-9)
+    assert vco.period(PROBE, 31, 0.35, VDD) == pytest.approx(3.0e-9)
+    assert vco.period(PROBE, 31, VDD - 0.35, VDD) == pytest.approx(2.0e-9)
+    assert vco.period(PROBE, 0, 0.35, VDD) == pytest.approx(0.75e-9)
+
+
+def test_segments_visit_every_band_and_level_once_with_band_changes_at_equal_levels():
+    runs = vco.segments(VDD)
+    visits = [visit for run in runs for visit in run]
+    assert len(runs) == vco.BANDS // vco.SEGMENT_BANDS
+    assert sorted(visits) == sorted((code, level) for code in range(vco.BANDS) for level in vco.levels(VDD))
+    for run in runs:
+        assert run[0] == (run[0][0], vco.WINDOW_EDGE)
+        for before, after in zip(run[:-1], run[1:]):
+            if before[0] != after[0]:
+                assert after[0] == before[0] + 1 and after[1] == before[1]
+
+
+def test_return_pass_enters_each_band_from_above_and_ends_with_cal():
+    visits = vco.return_pass(VDD)
+    codes = [code for code, _ in visits[:-1]]
+    assert codes == sorted(codes, reverse=True)
+    assert all(level == pytest.approx(VDD / 2) for _, level in visits[:-1])
+    assert visits[-1] == (vco.CAL + vco.CAL_BAND, vco.WINDOW_EDGE)
+    entered = {}
+    for run in vco.segments(VDD):
+        for before, after in zip(run[:-1], run[1:]):
+            if before[0] != after[0]:
+                entered[after[0]] = before[0]
+    assert [code for code in codes[1:] if entered.get(code, code) < code] == list(vco.HISTORY_BANDS)
+
+
+def test_windows_are_contiguous_and_hold_their_periods():
+    visits = vco.segments(VDD)[1]
+    windows = vco.timed(visits, VDD, PROBE)
+    assert windows[0].start == 0
+    for before, after in zip(windows[:-1], windows[1:]):
+        assert after.start == pytest.approx(before.stop)
+    first, second = windows[0], windows[1]
+    cycle = vco.period(PROBE, first.code, first.level, VDD)
+    assert first.settle == pytest.approx(PROBE["settle"] + cycle + vco.SETTLE_MARGIN * PROBE["start"])
+    assert second.settle == pytest.approx(PROBE["settle"])
+    cycle = vco.period(PROBE, second.code, second.level, VDD)
+    assert second.stop - second.start - second.settle - vco.GUARD == pytest.approx(1.8 * cycle)
+    longer = vco.timed(visits, VDD, PROBE, stretch=2.0)
+    assert longer[1].stop - longer[1].start - longer[1].settle - vco.GUARD == pytest.approx(3.6 * cycle)
+    held = vco.timed(visits, VDD, PROBE, least=40e-9)
+    released = [10, 20, 30]
+    assert [window.settle for window in held] == pytest.approx([45e-9 if index in released else 40e-9 for index in range(len(visits))])
+
+
+@pytest.mark.parametrize("before, after, wait", [(8, 9, 4.5e-9), (9, 10, 45e-9), (16, 15, 45e-9), (15, 16, 45e-9), (7, 7 + vco.CAL, 0.0), (None, 12, 0.0)])
+def test_band_wait_follows_the_kind_of_change(before, after, wait):
+    assert vco.band_wait(before, after, PROBE) == pytest.approx(wait)
+
+
+def test_first_window_of_a_band_waits_for_the_band_change():
+    visits = vco.segments(VDD)[1]
+    windows = vco.timed(visits, VDD, PROBE)
+    entered = {window.code: window for window in windows[::-1]}
+    assert entered[9].settle == pytest.approx(vco.SETTLE_MARGIN * PROBE["engage"])
+    assert entered[10].settle == pytest.approx(vco.SETTLE_MARGIN * PROBE["release"])
+    assert entered[12].settle == pytest.approx(vco.SETTLE_MARGIN * PROBE["release"])
+    later = [window for window in windows[1:] if window not in entered.values()]
+    assert [window.settle for window in later] == pytest.approx([PROBE["settle"]] * len(later))
+    passed = vco.timed(vco.return_pass(VDD), VDD, PROBE, least=vco.SEARCH_SETTLE)
+    assert [window.settle for window in passed[1:]] == pytest.approx([45e-9, 45e-9, 45e-9, 40e-9])
+
+
+def test_control_step_waits_as_long_as_the_probe_step():
+    probe = dict(PROBE, steps={(0.43, 0.6): 12e-9, (0.6, 0.43): 0.5e-9})
+    windows = vco.timed(vco.segments(VDD)[1], VDD, probe)
+    up = [window.settle for before, window in zip(windows[:-1], windows[1:]) if vco.step_key(before.level, window.level) == (0.43, 0.6)]
+    down = [window.settle for before, window in zip(windows[:-1], windows[1:]) if vco.step_key(before.level, window.level) == (0.6, 0.43)]
+    assert up == pytest.approx([12e-9] * 4)
+    assert down == pytest.approx([PROBE["settle"]] * 4)
+
+
+def test_step_cap_follows_the_fastest_window():
+    windows = vco.timed(vco.segments(VDD)[0], VDD, PROBE)
+    assert vco.step_cap(windows, VDD, PROBE) == pytest.approx(0.5e-9 / (vco.LEAST_STEPS * vco.STEP_MARGIN))
+    windows = vco.timed(vco.segments(VDD)[3], VDD, PROBE)
+    assert vco.step_cap(windows, VDD, PROBE) > 2 * 0.5e-9 / (vco.LEAST_STEPS * vco.STEP_MARGIN)
+
+
+def test_schedule_sources_follow_the_windows():
+    windows = vco.timed([(5, 0.35), (5, 0.43), (6, 0.43), (vco.CAL + 4, 0.35)], VDD, PROBE)
+    text = vco.schedule_text(windows, VDD, 10e-12, "test")
+    assert "tmax=1.0000e-11" in text
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
+    assert set(lines) == {"vc", "vb0", "vb1", "vb2", "vb3", "vb4", "vcal"}
+    assert vco.stepped(windows, lambda window: window.code % vco.CAL & 1, 1e-10) == [
+        (0.0, 1), (windows[2].start, 1), (windows[2].start + 1e-10, 0), (windows[3].stop, 0)]
+    assert vco.stepped(windows, lambda window: window.code % vco.CAL >> 2 & 1, 1e-10) == [
+        (0.0, 1), (windows[3].stop, 1)]
+    assert vco.stepped(windows, lambda window: window.code >= vco.CAL, 1e-10)[-3:] == [
+        (windows[3].start, False), (windows[3].start + 1e-10, True), (windows[3].stop, True)]
+
+
+# probe
+
+def probe_table(path, changes, stop):
+    time, out = chirp(changes, stop)
+    np.savetxt(path, np.column_stack([time, out]), header="time v(out)", comments="")
+
+
+PROBE_TARGETS = [(31, 0.85), (31, 0.35)] + vco.band_targets()
+PROBE_HOLDS = [40e-9, 40e-9, 200e-9, 200e-9, 200e-9]
+PROBE_SHARES = [vco.SETTLED_SHARE] * 2 + [vco.BAND_SHARE] * 3
+
+
+@pytest.mark.parametrize("late_off, early_off", [(60e-9, 30e-9), (30e-9, 60e-9)])
+def test_probe_times_the_band_changes(monkeypatch, tmp_path, late_off, early_off):
+    """Band 15 and band 16 settle late_off and early_off after the change, band 31 12 ns after bit 4 turns back on."""
+    changes = [(0.0, 0.30e9), (40e-9, 0.24e9), (42e-9, 0.22e9), (80e-9, 0.55e9), (80e-9 + late_off, 0.5e9),
+               (280e-9, 0.25e9), (292e-9, 0.22e9), (480e-9, 0.44e9), (480e-9 + early_off, 0.48e9)]
+
+    def ring(setup, folder, *_):
+        probe_table(folder / vco.TABLE, changes, 680e-9)
+
+    monkeypatch.setattr(vco, "run", ring)
+    found = vco.probe_run({"vdd": VDD}, tmp_path, PROBE_TARGETS, PROBE_HOLDS, 25e-12, "test", PROBE_SHARES)
+    assert [value for value, *_ in found] == pytest.approx([0.30e9, 0.22e9, 0.5e9, 0.22e9, 0.48e9], rel=1e-3)
+    times = vco.band_settling(PROBE_TARGETS[1:], [since for _, since, _ in found[2:]])
+    assert times["release"] == pytest.approx(60e-9, abs=2.5e-9)
+    assert times["engage"] == pytest.approx(12e-9, abs=4.6e-9)
+
+
+def probe_ring(folder, targets, holds, values, delays):
+    """A probe table whose ring runs 3% fast for delays[i] after the start of target i, then at values[i]."""
+    changes, now = [], 0.0
+    for hold, value, delay in zip(holds, values, delays):
+        changes += [(now, value * 1.03), (now + delay, value)]
+        now += hold
+    probe_table(folder / vco.TABLE, changes, now)
+
+
+def test_probe_known_answer(monkeypatch, tmp_path):
+    """Band 0 settles to 0.3% 2 ns after its step and fully after 6 ns. Band 31 settles 9 ns after the step from 0.43 to 0.6 V and
+    2 ns after the others, bit 4 off 45 ns, bits 0 to 3 off 25 ns, bit 4 on 5 ns."""
+    steps = vco.control_targets(VDD)
+    slow_values = [0.20e9, 0.21e9, 0.25e9, 0.29e9, 0.30e9, 0.29e9, 0.25e9, 0.21e9, 0.20e9, 0.40e9, 0.20e9, 0.38e9]
+    slow_delays = [8e-9, 2e-9, 9e-9] + [2e-9] * 6 + [45e-9, 5e-9, 25e-9]
+
+    def ring(setup, folder, *_):
+        if folder.name == "probe_fast":
+            hold = vco.PROBE_HOLD
+            changes = [(0.0, 1.7e9), (5e-9, 1.6e9), (hold, 1.55e9), (hold + 2e-9, 1.5e9 * 1.003), (hold + 6e-9, 1.5e9)]
+            probe_table(folder / vco.TABLE, changes, 2 * hold)
+        else:
+            holds = [vco.PROBE_SLOW_HOLD] * len(steps) + [vco.PROBE_BAND_HOLD] * 3
+            probe_ring(folder, steps + vco.band_targets(), holds, slow_values, slow_delays)
+
+    monkeypatch.setattr(vco, "run", ring)
+    found = vco.probe({"vdd": VDD}, tmp_path)
+    assert found["fhigh"] == pytest.approx(1.6e9, rel=1e-3)
+    assert 1 / found["fast_high"] == pytest.approx(1.5e9, rel=1e-3)
+    assert 1 / found["slow_high"] == pytest.approx(0.30e9, rel=1e-3)
+    assert 1 / found["slow"] == pytest.approx(0.20e9, rel=1e-3)
+    assert found["start"] == pytest.approx(5e-9, abs=0.7e-9)
+    assert found["settle"] == pytest.approx(6e-9, abs=0.7e-9)
+    assert found["steps"][(0.43, 0.6)] == pytest.approx(9e-9, abs=4e-9)
+    assert found["steps"][(0.6, 0.43)] == pytest.approx(2e-9, abs=4e-9)
+    assert len(found["steps"]) == 8
+    assert found["release"] == pytest.approx(45e-9, abs=3e-9)
+    assert found["engage"] == pytest.approx(5e-9, abs=5e-9)
+
+
+def test_control_settling_keeps_the_longest_of_each_step():
+    visits = [(31, 0.35), (31, 0.6), (31, 0.35), (31, 0.6)]
+    assert vco.control_settling(visits, [3e-9, 1e-9, 7e-9]) == pytest.approx({(0.35, 0.6): 7e-9, (0.6, 0.35): 1e-9})
+    assert vco.control_settling(visits, [7e-9, 1e-9, 3e-9]) == pytest.approx({(0.35, 0.6): 7e-9, (0.6, 0.35): 1e-9})
+
+
+@pytest.mark.parametrize("spoil", ["count", "nan", "band", "level"])
+def test_control_settling_rejects_a_garbled_probe(spoil):
+    visits, times = vco.control_targets(VDD), [2e-9] * 8
+    if spoil == "count":
+        times = times[:-1]
+    elif spoil == "nan":
+        times[3] = float("nan")
+    elif spoil == "band":
+        visits = visits[:4] + [(15, visits[4][1])] + visits[5:]
+    else:
+        visits = visits[:4] + [visits[3]] + visits[5:]
+    with pytest.raises(MeasureError):
+        vco.control_settling(visits, times)
+
+
+@pytest.mark.parametrize("spoil", ["count", "nan", "negative", "no change", "one kind"])
+def test_band_settling_rejects_a_garbled_probe(spoil):
+    visits, times = PROBE_TARGETS[1:], [50e-9, 3e-9, 40e-9]
+    if spoil == "count":
+        times = times[:-1]
+    elif spoil == "nan":
+        times[1] = float("nan")
+    elif spoil == "negative":
+        times[0] = -1e-9
+    elif spoil == "no change":
+        visits = visits[:2] + [(31, 0.35)]
+    else:
+        visits, times = visits[:2], times[:1]
+    with pytest.raises(MeasureError):
+        vco.band_settling(visits, times)
+
+
+@pytest.mark.parametrize("table", ["missing", "garbled"])
+def test_probe_without_a_readable_table_fails(monkeypatch, tmp_path, table):
+    def ring(setup, folder, *_):
+        if table == "garbled":
+            (folder / vco.TABLE).write_text((CASES / "vco_garbled.txt").read_text())
+
+    monkeypatch.setattr(vco, "run", ring)
+    with pytest.raises(MeasureError):
+        vco.probe_run({"vdd": VDD}, tmp_path, PROBE_TARGETS, PROBE_HOLDS, 25e-12, "test")
+
+
+# edges and windows
+
 def segments_table(segments, per_cycle=64):
-    """A sweep table from (code, vctrl, frequency, seconds) segments, joined by 0.4 ns ramps."""
+    """A sweep table from (code, vctrl, frequency, seconds) segments, joined by 0.4 ns control ramps."""
     times, outs, levels, codes = [], [], [], []
     now, phase, last = 0.0, 0.0, segments[0][1]
     for code, level, value, seconds in segments:
-        step = 1 / (value * per_cycle)
-        time = now + np.arange(0, seconds, step)
+        time = now + np.arange(0, seconds, 1 / (value * per_cycle))
         ramp = np.clip((time - now) / 0.4e-9, 0, 1)
         times.append(time)
         outs.append(VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (phase + value * (time - now))))
@@ -52,40 +286,135 @@ def segments_table(segments, per_cycle=64):
         phase += value * seconds
         now += seconds
         last = level
-    return {
-        "time": np.concatenate(times),
-        "v(out)": np.concatenate(outs),
-        "v(vctrl)": np.concatenate(levels),
-        "code": np.concatenate(codes),
-    }
+    return {"time": np.concatenate(times), "v(out)": np.concatenate(outs), "v(vctrl)": np.concatenate(levels), "code": np.concatenate(codes)}
 
 
-def full_segments(cal=1.0):
-    segments = []
-    for code in range(vco.BANDS):
-        order = vco.levels(VDD) if code % 2 == 0 else vco.levels(VDD)[::-1]
-        segments += [(code, level, model(code, level), 12e-9) for level in order]
-    segments.append((vco.CAL, vco.WINDOW_EDGE, model(0, VDD / 2) * cal, 12e-9))
-    return segments
+def windows_of(segments, settle=1e-9):
+    windows, now = [], 0.0
+    for code, level, _, seconds in segments:
+        windows.append(vco.Window(code, level, now, now + seconds, settle))
+        now += seconds
+    return windows
 
 
-def write_table(path, table):
-    names = list(table)
-    rows = np.column_stack([table[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, rows, fmt="%.9e")
+SEGMENTS = [(0, 0.85, 1.9e9, 6e-9), (0, 0.77, 1.7e9, 6e-9), (1, 0.77, 0.8e9, 6e-9), (vco.CAL + 7, 0.35, 0.6e9, 8e-9)]
 
 
-def test_levels_cover_window_and_gain_span():
-    found = vco.levels(1.14)
-    assert found[0] == pytest.approx(0.35)
-    assert found[-1] == pytest.approx(0.79)
-    assert found[1] == pytest.approx(0.40)
-    assert found[2] == pytest.approx(0.57)
-    assert found[3] == pytest.approx(0.74)
-    assert len(found) == 5
+def test_sweep_recovers_frequencies():
+    points = vco.sweep(segments_table(SEGMENTS), windows_of(SEGMENTS), VDD)
+    assert [code for code, *_ in points] == [0, 0, 1, vco.CAL + 7]
+    for (_, level, value, _), (_, found_level, found_value, steps) in zip(SEGMENTS, points):
+        assert found_level == pytest.approx(level, abs=1e-3)
+        assert found_value == pytest.approx(value, rel=1e-3)
+        assert steps == pytest.approx(64, rel=0.05)
 
+
+@pytest.mark.parametrize("spoil", ["short", "code", "half code", "vctrl", "column", "early end"])
+def test_sweep_rejects_bad_windows(spoil):
+    segments = list(SEGMENTS)
+    table = segments_table(segments)
+    windows = windows_of(segments)
+    if spoil == "short":
+        windows[2] = windows[2]._replace(settle=windows[2].stop - windows[2].start - 1.2e-9)
+    elif spoil == "code":
+        windows[1] = windows[1]._replace(code=3)
+    elif spoil == "half code":
+        table["code"] = table["code"] + 0.5
+    elif spoil == "vctrl":
+        windows[1] = windows[1]._replace(level=0.6)
+    elif spoil == "column":
+        del table["v(vctrl)"]
+    else:
+        keep = table["time"] < 20e-9
+        table = {name: value[keep] for name, value in table.items()}
+    with pytest.raises(MeasureError):
+        vco.sweep(table, windows, VDD)
+
+
+def chirp(changes, stop, per_cycle=100):
+    """A sine whose frequency steps at the given (time, frequency) changes."""
+    time = np.arange(0, stop, 1 / (max(value for _, value in changes) * per_cycle))
+    rate = np.zeros_like(time)
+    for start, value in changes:
+        rate[time >= start] = value
+    phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))])
+    return time, VDD / 2 - VDD / 2 * np.cos(2 * np.pi * phase)
+
+
+def test_settled_frequency_and_settling_time():
+    time, out = chirp([(0.0, 1.5e9), (5e-9, 1.0e9)], 40e-9)
+    value, since, steps = vco.settled(time, out, VDD, 0.0, 40e-9)
+    assert value == pytest.approx(1.0e9, rel=1e-3)
+    assert since == pytest.approx(5e-9, abs=1.1e-9)
+    assert steps == pytest.approx(150, rel=0.05)
+
+
+def test_settling_time_at_the_band_share():
+    time, out = chirp([(0.0, 1.5e9), (5e-9, 1.003e9), (15e-9, 1.0e9)], 60e-9)
+    assert vco.settled(time, out, VDD, 0.0, 60e-9)[1] == pytest.approx(5e-9, abs=1.1e-9)
+    assert vco.settled(time, out, VDD, 0.0, 60e-9, share=vco.BAND_SHARE)[1] == pytest.approx(15e-9, abs=1.1e-9)
+
+
+def test_settled_rejects_a_ring_still_moving_or_too_slow():
+    time, out = chirp([(0.0, 1.5e9), (30e-9, 1.0e9)], 40e-9)
+    with pytest.raises(MeasureError):
+        vco.settled(time, out, VDD, 0.0, 40e-9)
+    time, out = chirp([(0.0, 0.2e9)], 20e-9)
+    with pytest.raises(MeasureError):
+        vco.settled(time, out, VDD, 0.0, 20e-9)
+
+
+# band curves
+
+def sweep_points(bands):
+    return [(code, level, value, 60.0) for code, row in bands.items() for level, value in row]
+
+
+def test_curves_need_every_level_once():
+    bands, _ = band_curves()
+    points = sweep_points(bands)
+    found = vco.curves(points, VDD)
+    assert np.allclose(found[17], bands[17])
+    with pytest.raises(MeasureError):
+        vco.curves([point for point in points if not (point[0] == 17 and point[1] == 0.35)], VDD)
+    with pytest.raises(MeasureError):
+        vco.curves(points + [(17, 0.35, 1e9, 60.0)], VDD)
+    with pytest.raises(MeasureError):
+        vco.curves(points + [(17, 1.0, 1e9, 60.0)], VDD)
+    with pytest.raises(MeasureError):
+        vco.curves(points + [(vco.CAL, 0.35, 1e9, 60.0)], VDD)
+
+
+def test_return_pass_and_cal_read_back():
+    points = [(code, VDD / 2, model(code, VDD / 2), 60.0) for code in vco.RETURN_BANDS] + [(vco.CAL + vco.CAL_BAND, 0.35, 1.2e9, 60.0)]
+    revisits, calibrated = vco.returned(points, VDD)
+    assert revisits[15] == pytest.approx(model(15, VDD / 2))
+    assert calibrated == pytest.approx(1.2e9)
+    with pytest.raises(MeasureError):
+        vco.returned(points[1:], VDD)
+    with pytest.raises(MeasureError):
+        vco.returned(points[:-1], VDD)
+    with pytest.raises(MeasureError):
+        vco.returned(points[:1] + [(15, 0.35, 1e9, 60.0)] + points[1:], VDD)
+    with pytest.raises(MeasureError):
+        vco.returned(points[:-1] + [(vco.CAL, 0.35, 1.2e9, 60.0)], VDD)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 1.037, 0.96])
+def test_cal_error_against_vmid(ratio):
+    bands, _ = band_curves()
+    assert vco.cal_error_pct(bands, model(vco.CAL_BAND, VDD / 2) * ratio) == pytest.approx((ratio - 1) * 100)
+    assert vco.cal_error_pct(bands, model(3, VDD / 2) * ratio, 3) == pytest.approx((ratio - 1) * 100)
+
+
+@pytest.mark.parametrize("level", [0.35, 0.43])
+def test_cal_that_follows_vctrl_fails(level):
+    bands, _ = band_curves()
+    with pytest.raises(MeasureError):
+        vco.cal_error_pct(bands, model(vco.CAL_BAND, level))
+
+
+# figures
 
 def test_figures_known_answer():
     bands, high = band_curves()
@@ -94,15 +423,46 @@ def test_figures_known_answer():
     assert found["fmax_ghz"] == pytest.approx(model(0, 0.85) / 1e9, rel=1e-9)
     assert found["fhigh_ghz"] == pytest.approx(model(0, VDD) / 1e9, rel=1e-9)
     assert found["kvco_per_v"] == pytest.approx(GAIN, rel=1e-6)
+    assert found["kvco_min_per_v"] == pytest.approx(GAIN, rel=1e-6)
+    assert found["kvco_max_per_v"] == pytest.approx(GAIN, rel=1e-6)
     assert found["kvco_spread_pct"] == pytest.approx(0, abs=1e-6)
     assert found["overlap_pct"] == pytest.approx(expected_overlap(0), rel=1e-6)
-    assert found["max_step_pct"] == pytest.approx(UNIT * 100, rel=1e-6)
+    assert found["step_max_pct"] == pytest.approx(UNIT * 100, rel=1e-6)
 
 
-def test_gain_spread_from_curvature():
+@pytest.mark.parametrize("slow, fast", [(12, 20), (20, 12)])
+def test_range_extremes_in_middle_bands(slow, fast):
+    bands, high = band_curves(scale={slow: 0.4, fast: 5.0})
+    found = vco.figures(bands, high)
+    assert found["fmin_ghz"] == pytest.approx(0.4 * model(slow, 0.35) / 1e9, rel=1e-9)
+    assert found["fmax_ghz"] == pytest.approx(5.0 * model(fast, 0.85) / 1e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("larger, smaller", [(9, 22), (22, 9)])
+def test_largest_step_in_a_middle_band(larger, smaller):
+    bands, high = band_curves(scale={larger: 1.4, smaller: 1.2})
+    middle = {code: bands[code][vco.MIDDLE, 1] for code in range(vco.BANDS)}
+    expected = max(step_pct(middle[larger - 1], middle[larger]), step_pct(middle[larger], middle[larger + 1]))
+    found = vco.figures(bands, high)["step_max_pct"]
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert found > 30
+
+
+@pytest.mark.parametrize("steep, flat", [(5, 27), (27, 5)])
+def test_local_gain_least_and_largest(steep, flat):
+    bands, high = band_curves(gain={steep: 1.4 * GAIN, flat: 0.6 * GAIN})
+    found = vco.figures(bands, high)
+    assert found["kvco_max_per_v"] == pytest.approx(1.4 * GAIN, rel=1e-6)
+    assert found["kvco_min_per_v"] == pytest.approx(0.6 * GAIN, rel=1e-6)
+
+
+def test_local_gain_from_curvature_at_the_window_edges():
     curve = 0.3
     bands, high = band_curves({code: curve for code in range(vco.BANDS)})
     found = vco.figures(bands, high)
+    edges = 0.25 + 0.17
+    assert found["kvco_max_per_v"] == pytest.approx(GAIN + curve * edges, rel=1e-6)
+    assert found["kvco_min_per_v"] == pytest.approx(GAIN - curve * edges, rel=1e-6)
     assert found["kvco_spread_pct"] == pytest.approx(2 * curve * vco.SPAN / GAIN * 100, rel=1e-6)
     assert found["kvco_per_v"] == pytest.approx(GAIN, rel=1e-6)
 
@@ -110,8 +470,7 @@ def test_gain_spread_from_curvature():
 @pytest.mark.parametrize("worse, better", [(3, 25), (25, 3)])
 def test_gain_spread_takes_worst_band(worse, better):
     bands, high = band_curves({worse: 0.4, better: 0.1})
-    found = vco.figures(bands, high)
-    assert found["kvco_spread_pct"] == pytest.approx(2 * 0.4 * vco.SPAN / GAIN * 100, rel=1e-6)
+    assert vco.figures(bands, high)["kvco_spread_pct"] == pytest.approx(2 * 0.4 * vco.SPAN / GAIN * 100, rel=1e-6)
 
 
 @pytest.mark.parametrize("worse, milder", [(6, 20), (20, 6)])
@@ -121,7 +480,6 @@ def test_overlap_takes_worst_pair(worse, milder):
     low = bands[worse - 1][0, 1]
     top, bottom = bands[worse][-1, 1], bands[worse][0, 1]
     assert found["overlap_pct"] == pytest.approx((top - low) / (top - bottom) * 100, rel=1e-9)
-    assert found["overlap_pct"] < expected_overlap(0) - 20
 
 
 def test_gap_between_bands_is_negative():
@@ -131,118 +489,127 @@ def test_gap_between_bands_is_negative():
 
 def test_falling_gain_fails():
     bands, high = band_curves()
-    bands[4] = bands[4][::-1].copy()
-    bands[4][:, 0] = bands[4][::-1, 0]
+    bands[4][:, 1] = bands[4][::-1, 1]
     with pytest.raises(MeasureError):
         vco.figures(bands, high)
 
 
-def test_sweep_recovers_frequencies():
-    segments = [(0, VDD, 2.2e9, 20e-9), (0, 0.35, 1.6e9, 12e-9), (0, 0.43, 1.7e9, 12e-9), (1, 0.43, 0.8e9, 12e-9)]
-    points = vco.sweep(segments_table(segments), VDD)
-    assert [code for code, *_ in points] == [0, 0, 0, 1]
-    for (code, level, value, seconds), (found_code, found_level, found_value, steps) in zip(segments, points):
-        assert found_level == pytest.approx(level, abs=1e-3)
-        assert found_value == pytest.approx(value, rel=1e-3)
-        assert steps == pytest.approx(64, rel=0.05)
+def test_gain_falling_about_vmid_fails():
+    bands, high = band_curves()
+    bands[9][1:-1, 1] = bands[9][-2:0:-1, 1]
+    with pytest.raises(MeasureError):
+        vco.figures(bands, high)
 
 
-def test_sweep_rejects_short_runs_and_bad_codes():
-    table = segments_table([(0, 0.35, 0.2e9, 6e-9), (1, 0.43, 1e9, 12e-9)])
-    with pytest.raises(MeasureError):
-        vco.sweep(table, VDD)
-    table = segments_table([(0, 0.35, 1e9, 12e-9)])
-    table["code"] = table["code"] + 0.5
-    with pytest.raises(MeasureError):
-        vco.sweep(table, VDD)
-    table = segments_table([(0, 0.35, 1e9, 12e-9)])
-    del table["v(vctrl)"]
-    with pytest.raises(MeasureError):
-        vco.sweep(table, VDD)
+@pytest.mark.parametrize("frequency, count", [(1.0e9, 1.25), (0.5e9, 2.5), (0.8e9, 100 / 64), (2.0e9, 1.25), (0.3e9, 2.5)])
+def test_search_count_at_the_band_ratio(frequency, count):
+    assert vco.search_count_pct(frequency) == pytest.approx(count)
 
 
-def test_curves_need_every_level_band_zero_at_vdd_and_cal():
-    points = [(code, level, model(code, level), 60.0) for code in range(vco.BANDS) for level in vco.levels(VDD)]
-    with pytest.raises(MeasureError):
-        vco.curves(points + [(vco.CAL, 0.35, model(0, VDD / 2), 60.0)], VDD)
-    points.append((0, VDD, model(0, VDD), 60.0))
-    with pytest.raises(MeasureError):
-        vco.curves(points, VDD)
-    points.append((vco.CAL, 0.35, model(0, VDD / 2), 60.0))
-    bands, high, calibrated = vco.curves(points, VDD)
-    assert high == pytest.approx(model(0, VDD))
-    assert calibrated == pytest.approx(model(0, VDD / 2))
-    with pytest.raises(MeasureError):
-        vco.curves([point for point in points if not (point[0] == 17 and point[1] == 0.35)], VDD)
+def pull_table(reaches):
+    """Bands 2% apart at vmid, reaching 10% down and 12% up, with some reaches set by (band, side)."""
+    bands = {}
+    for code in range(vco.BANDS):
+        middle = 1.0e9 * 0.98**code
+        down = reaches.get((code, "down"), 10.0) / 100
+        up = reaches.get((code, "up"), 12.0) / 100
+        row = [middle * (1 - down), middle * (1 - down / 2), middle, middle * (1 + up / 2), middle * (1 + up)]
+        bands[code] = np.column_stack([vco.levels(VDD), row])
+    return bands
 
 
-@pytest.mark.parametrize("ratio, good", [(1.0, True), (1.02, True), (0.96, False), (model(0, 0.35) / model(0, VDD / 2), False)])
-def test_cal_must_select_vmid(ratio, good):
+@pytest.mark.parametrize("down, up, expected", [(4.0, 6.0, 4 - 1 - 100 / 64), (6.0, 4.0, 4 - (1 / 0.98 - 1) * 50 - 100 / 48)])
+def test_pull_margin_known_answer(down, up, expected):
+    bands = pull_table({(10, "down"): down, (25, "up"): up})
+    margins = vco.pull_margins(bands)
+    assert margins[(10, "down")] == pytest.approx(down - 1 - 100 / 64)
+    assert margins[(25, "up")] == pytest.approx(up - (1 / 0.98 - 1) * 50 - 100 / 48)
+    assert vco.figures(bands, 2e9)["pull_margin_pct"] == pytest.approx(expected)
+
+
+def test_pull_margin_of_the_end_bands_uses_their_one_neighbour():
+    margins = vco.pull_margins(pull_table({}))
+    assert margins[(0, "up")] == pytest.approx(12 - 1 - 1.25)
+    assert margins[(31, "down")] == pytest.approx(10 - (1 / 0.98 - 1) * 50 - 100 / 44)
+
+
+@pytest.mark.parametrize("cold, hot", [(0.95e9, 1.03e9), (1.03e9, 0.95e9)])
+def test_drift_known_answer(cold, hot):
+    assert vco.drift_pct(cold, 1.0e9, hot) == pytest.approx(8.0)
+    with pytest.raises(MeasureError):
+        vco.drift_pct(cold, 0.0, hot)
+
+
+@pytest.mark.parametrize("first, second", [(1.01, 0.97), (0.97, 1.01)])
+def test_history_takes_the_largest_difference(first, second):
     bands, _ = band_curves()
-    calibrated = model(0, VDD / 2) * ratio
-    if good:
-        vco.check_cal(bands, calibrated)
-    else:
-        with pytest.raises(MeasureError):
-            vco.check_cal(bands, calibrated)
-
-
-def test_supply_from_environment_or_log(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert vco.supply("vco bench supply 1.14 volt\n") == pytest.approx(1.14)
+    revisits = {23: bands[23][vco.MIDDLE, 1] * first, 15: bands[15][vco.MIDDLE, 1] * second}
+    assert vco.history_pct(bands, revisits) == pytest.approx(3.0)
     with pytest.raises(MeasureError):
-        vco.supply("nothing here\n")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.26")
-    assert vco.supply(None) == pytest.approx(1.26)
+        vco.history_pct(bands, {})
 
+
+def test_target_band_nearest_one_gigahertz():
+    bands, _ = band_curves()
+    middle = [model(code, VDD / 2) for code in range(vco.BANDS)]
+    assert vco.target_band(bands) == int(np.argmin(np.abs(np.array(middle) - 1e9)))
+    assert vco.target_band(bands, 0.5e9) == int(np.argmin(np.abs(np.array(middle) - 0.5e9)))
+
+
+def test_power_over_whole_periods():
+    time, out = chirp([(0.0, 1.0e9)], 20.3e-9, per_cycle=200)
+    current = -2e-3 * (1 + 0.5 * np.sin(2 * np.pi * 1.0e9 * time))
+    assert vco.power_mw(time, out, current, VDD) == pytest.approx(2.4, rel=1e-3)
+    with pytest.raises(MeasureError):
+        vco.power_mw(time[:500], out[:500], current[:500], VDD)
+
+
+# bias start-up
+
+def start_table(finals=(10e-6, 10e-6, 10e-6), middle=0.6):
+    time = np.linspace(0, 20e-6, 2001)
+    enable = np.where(time >= 1e-6, VDD, 0.0)
+    table = {"time": time, "v(enedge)": enable}
+    for name, final in zip(("slow", "fast", "edge"), finals):
+        table[f"i(vcp{name})"] = final * np.clip((time - 1e-6) / 2e-6, 0, 1)
+        table[f"v(mid{name})"] = np.full_like(time, middle)
+    return table
+
+
+def test_start_figures_known_answer():
+    found, finals, mids = vco.start_figures(start_table(), VDD)
+    assert found["bias_starts"] == 1
+    assert found["ib_cp_ua"] == pytest.approx(10.0)
+    assert found["bias_start_us"] == pytest.approx(1.8, abs=0.02)
+    assert finals == pytest.approx([10.0] * 3)
+
+
+@pytest.mark.parametrize("finals, middle", [((10e-6, 0.0, 10e-6), 0.6), ((10e-6, 10e-6, 12e-6), 0.6), ((10e-6, 10e-6, 10e-6), 0.5)])
+def test_start_figures_catch_a_stuck_or_unequal_bias(finals, middle):
+    assert vco.start_figures(start_table(finals, middle), VDD)[0]["bias_starts"] == 0
+
+
+def test_start_figures_need_every_column():
+    table = start_table()
+    del table["v(midfast)"]
+    with pytest.raises(MeasureError):
+        vco.start_figures(table, VDD)
+
+
+# inputs
 
 def test_garbled_table_fails():
     with pytest.raises(MeasureError):
         read_table(CASES / "vco_garbled.txt")
 
 
-def run_main(folder, vdd="1.2"):
-    environment = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
-    if vdd:
-        environment["SIGNOFF_VDD"] = vdd
-    root = Path(__file__).parent.parent
-    return subprocess.run([sys.executable, "-m", "measure.vco"], cwd=root, env=environment, capture_output=True, text=True)
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / vco.TABLE)
 
 
-def write_run(folder, cal=1.0, per_cycle=64, high=True):
-    write_table(folder / vco.TABLE, segments_table(full_segments(cal), per_cycle))
-    if high:
-        write_table(folder / vco.HIGH_TABLE, segments_table([(0, VDD, model(0, VDD), 14e-9)], per_cycle))
-
-
-def test_main_end_to_end(tmp_path):
-    write_run(tmp_path)
-    done = run_main(tmp_path)
-    assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    assert set(figures) == {"fmin_ghz", "fmax_ghz", "overlap_pct", "max_step_pct", "kvco_spread_pct", "kvco_per_v", "fhigh_ghz"}
-    assert float(figures["fmax_ghz"]) == pytest.approx(model(0, 0.85) / 1e9, rel=2e-3)
-    assert float(figures["fmin_ghz"]) == pytest.approx(model(31, 0.35) / 1e9, rel=2e-3)
-    assert float(figures["kvco_per_v"]) == pytest.approx(GAIN, rel=0.02)
-    assert float(figures["overlap_pct"]) == pytest.approx(expected_overlap(0), rel=0.02)
-    assert float(figures["fhigh_ghz"]) == pytest.approx(model(0, VDD) / 1e9, rel=2e-3)
-
-
-def test_main_fails_without_tables_or_supply(tmp_path):
-    assert run_main(tmp_path).returncode != 0
-    write_run(tmp_path, high=False)
-    assert run_main(tmp_path).returncode != 0
-    write_run(tmp_path)
-    assert run_main(tmp_path, vdd=None).returncode != 0
-
-
-def test_main_fails_when_cal_follows_vctrl(tmp_path):
-    write_run(tmp_path, cal=model(0, 0.35) / model(0, VDD / 2))
-    done = run_main(tmp_path)
+def test_missing_kit_fails(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_") and name != "PDK_ROOT"}
+    done = subprocess.run([sys.executable, "-m", "measure.vco"], cwd=Path(__file__).parent.parent, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
-    assert "cal" in done.stderr
-
-
-def test_main_fails_on_coarse_time_steps(tmp_path):
-    write_run(tmp_path, per_cycle=30)
-    assert run_main(tmp_path).returncode != 0
+    assert "PDK_ROOT" in done.stderr
