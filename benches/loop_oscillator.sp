@@ -32,7 +32,7 @@ rctl vctrl_src vctrl 1k
 * the analog top's blocks around the oscillator, with its wire loads
 xbias vdd 0 en ib_cp ib_vco vmid bias
 xvco vdd 0 vctrl vmid cal band4 band3 band2 band1 band0 ib_vco ring vco
-xbuf vdd 0 ring clk_out clk_int outbuf
+xbuf vdd 0 ring cal clk_out clk_int outbuf
 xdiv vdd 0 clk_int p3 p2 p1 p0 s div divider
 xmon vdd 0 clk_int mon_en mon_clk mondiv
 cw_vctrl vctrl 0 15f

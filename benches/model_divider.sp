@@ -30,7 +30,7 @@ cwint clk_int 0 12f
 cwdiv div 0 10f
 
 xvco vdd 0 vctrl vmid cal band4 band3 band2 band1 band0 ib_vco ring vco
-xbuf vdd 0 ring clk_out clk_int outbuf
+xbuf vdd 0 ring cal clk_out clk_int outbuf
 xdiv vdd 0 clk_int p3 p2 p1 p0 s div divider
 xmondiv vdd 0 clk_int mon_en mon_clk mondiv
 cout clk_out 0 200f
@@ -44,6 +44,7 @@ xpfdin2 divb div 0 0 sg13_lv_nmos w=0.5u l=0.13u
 .options method=trap
 
 .control
+set num_threads=1
 save v(clk_int) v(xdiv.q) v(div)
 tran $&step $&stop 0 $&step
 set wr_singlescale

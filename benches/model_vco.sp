@@ -23,7 +23,7 @@ rctl vctl_src vctrl 100
 cwc vctrl 0 15f
 
 xvco vdd 0 vctrl vmid cal band4 band3 band2 band1 band0 ib_vco ring vco
-xbuf vdd 0 ring clk_out clk_int outbuf
+xbuf vdd 0 ring cal clk_out clk_int outbuf
 * tile clock root, and the divider, monitor and wire on clk_int
 cout clk_out 0 200f
 cint clk_int 0 30f
@@ -33,6 +33,7 @@ cint clk_int 0 30f
 .options method=trap
 
 .control
+set num_threads=1
 save v(clk_int)
 tran $&step $&stop 0 $&step
 set wr_singlescale

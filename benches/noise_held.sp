@@ -25,7 +25,7 @@ vctl vctrl 0 {vctrl}
 * the oscillator with its bias and its output buffer
 xbias vdd 0 en ib_cp ib_vco vmid bias
 xvco vdd 0 vctrl vmid cal band4 band3 band2 band1 band0 ib_vco ring vco
-xbuf vdd 0 ring clk_out clk_int outbuf
+xbuf vdd 0 ring cal clk_out clk_int outbuf
 cw_vmid vmid 0 10f
 cclk clk_out 0 200f
 cint clk_int 0 20f

@@ -2,8 +2,7 @@
 
 * Run in a run folder of measure/noise.py, which writes the two includes:
 * noise_setup.spice holds the corner's models, the cells and the bench drivers,
-* noise_pump_run.spice holds .param vctrl (the lock point) and a copy of the oscillator's control
-* input and bias diode, as the pump and the bias generator see them in the loop.
+* noise_pump_run.spice holds .param vctrl, the lock point.
 * In lock both switches are on for the PFD's reset pulse and off for the rest of the reference
 * period; measure/noise.py scales this noise by that duty cycle.
 .include noise_setup.spice
@@ -18,10 +17,13 @@ xup up 0 bench_level level={vdd}
 xupb upb 0 bench_level level=0
 xdn dn 0 bench_level level={vdd}
 xdnb dnb 0 bench_level level=0
+xvcocal vcocal 0 bench_level level=0
+xband band 0 bench_level level=0
 
-* bias and pump, with vctrl held at the lock point through a zero-volt sense source
+* bias, pump and the oscillator as their load, with vctrl held at the lock point through a zero-volt sense source
 xbias vdd 0 en ib_cp ib_vco vmid bias
 xpump vdd 0 up upb dn dnb cal ib_cp vmid vctrl pump
+xvco vdd 0 vctrl vmid vcocal band band band band band ib_vco ring vco
 vhold hold 0 {vctrl}
 vsense hold vctrl 0
 hsense sense 0 vsense 1

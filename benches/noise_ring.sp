@@ -26,7 +26,7 @@ cw_vctrl vctrl 0 15f
 * the oscillator with its bias and its output buffer
 xbias vdd 0 en ib_cp ib_vco vmid bias
 xvco vdd 0 vctrl vmid cal band4 band3 band2 band1 band0 ib_vco ring vco
-xbuf vdd 0 ring clk_out clk_int outbuf
+xbuf vdd 0 ring cal clk_out clk_int outbuf
 cw_vmid vmid 0 10f
 
 * loads: the tile's clock root, and the divider and monitor clock inputs with their wire

@@ -17,7 +17,6 @@ import numpy as np
 
 from measure import fit as fitting
 from measure import noise_ring, transfer, waves
-from measure.pump import vco_load
 
 ROOT = Path(__file__).resolve().parent.parent
 PUMP_DECK = ROOT / "benches/noise_pump.sp"
@@ -168,8 +167,8 @@ def accumulation(phase_density, offset, carrier):
 
 # pump noise run
 
-def pump_noise(folder, netlist, vctrl):
-    lines = [f".param vctrl={vctrl:.6f}"] + vco_load(netlist)
+def pump_noise(folder, vctrl):
+    lines = [f".param vctrl={vctrl:.6f}"]
     noise_ring.check_solver(noise_ring.run_deck(PUMP_DECK, folder, "noise_pump_run.spice", lines, minutes=5))
     names, values = noise_ring.read_raw(Path(folder) / "noise_pump.raw")
     if "frequency" not in names:
@@ -212,7 +211,7 @@ def main():
     shapes = loop_shapes(fitted, band, vctrl, grid)
 
     vco = log_interp(ring["offsets"], ring["phase_noise"], grid)
-    pump_frequency, pump_white, pump_flicker = pump_noise(folder, corner["netlist"], vctrl)
+    pump_frequency, pump_white, pump_flicker = pump_noise(folder, vctrl)
     duty = fitted["pfd_reset_s"] * REFERENCE_HZ
     pump = log_interp(pump_frequency, pump_density(pump_white, pump_flicker, duty), grid)
     resistor = np.full(len(grid), resistor_density(fitted["r_ohm"], corner["temp"]))

@@ -64,7 +64,7 @@ def frequency(time, value, level, start=None, stop=None, edge="rise", least=3):
 def ngspice(deck, folder, minutes=30):
     """Run one deck in batch mode in folder and return its output; a failed run raises."""
     folder = Path(folder)
-    path = folder / deck if not Path(deck).is_absolute() else Path(deck)
+    path = Path(deck) if Path(deck).is_absolute() else (folder / deck).resolve()
     try:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:

@@ -1,3 +1,4 @@
+import os
 import numpy as np
 import pytest
 
@@ -135,3 +136,30 @@ def test_control_for_either_order():
 def test_control_for_fails_without_a_rising_slope(points):
     with pytest.raises(waves.MeasureError):
         waves.control_for(1.0e9, points)
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    tool = bin_folder / "ngspice"
+    tool.write_text("#!/bin/sh\n" + script)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+
+
+def test_ngspice_relative_folder(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'test -f "$2" && echo "read $2"\n')
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "deck.sp").write_text("* deck\n")
+    monkeypatch.chdir(tmp_path)
+    text = waves.ngspice("deck.sp", "run")
+    assert text.startswith("read ") and text.strip().endswith("run/deck.sp")
+    assert (tmp_path / "run" / "deck.log").exists()
+
+
+@pytest.mark.parametrize("script", ["echo 'Error: no such model'\n", "exit 3\n", "echo 'doAnalyses: TRAN:  Timestep too small'\n"])
+def test_ngspice_failure_raises(tmp_path, monkeypatch, script):
+    fake_ngspice(tmp_path, monkeypatch, script)
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    with pytest.raises(waves.MeasureError):
+        waves.ngspice("deck.sp", tmp_path)
