@@ -31,6 +31,7 @@ vbias vbias 0 {vdd/2}
 rbias vbias vctrl 1e9
 
 .control
+set num_threads=1
 ac dec 10 10k 200meg
 set wr_singlescale
 set wr_vecnames

@@ -29,6 +29,7 @@ clate late 0 5f
 .options method=trap
 
 .control
+set num_threads=1
 save v(ref) v(div) v(up) v(dn) v(late)
 tran 2p $&stop 0 $&step
 set wr_singlescale

@@ -24,6 +24,7 @@ xpump vdd 0 up upb dn dnb cal ib_cp vmid vctrl pump
 vforce vctrl 0 {vdd/2}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

@@ -190,7 +190,7 @@ Fit
      - PFD driving the pump, inputs through ``bench_buffer``, 20 ns comparisons. Two comparisons at zero error give the delay and the reset width. Errors of 0.5 to 2.0 ns in 0.3 ns steps on both sides bracket each late window, and a second run with five errors inside each bracket sets it to within 25 ps.
    * - osc_hz
      - ``model_vco.sp``
-     - bias, oscillator and output buffer with 200 fF on clk_out and 30 fF on clk_int, vctrl through 100 ohm (C2 at the ring frequency), band bits through 1 kohm. A probe run at the four corners of the band and level ranges sets each level's hold time and each run's time step (60 steps a cycle at its fastest point). Each level must give two periods within 0.5% of each other after settling, or the fit fails.
+     - bias, oscillator and output buffer with 200 fF on clk_out and 30 fF on clk_int, vctrl through 100 ohm (C2 at the ring frequency), band bits through 1 kohm. A probe run at the four corners of the band and level ranges (two points when one band is fitted) sets each level's hold time and each run's time step (60 steps a cycle at its fastest point). The band bank's off plates are held by weak devices, and after a band change or the ring's start the frequency settles with a time constant of 10 to 40 ns at the slow corner. Each band's first level, every probe point and the drift runs therefore wait a further 40 ns, which leaves up to about 0.5% of the 1.5% by which the ring drifts after its largest capacitor is switched off. Each level must give two periods within 0.5% of each other after settling, or the fit fails.
    * - divider_delay_s
      - ``model_divider.sp``
      - bias, oscillator, output buffer, divider and monitor divider at ratio 20 with the ring near 1 GHz. The delay runs from a clk_int edge through the prescaler edge that it causes to the divided edge, and each divided period must hold 20 clk_int periods.
@@ -231,10 +231,18 @@ Model bench
    * - relock_10_20_us
      - locked at 10, the table flushed, then a step to 20, which searches
    * - dr3_failures
-     - for ratios 10 and 20, the ring scaled so that the target lies at 16 points evenly inside the step between the band at or above the target at vmid and the next slower band; each case flushes the table and writes the ratio with auto_recal clear
+     - for ratios 10 and 20, the ring scaled so that the target lies at 16 points evenly inside the step between the band at or above the target at vmid and the next slower band (at :math:`(k + 1/2)/16` of that step in log frequency, k from 0 to 15); each case flushes the table and writes the ratio with auto_recal clear
    * - relock_drift_us
-     - a fresh cold start at 16, the ring's scale ramped by the measured drift in 0.2% steps every 10 reference cycles, then a step to 20; once with the drift and once with its inverse, and the worse is printed
+     - a fresh cold start at 16 with auto_recal set, the ring's scale ramped by the measured drift in 0.2% steps every 10 reference cycles, then a step to 20 on the table filled before the ramp; once with the drift and once with its inverse, and the worse is printed
    * - drift_unlocked_cycles
-     - reference cycles with lock low during the worse drift ramp
+     - reference cycles with lock low during the worse drift ramp and the 100 cycles of settling after it
+   * - drift_hangs
+     - drift cases after which the loop does not hold lock with busy low within 4000 reference cycles (80 us) of the step to 20
+   * - drift_recovery_us, drift_searches
+     - the longer of the two drift cases' times from the step to lock with busy low (the relock time where the case relocked), and the most searches begun in that time (a refill is eleven)
 
-A relock time runs from the reference edge at which the RATIO write takes effect to the later of two moments: the end of the last divided period whose frequency is more than 0.1% from 50 MHz, and the assertion of lock. Both must hold to the end of the case, at least 1 us later, or the case has not relocked, and its figure is then the length of the case (8 us, or 12 us for relock_10_20). A dr3 case fails if it has not relocked in 8 us, or if any vctrl sample from the relock to the end of the case lies outside the control window. The monitor reads :math:`\mathrm{count} \cdot 8 \cdot 50\ \mathrm{MHz} / 256`. The bench also prints the fitted figures icp_ua (at vmid), kvco_min_per_v and kvco_max_per_v (over every band and the window, as the phase margin takes them), r_kohm, c1_pf, c2_pf, bandwidth_n10_mhz and bandwidth_n20_mhz (crossover at the band and vctrl preset for each ratio), pfd_reset_ps, late_window_ns, divider_delay_ps, drift_pct and cpu_s.
+A relock time runs from the reference edge at which the RATIO write takes effect to the later of two moments: the end of the last divided period whose frequency is more than 0.1% from 50 MHz, and the assertion of lock. Both must hold to the end of the case, at least 1 us later, or the case has not relocked, and its figure is then the length of the case (8 us, or 12 us for relock_10_20). A dr3 case fails if no search began after its write, if it has not relocked in 8 us, or if any vctrl sample from the relock to the end of the case lies outside the control window. The bench fails unless exactly 16 dr3 cases ran at each of the two ratios. The monitor reads :math:`\mathrm{count} \cdot 8 \cdot 50\ \mathrm{MHz} / 256`.
+
+The drift is the ring's frequency at 125 C over that at -40 C, measured in the same run on the corner's own oscillator, in the band that the preset gives for 1.0 GHz, with cal high so that the ring runs at the bias generator's vmid at each temperature. drift_pct is that ratio less one, in percent, which is the staleness of a table filled cold and used hot. The oscillator bench's drift_pct divides the same change by the frequency at the corner's temperature instead, so the two figures differ. A drift case takes the length of its run as its figure, whatever its relock, when lock drops during the ramp and its settling, lock is not held at the step, or vctrl leaves the control window in that time, because the drift has then left the pull range at ratio 16 and a refill that follows a loss replaces the stale table. A relock after which vctrl leaves the window fails in the same way, as a dr3 case does. Such a case must still end in lock, by a refill if need be, which drift_hangs counts.
+
+The bench also prints the fitted figures icp_ua (at vmid), kvco_min_per_v and kvco_max_per_v (over every band and the window, as the phase margin takes them), r_kohm, c1_pf, c2_pf, bandwidth_n10_mhz and bandwidth_n20_mhz (crossover at the band and vctrl preset for each ratio), pfd_reset_ps, late_window_ns, divider_delay_ps, drift_pct and cpu_s.

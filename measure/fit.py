@@ -83,7 +83,7 @@ def nominal(vdd=1.2):
         "cal_ohm": 5e3,
         "r_ohm": 8.4e3,
         "c1_f": 38e-12,
-        "c2_f": 1.6e-12,
+        "c2_f": 1.2e-12,
         "c_load_f": 0.1e-12,
         "pfd_delay_s": 0.39e-9,
         "pfd_reset_s": 0.21e-9,
@@ -485,6 +485,10 @@ PERIODS = 2
 HOLD_MARGIN = 1.2
 STEPS_A_CYCLE = 60
 START = 8e-9
+# The bank's off plates are held by weak devices, so the ring settles with a time constant of 10 to
+# 40 ns at slow after a band change or its start. Each band's first level and every probe point wait
+# 40 ns more, which leaves about 0.5% of a large band change.
+BAND_SETTLE = 40e-9
 GROUP = 8
 PROFILE_EVERY = 4
 SETTLED = 0.005
@@ -593,9 +597,10 @@ def oscillator_fit(corner, folder, bands=None):
     middle_index = OSC_POINTS // 2
     full = profile_bands(bands)
     first, last = bands[0], bands[-1]
-    corners = [(last, levels[0]), (last, levels[-1]), (first, levels[0]), (first, levels[-1])]
-    probe = [(band, level, START + index * PROBE_HOLD, START + (index + 1) * PROBE_HOLD)
-             for index, (band, level) in enumerate(corners)]
+    # one band gives two probe points, not the same two twice
+    corners = list(dict.fromkeys([(last, levels[0]), (last, levels[-1]), (first, levels[0]), (first, levels[-1])]))
+    hold = PROBE_HOLD + BAND_SETTLE
+    probe = [(band, level, START + index * hold, START + (index + 1) * hold) for index, (band, level) in enumerate(corners)]
     probe[0] = (last, levels[0], 0.0, probe[0][3])
     ends = dict(zip(corners, (1 / f for f in oscillator_run(corner, folder, probe, PROBE_STEP))))
     table = {band: {"vctrl": list(levels), "hz": [0.0] * len(levels)} for band in bands}
@@ -604,6 +609,7 @@ def oscillator_fit(corner, folder, bands=None):
         members = bands[group:group + GROUP]
         schedule, time, previous, upward = [], START, None, True
         for band in members:
+            changed = True
             if band in full:
                 order = list(range(len(levels))) if upward else list(reversed(range(len(levels))))
                 upward = not upward
@@ -612,9 +618,10 @@ def oscillator_fit(corner, folder, bands=None):
             for index in order:
                 jump = 0.0 if previous is None else abs(levels[index] - previous)
                 hold = SETTLE + SETTLE_PER_VOLT * jump + (PERIODS + 1) * HOLD_MARGIN * period_guess(band, levels[index], levels, ends)
+                hold += BAND_SETTLE if changed else 0.0
                 schedule.append((band, levels[index], time, time + hold))
                 time += hold
-                previous = levels[index]
+                previous, changed = levels[index], False
         # the first level also covers the ring's start from its initial condition
         schedule[0] = (schedule[0][0], schedule[0][1], 0.0, schedule[0][3])
         fastest = min(period_guess(band, levels[-1] if band in full else levels[middle_index], levels, ends) for band in members)
@@ -629,7 +636,7 @@ def ring_at_vmid(corner, folder, band):
     """Frequency of one band with cal high, so the ring runs at the bias generator's vmid."""
     folder = Path(folder)
     corner_file(corner, folder)
-    schedule = [(band, corner["vdd"] / 2, 0.0, PROBE_HOLD)]
+    schedule = [(band, corner["vdd"] / 2, 0.0, PROBE_HOLD + BAND_SETTLE)]
     return oscillator_run(corner, folder, schedule, PROBE_STEP, cal=True)[0]
 
 

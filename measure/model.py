@@ -146,13 +146,16 @@ def phase_step(fit, folder, ratio, band, vctrl, first_div_edge, step, stop):
 # scenario log
 
 def cases(path):
-    """Scenario log: {case: {write, ratio, div, lock, vctrl, end}} and the monitor, cold start and
-    drift lines."""
+    """Scenario log: {case: {write, ratio, div, lock, vctrl, search, end, recovered}} and the
+    monitor, cold start and drift lines. recovered is (time, lock, busy, searches) at the end of the
+    watch that follows a drift case, or None; a drift line is (time, lock, cycles out of lock, least
+    and largest vctrl) over a ramp."""
     found, current, monitors, starts, drifted = {}, None, [], [], []
     try:
         for kind, words in events(path):
             if kind == "case":
-                current = {"write": None, "ratio": None, "div": [], "lock": [], "vctrl": [], "end": None}
+                current = {"write": None, "ratio": None, "div": [], "lock": [], "vctrl": [], "search": [],
+                           "end": None, "recovered": None}
                 found[words[0]] = current
             elif kind == "write" and current is not None and current["end"] is None:
                 current["write"], current["ratio"] = float(words[0]) * 1e-9, int(words[1])
@@ -162,6 +165,12 @@ def cases(path):
                 current["lock"].append((float(words[0]) * 1e-9, int(words[1])))
             elif kind == "vctrl" and current is not None:
                 current["vctrl"].append((float(words[0]) * 1e-9, float(words[1])))
+            elif kind == "search" and current is not None:
+                current["search"].append(float(words[0]) * 1e-9)
+            elif kind == "recovered":
+                if words[0] not in found or found[words[0]]["end"] is None:
+                    raise waves.MeasureError(f"{path}: recovery of {words[0]}, which has not ended")
+                found[words[0]]["recovered"] = (float(words[1]) * 1e-9, int(words[2]), int(words[3]), int(words[4]))
             elif kind == "end" and current is not None:
                 current["end"] = float(words[0]) * 1e-9
                 current = None
@@ -170,7 +179,7 @@ def cases(path):
             elif kind == "cold_start":
                 starts.append((float(words[0]) * 1e-9, int(words[1])))
             elif kind == "drifted":
-                drifted.append((float(words[0]) * 1e-9, int(words[1]), int(words[2])))
+                drifted.append((float(words[0]) * 1e-9, int(words[1]), int(words[2]), float(words[3]), float(words[4])))
     except (IndexError, ValueError):
         raise waves.MeasureError(f"{path}: unparsed line") from None
     for name, case in found.items():
@@ -266,17 +275,52 @@ def vctrl_inside(case, moment, window):
     return low <= min(values) and max(values) <= high
 
 
-def dr3_failures(found, window):
-    """Cases dr3_* that did not relock, or whose vctrl left the window after relocking."""
+def dr3_failures(found, window, ratios=DR3_RATIOS, positions=DR3_POSITIONS):
+    """Cases dr3_* that did not search, did not relock, or whose vctrl left the window after relocking.
+
+    Every ratio must have run exactly its positions, and no other ratio may have run."""
     failures, names = [], sorted(name for name in found if name.startswith("dr3_"))
-    if not names:
-        raise waves.MeasureError("no dr3 case ran")
+    counts = {ratio: sum(found[name]["ratio"] == ratio for name in names) for ratio in ratios}
+    if len(names) != len(ratios) * positions or any(count != positions for count in counts.values()):
+        raise waves.MeasureError(f"dr3 cases ran {len(names)} times ({counts}), not {positions} at each of ratios {ratios}")
     for name in names:
         case = found[name]
         moment = relock_time(case)
-        if moment is None or not vctrl_inside(case, case["write"] + moment, window):
+        searched = any(time >= case["write"] for time in case["search"])
+        if not searched or moment is None or not vctrl_inside(case, case["write"] + moment, window):
             failures.append(name)
     return failures, len(names)
+
+
+def drift_figure(case, ramp, window):
+    """relock_drift figure of one drift case, in us, and whether it counts as relocked.
+
+    ramp is the case's drift line. A drift that took vctrl out of the window, or lock away, at the
+    ratio in use has left the pull range, and the refill that follows a loss replaces the stale table
+    that the case is about. Such a case, like one that did not relock or relocked with vctrl outside
+    the window, takes the length of its run."""
+    _, held, lost, low, high = ramp
+    length = (case["end"] - case["write"]) * 1e6
+    if lost or not held or low < window[0] or high > window[1]:
+        return length, False
+    moment = relock_time(case)
+    if moment is None or not vctrl_inside(case, case["write"] + moment, window):
+        return length, False
+    return moment * 1e6, True
+
+
+def recovery(case):
+    """Seconds from the write to lock with busy low, and whether the loop got there. The watch after
+    a drift case starts at its end, so a case that relocked within its run counts its relock time. A
+    case that hangs is not recovered, and one that was not watched fails."""
+    if case["recovered"] is None:
+        raise waves.MeasureError("a drift case has no recovery line")
+    moment, lock, busy, _ = case["recovered"]
+    recovered = bool(lock) and not busy
+    relocked = relock_time(case)
+    if recovered and relocked is not None:
+        return relocked, True
+    return moment - case["write"], recovered
 
 
 def worst(values):
@@ -371,10 +415,13 @@ def main():
     relock_10_20, ok_10_20 = relock_figure(found["relock_10_20"])
     monitor, monitor_ratio = monitor_error_pct(monitors)
     failures, tried = dr3_failures(found, fit["window"])
-    drift_figures = [relock_figure(found[name]) for name in sorted(name for name in found if name.startswith("drift_"))]
-    if len(drift_figures) != 2:
-        raise waves.MeasureError(f"{len(drift_figures)} drift cases ran, not two")
+    drift_names = sorted(name for name in found if name.startswith("drift_"))
+    if len(drift_names) != 2 or len(drifted) != 2:
+        raise waves.MeasureError(f"{len(drift_names)} drift cases and {len(drifted)} drift ramps ran, not two")
+    drift_figures = [drift_figure(found[name], ramp, fit["window"]) for name, ramp in zip(drift_names, drifted)]
     relock_drift, drift_index = worst([value for value, _ in drift_figures])
+    recoveries = [recovery(found[name]) for name in drift_names]
+    drift_searches = [found[name]["recovered"][3] for name in drift_names]
 
     points = transfer.operating_points(fit)
     per_volt = [point[2] for point in points]
@@ -387,7 +434,10 @@ def main():
     waves.report("dr3_cases", tried)
     waves.report("relock_drift_us", relock_drift)
     waves.report("drift_pct", (drift - 1) * 100)
-    waves.report("drift_unlocked_cycles", max(lost for _, _, lost in drifted))
+    waves.report("drift_unlocked_cycles", max(ramp[2] for ramp in drifted))
+    waves.report("drift_hangs", sum(not recovered for _, recovered in recoveries))
+    waves.report("drift_recovery_us", max(seconds for seconds, _ in recoveries) * 1e6)
+    waves.report("drift_searches", max(drift_searches))
     waves.report("icp_ua", blocks.pump_current(fit, fit["vmid"]) * 1e6)
     waves.report("kvco_min_per_v", min(per_volt))
     waves.report("kvco_max_per_v", max(per_volt))
@@ -407,13 +457,18 @@ def main():
     notes.append("cpu seconds at the end of " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in stages))
     notes.append(f"monitor worst at ratio {monitor_ratio}")
     notes.append(f"drift {DRIFT_COLD:g} to {DRIFT_HOT:g} C at band {band_20}: x{drift:.5f}; worst drift case {drift_index}")
+    notes += [f"{name}: relock {value:.2f} us{'' if relocked else ' (not relocked, or the drift left the pull range)'}, "
+              f"lock held with busy low {seconds * 1e6:.2f} us after the write: {'yes' if recovered else 'no'}, "
+              f"{searches} searches"
+              for name, (value, relocked), (seconds, recovered), searches
+              in zip(drift_names, drift_figures, recoveries, drift_searches)]
     if not ok_16_20 or not ok_10_20:
         notes.append("a relock case did not relock within its run; its figure is the run's length")
     if failures:
         notes.append("dr3 failures: " + ", ".join(failures))
     notes += [f"cold start locked at {t * 1e6:.2f} us after {cycles} cycles" for t, cycles in starts]
-    notes += [f"drifted ring at {t * 1e6:.2f} us, lock {held}, {lost} cycles out of lock during the drift"
-              for t, held, lost in drifted]
+    notes += [f"drifted ring at {t * 1e6:.2f} us, lock {held}, {lost} cycles out of lock and vctrl {low:.3f} to {high:.3f} V "
+              f"during the drift" for t, held, lost, low, high in drifted]
     print("\n".join(notes), file=sys.stderr)
     return 0
 

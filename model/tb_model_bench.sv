@@ -2,7 +2,7 @@
 
 // scenarios of the model bench, around the logic and the loop model in system
 //   +plan=PATH   lines "dr3 RATIO SCALE" and "drift SCALE"
-//   +log=PATH    events for measure/model.py: case, write, div, lock, vctrl, monitor, end
+//   +log=PATH    events for measure/model.py: case, write, div, lock, vctrl, search, monitor, end
 // monitor lines give the ratio, the count read, and the ring edges and the time that they span over
 // the monitor's last window
 module tb_model_bench;
@@ -16,6 +16,7 @@ module tb_model_bench;
   localparam int WINDOW_CYCLES = 256;
   localparam real RAMP_STEP = 0.002;
   localparam int RAMP_CYCLES = 10;
+  localparam int RECOVERY_CYCLES = 4000;
 
   int log;
   bit logging = 1'b0;
@@ -45,6 +46,14 @@ module tb_model_bench;
   always @(posedge sys.model.div) if (logging) $fdisplay(log, "div %.6f", $realtime);
   always @(sys.core.lock) if (logging) $fdisplay(log, "lock %.6f %0d", $realtime, sys.core.lock === 1'b1);
   always @(posedge sys.ref_clk) if (logging) $fdisplay(log, "vctrl %.6f %.6f", $realtime, sys.model.vctrl);
+
+  // searches begun since the last write, a refill counting eleven
+  int searches = 0;
+  always @(posedge sys.ref_clk)
+    if (sys.core.search_start === 1'b1) begin
+      searches++;
+      if (logging) $fdisplay(log, "search %.6f", $realtime);
+    end
 
   task automatic read_plan();
     string path, kind;
@@ -84,6 +93,7 @@ module tb_model_bench;
   // the ratio takes effect at the rising edge inside the write cycle, half a period before it ends
   task automatic write_ratio(input int ratio);
     sys.write_register(sys.RATIO, 8'(ratio));
+    searches = 0;
     $fdisplay(log, "write %.6f %0d", $realtime - sys.REF_HALF_PERIOD, ratio);
   endtask
 
@@ -113,21 +123,43 @@ module tb_model_bench;
   endtask
 
   // temperature moves slowly against the loop, so the scale moves in 0.2% steps, each a phase error of
-  // about 0.1 ns; the cycles out of lock during the ramp are counted
+  // about 0.1 ns; the cycles out of lock and the span of vctrl are kept over the ramp and its settling
   int ramp_losses;
+  real ramp_low, ramp_high;
+  task automatic ramp_cycles(input int cycles);
+    repeat (cycles) begin
+      @(posedge sys.ref_clk);
+      if (sys.core.lock !== 1'b1) ramp_losses++;
+      if (sys.model.vctrl < ramp_low) ramp_low = sys.model.vctrl;
+      if (sys.model.vctrl > ramp_high) ramp_high = sys.model.vctrl;
+    end
+  endtask
+
   task automatic ramp_scale(input real target);
-    real start, step;
+    real start;
     int steps;
     ramp_losses = 0;
+    ramp_low = sys.model.vctrl;
+    ramp_high = sys.model.vctrl;
     start = sys.model.vco.scale;
     steps = $rtoi((target > start ? target - start : start - target) / RAMP_STEP) + 1;
     for (int index = 1; index <= steps; index++) begin
       sys.set_scale(start + (target - start) * index / steps);
-      repeat (RAMP_CYCLES) begin
-        @(posedge sys.ref_clk);
-        if (sys.core.lock !== 1'b1) ramp_losses++;
-      end
+      ramp_cycles(RAMP_CYCLES);
     end
+    ramp_cycles(SETTLE_CYCLES);
+  endtask
+
+  // a case that has not relocked must still end in lock, after a refill if need be, and never wait
+  task automatic watch_recovery(input string name);
+    int cycles;
+    cycles = 0;
+    while (cycles < RECOVERY_CYCLES && !(sys.core.lock === 1'b1 && sys.core.busy === 1'b0)) begin
+      @(posedge sys.ref_clk);
+      cycles++;
+    end
+    $fdisplay(log, "recovered %s %.6f %0d %0d %0d", name, $realtime, sys.core.lock === 1'b1,
+              sys.core.busy === 1'b1, searches);
   endtask
 
   task automatic monitor_at(input int ratio);
@@ -180,9 +212,10 @@ module tb_model_bench;
     foreach (drift_scales[index]) begin
       cold_start(sys.AUTO_RECAL);
       ramp_scale(drift_scales[index]);
-      sys.wait_cycles(SETTLE_CYCLES);
-      $fdisplay(log, "drifted %.6f %0d %0d", $realtime, sys.core.lock === 1'b1, ramp_losses);
+      $fdisplay(log, "drifted %.6f %0d %0d %.6f %.6f", $realtime, sys.core.lock === 1'b1, ramp_losses,
+                ramp_low, ramp_high);
       step_and_watch($sformatf("drift_%0d", index), 20, RELOCK_CYCLES);
+      watch_recovery($sformatf("drift_%0d", index));
       sys.set_scale(1.0);
     end
 

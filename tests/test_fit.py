@@ -203,6 +203,54 @@ def test_hold_times_follow_the_probe():
     assert fit.period_guess(7, 0.6, levels, single) == pytest.approx(1.0e-9)
 
 
+def one_band_stubs(monkeypatch, chosen):
+    """Block fits from the first-cut values and an oscillator whose band chosen runs 1.0 GHz at
+    0.6 V, 3% slower a band; the oscillator runs are recorded."""
+    first_cut = fit.nominal()
+    runs = []
+
+    def oscillator_run(corner, folder, schedule, step, cal=False):
+        runs.append((list(schedule), step))
+        return [1e9 * (1 + 0.5 * (level - 0.6)) * 0.97 ** (band - chosen) for band, level, _, _ in schedule]
+
+    monkeypatch.setattr(fit, "corner_file", lambda corner, folder: None)
+    monkeypatch.setattr(fit, "oscillator_run", oscillator_run)
+    monkeypatch.setattr(fit, "pump_fit", lambda corner, folder: {key: first_cut[key] for key in ("vdd", "vmid", "window", "pump", "cal_ohm")})
+    monkeypatch.setattr(fit, "filter_fit", lambda corner, folder: {key: first_cut[key] for key in ("r_ohm", "c1_f", "c2_f", "c_load_f")})
+    monkeypatch.setattr(fit, "pfd_fit", lambda corner, folder: {key: first_cut[key] for key in ("pfd_delay_s", "pfd_reset_s", "late_up_s", "late_dn_s", "late_window_s")})
+    monkeypatch.setattr(fit, "divider_fit", lambda corner, folder, band, vctrl, hz: {"divider_delay_s": 0.4e-9})
+    return runs
+
+
+@pytest.mark.parametrize("chosen", [0, 7, 31])
+def test_fit_blocks_one_band(monkeypatch, tmp_path, chosen):
+    runs = one_band_stubs(monkeypatch, chosen)
+    found = fit.fit_blocks({"corner": "typ", "process": "tt", "temp": 27.0, "vdd": 1.2}, tmp_path, bands=[chosen])
+    levels = fit.osc_levels(1.2)
+    assert sorted(found["oscillator"]) == [chosen]
+    assert found["oscillator"][chosen]["hz"] == pytest.approx([1e9 * (1 + 0.5 * (v - 0.6)) for v in levels], rel=1e-12)
+    probe, (schedule, step) = runs
+    assert [(band, level) for band, level, _, _ in probe[0]] == [(chosen, levels[0]), (chosen, levels[-1])]
+    assert [level for _, level, _, _ in schedule] == levels
+    # each level holds three periods and a margin, the time step is a 60th of the fastest period
+    for band, level, start, stop in schedule[1:]:
+        assert 3 * fit.HOLD_MARGIN / (1e9 * (1 + 0.5 * (level - 0.6))) < stop - start < fit.BAND_SETTLE
+    # the band's first level and every probe point wait for the bank to settle
+    assert schedule[0][3] - schedule[0][2] > fit.START + fit.BAND_SETTLE
+    assert all(stop - start == pytest.approx(fit.PROBE_HOLD + fit.BAND_SETTLE) for _, _, start, stop in probe[0][1:])
+    assert step == pytest.approx(1 / (1e9 * (1 + 0.5 * (levels[-1] - 0.6))) / fit.STEPS_A_CYCLE)
+
+
+def test_band_settle_after_each_band_change(monkeypatch, tmp_path):
+    runs = one_band_stubs(monkeypatch, 7)
+    fit.oscillator_fit({"vdd": 1.2}, tmp_path, bands=[6, 7, 8])
+    schedule = runs[1][0]
+    waited = [band for index, (band, _, start, stop) in enumerate(schedule)
+              if stop - start > fit.BAND_SETTLE and (index == 0 or schedule[index - 1][0] != band)]
+    assert waited == [6, 7, 8]
+    assert sum(stop - start > fit.BAND_SETTLE for _, _, start, stop in schedule) == 3
+
+
 # phase detector
 
 def test_late_bracket_both_orders():

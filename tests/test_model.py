@@ -22,10 +22,11 @@ def divided(start, slow, length, slow_period=20.5e-9):
     return edges
 
 
-def case(lock, slow=10, length=4e-6, vctrl=0.6):
+def case(lock, slow=10, length=4e-6, vctrl=0.6, ratio=20, searched=True):
     write = 1e-6
-    return {"write": write, "ratio": 20, "div": divided(write, slow, length), "lock": lock,
-            "vctrl": [(write + k * model.PERIOD, vctrl) for k in range(200)], "end": write + length}
+    return {"write": write, "ratio": ratio, "div": divided(write, slow, length), "lock": lock,
+            "vctrl": [(write + k * model.PERIOD, vctrl) for k in range(200)],
+            "search": [write + model.PERIOD] if searched else [], "end": write + length, "recovered": None}
 
 
 # relock arithmetic
@@ -130,21 +131,97 @@ def test_monitor_empty_window():
 
 # dr3 and worst picks
 
+def dr3_cases(positions=2):
+    """Locked dr3 cases at ratios 10 and 20, each search followed by lock at 1.46 us."""
+    return {f"dr3_{ratio}_{index}": case([(1.02e-6, 0), (1.46e-6, 1)], ratio=ratio)
+            for ratio in (10, 20) for index in range(positions)}
+
+
 def test_dr3_failures():
-    found = {
-        "dr3_10_0": case([(1.02e-6, 0), (1.46e-6, 1)]),
-        "dr3_10_1": case([(1.02e-6, 0), (1.46e-6, 1)], vctrl=0.3),
-        "dr3_20_2": case([(1.02e-6, 0)]),
-        "relock_16_20": case([(1.02e-6, 0)]),
-    }
-    failures, tried = model.dr3_failures(found, WINDOW)
-    assert tried == 3
-    assert failures == ["dr3_10_1", "dr3_20_2"]
+    found = dr3_cases()
+    found["dr3_10_1"] = case([(1.02e-6, 0), (1.46e-6, 1)], vctrl=0.3, ratio=10)
+    found["dr3_20_0"] = case([(1.02e-6, 0)])
+    found["dr3_20_1"] = case([(1.02e-6, 0), (1.46e-6, 1)], vctrl=0.9)
+    found["relock_16_20"] = case([(1.02e-6, 0)])
+    failures, tried = model.dr3_failures(found, WINDOW, positions=2)
+    assert tried == 4
+    assert failures == ["dr3_10_1", "dr3_20_0", "dr3_20_1"]
+
+
+def test_dr3_without_a_search_fails():
+    found = dr3_cases()
+    found["dr3_20_1"] = case([(1.02e-6, 0), (1.46e-6, 1)], searched=False)
+    assert model.dr3_failures(found, WINDOW, positions=2)[0] == ["dr3_20_1"]
+
+
+@pytest.mark.parametrize("drop", ["dr3_10_0", "dr3_20_1"])
+def test_dr3_short_plan_fails(drop):
+    found = dr3_cases()
+    del found[drop]
+    with pytest.raises(waves.MeasureError):
+        model.dr3_failures(found, WINDOW, positions=2)
+
+
+def test_dr3_other_ratio_fails():
+    found = dr3_cases()
+    found["dr3_20_1"]["ratio"] = 16
+    with pytest.raises(waves.MeasureError):
+        model.dr3_failures(found, WINDOW, positions=2)
 
 
 def test_dr3_none_ran():
     with pytest.raises(waves.MeasureError):
         model.dr3_failures({"relock_16_20": case([])}, WINDOW)
+
+
+# drift
+
+HELD_RAMP = (0.9e-6, 1, 0, 0.52, 0.61)
+
+
+def test_drift_figure_relocked():
+    value, relocked = model.drift_figure(case([(1.02e-6, 0), (1.46e-6, 1)]), HELD_RAMP, WINDOW)
+    assert relocked and value == pytest.approx(0.46)
+
+
+@pytest.mark.parametrize("ramp", [(0.9e-6, 1, 3, 0.52, 0.61), (0.9e-6, 0, 0, 0.52, 0.61),
+                                  (0.9e-6, 1, 0, 0.31, 0.61), (0.9e-6, 1, 0, 0.52, 0.88)])
+def test_drift_figure_ramp_out_of_the_pull_range(ramp):
+    # lock lost, or vctrl outside the window, during the drift: even a quick relock is not the figure
+    value, relocked = model.drift_figure(case([(1.02e-6, 0), (1.46e-6, 1)]), ramp, WINDOW)
+    assert not relocked and value == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("vctrl", [0.3, 0.9])
+def test_drift_figure_relocked_outside_the_window(vctrl):
+    value, relocked = model.drift_figure(case([(1.02e-6, 0), (1.46e-6, 1)], vctrl=vctrl), HELD_RAMP, WINDOW)
+    assert not relocked and value == pytest.approx(4.0)
+
+
+def test_drift_figure_not_relocked():
+    value, relocked = model.drift_figure(case([(1.02e-6, 0)]), HELD_RAMP, WINDOW)
+    assert not relocked and value == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("line, expected", [((41e-6, 1, 0, 11), True), ((41e-6, 0, 1, 11), False),
+                                            ((41e-6, 1, 1, 11), False), ((41e-6, 0, 0, 0), False)])
+def test_recovery(line, expected):
+    found = case([(1.02e-6, 0)])
+    found["recovered"] = line
+    seconds, recovered = model.recovery(found)
+    assert seconds == pytest.approx(40e-6)
+    assert recovered is expected
+
+
+def test_recovery_of_a_relocked_case():
+    found = case([(1.02e-6, 0), (1.46e-6, 1)])
+    found["recovered"] = (5e-6, 1, 0, 0)
+    assert model.recovery(found) == (pytest.approx(0.46e-6), True)
+
+
+def test_recovery_missing():
+    with pytest.raises(waves.MeasureError):
+        model.recovery(case([(1.02e-6, 0)]))
 
 
 @pytest.mark.parametrize("values, expected", [([0.5, 1.9, 0.7], (1.9, 1)), ([1.9, 0.5], (1.9, 0)), ([0.5, 1.9], (1.9, 1))])
@@ -169,14 +246,55 @@ def test_dr3_scales_span_one_step():
     assert placed == pytest.approx([0.875, 0.625, 0.375, 0.125])
 
 
+def uneven_fit(ratio_20_above=1.0005e9):
+    """Bands with steps of 9% and 3% in turn at vmid; one band lies just above 1.0 GHz."""
+    found = fit.nominal()
+    middle, levels, hz = found["vmid"], fit.osc_levels(found["vdd"]), 1.75e9
+    centres = []
+    for band in range(fit.BANDS):
+        centres.append(hz)
+        hz /= 1.09 if band % 2 == 0 else 1.03
+    shift = ratio_20_above / min(centres, key=lambda value: abs(value - ratio_20_above))
+    for band, centre in enumerate(centres):
+        found["oscillator"][band] = {"vctrl": levels, "hz": [centre * shift * (1 + 0.5 * (v - middle)) for v in levels]}
+    return found
+
+
+@pytest.mark.parametrize("ratio", [10, 20])
+def test_dr3_scales_sixteen_points_across_the_bracket(ratio):
+    found = uneven_fit()
+    target = ratio * model.REFERENCE_HZ
+    middle = found["vmid"]
+    speeds = {band: fit.frequency(found, band, middle) for band in range(fit.BANDS)}
+    fast = min(value for value in speeds.values() if value >= target)
+    slow = max(value for value in speeds.values() if value < target)
+    scales = model.dr3_scales(found, ratio)
+    assert len(scales) == model.DR3_POSITIONS == 16
+    for scale in scales:
+        # the scaled ring keeps the same two bands on either side of the target
+        assert scale * fast >= target > scale * slow
+    placed = [np.log(target / (scale * slow)) / np.log(fast / slow) for scale in scales]
+    assert placed == pytest.approx([1 - (k + 0.5) / 16 for k in range(16)], abs=1e-9)
+
+
+def test_dr3_scales_band_at_the_target():
+    # band 9 sits 0.05% above 1.0 GHz, so it is the faster of the pair, and the step below it is 3%
+    found = uneven_fit()
+    scales = model.dr3_scales(found, 20)
+    assert fit.frequency(found, 9, found["vmid"]) == pytest.approx(1.0005e9)
+    assert max(scales) / min(scales) == pytest.approx(1.03 ** (15 / 16), rel=1e-9)
+    assert max(scales) * 1.0005e9 / 1.03 < 1.0e9
+
+
 # logs
 
 def events_text(tmp_path):
     lines = ["corner nominal", "cold_start 39790.000000 1980", "case relock_16_20", "write 41810.000000 20",
              "lock 41830.000000 0"]
     lines += [f"div {t * 1e9:.6f}" for t in divided(41810e-9, 10, 4e-6)]
-    lines += ["lock 42270.000000 1", "vctrl 41830.000000 0.600000", "end 45810.000000",
-              "monitor 10 320 2560 5120.000000 52", "drifted 50000.000000 1 0", "done 46000.000000"]
+    lines += ["lock 42270.000000 1", "vctrl 41830.000000 0.600000", "search 41850.000000", "end 45810.000000",
+              "recovered relock_16_20 45830.000000 1 0 1",
+              "monitor 10 320 2560 5120.000000 52", "drifted 50000.000000 1 0 0.512000 0.604000", "done 46000.000000"]
     path = tmp_path / "events.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -190,7 +308,24 @@ def test_cases_parse(tmp_path):
     assert model.relock_time(relock) == pytest.approx(0.46e-6, rel=1e-6)
     assert monitors == [(10, 320, 2560, pytest.approx(5.12e-6))]
     assert starts == [(pytest.approx(39.79e-6), 1980)]
-    assert drifted == [(pytest.approx(50e-6), 1, 0)]
+    assert drifted == [(pytest.approx(50e-6), 1, 0, pytest.approx(0.512), pytest.approx(0.604))]
+    assert relock["search"] == [pytest.approx(41.85e-6)]
+    assert relock["recovered"] == (pytest.approx(45.83e-6), 1, 0, 1)
+    assert model.recovery(relock) == (pytest.approx(0.46e-6), True)
+
+
+def test_cases_short_drift_line(tmp_path):
+    path = events_text(tmp_path)
+    path.write_text(path.read_text().replace("drifted 50000.000000 1 0 0.512000 0.604000", "drifted 50000.000000 1 0"))
+    with pytest.raises(waves.MeasureError):
+        model.cases(path)
+
+
+def test_cases_recovery_of_an_unknown_case(tmp_path):
+    path = events_text(tmp_path)
+    path.write_text(path.read_text().replace("recovered relock_16_20", "recovered drift_0"))
+    with pytest.raises(waves.MeasureError):
+        model.cases(path)
 
 
 @pytest.mark.parametrize("name", ["model_events_garbled.txt", "model_events_unended.txt", "missing.txt"])
