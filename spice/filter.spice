@@ -14,7 +14,7 @@ xc1h nz vss cap_cmim w=50u l=50.5u
 xc1i nz vss cap_cmim w=50u l=50.5u
 xc1j nz vss cap_cmim w=50u l=50.5u
 * ripple capacitor
-xc2 vctrl vss cap_cmim w=32.6u l=32.6u              $ 1.6 pF, pole near 6 fc
+xc2 vctrl vss cap_cmim w=28.3u l=28.3u              $ 1.2 pf, pole near 8 fc, so the slow corner's largest kvco/f keeps 50 degrees
 * wire load estimate
 cw vctrl vss 20f
 .ends filter
