@@ -27,6 +27,7 @@ BANDS = 32
 STEPS_PER_CYCLE = 200
 SEARCH_CYCLES = 24
 SEARCH_SKIP = 8
+RUN_DOUBLINGS = 3
 QUIET_CYCLES = 100
 SETTLED = 1e-4
 SETTLE_MARGIN = 5
@@ -196,6 +197,17 @@ def settle_time(edges, tolerance=SETTLED, tail=10):
     return float(edges[outside[-1] + 1] if len(outside) else edges[0]), float(final)
 
 
+def ring_at(folder, ring, band, vctrl, step, stop, vdd):
+    """A run of the ring and its frequency; a slow band holds too few periods in a run sized for 1.0 GHz, so the run doubles until it has them."""
+    for _ in range(RUN_DOUBLINGS + 1):
+        table = ring_run(folder, ring, band, vctrl, step, stop)
+        edges = waves.crossings(table["time"], table[f"v({ring.names[-1]})"], vdd / 2, "rise")
+        if len(edges) >= SEARCH_SKIP + 4:
+            return table, ring_frequency(table, ring.names[-1], vdd, SEARCH_SKIP)
+        stop *= 2
+    raise waves.MeasureError(f"band {band} at {vctrl:.3f} V: {len(edges)} ring periods in {stop / 2 * 1e9:.0f} ns, fewer than {SEARCH_SKIP + 4}")
+
+
 def find_ring(corner, folder, ring, log):
     """Band and vctrl of 1.0 GHz, and a quiet run there: period, settled time and node waveforms."""
     vdd = corner["vdd"]
@@ -203,9 +215,8 @@ def find_ring(corner, folder, ring, log):
     step = 1 / TARGET_HZ / STEPS_PER_CYCLE
     search_stop = SEARCH_CYCLES / TARGET_HZ
 
-    def at(band, vctrl, cycles_stop):
-        table = ring_run(folder, ring, band, vctrl, step, cycles_stop)
-        return table, ring_frequency(table, ring.names[-1], vdd, SEARCH_SKIP)
+    def at(band, vctrl, stop):
+        return ring_at(folder, ring, band, vctrl, step, stop, vdd)
 
     band, seen = waves.nearest_band(lambda code: at(code, vmid, search_stop)[1], TARGET_HZ, BANDS)
     log("band search at vmid: " + ", ".join(f"{code}: {value / 1e9:.4f}" for code, value in sorted(seen.items())) + " GHz")

@@ -365,3 +365,39 @@ def test_budget_shares_follow_the_shaped_sources():
     spectra = {"vco": (np.full(len(frequency), 1e-10), "vco"), "reference": (np.full(len(frequency), 1e-10), "pfd")}
     output, variances = noise.budget(spectra, shapes, frequency)
     assert noise.shares(variances) == pytest.approx({"vco": 20.0, "reference": 80.0})
+
+
+class FakeRing:
+    names = ["ring"]
+
+
+def fake_runs(monkeypatch, frequency, stops):
+    def run(folder, ring, band, vctrl, step, stop, kicks=()):
+        stops.append(stop)
+        time = np.arange(0, stop, 5e-12)
+        return {"time": time, "v(ring)": 0.6 + 0.5 * np.sin(2 * np.pi * frequency * time)}
+    monkeypatch.setattr(noise_ring, "ring_run", run)
+
+
+def test_ring_run_grows_for_a_slow_band(monkeypatch):
+    stops = []
+    fake_runs(monkeypatch, 0.4e9, stops)
+    _, frequency = noise_ring.ring_at(None, FakeRing, 20, 0.6, 5e-12, 24e-9, 1.2)
+    assert frequency == pytest.approx(0.4e9, rel=1e-3)
+    assert stops == [24e-9, 48e-9]
+
+
+def test_ring_run_fast_band_in_one_run(monkeypatch):
+    stops = []
+    fake_runs(monkeypatch, 1.0e9, stops)
+    _, frequency = noise_ring.ring_at(None, FakeRing, 5, 0.6, 5e-12, 24e-9, 1.2)
+    assert frequency == pytest.approx(1.0e9, rel=1e-3)
+    assert stops == [24e-9]
+
+
+def test_ring_run_stopped_ring_fails(monkeypatch):
+    stops = []
+    fake_runs(monkeypatch, 0.0, stops)
+    with pytest.raises(MeasureError):
+        noise_ring.ring_at(None, FakeRing, 31, 0.35, 5e-12, 24e-9, 1.2)
+    assert len(stops) == noise_ring.RUN_DOUBLINGS + 1
