@@ -5,7 +5,7 @@ LOOP_RUNS ?= build/loop/{corner}/spec/loop/{corner}
 VCO_RUN ?= build/signoff/fanclk/spec/vco/typ
 NOISE_TABLE ?= build/signoff/fanclk/spec/noise/typ/noise_budget.txt
 
-.PHONY: all test pytest signoff loop plots clean crossings
+.PHONY: all test pytest signoff loop plots clean crossings nominal
 
 all: test
 
@@ -31,6 +31,9 @@ crossings:
 plots:
 	$(PYTHON) -m measure.plots --loop-runs '$(LOOP_RUNS)' --vco-run $(VCO_RUN)
 	$(PYTHON) -m measure.noise_plot $(NOISE_TABLE)
+
+nominal:
+	$(PYTHON) -m measure.fit --nominal model/fanclk_nominal.svh
 
 clean:
 	rm -rf build

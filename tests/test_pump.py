@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import numpy as np
@@ -219,8 +220,8 @@ def test_current_table_garbled_or_missing(tmp_path):
 
 
 def test_not_run_by_signoff_needs_the_kit(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.delenv("PDK_ROOT", raising=False)
+    for name in [name for name in os.environ if name.startswith("SIGNOFF_")] + ["PDK_ROOT"]:
+        monkeypatch.delenv(name, raising=False)
     with pytest.raises(waves.MeasureError):
         pump.main()
 
