@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a failing case worked by hand, and the plan carries its fix. The last column names the test or run that covers the finding in this project. A run that is not built yet is named as pending, and its key in ``signoff/pending`` is given.
+The design was reviewed three times. The plan was read before design work by reviewers who had only the specification and the plan. The first transistor loop was reviewed by reading its netlists, benches and scripts and by running them, and the changed plan was read once more. Each finding was shown with a failing case, and the design carries its fix. The last column names the test or run that covers the finding: a row of ``signoff/fanclk.toml`` (its bench runs in CI), a pytest, or a make target. A finding that is still open is named with its key in ``signoff/pending``.
 
-First review
-------------
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -19,59 +19,54 @@ First review
      - A ratio step from 16 to 20 leaves the phase error above the 1 ns late window for 14 to 24 cycles. Lock drops, lol is set, entry 20 is invalidated and a search starts, so relock takes about 4.5 us.
      - serious
      - A RATIO write or the start of a search clears lock and holds off loss-of-lock detection until lock is asserted again. Lock needs 16 cycles without late.
-     - Pending: logic bench case 16, 20, 16, 20 with auto_recal on and off, and the model's relock runs (``logic``, ``model``).
+     - Logic bench cases ``relock_auto_recal`` and ``relock_manual`` (steps 16, 20, 16, 20, 10, 20: lol stays clear, no search, BAND from the table), row ``logic_cases``. Model row ``relock_16_20``, run with auto_recal set.
    * - DR-2
      - A cold start at 16 fills only entry 16, so the first step to 20 must search and misses 2 us.
      - serious
      - Start-up searches every ratio from 10 to 20. relock_10_20 is measured after entry 20 is flushed.
-     - Pending: model relock_16_20 from a cold start, logic bench check of all eleven entries (``model``, ``logic``).
+     - Logic bench case ``cold_start`` (all eleven entries valid). Model rows ``relock_16_20`` (cold start at 16, first step to 20) and ``relock_10_20`` (entry 20 flushed).
    * - DR-3
      - A successive approximation can end one band step from the target. At N = 20 and the slow corner the lock point then needs vctrl below the control window.
      - serious
      - The search counts both bracketing bands and keeps the nearer. The oscillator bench prints the largest adjacent step, and the design target is 40% overlap.
-     - Oscillator bench (``vco.max_step_pct``, ``vco.overlap_pct``) at every corner. Pending: the model case with the target at 16 positions across a band step (``model``).
+     - Model row ``dr3_targets`` (16 targets across one band step at N = 10 and 20, every corner). Logic bench case ``nearer_band``. Oscillator bench ``vco.step_max_pct`` and row ``band_overlap_target``.
    * - DR-4
      - Sixteen binary bands at Kvco/f of 0.3/V leave a gap at the top of the range once the ring spreads 1.7 to 2.3 times over corners.
      - serious
      - 32 bands, Kvco/f of 0.5/V and Icp cut to 60 uA.
-     - Oscillator bench at every corner (``vco.fmin_ghz``, ``vco.fmax_ghz``, ``vco.overlap_pct``, ``vco.max_step_pct``).
+     - Oscillator bench rows ``vco_fmin``, ``vco_fmax`` and ``band_overlap`` at every corner, and the crossing rows of RV-2.
    * - DR-5
      - A loop that never asserts lock has no exit, and a divider that drops edges above 1.1 GHz can latch the loop at the rail.
      - serious
      - Lock time-out, cal_fail on a second time-out, and dividers that divide up to the ring's highest frequency.
-     - Divider bench (``divider.ratios_ok_fhigh``) and mondiv bench (``mondiv.div8_ok_fhigh``) at the ring's highest frequency, measured in the same run. Pending: logic bench cases (``logic``).
+     - Logic bench cases ``unreachable_auto_recal``, ``unreachable_manual``, ``write_mid_search`` and ``stale_entry``. Rows ``divider_ratios_fhigh`` and ``monitor_div8_fhigh`` at every corner and crossing, at the ring's highest frequency measured in the same run.
    * - DR-6
      - The phase margin left out the sampling delay and the slope of Kvco across the window, and falls to 44 to 47 degrees at the slow corner.
      - serious
      - Margin with exp(-sT/2) and the measured delays, least over the window, C2 of 1.6 pF and a degenerated control input.
-     - Oscillator bench (``vco.kvco_spread_pct``). Pending: the model's phase margin rows (``model``).
+     - Model rows ``phase_margin_10`` and ``phase_margin_20`` (least over the window, with the fitted local Kvco/f, exp(-sT/2) and the measured PFD and divider delays) at every corner. Oscillator bench row ``kvco_spread``.
    * - DR-7
      - At N = 16 the count 512 read across a window update gives 767 or 256.
      - serious
      - Reading the low byte of MON_COUNT holds its high bits.
-     - Pending: logic bench case at N = 16 read in both byte orders (``logic``).
+     - Logic bench case ``mon_count_read`` (count dithering 511 to 513, both byte orders).
    * - DR-8
      - A monitor window that straddles a ratio change reads about 597 against 640 and raises freq_fault on every DVFS step.
      - moderate
      - A separate search counter, and a monitor window that restarts after a RATIO write, a search or a loss of lock.
-     - Pending: logic bench case with a step in mid-window (``logic``).
+     - Logic bench case ``mon_step`` (16 to 20 in mid-window, no freq_fault).
    * - DR-9
      - The transistor loop was budgeted at its 20 ps step cap. Overlapping edges make the average step 5 to 10 ps, so a corner run may exceed 30 minutes.
      - moderate
-     - Measure the steps and CPU time of a 100 ns slice at each corner first, keep the whole loop at the typical corner, and use the two-run form where a corner exceeds 30 minutes.
-     - Loop bench: ``loop.slice_steps`` and ``loop.slice_cpu_s`` at every corner, recorded in the Simulation cost section of the datasheet.
+     - The steps and CPU time were measured first. The whole transistor loop now runs at every corner in one run, 41 to 80 reference cycles after the step as the model's settling time asks, and the two-run form is not used.
+     - Loop bench (``loop.loop_steps``, ``loop.loop_cpu_s``, ``loop.model_cpu_s``) at every corner, row ``lock_corners``, and the Simulation cost section of the datasheet.
    * - DR-10
      - During a search at the fast corner mon_clk reaches 158 to 230 MHz, above the monitor's 137.5 MHz.
      - moderate
      - The search counter is timed at the ring's highest frequency divided by 8 with the fast library.
-     - Mondiv bench at the ring's highest frequency (``mondiv.div8_ok_fhigh``). Pending: flow slack at the fast library (``flow``).
+     - Row ``monitor_div8_fhigh`` at every corner and crossing. The flow's slack at the fast library is open (``flow``).
 
-The benches have moved one figure that DR-5 and DR-10 rest on. The schematic ring reaches 2.02 GHz at the typical corner and 2.53 GHz at the fast corner in band 0 with vctrl at vdd (divider bench), against the 1.5 to 2 GHz assumed in the plan. Both dividers divide correctly there, but mon_clk then reaches about 317 MHz during a search, so the search counter must be timed at that frequency, not at 230 MHz, when the logic goes through the flow. The flow row stays pending with this figure.
-
-Second review
--------------
-
-A second set of cases was found by reading the plan. Each one held for the plan. None can be run yet, because the logic is not built, so each rule is written into the Logic chapter of this manual and the case stands in ``signoff/pending``.
+The second set of cases below was found by reading the plan's logic rules.
 
 .. list-table::
    :header-rows: 1
@@ -86,19 +81,185 @@ A second set of cases was found by reading the plan. Each one held for the plan.
      - Locked at 16, RATIO = 20 loads a stale entry that no longer reaches 1.0 GHz. No search starts, and the time-out only runs from closing the loop, so the loop sits at the rail with busy high.
      - serious
      - The 128-cycle time-out starts whenever a ratio or band is applied with the loop closed, as well as when cal is released.
-     - Pending: logic bench case with a stale entry (``logic_table_timeout``).
+     - Logic bench case ``stale_entry``.
    * - SR-2
      - After drift, auto_recal renews only the entry of the ratio that lost lock. A later step to another ratio starts up to 17% off and can miss 2 us or fail to lock.
      - serious
      - A loss of lock that forces a search refills the whole table before the loop is closed again.
-     - Pending: model case with the ring slowed 10% after the fill (``logic_refill_on_recal``).
+     - Logic bench case ``refill_on_recal`` (the model's ring slowed after the fill).
    * - SR-3
      - A RATIO write during the start-up fill restarts the search for the new ratio and leaves later entries empty.
      - moderate
      - During the fill a RATIO write only stores the ratio. The loop closes at the stored ratio once all eleven searches are done.
-     - Pending: logic bench case with a write 10 us into the fill (``logic_write_during_fill``).
+     - Logic bench case ``write_during_fill``.
    * - SR-4
      - With the mon_en bit clear, a search has no mon_clk and raises cal_fail on a healthy ring.
      - serious
      - The analog mon_en pin is driven by the CTRL bit ORed with search active, asserted before the settling cycles.
-     - Pending: logic bench case that searches with the bit clear (``logic_search_clock``).
+     - Logic bench case ``search_clock``.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RV-1
+     - The loop was preset to 1.00005 GHz and judged on frequency alone, so a loop whose pump never fires passed. Only vctrl and the ring were preset, so a PFD output left high by the operating point could turn the 1 ns step into a 2% frequency step.
+     - serious
+     - Every PFD and pump node is preset with the band and vctrl. Lock needs every period after settling within 0.1%, the skew at most 100 ps over the last 10 cycles, late low over the last 16 comparisons and a vctrl kick of at least 1 mV the correcting way. reltol is 1e-4.
+     - Loop bench rows ``lock_corners``, ``lock_phase``, ``lock_late`` and ``lock_kick`` at every corner. ``tests/test_loop.py``: ``test_dead_loop_fails``, ``test_swapped_pump_fails``, ``test_residual_skew_fails``, ``test_initial_solution_and_preset``.
+   * - RV-2
+     - At ff, 1.14 V, 125 C the slowest band ran at 0.61 GHz at 0.35 V, and at ss, 1.14 V, -40 C the fastest band reached only about 1.17 GHz. The bias current ran from 6.5 uA cold to 16.6 uA hot, and the oscillator bench failed at both crossings.
+     - serious
+     - The ring's fixed current now comes from a gate-source voltage across rppd, which falls with temperature and cancels the ring's own rise, and the pump's reference is half beta-multiplier and half that current. The oscillator bench takes its step and hold times from probe runs of the ring it measures.
+     - Oscillator bench rows ``vco_fmin``, ``vco_fmax``, ``band_overlap`` and ``pull_margin`` with the suffixes ``_ss_cold``, ``_ff_hot``, ``_ss_bcs`` and ``_ff_wcs``, and the goals ``vco_fmin_margin`` and ``vco_fmax_margin`` (15% at each end) at every corner and crossing. Rows ``divider_ratios_fhigh`` and ``monitor_div8_fhigh`` at the same crossings. ``make crossings`` for the other blocks (the Crossings chapter).
+   * - RV-3
+     - The whole transistor loop ran only at typ.
+     - moderate
+     - Whole loop at every corner in one run.
+     - Row ``lock_corners``; the two-run form and its pending key are gone.
+   * - RV-4
+     - The behavioural loop bench held an ideal PFD and G-source pump fitted to nothing and could not fail.
+     - moderate
+     - Removed. The real-number model replaces it.
+     - Model bench (rows ``relock_16_20``, ``relock_10_20``, ``phase_margin_10``, ``phase_margin_20``, ``monitor_accuracy``, ``dr3_targets``).
+   * - RV-5
+     - kvco_spread_pct was taken per band against its own fit, while the local Kvco/f over all bands and the window spans 0.32 to 0.54 per volt at slow and 0.49 to 0.80 at typ.
+     - moderate
+     - The oscillator bench prints the least and largest local Kvco/f, and the model's phase margin uses the local gain across the window.
+     - Oscillator bench ``vco.kvco_min_per_v`` and ``vco.kvco_max_per_v``; rows ``phase_margin_10`` and ``phase_margin_20``.
+   * - RV-6
+     - Pump up and dn mismatch was printed but held by no row.
+     - moderate
+     - A row and a goal of at most 5% at every corner.
+     - Row ``pump_mismatch`` and its goal.
+   * - RV-7
+     - The band bank's off plates had no dc path, so a band's frequency could depend on history.
+     - moderate
+     - Each band plate has a weak pmos to vdd, on while its band bit is low, which keeps the off switch's junction reverse biased.
+     - Oscillator bench ``vco.history_pct`` (bands 7 and 15 entered from above and from below), with the hold after a band change taken from the ring's own plate settling.
+   * - RV-8
+     - The pump bench's Kvco arithmetic and worst-offset pick, the oscillator's fmin, fmax and largest step, and the loop's phase-step timing had no known-answer or both-orders test.
+     - moderate
+     - Tests for each.
+     - ``tests/test_pump.py`` (Kvco pair arithmetic, worst offset in both orders), ``tests/test_vco.py`` (fmin, fmax and the largest step with the extremes in a middle band in both orders, least and largest Kvco/f, pull margin, drift), ``tests/test_loop.py::test_reference_reaches_the_pfd_one_step_after_the_first_divided_edge`` (phase-step timing).
+   * - RV-9
+     - The pfd bench was configured but no row read it.
+     - moderate
+     - Rows on the reset delay and late window.
+     - Rows ``pfd_reset_delay`` and ``pfd_late_window`` at every corner and crossing, and ``pfd_late_big``, ``pfd_late_small``, ``pfd_late_dn``, ``pfd_late_missing``.
+   * - RV-10
+     - Block powers came from scratch runs, documents referred to the plan, a bench named a machine path, the faults shared one pending key, and device comments repeated "as xps1".
+     - moderate
+     - Figures only from runs that CI or a make target repeats, reference-manual wording, no machine paths, one key a fault.
+     - Read across ``doc/`` and ``benches/`` before each commit; ``tests/test_deck.py`` (a missing PDK_ROOT fails); one pending key a fault.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - PR-1
+     - The divider's mc budget was one input period at 1.1 GHz, but the divider must count at the ring's highest frequency (2.53 GHz at fast, up to 1.32 GHz at the slow, cold crossing).
+     - serious
+     - One input period at each corner's and crossing's measured highest frequency.
+     - Row ``divider_ratios_fhigh`` at every corner and its crossing rows (the highest frequency measured in the same run).
+   * - PR-2
+     - The lock rows held only freq_error_pct, so a dead pump passed them.
+     - serious
+     - Each lock condition is a figure held by a binding row.
+     - Rows ``lock_phase``, ``lock_late`` and ``lock_kick``; ``tests/test_loop.py`` dead loop, swapped pump and 150 ps skew.
+   * - PR-3
+     - At slow, N = 20, the lock point can sit 6.9% from vmid where Kvco/f is near 0.3 per volt, so vctrl would need 0.32 to 0.34 V.
+     - serious
+     - The oscillator bench prints pull_margin_pct for every band and both sides, at least 1% at every corner and crossing.
+     - Row ``pull_margin`` (at least 1%) at every corner and its crossing rows.
+   * - PR-4
+     - The model took nothing from the filter, so a half-length loop resistor left its margin unchanged.
+     - serious
+     - The model bench fits R, C1 and C2 from an ac run of the filter cell at the corner.
+     - ``benches/model_filter.sp`` in the model bench; fault ``half_loop_resistor`` caught on ``phase_margin_20``.
+   * - PR-5
+     - A refill runs eleven searches with cal high for about 35 us, and clk_out had no gate, so a tile set to 0.5 GHz saw up to 1.0 GHz.
+     - serious
+     - outbuf holds clk_out low, without a runt pulse, while cal is high. clk_int keeps running.
+     - Output buffer rows ``outbuf_cal_held_low``, ``outbuf_cal_no_runt`` and ``outbuf_cal_clk_int`` at every corner, with cal toggled at several phases of the ring. The logic holds cal high through every search and refill (logic bench ``refill_on_recal``).
+   * - PR-6
+     - CI's benches, mismatch samples, crossing rows and faults add up to about 227 CPU minutes.
+     - moderate
+     - CI's bound is 45 minutes, and each bench's CPU per corner is recorded.
+     - The Simulation cost section of the datasheet.
+   * - PR-7
+     - The vctrl direction judged at the end of the run reads about -5 uV on a correct loop, since vctrl returns to its preset.
+     - moderate
+     - Judged on the peak deviation over the first 10 comparisons, with a 1 mV floor.
+     - Row ``lock_kick``; ``tests/test_loop.py::test_kick_sign_and_peak``.
+   * - PR-8
+     - A table filled at -40 C and used at 125 C can hold a band whose lock point is outside the pull range.
+     - moderate
+     - The oscillator bench prints drift_pct, held inside the pull margin, and the model runs a relock after that drift.
+     - Oscillator bench ``vco.drift_pct`` and the goal ``drift_headroom`` (pull margin less drift, at least 0) at every corner and crossing; model row ``relock_drift``.
+   * - PR-9
+     - The search counter's clock was given as 230 MHz in one place and 317 MHz in another.
+     - moderate
+     - The measured highest frequency over 8 in every place and in the flow's constraints.
+     - The divider and mondiv benches print the highest frequency at every corner; the flow's constraint is open (``flow``).
+
+Review of the changed oscillator and bias
+-----------------------------------------
+
+The oscillator and bias changes (a falling gate-source current for the ring, a filtered fixed current bypassed under cal, a 1:1 control branch, weak pull-ups on the band plates) were reviewed by one reviewer with only the specification and the changed plan, by hand calculation and a behavioural loop of the reviewer's own. The reviewer found the cases below, and found that range, overlap, drift against the pull margin, the search and fill times, relock 10 to 20, the divider's and monitor's timing arithmetic at 2.65 GHz, power and the spur held. The reviewer did not check the prescaler at 2.65 GHz (the divider bench runs it), the bias loop's stability, or the plate's swing above vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - CR-1
+     - The band search counts the ring with cal high (control at vmid, low-pass bypassed) and the loop runs it from vctrl with the low-pass in. An offset of 6.3% between the two, read in an early oscillator bench run at ff, 1.14 V, 125 C, would leave 0.9% of the 5.4% pull margin.
+     - serious
+     - The offset came from a bench that read vmid before the control input had settled. The bench now waits the ring's own settling and prints the offset as cal_error_pct: 0.06% at ff, 1.14 V, 125 C, and at most 0.14% at the other points run.
+     - Rows ``cal_offset`` (within 1%) at every corner, ``cal_offset_ss_cold`` and ``cal_offset_ff_hot``.
+   * - CR-2
+     - Taking the ring's -84.4 dBc/Hz at 1 MHz with a 1/f² slope, the loop-shaped ring alone gives 13 to 14 ps at typ, above the 12 ps row.
+     - serious
+     - None needed: the noise bench integrates S = 2L (``tests/test_noise.py``, a flat -100 dBc/Hz gives 11.25 ps), and the ring's computed spectrum falls about 25 dB a decade from 1 to 10 MHz, since up-converted flicker of the bias and mirrors dominates there, so a 1/f² extrapolation overstates it.
+     - Row ``jitter`` at every corner (model, estimate).
+   * - CR-3
+     - The loop gain now spans 0.55 to 2.48 times nominal over every corner, crossing, band and window point, and the unchanged filter keeps 50 degrees only from 0.32 to 2.22 times.
+     - serious
+     - The ripple capacitor C2 is cut from 1.6 to 1.2 pF, which moves its pole to about 8 fc. The model bench at slow then gives 52.65 degrees at both ratios against 49.40 with 1.6 pF, least at band 28 with vctrl at 0.35 V.
+     - Rows ``phase_margin_10`` and ``phase_margin_20`` at every corner, least over the window with the corner's fitted Icp and local Kvco/f.
+   * - CR-4
+     - After a table step the loop starts from ratio 16's lock point, not vmid. With the least gain and band 20's lock point 1% inside the window edge, a behavioural loop relocks in 2.02 us.
+     - moderate
+     - Not built: a model case that starts at the far window edge with the least gain.
+     - Open (``relock_far_edge``). Model row ``relock_16_20`` covers the table step at each corner's own lock points.
+   * - CR-5
+     - Released band plates may not settle within the search's 40 ns of settling, which would move the first count.
+     - moderate
+     - None needed: the oscillator bench's probe measures 16.5 to 41 ns to 0.1% for a released plate, so less than 0.1% remains when the count starts, under one count (1.25% at N = 20).
+     - Oscillator bench probe, printed in its log at every corner and crossing.
+   * - CR-6
+     - If cal were low during the 64-cycle bias wait, the 2.5 us low-pass would still be settling when the first search counts.
+     - moderate
+     - None needed: the sequencer holds cal high whenever the loop is open, from reset through the bias wait and every search.
+     - Logic bench case ``cold_start``.
