@@ -291,6 +291,8 @@ The divider divides every ratio at the ring's highest frequency at every crossin
 
 The prescaler bench found no operating point at ss_cold once the KLU solver was added for the typical corner, and none at the typical corner without it. Its supplies now start at zero and ramp up in 1 ns, which gives an operating point at every corner and crossing, and the row ``prescaler_divides_ss_cold`` holds the case.
 
-The PFD's reset delay is closest to its limits at ff_wcs (155 ps against 150 ps) and at ss_bcs (290 ps against 300 ps). The pump's worst up and dn mismatch is 3.27% at ff_wcs, inside the 5% of the specification.
+The PFD's reset delay is closest to its limits at ff_wcs (155 ps against 150 ps) and at ss_bcs (290 ps against 300 ps). The pump's worst up and dn mismatch is 3.27% at ff_wcs, inside the 5% of the ``pump_mismatch`` row.
 
 With cal toggled at ten phases, clk_out stays low under cal at every crossing. Its shortest pulse is 458 ps at ss_cold, against about 545 ps for its other pulses there, and it is above the 400 ps of ``outbuf_cal_no_runt``.
+
+The oscillator is not in this table, because its bench runs at all four crossings in CI, through rows with at keys (``vco_fmin_ss_cold`` and the like). Its figures at the crossings are in the Oscillator section of the datasheet. The first-cut ring failed there: its slowest band ran at 0.61 GHz at 0.35 V at ff, 1.14 V and 125 C, because its beta-multiplier current rose from 6.5 uA cold to 16.6 uA hot. The redesigned ring keeps 15% margin at each end at every crossing.

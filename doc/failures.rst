@@ -162,6 +162,18 @@ First PFD comparison read as a phase error
 Drift case lost lock at once
    Applying the whole measured drift to the ring in one step is a frequency step that temperature never makes. The case ramps the ring's scale in 0.2% steps every 10 reference cycles.
 
+Oscillator fit stopped at the slow corner
+   The redesigned ring's released band plates settle with a time constant of 10 to 40 ns at slow, and the fit's probe found the ring not settled 24 ns after a band change. The fit now waits 40 ns more after every band change.
+
+Drift case passed on a refilled table
+   A drift beyond the pull range dropped lock during the ramp, and the refill that followed let the step to 20 relock on fresh entries. A case now fails if lock drops or vctrl leaves the window during the ramp.
+
+Lock held with vctrl outside the window
+   With the first-cut ring at the fast corner the loop held lock through a 38.9% drift only with vctrl at 0.19 V, below the pump's compliance. vctrl is now checked against the window during the ramp and after the relock.
+
+Phase margin of 49.4 degrees at the slow corner
+   The redesigned ring's largest local Kvco/f, 0.84 per volt at the low edge of the window in band 28, pushed the crossover to 3.24 MHz, close to the pole of C2. C2 was cut from 1.6 to 1.2 pF, which gives 52.6 degrees there.
+
 Oscillator bench
 ----------------
 

@@ -163,7 +163,7 @@ MON_COUNT is read in two bytes. Reading the low byte (address 4) holds the high 
 Clock domains
 -------------
 
-Each mon_clk counter is a binary counter with a registered Gray copy, which passes a two-flop synchroniser into the reference domain and is converted back to binary there. The search counter has 9 bits and wraps at 512 counts in a 32-cycle window (a ring above 6.4 GHz), and the monitor counter has 11 bits and wraps at 2048 counts in a window (above 3.2 GHz). The Gray bus needs a skew below one mon_clk period between its bits rather than a single-cycle path. The mon_clk flops must meet timing at the ring's highest frequency over 8, 317 MHz for the schematic ring at the fast corner, because mon_clk runs there during a search. The falling-edge output register sees half-period paths from the rising-edge logic.
+Each mon_clk counter is a binary counter with a registered Gray copy, which passes a two-flop synchroniser into the reference domain and is converted back to binary there. The search counter has 9 bits and wraps at 512 counts in a 32-cycle window (a ring above 6.4 GHz), and the monitor counter has 11 bits and wraps at 2048 counts in a window (above 3.2 GHz). The Gray bus needs a skew below one mon_clk period between its bits rather than a single-cycle path. The mon_clk flops must meet timing at the ring's highest frequency over 8, 332 MHz for the schematic ring at the fast corner (2.654 GHz in the oscillator bench), because mon_clk runs there during a search. The falling-edge output register sees half-period paths from the rising-edge logic.
 
 mon_clk has its own reset synchroniser, so the counters leave reset on mon_clk edges, and hold their reset state while mon_clk is stopped.
 

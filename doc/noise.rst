@@ -104,7 +104,7 @@ Figures
 Results
 -------
 
-The figures below are estimates on the schematic, from ``signoff sim signoff/fanclk.toml noise --corner CORNER``, one run a corner, with the loop fitted in the same run. They miss the specification's 12 ps at every corner.
+The figures below are estimates on the schematic, from the noise bench of the CI run of commit 59aa934, one run a corner, with the loop fitted in the same run. They meet the specification's 12 ps at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -119,44 +119,40 @@ The figures below are estimates on the schematic, from ``signoff sim signoff/fan
      - share_reference_pct
      - vco_1mhz_dbc
      - slope_check_pct
-     - ngspice CPU
    * - typ
-     - 7, 0.601 V
-     - 36.6
-     - 99.70
-     - 0.20
-     - 0.083
-     - 0.006
-     - 0.009
-     - -74.3
-     - -1.4
-     - 290 s
+     - 6, 0.584 V
+     - 10.22
+     - 96.2
+     - 2.47
+     - 1.11
+     - 0.095
+     - 0.115
+     - -84.4
+     - -4.2
    * - slow
-     - 5, 0.597 V
-     - 33.7
-     - 99.61
-     - 0.30
-     - 0.072
-     - 0.010
-     - 0.008
-     - -75.9
-     - -3.9
-     - 300 s
+     - 3, 0.600 V
+     - 11.55
+     - 95.9
+     - 2.93
+     - 0.98
+     - 0.127
+     - 0.080
+     - -84.3
+     - -7.2
    * - fast
-     - 11, 0.623 V
-     - 34.3
-     - 99.74
-     - 0.15
-     - 0.092
-     - 0.004
-     - 0.011
-     - -74.4
-     - 0.5
-     - 252 s
+     - 11, 0.613 V
+     - 8.75
+     - 96.7
+     - 1.97
+     - 1.14
+     - 0.065
+     - 0.165
+     - -85.3
+     - -1.8
 
-The ring's phase noise is set by its bias, not by its stages. At 1 MHz about 60% comes from the bias generator's beta multiplier (xbias.xp1, xp2, xn1 and its resistor xr), whose 10 uA current sets the ring's fixed current, and most of the rest from the oscillator's own mirrors (xpbd 13%, xpin 7%, then xpbn and xnbd). The white noise of each of these devices is a relative current noise of order 1e-14 per hertz, and a microampere through one of the beta multiplier's devices moves the ring by about 80 MHz, so the free-running ring reaches -74 dBc/Hz at 1 MHz. The loop removes it below its 2 MHz bandwidth, but the part from about 1 to 25 MHz alone gives over 30 ps. The dc check agreed within 4% at every corner, so the sensitivity is the ring's own.
+The ring still sets the figure. Its fixed current passes a low-pass of about 65 kHz before the ring's mirror, so the bias generator's noise no longer reaches it inside the band, and what is left at 1 MHz comes mostly from the ring's own starving mirrors (xpbd, xpbn and xnbd). Their flicker, up-converted by the ring, makes the free-running phase noise fall by about 25 dB a decade from 1 to 10 MHz rather than 20, which is why a 1/f² extrapolation from the 1 MHz figure overstates the jitter. The first-cut ring, whose fixed current came straight from the beta multiplier, gave 34 to 37 ps (the first attempt in ``runs/attempts/jitter.md``).
 
-The plot ``doc/plots/phase_noise.png`` was drawn from the typical corner's run above.
+The plot ``doc/plots/phase_noise.png`` was drawn by ``make plots`` from the typical corner's run above.
 
 Assumptions
 -----------

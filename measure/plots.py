@@ -112,8 +112,11 @@ def main(argv):
     parser.add_argument("--loop-runs", default=LOOP_RUNS, help="run folder of the loop bench, with {corner}")
     parser.add_argument("--vco-run", default=VCO_RUN, help="run folder of the oscillator bench at the typical corner")
     parser.add_argument("--corners", nargs="+", default=CORNERS, choices=CORNERS)
-    parser.add_argument("names", nargs="*", default=["lock", "tuning"], choices=["lock", "tuning"])
+    parser.add_argument("names", nargs="*", help="plots to draw, lock or tuning, all when none is named")
     options = parser.parse_args(argv)
+    options.names = options.names or ["lock", "tuning"]
+    if set(options.names) - {"lock", "tuning"}:
+        parser.error(f"unknown plot: {' '.join(sorted(set(options.names) - {'lock', 'tuning'}))}")
 
     done = []
     if "lock" in options.names:

@@ -25,3 +25,16 @@ def test_tuning_points_one_level(tmp_path):
 def test_tuning_points_missing(tmp_path):
     with pytest.raises(waves.MeasureError):
         plots.tuning_points(tmp_path / "vco_points.txt")
+
+
+def test_main_without_names_draws_both(monkeypatch):
+    drawn = []
+    monkeypatch.setattr(plots, "lock_transient", lambda folder, corner, out: drawn.append(("lock", corner)) or out)
+    monkeypatch.setattr(plots, "tuning_curves", lambda folder: drawn.append(("tuning", None)) or folder)
+    assert plots.main(["--corners", "typ"]) == 0
+    assert drawn == [("lock", "typ"), ("tuning", None)]
+
+
+def test_main_refuses_an_unknown_plot():
+    with pytest.raises(SystemExit):
+        plots.main(["phase"])
