@@ -44,7 +44,7 @@ The benches run from a copy of the configuration that keeps its corners, cells a
 Results
 -------
 
-Every figure below comes from the schematic, with estimated wire loads, and from the run in ``build/crossings/BENCH_CROSSING`` (``pfd_ss_cold`` for the first column of the pfd rows). A failed run is marked failed, and cpu_s is the CPU time of the run in seconds. The pump, divider_fhigh and mondiv figures follow the ring and the bias generator, so they are run again whenever either changes.
+Every figure below comes from the schematic, with estimated wire loads, from one run of ``make crossings`` on commit a9375d0, in ``build/crossings/BENCH_CROSSING`` (``pfd_ss_cold`` for the first column of the pfd rows). A failed run is marked failed, and cpu_s is the CPU time of the run in seconds. The pump, divider_fhigh and mondiv figures follow the ring and the bias generator, so they are run again whenever either changes.
 
 .. list-table::
    :header-rows: 1
@@ -94,75 +94,75 @@ Every figure below comes from the schematic, with estimated wire loads, and from
    * - pfd
      - cpu_s
      - 42
-     - 41
-     - 42
-     - 41
+     - 40
+     - 39
+     - 38
    * - pump
      - mismatch_pct
-     - 1.259
-     - 2.398
+     - 1.257
+     - 2.391
      - 3.126
      - 3.275
    * - pump
      - icp_ua
-     - 51.29
-     - 70.07
+     - 50.91
+     - 70.71
      - 74.14
      - 50.94
    * - pump
      - up_low_ua
-     - 51.39
-     - 69.94
+     - 51.01
+     - 70.58
      - 74.61
      - 50.84
    * - pump
      - dn_low_ua
-     - 50.74
-     - 69.41
+     - 50.37
+     - 70.01
      - 72.32
      - 50.63
    * - pump
      - up_mid_ua
-     - 51.3
-     - 69.69
+     - 50.92
+     - 70.33
      - 74.47
      - 50.64
    * - pump
      - dn_mid_ua
-     - 51.27
-     - 70.46
+     - 50.9
+     - 71.09
      - 73.82
      - 51.24
    * - pump
      - up_high_ua
-     - 50.77
-     - 68.88
+     - 50.39
+     - 69.5
      - 73.66
      - 49.68
    * - pump
      - dn_high_ua
-     - 51.37
-     - 70.55
+     - 51
+     - 71.19
      - 73.95
      - 51.34
    * - pump
      - spur_dbc
-     - -70.3
-     - -71.13
-     - -72.11
-     - -71.51
+     - -68.86
+     - -69.44
+     - -70.18
+     - -69.66
    * - pump
      - offset_ps
-     - 53.44
-     - 42.39
-     - 51.1
-     - 30.54
+     - 50.03
+     - 41.72
+     - 50.7
+     - 29.7
    * - pump
      - cpu_s
-     - 71
-     - 72
-     - 66
-     - 65
+     - 73
+     - 73
+     - 81
+     - 78
    * - prescaler
      - saving_pct
      - 40.55
@@ -177,10 +177,10 @@ Every figure below comes from the schematic, with estimated wire loads, and from
      - 1
    * - prescaler
      - cpu_s
-     - 71
-     - 54
-     - 51
-     - 57
+     - 60
+     - 53
+     - 50
+     - 49
    * - divider_fhigh
      - fhigh_ghz
      - 1.549
@@ -207,10 +207,10 @@ Every figure below comes from the schematic, with estimated wire loads, and from
      - 413.5
    * - divider_fhigh
      - cpu_s
-     - 348
-     - 322
-     - 353
-     - 346
+     - 300
+     - 286
+     - 279
+     - 286
    * - mondiv
      - fhigh_ghz
      - 1.549
@@ -231,10 +231,10 @@ Every figure below comes from the schematic, with estimated wire loads, and from
      - 1
    * - mondiv
      - cpu_s
-     - 47
-     - 45
-     - 50
-     - 56
+     - 44
+     - 44
+     - 42
+     - 49
    * - outbuf
      - clk_out_held_low
      - 1
@@ -279,10 +279,10 @@ Every figure below comes from the schematic, with estimated wire loads, and from
      - 642
    * - outbuf
      - cpu_s
-     - 136
      - 133
-     - 141
-     - 139
+     - 130
+     - 130
+     - 128
 
 Findings
 --------
@@ -291,7 +291,7 @@ The divider divides every ratio at the ring's highest frequency at every crossin
 
 The prescaler bench found no operating point at ss_cold once the KLU solver was added for the typical corner, and none at the typical corner without it. Its supplies now start at zero and ramp up in 1 ns, which gives an operating point at every corner and crossing, and the row ``prescaler_divides_ss_cold`` holds the case.
 
-The PFD's reset delay is closest to its limits at ff_wcs (155 ps against 150 ps) and at ss_bcs (290 ps against 300 ps). The pump's worst up and dn mismatch is 3.27% at ff_wcs, inside the 5% of the ``pump_mismatch`` row.
+The PFD's reset delay is closest to its limits at ff_wcs (155 ps against 150 ps) and at ss_bcs (290 ps against 300 ps). The pump's worst up and dn mismatch is 3.28% at ff_wcs, inside the 5% of the ``pump_mismatch`` row.
 
 With cal toggled at ten phases, clk_out stays low under cal at every crossing. Its shortest pulse is 458 ps at ss_cold, against about 545 ps for its other pulses there, and it is above the 400 ps of ``outbuf_cal_no_runt``.
 

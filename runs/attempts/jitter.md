@@ -18,4 +18,4 @@ What was run: `signoff sim signoff/fanclk.toml noise --corner typ`, `--corner sl
 
 Figure: 10.5 ps at typ, 11.9 ps at slow, 9.0 ps at fast, with the filter's C2 at 1.6 pF. The ring's phase noise at 1 MHz is -84.3 to -85.3 dBc/Hz, and the oscillator takes 96 to 97% of the variance. The largest remaining parts of the ring's noise are its starving mirrors (xpbd, xpbn, xnbd).
 
-Result: met at every corner, by 0.1 ps at slow. The loop filter's C2 was then cut to 1.2 pF for the phase margin, which raises the bandwidth a little, and the CI run gives the figures with that filter.
+Result: met at every corner, by 0.1 ps at slow. The loop filter's C2 was then cut to 1.2 pF for the phase margin, which raises the bandwidth a little. The CI run of commit 59aa934, with that filter, gives 10.2 ps at typ, 11.6 ps at slow and 8.7 ps at fast.
