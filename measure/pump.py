@@ -116,21 +116,6 @@ def ring_frequencies(corner, folder, band, points, run):
     return found
 
 
-def nearest_band(frequency_of, target=TARGET_HZ, bands=BANDS):
-    """Band whose frequency is nearest the target, for frequency falling with the band code."""
-    if frequency_of(0) < target:
-        return 0
-    code, bit = 0, bands // 2
-    while bit:
-        if code + bit < bands and frequency_of(code + bit) >= target:
-            code += bit
-        bit //= 2
-    if code == bands - 1:
-        return code
-    above, below = frequency_of(code), frequency_of(code + 1)
-    return code if above - target <= target - below else code + 1
-
-
 def gain_points(low, high, step=KVCO_STEP):
     """Control voltages of the two gain pairs, one pair about each end of the window."""
     return [low - step / 2, low + step / 2, high - step / 2, high + step / 2]
@@ -155,7 +140,7 @@ def vco_gain(corner, folder):
             measured[band] = ring_frequencies(corner, folder, band, [vdd / 2], SEARCH_RUN)[0]
         return measured[band]
 
-    band = nearest_band(at_vmid)
+    band, _ = waves.nearest_band(at_vmid, TARGET_HZ, BANDS)
     points = gain_points(*window(vdd))
     found = ring_frequencies(corner, folder, band, points, GAIN_RUN)
     return band, measured[band], gain_pair(points, found)

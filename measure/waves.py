@@ -111,7 +111,6 @@ def crossed_header(header, passives, folder):
     return path
 
 
-
 def nearest_band(frequency_of, target, bands=32):
     """Band whose frequency is nearest the target, by bisection over a frequency that falls with the band code."""
     low, high = 0, bands - 1
@@ -138,6 +137,7 @@ def control_for(target, points):
     if slope <= 0:
         raise MeasureError(f"the oscillator's frequency falls with its control ({f0 / 1e9:.4f} to {f1 / 1e9:.4f} GHz)")
     return v1 + (target - f1) / slope
+
 
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)

@@ -157,11 +157,11 @@ def test_nearest_band():
         return 1.9e9 / (1 + 0.1 * band)
 
     # band 8 runs at 1.056 GHz and band 9 at 1.0 GHz exactly
-    assert pump.nearest_band(falling) == 9
-    assert pump.nearest_band(falling, target=1.03e9) == 8
-    assert pump.nearest_band(falling, target=1.01e9) == 9
-    assert pump.nearest_band(falling, target=2.5e9) == 0
-    assert pump.nearest_band(falling, target=0.1e9) == 31
+    assert waves.nearest_band(falling, pump.TARGET_HZ, pump.BANDS)[0] == 9
+    assert waves.nearest_band(falling, 1.03e9, pump.BANDS)[0] == 8
+    assert waves.nearest_band(falling, 1.01e9, pump.BANDS)[0] == 9
+    assert waves.nearest_band(falling, 2.5e9, pump.BANDS)[0] == 0
+    assert waves.nearest_band(falling, 0.1e9, pump.BANDS)[0] == 31
 
 
 # pump currents
