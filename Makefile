@@ -4,8 +4,9 @@ CORNER ?= typ
 LOOP_RUNS ?= build/loop/{corner}/spec/loop/{corner}
 VCO_RUN ?= build/signoff/fanclk/spec/vco/typ
 NOISE_TABLE ?= build/signoff/fanclk/spec/noise/typ/noise_budget.txt
+LAYOUTS := build/layout/prescaler.gds build/layout/counter_first.gds
 
-.PHONY: all test pytest signoff loop plots clean crossings nominal
+.PHONY: all test pytest layout signoff loop plots clean crossings nominal
 
 all: test
 
@@ -16,11 +17,25 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@for config in $(CONFIGS); do \
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	rm -f $(LAYOUTS)
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/front.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@for gds in $(LAYOUTS); do test -s $$gds || { cat build/layout.log; echo "$$gds was not written"; exit 1; }; done
+
+# The configurations run side by side, each with its own log, because the front end's is short.
+signoff: layout
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 loop:
 	signoff sim signoff/fanclk.toml loop --corner $(CORNER) --out build/loop/$(CORNER)

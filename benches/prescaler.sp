@@ -2,7 +2,7 @@ prescaler power in divide-by-2 with and without the second flop powered off
 .include benches/drivers.spice
 
 * Copy of the prescaler with the power-off feet held on and the qb2 hold device off, so
-* the second flop is always powered and clocked. Sizes must follow spice/prescaler.spice.
+* the second flop is always powered and clocked. Sizes and net names must follow spice/prescaler.spice.
 .subckt prescaler_always vdd vss clk mc q
 
 * flop 1, d1 = nor(q1, q2) folded into the first stage as nand(qb1, qb2)
@@ -41,15 +41,8 @@ xn6a qb2 clk m6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1           $ three in series
 xn6b m6 y2 m6f vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xn6f m6f vdd vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1           $ foot held on
 
-* wire load estimate
-cwx1 x1 vss 1f
-cwy1 y1 vss 1f
-cwqb1 qb1 vss 2f
-cwq1 q1 vss 1f
-cwx2 x2 vss 1f
-cwy2 y2 vss 1f
-cwqb2 qb2 vss 2f
-cwq q vss 2f
+* wiring of the drawn cell
+.include benches/prescaler_wires.spice
 
 .ends prescaler_always
 

@@ -5,7 +5,8 @@
 * clock buffer
 xp1 ckb clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1           $ keeps the prescaler output lightly loaded
 xn1 ckb clk vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xp2 ck ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2              $ about 25 fF of counter clock, edges near 40 ps
+xp2a ck ckb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1             $ two of them, about 25 fF of counter clock, edges near 40 ps
+xp2b ck ckb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xn2 ck ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * The first stage holds the complement (c0b). Its next state is p0 on a reload, else c0b, and
@@ -29,12 +30,5 @@ xno2 mo y vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 * true output
 xpt c0 c0b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1             $ four gates in the rest of the counter
 xnt c0 c0b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* wire load estimate
-cwckb ckb vss 1f
-cwx x vss 1f
-cwy y vss 1f
-cwc0b c0b vss 2f
-cwc0 c0 vss 2f
 
 .ends counter_first

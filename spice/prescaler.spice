@@ -41,14 +41,4 @@ xn6a qb2 clk m6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1           $ three in series
 xn6b m6 y2 m6f vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xn6f m6f mc vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1           $ power-off foot
 
-* wire load estimate
-cwx1 x1 vss 1f
-cwy1 y1 vss 1f
-cwqb1 qb1 vss 2f
-cwq1 q1 vss 1f
-cwx2 x2 vss 1f
-cwy2 y2 vss 1f
-cwqb2 qb2 vss 2f
-cwq q vss 2f
-
 .ends prescaler
