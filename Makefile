@@ -6,7 +6,7 @@ VCO_RUN ?= build/signoff/fanclk/spec/vco/typ
 NOISE_TABLE ?= build/signoff/fanclk/spec/noise/typ/noise_budget.txt
 LAYOUTS := build/layout/prescaler.gds build/layout/counter_first.gds
 
-.PHONY: all test pytest layout signoff loop plots clean crossings nominal
+.PHONY: all test pytest layout layout_plots signoff loop plots clean crossings nominal
 
 all: test
 
@@ -23,6 +23,11 @@ layout:
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/front.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@for gds in $(LAYOUTS); do test -s $$gds || { cat build/layout.log; echo "$$gds was not written"; exit 1; }; done
+
+layout_plots: layout
+	@for cell in prescaler counter_first; do \
+		$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
+	done
 
 # The configurations run side by side, each with its own log, because the front end's is short.
 signoff: layout

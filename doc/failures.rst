@@ -135,6 +135,30 @@ Operating point not found at slow and -40 C
 No operating point in the prescaler bench
    The bench failed at typ with the default solver, and at the ss, 1.14 V, -40 C crossing once KLU was added. The supplies now ramp from zero over 1 ns, and the row prescaler_divides_ss_cold keeps the crossing.
 
+Drawn front end
+---------------
+
+Metal2 spacing beside every drain and source
+   The first layout took each drain and source onto metal2 at the kit generator's own via, beside its gate contact, and jogged it out to the stub column. The jog ran 0.025 um from the generator's metal2 on the strip, and on the narrow devices it came within 0.14 um of the gate contact's metal2. The generator now draws the strips in metal1 only, and each terminal leaves its strip on the side away from the channel, where no gate contact is near.
+
+Stubs ending short of their vias
+   Every stub stopped 0.05 um short of the far edge of its via2, because the sign of its overhang was taken from the row and not from the direction of the channel. Magic reported 48 enclosure errors. The overhang now points away from the row.
+
+Metal2 below its minimum area on short gate stubs
+   A gate whose track lay next to its row had a stub of about 0.5 um, below the 0.144 um2 minimum area. Each gate stub now reaches 0.4 um back over its own device.
+
+Power-off saving of -0.8% with the extracted prescaler
+   The prescaler bench compared the drawn cell, with 41.5 fF of extracted wiring, against its always-powered copy, which had lost its estimated wire loads with the schematic. The wiring's own switching hid the saving. The bench now copies the extracted cell's wiring capacitors onto the copy, and the saving reads 44.3% at typ.
+
+front_divides judged on the schematic
+   The front end's configuration listed the output buffer as a cell with no layout, so signoff judged the row on the schematic and the sweep's goal found no figure. The buffer only feeds the clock, so the bench now includes its schematic itself and the configuration lists the two drawn cells alone.
+
+Edge count just below a whole number
+   The front bench counted settled edges as a mean times a length, which gave 5.99999 against 6, and c0 read as failing at typ. The count is now rounded before it is compared.
+
+Divide-by-3 passing on its first ten periods
+   At 3.006 GHz at the slow corner, on the schematic, divide-by-3 held for 17 periods and then fell to divide-by-4, and a judgement of the first ten periods passed it. Every edge after 30 ns is now judged.
+
 Loop bench
 ----------
 
