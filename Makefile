@@ -6,7 +6,7 @@ VCO_RUN ?= build/signoff/fanclk/spec/vco/typ
 NOISE_TABLE ?= build/signoff/fanclk/spec/noise/typ/noise_budget.txt
 LAYOUTS := build/layout/prescaler.gds build/layout/counter_first.gds
 
-.PHONY: all test pytest layout layout_plots signoff loop plots clean crossings nominal
+.PHONY: all test pytest layout layout_plots signoff loop front_schematic plots clean crossings nominal
 
 all: test
 
@@ -44,6 +44,10 @@ signoff: layout
 
 loop:
 	signoff sim signoff/fanclk.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
+
+# the front end's highest input frequency on the schematic, against the extracted figure that CI gives
+front_schematic:
+	signoff sim signoff/front.toml front_fmax --corner slow --schematic --out build/front_schematic
 
 crossings:
 	$(PYTHON) -m measure.crossings

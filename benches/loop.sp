@@ -36,7 +36,7 @@ cclk clk_out 0 200f
 cmon mon_clk 0 10f
 clate late 0 5f
 
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 rshunt=1e11
 .csparam step={step}
 .csparam stop={stop}
 

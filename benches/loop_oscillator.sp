@@ -48,7 +48,9 @@ cpfd div 0 2f
 * the forced ring node keeps the operating point off the ring's metastable one
 .ic v(ring)=0
 
-.option method=trap reltol=1e-4
+* The extracted prescaler's dynamic nodes float at dc and left the fast corner with no operating
+* point. A 1e11 ohm shunt on every node, as in the divider decks, gives them one.
+.option method=trap reltol=1e-4 rshunt=1e11
 .csparam step={step}
 .csparam stop={stop}
 .csparam sample={stop/8}

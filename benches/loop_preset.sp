@@ -38,7 +38,7 @@ cw_updn4 dnb 0 4f
 cw_vmid vmid 0 10f
 clate late 0 5f
 
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 rshunt=1e11
 .csparam step={step}
 .csparam stop={stop}
 .csparam sample={stop/8}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design was reviewed three times. The plan was read before design work by reviewers who had only the specification and the plan. The first transistor loop was reviewed by reading its netlists, benches and scripts and by running them, and the changed plan was read once more. Each finding was shown with a failing case, and the design carries its fix. The last column names the test or run that covers the finding: a row of ``signoff/fanclk.toml`` (its bench runs in CI), a pytest, or a make target. A finding that is still open is named with its key in ``signoff/pending``.
+The design was reviewed three times. The plan was read before design work by reviewers who had only the specification and the plan. The first transistor loop was reviewed by reading its netlists, benches and scripts and by running them, and the changed plan was read once more. Each finding was shown with a failing case, and the design carries its fix. The last column names the test or run that covers the finding: a row of ``signoff/fanclk.toml`` or ``signoff/front.toml`` (their benches run in CI), a pytest, or a make target. A finding that is still open is named with its key in ``signoff/pending``.
 
 Review of the plan
 ------------------
@@ -177,7 +177,7 @@ Review of the changed plan
      - The divider's mc budget was one input period at 1.1 GHz, but the divider must count at the ring's highest frequency (2.53 GHz at fast, up to 1.32 GHz at the slow, cold crossing).
      - serious
      - One input period at each corner's and crossing's measured highest frequency.
-     - Row ``divider_ratios_fhigh`` at every corner and its crossing rows (the highest frequency measured in the same run).
+     - Row ``divider_ratios_fhigh`` at every corner and its crossing rows (the highest frequency measured in the same run), with the extracted front end. Row ``front_fmax_margin`` of ``signoff/front.toml`` gives the extracted front end's own highest input frequency at slow.
    * - PR-2
      - The lock rows held only freq_error_pct, so a dead pump passed them.
      - serious
@@ -263,3 +263,23 @@ The oscillator and bias changes (a falling gate-source current for the ring, a f
      - moderate
      - None needed: the sequencer holds cal high whenever the loop is open, from reset through the bias wait and every search.
      - Logic bench case ``cold_start``.
+
+Drawn front end
+---------------
+
+The plan's Layout and Faults sections were not reviewed as findings. The runs that hold them are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - requirement of the plan
+     - test or run
+   * - The prescaler and the counter's first stage divide by 2 and by 3 at 1.1 GHz, extracted, with the counter's first stage as the load, at every corner.
+     - Row ``front_divides`` of ``signoff/front.toml`` (front bench), with the DRC, LVS and extraction checks of the same run.
+   * - The divider, model and loop benches simulate the extracted front end.
+     - Layout keys of ``signoff/fanclk.toml``; rows ``divider_ratios``, ``divider_ratios_fhigh``, ``lock_corners`` and the model rows are judged on the extracted cells.
+   * - A missing contact in the drawn front end is caught.
+     - Fault ``missing_contact`` of ``signoff/front.toml``, caught by LVS of the prescaler.
+   * - A second circuit slip aimed at a short bench is caught.
+     - Fault ``foot_polarity`` (the power-off feet driven from the inverse of mc, in the schematic and the layout alike), caught by ``front_divides``.

@@ -153,6 +153,9 @@ Power-off saving of -0.8% with the extracted prescaler
 front_divides judged on the schematic
    The front end's configuration listed the output buffer as a cell with no layout, so signoff judged the row on the schematic and the sweep's goal found no figure. The buffer only feeds the clock, so the bench now includes its schematic itself and the configuration lists the two drawn cells alone.
 
+No operating point for the loop's oscillator at the fast corner
+   With the extracted front end, the transistor loop's first deck (the oscillator run that presets the loop) found no operating point at ff, 1.26 V, -40 C. Gmin stepping failed and every node read nan. The schematic cells had passed, since their pre-layout junction areas differ from the drawn ones. The three loop decks now put 1e11 ohm on every node, as the divider decks already did, and the deck then runs.
+
 Edge count just below a whole number
    The front bench counted settled edges as a mean times a length, which gave 5.99999 against 6, and c0 read as failing at typ. The count is now rounded before it is compared.
 
