@@ -46,6 +46,8 @@ Results
 
 Every figure below comes from the schematic, with estimated wire loads, from one run of ``make crossings`` on commit a9375d0, in ``build/crossings/BENCH_CROSSING`` (``pfd_ss_cold`` for the first column of the pfd rows). A failed run is marked failed, and cpu_s is the CPU time of the run in seconds. The pump, divider_fhigh and mondiv figures follow the ring and the bias generator, so they are run again whenever either changes.
 
+That run predates the drawn front end, so its divider_fhigh and prescaler figures are of the schematic cells with their estimated wire loads. In the CI run of commit 622c0e5, with the extracted front end, the crossing rows of divider_fhigh divide all 11 ratios at ss and -40 C (1.549 GHz), ss with bcs passives (1.651 GHz), ff, 1.14 V and 125 C (2.210 GHz) and ff with wcs passives (2.418 GHz), the monitor divides by 8 at each, and the prescaler divides by 2 at ss, 1.14 V and -40 C. The table was not run again.
+
 .. list-table::
    :header-rows: 1
 

@@ -3,7 +3,7 @@ fanclk datasheet
 
 fanclk is an integer-N charge-pump PLL that clocks one tile of a many-core processor. It multiplies a 50 MHz reference by N = 2P + S, from 10 to 20, so that the output steps from 0.5 to 1.0 GHz in 50 MHz steps. A tristate PFD drives a current-steering charge pump into a passive second-order filter of rppd and cap_cmim. The filter voltage tunes a three-stage current-starved ring with a 32-band switched-capacitor bank, and an output buffer squares the ring into the tile clock and the divider clock. The feedback divider is a pulse-swallowing divider whose TSPC 2/3 prescaler powers off its second latch in divide-by-2, with one down counter shared by P and S. The logic (sequencer, band search and table, lock detector, registers and frequency monitor) is synthesisable SystemVerilog and is described in the Logic chapter.
 
-Every transistor figure below comes from the schematic, with the kit's pre-layout junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. Model figures come from the real-number model fitted to the schematic blocks at the same corner in the same run, and the jitter is an estimate. Unless a table says otherwise, every figure was made by one run of ``signoff run signoff/fanclk.toml`` through ``.ci/run`` in a fresh clone of commit 59aa934.
+The prescaler and the counter's first stage are drawn (Drawn front end), and every bench that uses them simulates their extracted netlist, with its wiring capacitance. Every other transistor figure comes from the schematic, with the kit's pre-layout junction areas and estimated wire loads. A row's last column says which: schematic, extracted, or schematic with the extracted front end. Model figures come from the real-number model fitted to the blocks at the same corner in the same run, the divider delay included, and the jitter is an estimate. Unless a table says otherwise, every figure was made by one run of ``make test`` through ``.ci/run`` in a fresh clone of commit 622c0e5, which runs ``signoff run`` on ``signoff/fanclk.toml`` and ``signoff/front.toml``.
 
 Pins
 ----
@@ -114,7 +114,7 @@ Specification rows
      - 11
      - 11
      - divider
-     - schematic
+     - schematic, extracted front end
    * - monitor divide-by-8 correct at 1.1 GHz
      - 1
      - 1
@@ -131,74 +131,74 @@ Specification rows
      - schematic
    * - lock on transistors: divided frequency error after settling, %
      - at most 0.1
-     - 0.0832
-     - 0.0988
-     - 0.0501
+     - 0.0848
+     - 0.0498
+     - 0.0518
      - loop
-     - schematic
+     - schematic, extracted front end
    * - loop power at 1.0 GHz, mW
      - at most 14 at typ
-     - 1.83
-     - 1.54
-     - 2.24
+     - 1.87
+     - 1.58
+     - 2.29
      - loop
-     - schematic
+     - schematic, extracted front end
    * - model against transistors, phase-step response, % of the step
      - at most 20
-     - 5.1
-     - 6.5
-     - 2.4
+     - 5.5
+     - 6.3
+     - 2.7
      - loop
-     - model and schematic
+     - model and schematic, extracted front end
    * - relock 16 to 20, us
      - at most 2
      - 0.62
      - 0.98
      - 0.46
      - model
-     - model
+     - model, fitted with the extracted front end
    * - relock 10 to 20 with band search, us
      - at most 6
      - 3.88
      - 4.44
      - 3.88
      - model
-     - model
+     - model, fitted with the extracted front end
    * - phase margin at N = 10, degrees
      - at least 50
-     - 55.4
-     - 52.6
-     - 55.6
+     - 55.3
+     - 52.5
+     - 55.5
      - model
-     - model
+     - model, fitted with the extracted front end
    * - phase margin at N = 20, degrees
      - at least 50
-     - 55.4
-     - 52.6
-     - 55.6
+     - 55.3
+     - 52.5
+     - 55.5
      - model
-     - model
+     - model, fitted with the extracted front end
    * - monitor reading error, 0.5 to 1.0 GHz, %
      - at most 0.5
      - 2e-08
      - 2e-08
      - 2e-08
      - model
-     - model with logic
+     - model with logic, fitted with the extracted front end
    * - random jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms
      - at most 12
-     - 10.22
-     - 11.55
+     - 10.23
+     - 11.57
      - 8.75
      - noise
-     - model, estimate
+     - model, estimate, fitted with the extracted front end
    * - prescaler saving in divide-by-2, % (stretch)
      - at least 30
-     - 41.5
+     - 44.3
      - not run
      - not run
      - prescaler
-     - schematic
+     - extracted prescaler against its always-powered copy with the same wiring
 
 In lock the monitor's count is exactly 32N in the model, so the monitor error is zero apart from rounding. Its quantisation, one count in 320 at 0.5 GHz (0.31%), applies only to a ring off its target. Over eight mismatch samples at the typical corner the reference spur is -69.5 to -67.8 dBc, with up and dn mismatch of 1.29 to 3.78%. The logic bench runs 16 cases with 0 failures and 0 unknown outputs after reset (Icarus, no corners).
 
@@ -219,25 +219,25 @@ These rows of the project's configuration hold figures that the specification's 
      - from
    * - lock: largest reference-to-divider skew over the last 10 cycles, ps
      - at most 100
-     - 45.3
-     - 69.8
-     - 33.2
+     - 43.9
+     - 69.6
+     - 32.9
      - loop
-     - schematic
+     - schematic, extracted front end
    * - lock: comparisons with late high among the last 16
      - 0
      - 0
      - 0
      - 0
      - loop
-     - schematic
+     - schematic, extracted front end
    * - lock: vctrl kick the correcting way over the first 10 comparisons, mV
      - at least 1
-     - 46.0
+     - 46.2
      - 44.2
      - 52.5
      - loop
-     - schematic
+     - schematic, extracted front end
    * - pull margin, least over bands and sides, %
      - at least 1
      - 6.15
@@ -293,14 +293,14 @@ These rows of the project's configuration hold figures that the specification's 
      - 0
      - 0
      - model
-     - model
+     - model, fitted with the extracted front end
    * - relock 16 to 20 after the ring's -40 to 125 C drift, us
      - at most 2
      - 0.62
-     - 1.02
+     - 1.00
      - 0.46
      - model
-     - model
+     - model, fitted with the extracted front end
 
 Design targets
 --------------
@@ -358,7 +358,7 @@ These figures are held by the goals of the configuration, in the same run.
      - 11
      - 11
      - divider_fhigh
-     - schematic
+     - schematic, extracted front end
    * - monitor divide-by-8 at the ring's highest frequency
      - 1
      - 1
@@ -542,28 +542,28 @@ Settling ends with the last divided period more than 0.1% from 50 MHz, and the f
      - 3
      - 11
      - loop
-     - schematic
+     - schematic, extracted front end
    * - preset vctrl, V
      - 
      - 0.5863
      - 0.6039
-     - 0.6142
+     - 0.6143
      - loop
-     - schematic
+     - schematic, extracted front end
    * - settling after the 1 ns step, us
      - 
      - 0.141
-     - 0.141
+     - 0.161
      - 0.161
      - loop
-     - schematic
+     - schematic, extracted front end
    * - accepted time steps
      - 
-     - 60500
-     - 50611
-     - 68274
+     - 60295
+     - 50443
+     - 67296
      - loop
-     - schematic
+     - schematic, extracted front end
 
 .. image:: plots/lock_typ.png
 
@@ -634,11 +634,11 @@ The model's fit at each corner, in the model bench of the same run:
      - schematic fit
    * - divider delay, ps
      - 
-     - 404
-     - 565
-     - 295
+     - 504
+     - 715
+     - 364
      - model
-     - schematic fit
+     - extracted front end fit
 
 Noise
 -----
@@ -648,6 +648,75 @@ The jitter is an estimate from the impulse sensitivity and device noise of the r
 .. image:: plots/phase_noise.png
 
 The plots are drawn by ``make plots`` (``measure/plots.py`` and ``measure/noise_plot.py``) from the tables that this run left in its folders.
+
+Drawn front end
+---------------
+
+The prescaler and the first stage of the counter are the drawn part of the IP. ``layout/front.tcl`` places the kit's own Magic transistor generators (``sg13_lv_pmos`` and ``sg13_lv_nmos``, one finger each) and draws the wiring, and ``make layout`` writes ``build/layout/prescaler.gds`` and ``build/layout/counter_first.gds``. No GDS is committed. The counter clock driver's pmos is two one-finger devices in parallel, in the schematic and in the layout alike.
+
+Each cell is a row of pmos above a row of nmos, with a well tie under the vdd rail and a substrate tie under the vss rail. Every gate, drain or source that leaves its device drops into the channel between the rows on metal2 and meets its net's metal3 track there. Drains and sources leave their strips on the side away from the channel, so no stub passes a gate contact. A node shared by two neighbours in a row (the stack nodes) is joined on metal1 and has no track. Identical devices are identical generator cells in the same orientation. The prescaler's clock runs on one metal3 track across both flops, with the first flop to the left of the output inverters and the second to the right, and mc on one track across the second flop. Ports are labelled on metal in the top cell: the rails on metal1 and every other port on its metal3 track.
+
+.. image:: plots/layout_prescaler.png
+   :width: 100%
+
+.. image:: plots/layout_counter_first.png
+   :width: 100%
+
+The pictures are drawn from the GDS by ``make layout_plots`` (``layout/plot.py`` with the klayout module).
+
+The front end has its own configuration, ``signoff/front.toml`` of kind analog, which includes the locked limits of ``signoff/front.limits.toml``. Its checks are DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, and the front bench on the extracted netlists at every corner. ``signoff/fanclk.toml`` gives the same two layout keys, so the divider, prescaler, model, loop and noise benches simulate the extracted cells. The drawn cells no longer carry estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area, um2
+     - wiring capacitance, fF
+     - largest nets, fF
+   * - prescaler
+     - 222.7
+     - 41.5
+     - qb2 8.5, qb1 8.4, clk 7.9, y2 5.7, mc 4.5, x1 4.5, y1 4.4, q1 4.3
+   * - counter_first
+     - 159.1
+     - 30.3
+     - ck 8.3, c0b 6.3, na 5.1, ckb 4.9, x 4.1, y 3.8
+
+The area is the cell's bounding box and the wiring capacitance is the sum of the extracted capacitors, each counted once (``signoff/front.toml`` figures CELL.area_um2 and CELL.wiring_fF). A net's figure sums every capacitor on it, coupling included, so a coupling capacitor counts on both of its nets. The schematic had carried estimates of 1 to 2 fF a net.
+
+The front bench feeds a clock at 1.1 GHz through the output buffer's clk_int driver into two prescalers, one with mc low and one with mc high, each loaded by the counter's first stage with the gates that load ck, c0b and c0 in the divider. Every prescaler period after the buffer has settled (30 ns) must be exactly 2 or 3 input periods, within a quarter of an input period, and the first stage must halve the prescaler output. ``modes_ok`` counts the modes that hold. The sweep raises the input frequency in 0.25 GHz steps to the first failure and then bisects four times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - typ
+     - slow
+     - fast
+     - from
+   * - front_divides, modes exact at 1.1 GHz
+     - at least 2
+     - 2
+     - 2
+     - 2
+     - extracted
+   * - worst period error, input periods
+     - below 0.25
+     - 0.000014
+     - 0.00028
+     - 0.000013
+     - extracted
+   * - front_fmax_margin, highest input frequency with both modes exact, GHz (stretch, goal)
+     - at least 1.32
+     - not run
+     - 1.881
+     - not run
+     - extracted
+
+On the schematic, with no wiring, the same sweep at the slow corner reaches 2.897 GHz (``make front_schematic``, run on commit 2c2173f). The drawn wiring therefore takes 35% off the front end's highest frequency, which still lies 71% above 1.1 GHz and 29% above the ring's highest frequency at the slow corner (1.463 GHz). Divide-by-3 fails first, at 1.897 GHz extracted and 2.913 GHz on the schematic. At the fast corner the divider bench divides every ratio at the ring's 2.65 GHz with the extracted front end (row divider_ratios_fhigh).
+
+Two faults are planted in copies of the project in every run. A contact left out under the drain of the prescaler's output nmos (``tests/faults/front_missing_contact.patch``) is caught by LVS of the prescaler, and the power-off feet driven from the inverse of mc, in the schematic and the layout alike (``tests/faults/prescaler_foot_polarity.patch``), is caught by front_divides, which reads 1 at typ.
 
 Blocks
 ------
@@ -670,9 +739,11 @@ Blocks
    * - outbuf
      - AC-coupled self-biased input, clk_out into 200 fF held low under cal, clk_int to the dividers
    * - prescaler
-     - TSPC 2/3, second latch powered off through mc in divide-by-2
-   * - counter_first, counter_rest
-     - one P/S down counter with equality comparator and mc flop
+     - TSPC 2/3, second latch powered off through mc in divide-by-2, drawn
+   * - counter_first
+     - first stage of the P/S down counter with its clock buffer, drawn
+   * - counter_rest
+     - rest of the P/S down counter with equality comparator and mc flop
    * - mondiv
      - three TSPC divide-by-2 stages behind a clock gate
 
@@ -681,7 +752,7 @@ Block powers are not measured one by one. The loop bench gives the whole analog 
 Simulation cost
 ---------------
 
-Seconds of each bench at each corner in the CI run. Where the bench prints its own CPU time (cpu_s, bench_cpu_s) or the CPU time of its ngspice runs, that figure is given. Otherwise the figure is the wall time of the run, which runs one ngspice thread at a time, so it is close to its CPU time. The oscillator bench runs two ngspice runs at once, so its CPU time exceeds its wall time (about 250 s). It also runs at the four crossings (289 to 326 CPU s each), the divider_fhigh, mondiv and pfd benches run at the same crossings (311 to 350, 47 to 56 and 43 to 46 s), the prescaler at ss, 1.14 V, -40 C (71 s), and the pump at the typical corner with its eight mismatch samples (77 to 89 s each in ngspice).
+Seconds of each bench at each corner in the CI run of commit 622c0e5. Where the bench prints its own CPU time (cpu_s, bench_cpu_s, loop_cpu_s), that figure is given. Otherwise the figure is the wall time of the run, from its folder's times, which runs one ngspice thread at a time, so it is close to its CPU time when the machine is not oversubscribed. The two configurations ran side by side, so the front end's benches ran while all eight cores were busy. The oscillator bench runs two ngspice runs at once. It also runs at the four crossings (318 to 343 CPU s each), the divider_fhigh, mondiv and pfd benches run at the same crossings (273 to 309, 44 to 48 and 38 to 42 s), the prescaler at ss, 1.14 V, -40 C (74 s), and the pump at the typical corner with its eight mismatch samples (79 to 100 s each).
 
 .. list-table::
    :header-rows: 1
@@ -691,58 +762,66 @@ Seconds of each bench at each corner in the CI run. Where the bench prints its o
      - slow
      - fast
    * - vco
-     - 330 (cpu_s)
-     - 343 (cpu_s)
-     - 335 (cpu_s)
+     - 295 (cpu_s)
+     - 306 (cpu_s)
+     - 297 (cpu_s)
    * - divider
-     - 365
-     - 361
-     - 377
+     - 416
+     - 410
+     - 448
    * - divider_fhigh
-     - 357
-     - 344
-     - 341
+     - 311
+     - 310
+     - 300
    * - mondiv
-     - 58
-     - 62
-     - 71
+     - 66
+     - 67
+     - 63
    * - pump
-     - 106 (82 in ngspice)
-     - 114 (86 in ngspice)
-     - 90 (77 in ngspice)
+     - 106
+     - 119
+     - 101
    * - pfd
-     - 46
-     - 43
-     - 46
+     - 39
+     - 39
+     - 39
    * - prescaler
-     - 88
+     - 67
      -
      -
    * - outbuf
+     - 165
      - 158
-     - 150
-     - 153
+     - 157
    * - model
-     - 497 (cpu_s)
-     - 455 (cpu_s)
-     - 612 (cpu_s)
+     - 504 (cpu_s)
+     - 457 (cpu_s)
+     - 573 (cpu_s)
    * - noise
-     - 431 (428 in ngspice)
-     - 567 (558 in ngspice)
-     - 680 (627 in ngspice)
+     - 490
+     - 600
+     - 692
    * - loop, whole bench
-     - 1,269 (bench_cpu_s)
-     - 1,041 (bench_cpu_s)
-     - 1,388 (bench_cpu_s)
+     - 1,153 (bench_cpu_s)
+     - 1,020 (bench_cpu_s)
+     - 1,248 (bench_cpu_s)
    * - loop, transistor run alone
-     - 858 (loop_cpu_s)
-     - 652 (loop_cpu_s)
-     - 966 (loop_cpu_s)
+     - 789 (loop_cpu_s)
+     - 633 (loop_cpu_s)
+     - 853 (loop_cpu_s)
    * - logic (no corners)
-     - 127 (cpu_s)
+     - 92 (cpu_s)
      -
      -
+   * - front
+     - 33
+     - 30
+     - 33
+   * - front_fmax
+     -
+     - 283
+     -
 
-The two planted faults took 530 s together: search_wrong_way reran the logic bench and was caught by ``logic_bench`` (14 failures), and half_loop_resistor reran the model bench at every corner and was caught by ``phase_margin_20`` (35.9 to 45.4 degrees).
+The planted faults of ``signoff/fanclk.toml`` took 525 s together: search_wrong_way reran the logic bench and was caught by ``logic_bench`` (14 failures), and half_loop_resistor reran the model bench at every corner and was caught by ``phase_margin_20`` (35.9 to 45.3 degrees). Those of ``signoff/front.toml`` took 36 s: missing_contact was caught by LVS of the prescaler and foot_polarity by ``front_divides``. DRC, LVS and extraction of the two drawn cells took about 5 s.
 
-The whole ``.ci/run`` took 42.2 (2,533 s) minutes of wall time on 8 cores.
+The whole ``.ci/run`` took 42.4 minutes (2,542 s) of wall time on 8 cores, of which ``signoff run signoff/fanclk.toml`` spent 2,009 s in its rows and 525 s in its faults.

@@ -104,7 +104,7 @@ Figures
 Results
 -------
 
-The figures below are estimates on the schematic, from the noise bench of the CI run of commit 59aa934, one run a corner, with the loop fitted in the same run. They meet the specification's 12 ps at every corner.
+The figures below are estimates on the schematic with the extracted front end, from the noise bench of the CI run of commit 622c0e5, one run a corner, with the loop fitted in the same run. They meet the specification's 12 ps at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -121,31 +121,31 @@ The figures below are estimates on the schematic, from the noise bench of the CI
      - slope_check_pct
    * - typ
      - 6, 0.584 V
-     - 10.22
+     - 10.23
      - 96.2
      - 2.47
      - 1.11
-     - 0.095
+     - 0.103
      - 0.115
      - -84.4
      - -4.2
    * - slow
      - 3, 0.600 V
-     - 11.55
+     - 11.57
      - 95.9
      - 2.93
      - 0.98
-     - 0.127
+     - 0.139
      - 0.080
      - -84.3
      - -7.2
    * - fast
      - 11, 0.613 V
      - 8.75
-     - 96.7
+     - 96.6
      - 1.97
      - 1.14
-     - 0.065
+     - 0.070
      - 0.165
      - -85.3
      - -1.8

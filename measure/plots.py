@@ -65,8 +65,8 @@ def lock_transient(folder, corner, out):
     for axis, place in ((top, "lower right"), (bottom, "upper right")):
         axis.tick_params(labelsize=7)
         axis.legend(fontsize=7, loc=place)
-    title = "transistors (schematic) and model" if model else "transistors (schematic), no model run"
-    top.set_title(f"N = {loop.RATIO}, {loop.PHASE_STEP * 1e9:g} ns phase step, {corner} corner: {title}", fontsize=8)
+    title = "transistors (schematic, extracted front end) and model" if model else "transistors (schematic, extracted front end), no model run"
+    top.set_title(f"N = {loop.RATIO}, {loop.PHASE_STEP * 1e9:g} ns phase step, {corner} corner\n{title}", fontsize=8)
     figure.text(0.01, 0.005, f"run {relative(folder)}", fontsize=6, color="0.4")
     return save(figure, out, relative(folder))
 
