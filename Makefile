@@ -6,7 +6,7 @@ VCO_RUN ?= build/signoff/fanclk/spec/vco/typ
 NOISE_TABLE ?= build/signoff/fanclk/spec/noise/typ/noise_budget.txt
 LAYOUTS := build/layout/prescaler.gds build/layout/counter_first.gds
 
-.PHONY: all test pytest layout layout_plots signoff loop front_schematic plots clean crossings nominal
+.PHONY: all test pytest layout layout_plots signoff loop front_schematic plots clean crossings nominal flow datasheet
 
 all: test
 
@@ -51,6 +51,15 @@ front_schematic:
 
 crossings:
 	$(PYTHON) -m measure.crossings
+
+# the logic through the kit's OpenROAD flow; reports under build/flow/run/reports
+flow:
+	sh flow/run.sh build/flow/run
+
+# the row tables of the datasheet from a run's values, in doc/rows.rst
+DATASHEET_RUN ?= the run in build/signoff
+datasheet:
+	$(PYTHON) -m measure.datasheet '$(DATASHEET_RUN)' doc/rows.rst build/signoff/fanclk/spec signoff/fanclk.toml=build/signoff/fanclk/spec/values.csv signoff/front.toml=build/signoff/front/spec/values.csv
 
 plots:
 	$(PYTHON) -m measure.plots --loop-runs '$(LOOP_RUNS)' --vco-run $(VCO_RUN)

@@ -2,7 +2,7 @@ divider bench, highest frequency: the ring in band 0 with vctrl at vdd, loaded b
 .include benches/drivers.spice
 .include spice/divider.spice
 
-.param stop=40n
+.param stop=25n
 
 vdd vdd 0 {vdd}
 xen en 0 bench_level level={vdd}
@@ -31,7 +31,8 @@ xs s 0 bench_level level=0
 .option method=trap rshunt=1e11 klu
 * the forced ring node keeps the start off the ring's metastable point
 .ic v(ring)=0
-.tran 5p {stop}
+* 55 steps a cycle at the fastest ring of every corner, 2.65 ghz
+.tran 6.8p {stop}
 
 .control
 set num_threads=1

@@ -27,14 +27,26 @@ xp1 p1 0 bench_level level={vdd*pbit1}
 xp0 p0 0 bench_level level={vdd*pbit0}
 xs s 0 bench_level level={vdd*sbit}
 
+* duty-cycle monitor enabled on clk_out at code 32, so the loop carries its load and supply current
+xduty_en duty_en 0 bench_level level={vdd}
+xduty_pol duty_pol 0 bench_level level={vdd}
+xduty_c5 duty_code5 0 bench_level level={vdd}
+xduty_c4 duty_code4 0 bench_level level=0
+xduty_c3 duty_code3 0 bench_level level=0
+xduty_c2 duty_code2 0 bench_level level=0
+xduty_c1 duty_code1 0 bench_level level=0
+xduty_c0 duty_code0 0 bench_level level=0
+
 * reference through a logic gate
 xrefbuf ref_raw ref vbench 0 bench_buffer wp=4u wn=2u
 
 * device under test and its loads: the tile's clock root and the logic pins
-xtop vdd 0 ref en cal band4 band3 band2 band1 band0 p3 p2 p1 p0 s mon_en clk_out mon_clk late fanclk
+xtop vdd 0 ref en cal band4 band3 band2 band1 band0 p3 p2 p1 p0 s mon_en clk_out mon_clk late
++ duty_en duty_pol duty_code5 duty_code4 duty_code3 duty_code2 duty_code1 duty_code0 duty_cmp fanclk
 cclk clk_out 0 200f
 cmon mon_clk 0 10f
 clate late 0 5f
+cduty duty_cmp 0 5f
 
 .option method=trap reltol=1e-4 rshunt=1e11
 .csparam step={step}

@@ -1,6 +1,7 @@
-* model fit: divider delay from clk_int to the divided clock, ring near 1 ghz at ratio 20
+* model fit: divider delay from clk_int to the divided clock, ring near 1 ghz
 * model_corner.spice holds the corner's models and netlists; model_divider_values.spice holds the
-* band and vctrl levels (band_level4..0, vctl_level) and the step and stop time as vectors
+* band, ratio and vctrl levels (band_level4..0, p_level3..0, s_level, vctl_level) and the step and stop
+* time as vectors
 .include model_corner.spice
 .include model_divider_values.spice
 
@@ -17,12 +18,12 @@ xb2 band2 0 bench_level level={band_level2}
 xb1 band1 0 bench_level level={band_level1}
 xb0 band0 0 bench_level level={band_level0}
 xctl vctrl 0 bench_level level={vctl_level}
-* ratio 20: p = 10, s = 0
-xp3 p3 0 bench_level level={vdd}
-xp2 p2 0 bench_level level=0
-xp1 p1 0 bench_level level={vdd}
-xp0 p0 0 bench_level level=0
-xs s 0 bench_level level=0
+* ratio from the values file; the divided edge comes from the counter's last stage at every ratio
+xp3 p3 0 bench_level level={p_level3}
+xp2 p2 0 bench_level level={p_level2}
+xp1 p1 0 bench_level level={p_level1}
+xp0 p0 0 bench_level level={p_level0}
+xs s 0 bench_level level={s_level}
 xmon mon_en 0 bench_level level=0
 * wire load estimate
 cwc vctrl 0 15f

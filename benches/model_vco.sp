@@ -32,12 +32,15 @@ cint clk_int 0 30f
 .ic v(xvco.r1)=0 v(xvco.r2)={vdd}
 .options method=trap
 
+* The frequency is read on the ring node. The buffer's input biases itself through its coupling
+* capacitor for some 10 ns after every start or band change, which moves the clk_int edges meanwhile,
+* so clk_int's edges are only counted.
 .control
 set num_threads=1
-save v(clk_int)
+save v(ring) v(clk_int)
 tran $&step $&stop 0 $&step
 set wr_singlescale
 set wr_vecnames
-wrdata model_vco.txt v(clk_int)
+wrdata model_vco.txt v(ring) v(clk_int)
 .endc
 .end

@@ -44,6 +44,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage tranpoints trantime
-wrdata mondiv.txt v(clk) v(en) v(mon_clk) i(vdiv)
+wrdata mondiv.txt v(clk) v(en) v(mon_clk) i(vdiv) v(xdut.c0)
 .endc
 .end

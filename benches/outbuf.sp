@@ -44,7 +44,7 @@ let cin_ff = -imag(i(vac))/(2*pi*1e9)*1e15
 echo "cin_ff = $&cin_ff"
 
 * duty and power over whole periods after settling, on a uniform grid
-tran 2p 64n
+tran 2p 64n 0 5p
 let level = v(vdd)[0]
 set supply = "$&level"
 let level = level/2
@@ -110,7 +110,7 @@ echo "clk_out_min_pulse_ps = $&clk_out_min_pulse_ps"
 alterparam freq=2e9
 alterparam edge=100p
 reset
-tran 1p 60n
+tran 1p 60n 0 3p
 linearize v(clk_int)
 let window = (time ge 40n) and (time lt 60n)
 let duty_int_2g_pct = 100*mean((v(clk_int) gt $half)*window)/mean(window)

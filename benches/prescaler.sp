@@ -46,9 +46,10 @@ xn6f m6f vdd vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1           $ foot held on
 
 .ends prescaler_always
 
-* supplies, the prescalers' own apart from the rest, ramped from zero
+* supplies, the prescalers' own and the first prescaler's counter apart from the rest, ramped from zero
 vbench vdd_bench 0 pwl(0 0 1n {vdd})
 vcount vdd_count 0 pwl(0 0 1n {vdd})
+vcounter vdd_counter 0 pwl(0 0 1n {vdd})
 vpoweroff vdd_poweroff 0 pwl(0 0 1n {vdd})
 valways vdd_always 0 pwl(0 0 1n {vdd})
 
@@ -71,8 +72,8 @@ xs s 0 bench_level level=0
 
 * prescalers, each loaded by a counter
 xpoweroff vdd_poweroff 0 clk1 mc1 q1 prescaler
-xfirst1 vdd_count 0 q1 l1 lb1 p0 ck1 c01 c0b1 counter_first
-xrest1 vdd_count 0 q1 ck1 c01 c0b1 p3 p2 p1 s l1 lb1 mc1 div1 counter_rest
+xfirst1 vdd_counter 0 q1 l1 lb1 p0 ck1 c01 c0b1 counter_first
+xrest1 vdd_counter 0 q1 ck1 c01 c0b1 p3 p2 p1 s l1 lb1 mc1 div1 counter_rest
 cdiv1 div1 0 10f
 xalways vdd_always 0 clk2 mc2 q2 prescaler_always
 xfirst2 vdd_count 0 q2 l2 lb2 p0 ck2 c02 c0b2 counter_first
@@ -90,8 +91,10 @@ set num_threads=1
 run
 let ppoweroff = -i(vpoweroff)*v(vdd_poweroff)
 let palways = -i(valways)*v(vdd_always)
+let pcounter = -i(vcounter)*v(vdd_counter)
 meas tran power_poweroff_w avg ppoweroff from=40n to=60n
 meas tran power_always_w avg palways from=40n to=60n
+meas tran power_counter_w avg pcounter from=40n to=60n
 
 * five output periods of each prescaler, which must be ten input periods
 let half = vecmax(v(vdd_poweroff))/2
@@ -101,12 +104,16 @@ meas tran span_always trig v(q2) val=$&half rise=1 td=40n targ v(q2) val=$&half 
 let saving_pct = 100*(1 - power_poweroff_w/power_always_w)
 let poweroff_uw = 1e6*power_poweroff_w
 let always_uw = 1e6*power_always_w
+let counter_uw = 1e6*power_counter_w
+let divider_uw = poweroff_uw + counter_uw
 let ratio_poweroff = span_poweroff/5e-9
 let ratio_always = span_always/5e-9
 let div2_ok = (abs(ratio_poweroff - 2) lt 0.05)*(abs(ratio_always - 2) lt 0.05)
 echo "saving_pct = $&saving_pct"
 echo "poweroff_uw = $&poweroff_uw"
 echo "always_uw = $&always_uw"
+echo "counter_uw = $&counter_uw"
+echo "divider_uw = $&divider_uw"
 echo "ratio_poweroff = $&ratio_poweroff"
 echo "ratio_always = $&ratio_always"
 echo "div2_ok = $&div2_ok"

@@ -1,17 +1,21 @@
 pump bench, ripple: pfd, pump and filter at 50 mhz with div skewed against ref, vctrl preset
 .include benches/drivers.spice
-.include pump_vco_input.spice
 
 .param vstart=0.35 skew=0 cycles=8
 
 vsup vdd 0 {vdd}
+* the pump on its own supply, for its power
+vpump vpump 0 {vdd}
 xen en 0 bench_level level={vdd}
 xcal cal 0 bench_level level=0
 xbias vdd 0 en ib_cp ib_vco vmid bias
-xpump vdd 0 up upb dn dnb cal ib_cp vmid vctrl pump
+xpump vpump 0 up upb dn dnb cal ib_cp vmid vctrl pump
 xpfd vdd 0 ref div up upb dn dnb late pfd
 xfilter vctrl 0 filter
 xvcocal vcocal 0 bench_level level=0
+
+* the oscillator's control input and bias diodes as the load on vctrl and ib_vco
+xload vdd 0 vctrl vmid vcocal ib_vco load_pbias vco_input
 
 * late drives one logic input
 xlatep lateb late vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -38,6 +42,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata pump_ripple.txt v(vctrl) v(xfilter.nz) v(ref) v(div)
+wrdata pump_ripple.txt v(vctrl) v(xfilter.nz) v(ref) v(div) i(vpump)
 .endc
 .end

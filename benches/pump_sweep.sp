@@ -1,6 +1,5 @@
 pump bench, currents: up or dn held on, vctrl forced across the control window
 .include benches/drivers.spice
-.include pump_vco_input.spice
 
 .param up_on=1
 
@@ -14,6 +13,10 @@ xupb upb 0 bench_level level={(1-up_on)*vdd}
 xdn dn 0 bench_level level={(1-up_on)*vdd}
 xdnb dnb 0 bench_level level={up_on*vdd}
 xvcocal vcocal 0 bench_level level=0
+
+* the oscillator's control input and bias diodes as the load on vctrl and ib_vco
+xload vdd 0 vctrl vmid vcocal ib_vco load_pbias vco_input
+
 vforce vctrl 0 0.6
 
 .control

@@ -5,13 +5,14 @@
 .include drivers.spice
 .include vco_drift_setup.spice
 
-* supplies: vring feeds the bias and the ring alone, for their power
+* supplies: vring feeds the ring and vbias the bias, for their power
 vring ring 0 {vdd}
+vbias bias_supply 0 {vdd}
 vdd vdd 0 {vdd}
 
 * bias
 xen en 0 bench_level level={vdd}
-xbias ring 0 en ib_cp ib_vco vmid bias
+xbias bias_supply 0 en ib_cp ib_vco vmid bias
 xpcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=2u l=1u                 $ pump input diode copy
 
 * band code from the setup, cal high so that the ring runs at the bias's vmid
@@ -45,13 +46,13 @@ set wr_singlescale
 set wr_vecnames
 option temp=$&cold
 tran $&tstep $&tstop 0 $&tmax
-wrdata vco_drift_cold.txt v(out) i(vring)
+wrdata vco_drift_cold.txt v(out) i(vring) i(vbias)
 option temp=$&own
 tran $&tstep $&tstop 0 $&tmax
-wrdata vco_drift_own.txt v(out) i(vring)
+wrdata vco_drift_own.txt v(out) i(vring) i(vbias)
 option temp=$&hot
 tran $&tstep $&tstop 0 $&tmax
-wrdata vco_drift_hot.txt v(out) i(vring)
+wrdata vco_drift_hot.txt v(out) i(vring) i(vbias)
 .endc
 
 .end

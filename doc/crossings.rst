@@ -289,7 +289,7 @@ That run predates the drawn front end, so its divider_fhigh and prescaler figure
 Findings
 --------
 
-The divider divides every ratio at the ring's highest frequency at every crossing, up to 2.418 GHz at ff_wcs and 1.651 GHz at ss_bcs, where the bcs capacitors lighten the ring while the divider's devices are as slow as at the slow corner. A first run at ss_bcs, made with the output buffer before its cal gate and the same ring, divided no ratio. The prescaler's first flop stayed stuck from the first clock edge, its output never reaching vdd/2. The rerun differs only in the operating point that the run starts from, so the stuck state is a start-up case of the TSPC flop that no bench holds yet, and it stays open.
+The divider divides every ratio at the ring's highest frequency at every crossing, up to 2.418 GHz at ff_wcs and 1.651 GHz at ss_bcs, where the bcs capacitors lighten the ring while the divider's devices are as slow as at the slow corner. A first run at ss_bcs, made with the output buffer before its cal gate and the same ring, divided no ratio. The prescaler's first flop stayed stuck from the first clock edge, its output never reaching vdd/2. The rerun differs only in the operating point that the run starts from, and the Start-up section below shows that this was a state the circuit can hold, now removed by a keeper on mc and held by the divider_start rows.
 
 The prescaler bench found no operating point at ss_cold once the KLU solver was added for the typical corner, and none at the typical corner without it. Its supplies now start at zero and ramp up in 1 ns, which gives an operating point at every corner and crossing, and the row ``prescaler_divides_ss_cold`` holds the case.
 
@@ -298,3 +298,64 @@ The PFD's reset delay is closest to its limits at ff_wcs (155 ps against 150 ps)
 With cal toggled at ten phases, clk_out stays low under cal at every crossing. Its shortest pulse is 458 ps at ss_cold, against about 545 ps for its other pulses there, and it is above the 400 ps of ``outbuf_cal_no_runt``.
 
 The oscillator is not in this table, because its bench runs at all four crossings in CI, through rows with at keys (``vco_fmin_ss_cold`` and the like). Its figures at the crossings are in the Oscillator section of the datasheet. The first-cut ring failed there: its slowest band ran at 0.61 GHz at 0.35 V at ff, 1.14 V and 125 C, because its beta-multiplier current rose from 6.5 uA cold to 16.6 uA hot. The redesigned ring keeps 15% margin at each end at every crossing.
+
+Start-up
+--------
+
+The divider's TSPC stages have no reset, so the divider must start from whatever state a supply ramp leaves. The bench ``divider_start`` ramps the supply from zero to vdd in 20 ns while a 1.1 GHz clock already runs from the bench supply, and divides by 10 and by 20. The divider and its ratio pins are on the ramped supply. The output buffer of ratio 10 is on it too, as on the chip, while that of ratio 20 stays on the bench supply, as in the ratio bench, so its divider sees a full clock from the start. The figure is the number of input periods from the end of the ramp to the first output edge after which every period is right, taken as the worst of the two ratios. A divider that never settles gets every input period of the run after the ramp (73). The rows ``divider_start``, ``divider_start_ss_cold`` and ``divider_start_ss_bcs`` hold the figure to 30 input periods.
+
+The limit follows from the circuit. Once the supply and the clock are full, the prescaler takes a valid state and makes its first output edge within three input periods, and that edge clocks the mc flop. The counter's worst start is a count of 10, the largest that is not reloaded at once. It reaches its reload in ten more counts of two input periods, one of which can take three. The output flop rises at that reload, so the first right period starts at most 24 input periods after the end of the ramp. The other six periods allow for the ramped output buffer, whose self-biased input stage settles with the supply.
+
+The prescaler can stop for good. mc is a dynamic node driven only by the mc flop, and that flop is clocked by the prescaler's own output, so mc floats while q is low. If the prescaler stops with q low and its second flop holding qb2 low while mc is near mid-supply, the half-on power-off feet (xn5f and xn6f) slow that flop so much that every rising clock edge pulls qb2 down again before y2 can fall. The first flop's next state nor(q1, q2) then stays low, q never rises and mc is never written again. The clock's coupling holds mc between 0.5 and 0.7 V in this state. With mc at either rail the state clears within a clock period, because mc high lets the second flop sample q1 and mc low powers it off with qb2 held high.
+
+The divider_fhigh run at ss_bcs that divided no ratio had stopped in exactly this state, with mc between 0.55 and 0.63 V for its whole 1.28 us. It had started from ngspice's operating point with an earlier output buffer, whose clock grew over the first 3 to 5 ns, so the state is one that a clock starting on a powered divider can reach, and not an artefact of the operating point. Forced by ``.ic`` with the clock running, in two runs made by hand outside CI, the state held for 150 ns at slow and at ss_bcs with mc settled at 0.52 V.
+
+The fix is a keeper on mc in counter_rest: a small inverter from mc (pmos 0.3/0.13 um, nmos 0.15/0.13 um) and a weak inverter back onto mc (pmos and nmos 0.15/0.5 um), which takes a floating mc to a rail. The mc stage overrides it, and the divider bench, run by hand with the keeper in ``build/divstart/fh``, measures 4.5 ps more mc delay at the fast corner (98.7 to 103.2 ps against the 377 ps input period at 2.649 GHz) and 6.9 ps more at the slow corner (189.8 to 196.7 ps against 655 ps at 1.527 GHz). With the keeper the divider still divides all 11 ratios at 1.1 GHz at slow and at the ring's highest frequency at fast, slow and ss_cold, and no starting level of mc from 0.2 to 0.9 V holds the forced state at any corner or crossing. The keeper is now in counter_rest, and the fault mc_keeper_missing, which leaves it out, must fail the divider_start row in every CI run.
+
+The table gives the bench's figure for each ratio, from ``signoff sim`` runs of the bench with the extracted prescaler and first counter stage (``build/divstart/sim_CORNER`` for counter_rest before the keeper, ``build/divstart/sim_keeper_CORNER`` with it). The ff_hot and ff_wcs columns come from the same deck and script run by hand with the extracted netlists, in ``build/divstart/bench``. The bench takes 38 to 53 CPU s a point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - typ
+     - slow
+     - fast
+     - ss_cold
+     - ss_bcs
+     - ff_hot
+     - ff_wcs
+   * - ratio 10, without the keeper
+     - 2
+     - 8
+     - 1
+     - never
+     - 8
+     - 4
+     - 1
+   * - ratio 20, without the keeper
+     - 13
+     - never
+     - 13
+     - 17
+     - never
+     - 13
+     - 13
+   * - ratio 10, with the keeper
+     - 2
+     - 8
+     - 1
+     - -1
+     - 8
+     - 4
+     - 1
+   * - ratio 20, with the keeper
+     - 7
+     - 9
+     - 13
+     - 17
+     - 13
+     - 13
+     - 13
+
+Other ramps, run by hand outside CI, agree with the table. With the output buffer on the ramped supply, ramps of 10, 20 and 50 ns stop the prescaler at ss_cold at 1.1 GHz, and so does a 20 ns ramp at the ring's highest frequency and at ratio 19, while ramps of 2 and 5 ns start. Every other corner and crossing starts at every ramp from 2 to 50 ns. With the keeper each of the cases that stopped starts.

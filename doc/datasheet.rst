@@ -1,9 +1,9 @@
 fanclk datasheet
 ================
 
-fanclk is an integer-N charge-pump PLL that clocks one tile of a many-core processor. It multiplies a 50 MHz reference by N = 2P + S, from 10 to 20, so that the output steps from 0.5 to 1.0 GHz in 50 MHz steps. A tristate PFD drives a current-steering charge pump into a passive second-order filter of rppd and cap_cmim. The filter voltage tunes a three-stage current-starved ring with a 32-band switched-capacitor bank, and an output buffer squares the ring into the tile clock and the divider clock. The feedback divider is a pulse-swallowing divider whose TSPC 2/3 prescaler powers off its second latch in divide-by-2, with one down counter shared by P and S. The logic (sequencer, band search and table, lock detector, registers and frequency monitor) is synthesisable SystemVerilog and is described in the Logic chapter.
+fanclk is an integer-N charge-pump PLL that clocks one tile of a many-core processor. It multiplies a 50 MHz reference by N = 2P + S, from 10 to 20, so that the output steps from 0.5 to 1.0 GHz in 50 MHz steps. A tristate PFD drives a current-steering charge pump into a passive second-order filter of rppd and cap_cmim. The filter voltage tunes a three-stage current-starved ring with a 32-band switched-capacitor bank, and an output buffer squares the ring into the tile clock and the divider clock. The feedback divider is a pulse-swallowing divider whose TSPC 2/3 prescaler powers off its second latch in divide-by-2, with one down counter shared by P and S. A frequency monitor divides the ring by 8, and a duty-cycle monitor reads clk_out's duty cycle. The logic (sequencer, band search and table, lock detector, registers, frequency and duty-cycle monitors) is synthesisable SystemVerilog, routed through the kit's OpenROAD flow.
 
-The prescaler and the counter's first stage are drawn (Drawn front end), and every bench that uses them simulates their extracted netlist, with its wiring capacitance. Every other transistor figure comes from the schematic, with the kit's pre-layout junction areas and estimated wire loads. A row's last column says which: schematic, extracted, or schematic with the extracted front end. Model figures come from the real-number model fitted to the blocks at the same corner in the same run, the divider delay included, and the jitter is an estimate. Unless a table says otherwise, every figure was made by one run of ``make test`` through ``.ci/run`` in a fresh clone of commit 622c0e5, which runs ``signoff run`` on ``signoff/fanclk.toml`` and ``signoff/front.toml``.
+The prescaler and the counter's first stage are drawn, and every bench that uses them simulates their extracted netlist, with its wiring capacitance. Every other transistor figure comes from the schematic, with the kit's junction areas and estimated wire loads. Model figures come from the real-number model fitted to the blocks at the same corner in the same run, and the jitter is an estimate. Every figure in the tables below was made by one run of ``make test`` through ``.ci/run`` in a fresh clone of commit 7b220d8, which runs ``signoff run`` on ``signoff/fanclk.toml`` and ``signoff/front.toml``, unless the text names another run.
 
 Pins
 ----
@@ -35,6 +35,15 @@ Pins
    * - mon_en
      - input
      - enables the monitor divider
+   * - duty_en
+     - input
+     - enables the duty-cycle monitor; low, it draws leakage only and duty_cmp is low
+   * - duty_pol
+     - input
+     - high: the monitor's filter follows clk_out; low: its inverse
+   * - duty_code5 to duty_code0
+     - input
+     - the monitor's ladder code, code/64 of the supply
    * - clk_out
      - output
      - tile clock, drives the 200 fF clock root, low while cal is high
@@ -44,6 +53,72 @@ Pins
    * - late
      - output
      - high when the last comparison's up or dn pulse outlasted the 1 ns late window
+   * - duty_cmp
+     - output
+     - high when the filtered clk_out is above the ladder; decided on the falling edge of ref and held to the next
+
+The logic's own ports (the register port, ref_clk and reset_n) are listed in the Logic chapter.
+
+Registers
+---------
+
+A write is sampled on the rising edge of ref with write_enable high, and read data appear on read_data after the rising edge that samples read_enable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - access
+     - reset
+     - bits
+   * - 0
+     - CTRL
+     - read, write
+     - 0x00
+     - 0 enable, 1 auto_recal, 2 mon_en, 3 flush (reads 0), 4 duty_en
+   * - 1
+     - RATIO
+     - read, write
+     - 10
+     - 4:0 N, from 10 to 20
+   * - 2
+     - STATUS
+     - read, write 1 to clear
+     - 0x00
+     - 0 lock, 1 lol, 2 cal_fail, 3 freq_fault, 4 busy, 5 err, 6 duty_fault
+   * - 3
+     - BAND
+     - read
+     - 16
+     - 4:0 the band driven to the oscillator
+   * - 4
+     - MON_COUNT low
+     - read
+     - 0
+     - 7:0 of the last monitor count
+   * - 5
+     - MON_COUNT high
+     - read
+     - 0
+     - 2:0 count bits 10:8
+   * - 6
+     - MON_TOL
+     - read, write
+     - 6
+     - 7:0 monitor window half-width in counts
+   * - 7
+     - DUTY
+     - read
+     - 0
+     - 7 valid, 6:0 the last duty reading in units of 1/128
+   * - 8
+     - DUTY_TOL
+     - read, write
+     - 6
+     - 6:0 duty_fault threshold in units of 1/128
+
+lol, cal_fail, freq_fault, err and duty_fault are sticky and are cleared by writing 1 to their bit. A RATIO outside 10 to 20, or a write to a read-only or unused address, is refused and sets err. MON_COUNT is 32N in lock. DUTY is 64 at a 50 % duty cycle. The Logic chapter describes each register's behaviour.
 
 Corners
 -------
@@ -74,496 +149,95 @@ Corners
 
 The oscillator, divider, monitor and PFD rows also run at four crossings of these ranges, listed in the Corner crossings chapter.
 
-Specification rows
-------------------
+
+Rows
+----
+
+The tables that follow are generated from the run's values by ``make datasheet`` (``measure/datasheet.py``). Each row's figure is given at every corner where it runs. The planted faults of the run and their catches are listed under Simulation cost.
+
+.. include:: rows.rst
+
+In lock the monitor's count is exactly 32N in the model, so the monitor error is zero apart from rounding. Its quantisation, one count in 320 at 0.5 GHz (0.31 %), applies only to a ring off its target.
+
+Modes
+-----
 
 .. list-table::
    :header-rows: 1
 
-   * - row
-     - limit
-     - typ
-     - slow
-     - fast
-     - bench
-     - from
-   * - lowest frequency (slowest band, vctrl 0.35 V)
-     - at most 0.5 GHz
-     - 0.292
-     - 0.223
-     - 0.391
-     - vco
-     - schematic
-   * - highest frequency (fastest band, vctrl vdd - 0.35 V)
-     - at least 1.0 GHz
-     - 1.927
-     - 1.463
-     - 2.528
-     - vco
-     - schematic
-   * - least overlap of adjacent bands, %
-     - at least 10
-     - 62.2
-     - 53.7
-     - 67.1
-     - vco
-     - schematic
-   * - ratios 10 to 20 correct at 1.1 GHz
-     - 11
-     - 11
-     - 11
-     - 11
-     - divider
-     - schematic, extracted front end
-   * - monitor divide-by-8 correct at 1.1 GHz
-     - 1
-     - 1
-     - 1
-     - 1
-     - mondiv
-     - schematic
-   * - reference spur, dBc
-     - at most -35
-     - -68.9
-     - -70.1
-     - -68.9
-     - pump
-     - schematic
-   * - lock on transistors: divided frequency error after settling, %
-     - at most 0.1
-     - 0.0848
-     - 0.0498
-     - 0.0518
-     - loop
-     - schematic, extracted front end
-   * - loop power at 1.0 GHz, mW
-     - at most 14 at typ
-     - 1.87
-     - 1.58
-     - 2.29
-     - loop
-     - schematic, extracted front end
-   * - model against transistors, phase-step response, % of the step
-     - at most 20
-     - 5.5
-     - 6.3
-     - 2.7
-     - loop
-     - model and schematic, extracted front end
-   * - relock 16 to 20, us
-     - at most 2
-     - 0.62
-     - 0.98
-     - 0.46
-     - model
-     - model, fitted with the extracted front end
-   * - relock 10 to 20 with band search, us
-     - at most 6
-     - 3.88
-     - 4.44
-     - 3.88
-     - model
-     - model, fitted with the extracted front end
-   * - phase margin at N = 10, degrees
-     - at least 50
-     - 55.3
-     - 52.5
-     - 55.5
-     - model
-     - model, fitted with the extracted front end
-   * - phase margin at N = 20, degrees
-     - at least 50
-     - 55.3
-     - 52.5
-     - 55.5
-     - model
-     - model, fitted with the extracted front end
-   * - monitor reading error, 0.5 to 1.0 GHz, %
-     - at most 0.5
-     - 2e-08
-     - 2e-08
-     - 2e-08
-     - model
-     - model with logic, fitted with the extracted front end
-   * - random jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms
-     - at most 12
-     - 10.23
-     - 11.57
-     - 8.75
-     - noise
-     - model, estimate, fitted with the extracted front end
-   * - prescaler saving in divide-by-2, % (stretch)
-     - at least 30
-     - 44.3
-     - not run
-     - not run
-     - prescaler
-     - extracted prescaler against its always-powered copy with the same wiring
-
-In lock the monitor's count is exactly 32N in the model, so the monitor error is zero apart from rounding. Its quantisation, one count in 320 at 0.5 GHz (0.31%), applies only to a ring off its target. Over eight mismatch samples at the typical corner the reference spur is -69.5 to -67.8 dBc, with up and dn mismatch of 1.29 to 3.78%. The logic bench runs 16 cases with 0 failures and 0 unknown outputs after reset (Icarus, no corners).
-
-Project rows
-------------
-
-These rows of the project's configuration hold figures that the specification's rows do not, each at every corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - typ
-     - slow
-     - fast
-     - bench
-     - from
-   * - lock: largest reference-to-divider skew over the last 10 cycles, ps
-     - at most 100
-     - 43.9
-     - 69.6
-     - 32.9
-     - loop
-     - schematic, extracted front end
-   * - lock: comparisons with late high among the last 16
+   * - mode
+     - entered by
+     - en
+     - cal
+     - clk_out
+     - STATUS
+   * - off
+     - reset, or CTRL enable cleared
      - 0
+     - 1
+     - low
+     - lock 0, busy 0
+   * - start-up
+     - CTRL enable set
+     - 1
+     - 1 during the bias wait and the band searches
+     - low while cal is high
+     - busy 1
+   * - locked
+     - lock asserted after the loop closes
+     - 1
      - 0
+     - N times ref
+     - lock 1, busy 0
+   * - ratio change from the table
+     - RATIO write with a valid entry
+     - 1
      - 0
-     - 0
-     - loop
-     - schematic, extracted front end
-   * - lock: vctrl kick the correcting way over the first 10 comparisons, mV
-     - at least 1
-     - 46.2
-     - 44.2
-     - 52.5
-     - loop
-     - schematic, extracted front end
-   * - pull margin, least over bands and sides, %
-     - at least 1
-     - 6.15
-     - 3.95
-     - 7.54
-     - vco
-     - schematic
-   * - search against loop frequency offset (cal_error_pct), %
-     - -1 to 1
-     - -0.065
-     - -0.106
-     - 0.060
-     - vco
-     - schematic
-   * - pump up and dn mismatch over the window, %
-     - at most 5
-     - 1.45
-     - 1.88
-     - 2.61
-     - pump
-     - schematic
-   * - PFD reset delay, ps
-     - 150 to 300
-     - 207
-     - 290
-     - 155
-     - pfd
-     - schematic
-   * - PFD late window, ns
-     - 0.8 to 1.3
-     - 1.00
-     - 1.23
-     - 0.88
-     - pfd
-     - schematic
-   * - clk_out held low under cal
+     - moves to the new frequency
+     - lock 0, busy 1, until lock
+   * - ratio change with a search
+     - RATIO write without a valid entry, or after a flush
+     - 1
+     - 1 during the search
+     - low during the search
+     - lock 0, busy 1, until lock
+   * - failed
+     - a second lock time-out at one ratio
      - 1
      - 1
-     - 1
-     - 1
-     - outbuf
-     - schematic
-   * - shortest clk_out pulse around cal, ps
-     - at least 400
-     - 524
-     - 510
-     - 524
-     - outbuf
-     - schematic
-   * - targets across one band step that fail to lock inside the window
-     - 0
-     - 0
-     - 0
-     - 0
-     - model
-     - model, fitted with the extracted front end
-   * - relock 16 to 20 after the ring's -40 to 125 C drift, us
-     - at most 2
-     - 0.62
-     - 1.00
-     - 0.46
-     - model
-     - model, fitted with the extracted front end
+     - low
+     - cal_fail 1, busy 0
 
-Design targets
---------------
+Integration in a tile
+---------------------
 
-These figures are held by the goals of the configuration, in the same run.
+Supplies. The analog top has one supply pair, vdd and vss, for 1.14 to 1.26 V. It must be fed from a fixed supply and not from the tile's scaled rail, because the PLL has to keep running while the tile's voltage moves. The logic runs at the same nominal 1.2 V on the standard cells. The jitter estimate assumes a quiet supply: supply noise on vdd is not part of the noise budget, so the analog supply should have its own filtered branch.
 
-.. list-table::
-   :header-rows: 1
+Reference. ref is a 50 MHz CMOS clock. Its own jitter passes to clk_out inside the loop bandwidth (about 2 MHz). The logic runs on the same clock.
 
-   * - row
-     - limit
-     - typ
-     - slow
-     - fast
-     - bench
-     - from
-   * - least overlap of adjacent bands, %
-     - at least 40
-     - 62.2
-     - 53.7
-     - 67.1
-     - vco
-     - schematic
-   * - slowest band at 0.35 V, GHz (15% margin)
-     - at most 0.435
-     - 0.292
-     - 0.223
-     - 0.391
-     - vco
-     - schematic
-   * - fastest band at vdd - 0.35 V, GHz (15% margin)
-     - at least 1.15
-     - 1.927
-     - 1.463
-     - 2.528
-     - vco
-     - schematic
-   * - spread of Kvco/f over vmid plus or minus 0.17 V, %
-     - at most 25
-     - 17.8
-     - 20.0
-     - 17.8
-     - vco
-     - schematic
-   * - pull margin less drift, %
-     - at least 0
-     - 4.70
-     - 1.05
-     - 4.76
-     - vco
-     - schematic
-   * - ratios correct at the ring's highest frequency
-     - 11
-     - 11
-     - 11
-     - 11
-     - divider_fhigh
-     - schematic, extracted front end
-   * - monitor divide-by-8 at the ring's highest frequency
-     - 1
-     - 1
-     - 1
-     - 1
-     - mondiv
-     - schematic
+Reset. reset_n resets the logic asynchronously and is released through a two-flop synchroniser in each clock domain. While it is low every output to the analog top is known (en 0, cal 1, band 16, p 5, s 0, mon_en 0, duty_en 0). The register port accepts writes from the second rising edge of ref after reset_n rises.
+
+Start-up. Write RATIO, then set CTRL enable. The bias settles for 64 reference cycles, the band of every ratio from 10 to 20 is searched and stored, and the loop closes at RATIO and locks: about 40 us from enable. clk_out is held low while cal is high, so the tile sees no clock until the loop closes.
+
+Lock and loss of lock. STATUS lock is the lock flag. The tile clock should be released to the tile only while lock is set, or the tile must accept a clock outside its frequency during acquisition. A loss of lock sets lol. With CTRL auto_recal set, the logic refills the band table and locks again by itself; with it clear, the loop stays closed on the same band and software decides. A second time-out at one ratio sets cal_fail and parks the ring.
+
+Frequency and voltage scaling. To raise the frequency, raise the tile's supply first, then write RATIO and wait for lock. To lower it, write RATIO, wait for lock, then lower the supply. A ratio with a valid table entry relocks within 2 us (row relock_16_20), a ratio searched afresh within 6 us (row relock_10_20). clk_out runs through a relock from the table, so the tile's clock gate should follow lock. A ratio change with a search holds clk_out low during the search.
+
+Monitors. With CTRL mon_en set, MON_COUNT gives the output frequency as a count of 32N over 256 reference cycles, and freq_fault flags a count outside MON_TOL. With CTRL duty_en set, DUTY gives clk_out's duty cycle in units of 1/128, and duty_fault flags a reading more than DUTY_TOL from 64.
 
 Oscillator
 ----------
 
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - typ
-     - slow
-     - fast
-     - bench
-     - from
-   * - largest step between adjacent bands at vmid, %
-     - 
-     - 10.8
-     - 11.2
-     - 10.3
-     - vco
-     - schematic
-   * - Kvco/f least over every band and the window, per volt
-     - 
-     - 0.42
-     - 0.38
-     - 0.41
-     - vco
-     - schematic
-   * - Kvco/f largest, per volt
-     - 
-     - 0.86
-     - 0.82
-     - 0.89
-     - vco
-     - schematic
-   * - drift from -40 to 125 C at a fixed band, cal high, %
-     - 
-     - 1.45
-     - 2.91
-     - 2.78
-     - vco
-     - schematic
-   * - highest frequency (band 0, vctrl at vdd), GHz
-     - 
-     - 2.017
-     - 1.528
-     - 2.654
-     - vco
-     - schematic
-   * - history (one band entered from both sides), %
-     - 
-     - 0.07
-     - 0.06
-     - 0.08
-     - vco
-     - schematic
-   * - pump reference current ib_cp, uA
-     - 
-     - 10.12
-     - 9.86
-     - 10.90
-     - vco
-     - schematic
-   * - ring and bias power at the 1.0 GHz band, mW
-     - 
-     - 0.98
-     - 0.75
-     - 1.28
-     - vco
-     - schematic
-
-At the crossings of the supply, temperature and passives ranges the oscillator bench gives the figures below, in the same CI run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - limit or target
-     - ss, 1.14 V, -40 C
-     - ff, 1.14 V, 125 C
-     - ss, bcs passives
-     - ff, wcs passives
-     - bench
-     - from
-   * - slowest band at 0.35 V, GHz
-     - at most 0.5, target 0.435
-     - 0.216
-     - 0.369
-     - 0.307
-     - 0.283
-     - vco
-     - schematic
-   * - fastest band at vdd - 0.35 V, GHz
-     - at least 1.0, target 1.15
-     - 1.455
-     - 2.127
-     - 1.606
-     - 2.287
-     - vco
-     - schematic
-   * - least overlap, %
-     - at least 10
-     - 56.0
-     - 65.5
-     - 59.0
-     - 55.0
-     - vco
-     - schematic
-   * - pull margin, %
-     - at least 1
-     - 4.66
-     - 5.41
-     - 3.65
-     - 6.07
-     - vco
-     - schematic
-   * - drift from -40 to 125 C, %
-     - inside the pull margin
-     - 3.14
-     - 1.32
-     - 2.97
-     - 5.30
-     - vco
-     - schematic
-   * - highest frequency (band 0, vctrl at vdd), GHz
-     - 
-     - 1.553
-     - 2.215
-     - 1.657
-     - 2.422
-     - vco
-     - schematic
-   * - Kvco/f least, per volt
-     - 
-     - 0.40
-     - 0.39
-     - 0.32
-     - 0.42
-     - vco
-     - schematic
-   * - Kvco/f largest, per volt
-     - 
-     - 0.78
-     - 0.98
-     - 0.72
-     - 0.95
-     - vco
-     - schematic
-
-The ring's fixed current comes from a gate-source voltage across rppd, which falls with temperature and cancels the ring's own rise, through a low-pass of about 65 kHz that cal bypasses. The pump's reference is half beta-multiplier current and half that current.
+The ring's fixed current comes from a gate-source voltage across rppd, which falls with temperature and cancels the ring's own rise, through a low-pass of about 65 kHz that cal bypasses. The pump's reference is half beta-multiplier current and half that current. The rows of the oscillator bench also run at four crossings of the supply, temperature and passives ranges, listed under other points.
 
 .. image:: plots/tuning_curves.png
 
 Loop
 ----
 
-The loop at each corner is preset to the band and vctrl that give 1.0 GHz on that corner's own oscillator, with every PFD and pump node preset, and given a 1 ns phase step at N = 20.
+The loop at each corner is preset to the band and vctrl that give 1.0 GHz on that corner's own oscillator, with every PFD and pump node preset, and given a 1 ns phase step at N = 20. The duty-cycle monitor is enabled on clk_out through the run.
 
-Settling ends with the last divided period more than 0.1% from 50 MHz, and the frequency error is the largest error of the periods after it, over at least the last 16 periods. A figure just under 0.1% therefore means that the loop settled through the limit, not that it holds lock narrowly. The run must end with 16 periods inside the limit, and the skew, late and kick rows judge the same run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - typ
-     - slow
-     - fast
-     - bench
-     - from
-   * - preset band
-     - 
-     - 6
-     - 3
-     - 11
-     - loop
-     - schematic, extracted front end
-   * - preset vctrl, V
-     - 
-     - 0.5863
-     - 0.6039
-     - 0.6143
-     - loop
-     - schematic, extracted front end
-   * - settling after the 1 ns step, us
-     - 
-     - 0.141
-     - 0.161
-     - 0.161
-     - loop
-     - schematic, extracted front end
-   * - accepted time steps
-     - 
-     - 60295
-     - 50443
-     - 67296
-     - loop
-     - schematic, extracted front end
+Settling ends with the last divided period more than 0.1 % from 50 MHz, and the frequency error is the largest error of the periods after it, over at least the last 16 periods. A figure just under 0.1 % therefore means that the loop settled through the limit, not that it holds lock narrowly. The run must end with 16 periods inside the limit, and the skew, late and kick rows judge the same run.
 
 .. image:: plots/lock_typ.png
 
@@ -571,83 +245,29 @@ Settling ends with the last divided period more than 0.1% from 50 MHz, and the f
 
 .. image:: plots/lock_fast.png
 
-The model's fit at each corner, in the model bench of the same run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - typ
-     - slow
-     - fast
-     - bench
-     - from
-   * - pump current at vmid, uA
-     - 
-     - 58.9
-     - 57.3
-     - 63.7
-     - model
-     - schematic fit
-   * - R, kohm
-     - 
-     - 8.394
-     - 9.408
-     - 7.494
-     - model
-     - schematic fit
-   * - C1, pF
-     - 
-     - 37.96
-     - 41.76
-     - 34.16
-     - model
-     - schematic fit
-   * - C2 with the vctrl load, pF
-     - 
-     - 1.228
-     - 1.349
-     - 1.108
-     - model
-     - schematic fit
-   * - loop bandwidth at N = 10, MHz
-     - 
-     - 2.76
-     - 2.71
-     - 2.68
-     - model
-     - model
-   * - loop bandwidth at N = 20, MHz
-     - 
-     - 2.49
-     - 2.24
-     - 2.63
-     - model
-     - model
-   * - PFD reset, ps
-     - 
-     - 214
-     - 299
-     - 166
-     - model
-     - schematic fit
-   * - divider delay, ps
-     - 
-     - 504
-     - 715
-     - 364
-     - model
-     - extracted front end fit
-
 Noise
 -----
 
-The jitter is an estimate from the impulse sensitivity and device noise of the ring and the noise of the pump, filter, divider and reference, each shaped by the loop fitted at the corner. The Noise budget chapter gives the method and the share of each source.
+The jitter is an estimate from the impulse sensitivity and device noise of the ring and the noise of the pump, filter, divider and reference, each shaped by the loop fitted at the corner. The Noise budget chapter gives the method and the share of each source. Supply noise is not part of it.
 
 .. image:: plots/phase_noise.png
 
 The plots are drawn by ``make plots`` (``measure/plots.py`` and ``measure/noise_plot.py``) from the tables that this run left in its folders.
+
+Duty-cycle monitor
+------------------
+
+The monitor filters a copy of clk_out through two RC sections and compares it with a 6-bit R-2R ladder in a StrongARM comparator clocked by the falling edge of ref. The logic searches the code on clk_out and on its inverse, and DUTY = 64 + kH - kL is the duty cycle in units of 1/128. A reading takes 76 reference cycles (1.52 us) and runs only in lock. Its accuracy is held from 40 to 60 % at 0.5 to 1.0 GHz by the row duty_error at every corner and with three mismatch samples at typ. Outside 40 to 60 % the comparator's offset grows with the common-mode level (1.1 ladder steps at 0.36 V at typ), and such readings are not benched. The Duty-cycle monitor chapter gives the design.
+
+Divider start-up
+----------------
+
+The divider starts from a supply ramp under a running clock at every corner and at the ss crossings (rows divider_start). A weak keeper on mc in counter_rest is needed for that, because a prescaler stopped with mc floating near mid-supply would hold itself stopped.
+
+Logic
+-----
+
+The logic is routed through the kit's stock OpenROAD flow (``make flow``, ``flow/``) with the slow and fast libraries and a 5 % derate, ref at 20 ns and mon_clk at 3.014 ns, the ring's highest frequency at the fast corner over 8. The flow bench gives 2,795 cells and 45,226 um2 of standard-cell area in 553 CPU s, with the slacks and violations of its rows above. The Flow chapter gives the constraints.
 
 Drawn front end
 ---------------
@@ -718,41 +338,58 @@ On the schematic, with no wiring, the same sweep at the slow corner reaches 2.89
 
 Two faults are planted in copies of the project in every run. A contact left out under the drain of the prescaler's output nmos (``tests/faults/front_missing_contact.patch``) is caught by LVS of the prescaler, and the power-off feet driven from the inverse of mc, in the schematic and the layout alike (``tests/faults/prescaler_foot_polarity.patch``), is caught by front_divides, which reads 1 at typ.
 
-Blocks
-------
+Blocks and area
+---------------
 
 .. list-table::
    :header-rows: 1
 
    * - block
      - function
+     - area
    * - bias
      - beta multiplier with start-up and a gate-source-over-rppd branch; ib_vco for the ring, ib_cp for the pump, vmid
+     - not drawn
    * - pfd
      - tristate, with a late flag set when a comparison's up or dn pulse outlasts about 1 ns
+     - not drawn
    * - pump
      - current-steering with a replica branch held at vctrl, mirrored 6:1 from ib_cp
+     - not drawn
    * - filter
      - 8.4 kohm rppd in series with 38 pF, and 1.2 pF, cap_cmim
+     - not drawn
    * - vco
-     - three-stage current-starved ring, 32 binary bands of cap_cmim with a weak pull-up on each off plate, filtered fixed current, degenerated control input
+     - three-stage current-starved ring, 32 binary bands of cap_cmim with a weak pull-up on each off plate, filtered fixed current, degenerated control input (vco_input)
+     - not drawn
    * - outbuf
      - AC-coupled self-biased input, clk_out into 200 fF held low under cal, clk_int to the dividers
+     - not drawn
    * - prescaler
-     - TSPC 2/3, second latch powered off through mc in divide-by-2, drawn
+     - TSPC 2/3, second latch powered off through mc in divide-by-2
+     - 222.7 um2, drawn
    * - counter_first
-     - first stage of the P/S down counter with its clock buffer, drawn
+     - first stage of the P/S down counter with its clock buffer
+     - 159.1 um2, drawn
    * - counter_rest
-     - rest of the P/S down counter with equality comparator and mc flop
+     - rest of the P/S down counter with equality comparator, mc flop and mc keeper
+     - not drawn
    * - mondiv
      - three TSPC divide-by-2 stages behind a clock gate
+     - not drawn
+   * - dutymon
+     - gated clock tap, polarity select, two RC sections, R-2R ladder, StrongARM comparator and latch
+     - not drawn
+   * - logic
+     - sequencer, band search and table, lock detector, registers, frequency and duty-cycle monitors
+     - 45,226 um2 of cells, 2,795 cells, routed
 
-Block powers are not measured one by one. The loop bench gives the whole analog top's power at 1.0 GHz (Specification rows), and the oscillator bench the ring and bias power (Oscillator).
+The power of each block at its operating point is in the Power by block table above, from the block benches of the same run. Their sum comes within a few percent of the loop bench's whole-top figure, which includes every block together in lock.
 
 Simulation cost
 ---------------
 
-Seconds of each bench at each corner in the CI run of commit 622c0e5. Where the bench prints its own CPU time (cpu_s, bench_cpu_s, loop_cpu_s), that figure is given. Otherwise the figure is the wall time of the run, from its folder's times, which runs one ngspice thread at a time, so it is close to its CPU time when the machine is not oversubscribed. The two configurations ran side by side, so the front end's benches ran while all eight cores were busy. The oscillator bench runs two ngspice runs at once. It also runs at the four crossings (318 to 343 CPU s each), the divider_fhigh, mondiv and pfd benches run at the same crossings (273 to 309, 44 to 48 and 38 to 42 s), the prescaler at ss, 1.14 V, -40 C (74 s), and the pump at the typical corner with its eight mismatch samples (79 to 100 s each).
+Seconds of each bench at each point in the CI run of commit 7b220d8. Where the bench prints its own CPU time (cpu_s, or bench_cpu_s for the loop), that figure is given, counting the bench's own process and every simulator it ran. Otherwise the figure is the wall time of the run from its folder's times, marked (wall). Other points are the crossings, the prescaler's cold point and the mismatch samples. The eight cores were shared with the front end's configuration for its first six minutes, and the benches that run several simulators side by side (the oscillator bench, and the block fits of the model, loop and noise benches) load more than one core.
 
 .. list-table::
    :header-rows: 1
@@ -761,67 +398,87 @@ Seconds of each bench at each corner in the CI run of commit 622c0e5. Where the 
      - typ
      - slow
      - fast
-   * - vco
-     - 295 (cpu_s)
-     - 306 (cpu_s)
-     - 297 (cpu_s)
+     - other points
    * - divider
-     - 416
-     - 410
-     - 448
+     - 261 (wall)
+     - 260 (wall)
+     - 273 (wall)
+     - 
    * - divider_fhigh
-     - 311
-     - 310
-     - 300
-   * - mondiv
-     - 66
-     - 67
-     - 63
-   * - pump
-     - 106
-     - 119
-     - 101
-   * - pfd
-     - 39
-     - 39
-     - 39
-   * - prescaler
-     - 67
-     -
-     -
-   * - outbuf
-     - 165
-     - 158
-     - 157
+     - 168 (wall)
+     - 168 (wall)
+     - 182 (wall)
+     - 4 more points, 153 to 171 (wall)
+   * - divider_start
+     - 70
+     - 70
+     - 62
+     - 2 more points, 56 to 65
+   * - dutymon
+     - 315
+     - 281
+     - 332
+     - 
+   * - dutymon_mismatch
+     - 
+     - 
+     - 
+     - 3 more points, 87 to 109
+   * - flow
+     - 553
+     - 
+     - 
+     - 
+   * - logic
+     - 75
+     - 
+     - 
+     - 
+   * - loop
+     - 1397
+     - 1140
+     - 1606
+     - 
    * - model
-     - 504 (cpu_s)
-     - 457 (cpu_s)
-     - 573 (cpu_s)
+     - 293
+     - 284
+     - 332
+     - 
+   * - mondiv
+     - 95 (wall)
+     - 96 (wall)
+     - 92 (wall)
+     - 4 more points, 47 to 53 (wall)
    * - noise
-     - 490
-     - 600
-     - 692
-   * - loop, whole bench
-     - 1,153 (bench_cpu_s)
-     - 1,020 (bench_cpu_s)
-     - 1,248 (bench_cpu_s)
-   * - loop, transistor run alone
-     - 789 (loop_cpu_s)
-     - 633 (loop_cpu_s)
-     - 853 (loop_cpu_s)
-   * - logic (no corners)
-     - 92 (cpu_s)
-     -
-     -
-   * - front
-     - 33
-     - 30
-     - 33
-   * - front_fmax
-     -
+     - 411 (wall)
+     - 537 (wall)
+     - 602 (wall)
+     - 
+   * - outbuf
+     - 61
+     - 64
+     - 59
+     - 
+   * - pfd
+     - 42
+     - 43
+     - 38
+     - 4 more points, 38 to 48
+   * - prescaler
+     - 82 (wall)
+     - 
+     - 
+     - 1 more points, 78 to 78 (wall)
+   * - pump
+     - 129 (wall)
+     - 115 (wall)
+     - 98 (wall)
+     - 8 more points, 89 to 150 (wall)
+   * - vco
+     - 284
      - 283
-     -
+     - 307
+     - 4 more points, 256 to 299
 
-The planted faults of ``signoff/fanclk.toml`` took 525 s together: search_wrong_way reran the logic bench and was caught by ``logic_bench`` (14 failures), and half_loop_resistor reran the model bench at every corner and was caught by ``phase_margin_20`` (35.9 to 45.3 degrees). Those of ``signoff/front.toml`` took 36 s: missing_contact was caught by LVS of the prescaler and foot_polarity by ``front_divides``. DRC, LVS and extraction of the two drawn cells took about 5 s.
+The benches took about 15,071 seconds together. ``signoff run signoff/fanclk.toml`` spent 2,112 s in its rows and 371 s in its three planted faults, each caught: search_wrong_way by ``logic_bench``, half_loop_resistor by ``phase_margin_20`` and mc_keeper_missing by ``divider_start``. The front end's configuration took 354 s in its rows and 43 s in its two faults. The whole ``.ci/run`` took 2,495 s (41.6 minutes) on 8 cores, above the 30 minutes that CI aims at, which stays open on the pending list.
 
-The whole ``.ci/run`` took 42.4 minutes (2,542 s) of wall time on 8 cores, of which ``signoff run signoff/fanclk.toml`` spent 2,009 s in its rows and 525 s in its faults.

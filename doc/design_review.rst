@@ -64,7 +64,7 @@ Review of the plan
      - During a search at the fast corner mon_clk reaches 158 to 230 MHz, above the monitor's 137.5 MHz.
      - moderate
      - The search counter is timed at the ring's highest frequency divided by 8 with the fast library.
-     - Row ``monitor_div8_fhigh`` at every corner and crossing. The flow's slack at the fast library is open (``flow``).
+     - Row ``monitor_div8_fhigh`` at every corner and crossing, and rows ``setup_slack_fast`` and ``hold_slack_fast`` of the flow bench, whose constraints give mon_clk a period of 3.014 ns (2.654 GHz over 8) and time every mon_clk flop, the search counter included.
 
 The second set of cases below was found by reading the plan's logic rules.
 
@@ -217,7 +217,7 @@ Review of the changed plan
      - The search counter's clock was given as 230 MHz in one place and 317 MHz in another.
      - moderate
      - The measured highest frequency over 8 in every place and in the flow's constraints.
-     - The divider and mondiv benches print the highest frequency at every corner; the flow's constraint is open (``flow``).
+     - The divider and mondiv benches print the highest frequency at every corner, and the flow's constraints use 2.654 GHz over 8 (331.75 MHz), the oscillator bench's highest frequency at the fast corner; rows ``setup_slack_fast`` and ``setup_slack_slow``.
 
 Review of the changed oscillator and bias
 -----------------------------------------
@@ -251,8 +251,8 @@ The oscillator and bias changes (a falling gate-source current for the ring, a f
    * - CR-4
      - After a table step the loop starts from ratio 16's lock point, not vmid. With the least gain and band 20's lock point 1% inside the window edge, a behavioural loop relocks in 2.02 us.
      - moderate
-     - Not built: a model case that starts at the far window edge with the least gain.
-     - Open (``relock_far_edge``). Model row ``relock_16_20`` covers the table step at each corner's own lock points.
+     - A model case steps 16 to 20 from the table with the ring scaled so that band 20's lock point lies at the top edge of the window, in the band of least gain, and vctrl starting at the bottom edge (0.35 V). It relocks in 1.44, 1.26 and 1.48 us at typ, slow and fast (model bench runs of this change).
+     - Model row ``relock_far_edge`` (at most 2 us) at every corner.
    * - CR-5
      - Released band plates may not settle within the search's 40 ns of settling, which would move the first count.
      - moderate
@@ -283,3 +283,83 @@ The plan's Layout and Faults sections were not reviewed as findings. The runs th
      - Fault ``missing_contact`` of ``signoff/front.toml``, caught by LVS of the prescaler.
    * - A second circuit slip aimed at a short bench is caught.
      - Fault ``foot_polarity`` (the power-off feet driven from the inverse of mc, in the schematic and the layout alike), caught by ``front_divides``.
+
+Duty-cycle monitor
+------------------
+
+The duty-cycle monitor was added to the plan as a change: a filtered copy of clk_out compared by a reference-clocked comparator with a 6-bit tap, read by a successive-approximation search on each polarity. One reviewer, given only the specification, the plan and the change, worked cases through it with hand calculations and short ngspice runs of stand-in circuits on the kit's devices, not the project's cells. The reviewer found the register map, the reading formula, the conversion time and the stuck-clock readings (1 and 127) correct, and did not check kickback in transient, mismatch, supply coupling or the cell as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DM-1
+     - One RC section cannot meet both the ripple budget (1.9 mV at 0.5 GHz needs 320 ns) and the settling budget (0.1 step in 640 ns needs at most 115 ns). The first conversion after enable also starts from a rail.
+     - moderate
+     - Two sections, 100 kohm with 0.14 pF and 100 kohm with 0.2 pF. Ripple 0.51 to 0.99 mV at 0.5 GHz, settling of a 30 to 70 % step 400 to 550 ns, from the bench's tables. A start from a rail takes 6.1 time constants, about 490 ns at typ, which is not benched.
+     - Row ``duty_error`` at every corner; the bench's settling is the logic's 32 cycles.
+   * - DM-2
+     - Stages before the polarity select are outside the cancellation: a stand-in tap gave -2.6 points at typ and -4.9 at ss, -40 C, 1 GHz.
+     - high
+     - The tap is an inverter gated by en followed by two inverters with fixed loads, each sized for equal rise and fall delays. The cancellation claim is limited to what follows the select.
+     - Rows ``duty_error`` (0.36 to 0.89 points in the runs of this change) and ``duty_error_mismatch`` (three samples at typ).
+   * - DM-3
+     - The driver's skew depends on its input edges, which come from different stages in the two polarities.
+     - moderate
+     - The select passes both polarities through the same transmission gates into one driver, whose 100 kohm load keeps the filter current off its delays.
+     - Row ``duty_error``.
+   * - DM-4
+     - The two conversions put the comparator at common modes of D and 1 - D of the supply. An nmos pair at ss, -40 C, 1.14 V barely conducts at 30 %, and an offset that changes with the common mode does not cancel.
+     - high
+     - The nmos StrongARM is kept, and the ladder's copy on the filter gives both inputs the same source impedance against kickback. Its offset is within 0.2 of a step from 0.49 to 0.84 V at typ, 0.97 of a step at 0.68 V at slow and 1.1 steps at 0.36 V at typ. The accuracy row covers 40 to 60 %.
+     - Row ``duty_error`` at 40 to 60 %. Duty cycles of 30 and 70 %, and the ss, -40 C crossing, are not benched (``duty_monitor_range``).
+   * - DM-5
+     - A 64:1 transmission-gate tree does not settle a 63 to 32 jump in 10 ns at ss, -40 C.
+     - moderate
+     - The tree is replaced by an R-2R ladder (40 and 80 kohm), which settles a 32-step change to 0.002 to 0.008 of a step in 10 ns, and the logic holds code 32 through the settling cycles.
+     - ``benches/dutymon_ladder.sp`` by hand at the three corners; row ``duty_error``.
+   * - DM-6
+     - The bench's 17-code window would pass an error of 6 points, and no limit was stated.
+     - high
+     - The accuracy limit is the row ``duty_error``, at most 2 points at every corner. The window only bounds what the bench can read, and a reading outside it fails the bench.
+     - Row ``duty_error``.
+   * - DM-7
+     - Nine points with 17 codes each would take about 6,000 CPU s a corner.
+     - moderate
+     - Four points (1.0 GHz at 40 and 60 %, 0.75 GHz at 55 %, 0.5 GHz at 45 %), 229 to 260 CPU s a corner, and one point for each mismatch sample.
+     - Bench ``dutymon``; its CPU time is in the datasheet.
+   * - DM-8
+     - A conversion running when cal rises, or across a ratio change, gives a false reading and a sticky fault.
+     - moderate
+     - The monitor runs only in lock with the loop closed and cal low, drops a reading in progress on a RATIO write or a loss of lock, and clears valid when DUTY_EN is cleared.
+     - Logic bench cases ``duty_reading``, ``duty_fault`` and ``duty_idle``.
+   * - DM-9
+     - en gated only the string and the comparator, so the clock path kept toggling while disabled.
+     - moderate
+     - The tap is gated by en. 0.13 to 0.16 uW with en low, 91.3 uW enabled at typ.
+     - Rows ``duty_off_power`` and ``duty_power`` at typ.
+   * - DM-10
+     - Two floor conversions leave up to 0.78 points of quantisation.
+     - low
+     - Accepted within the 2-point row.
+     - Row ``duty_error``.
+   * - DM-11
+     - Supply offsets between the driver and the string, ripple sampled at a fixed phase and the string's INL add a few tenths of a point.
+     - low
+     - The tap, driver, ladder and comparator share the block's supply pair, and the filter capacitors return to vss. Not measured apart from the row.
+     - Row ``duty_error``.
+   * - DM-12
+     - The analog top's ports, the model and cmp's timing for the flow were not given.
+     - low
+     - The pins table of the datasheet, ``model/fanclk_dutymon.sv`` and the flow's constraints (cmp valid 2 ns after the falling edge of ref) give them.
+     - Flow bench; logic bench.
+
+Divider start-up
+----------------
+
+One divider_fhigh run at ss devices with bcs passives divided no ratio, and a rerun from another operating point passed. A start-up bench (``benches/divider_start.sp``, a 20 ns supply ramp under a running 1.1 GHz clock) showed a state that the circuit can hold: mc floats near mid-supply while the prescaler's output is low, the half-on power-off feet let each clock edge pull qb2 down, and the prescaler never runs again. A weak keeper on mc in counter_rest takes a floating mc to a rail. The rows ``divider_start``, ``divider_start_ss_cold`` and ``divider_start_ss_bcs`` (at most 30 input periods to a correct output) hold it, and the fault ``mc_keeper_missing`` (the keeper left out) is caught by ``divider_start``.

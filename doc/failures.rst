@@ -181,10 +181,19 @@ Loop model
 ----------
 
 Divider fit stopped at ratio 10
-   The divider block run at ratio 10 stopped with "timestep too small". The divider's delay is fitted at ratio 20, which is the ratio the loop bench and the relock cases use.
+   The divider block run at ratio 10 stopped with "timestep too small", so the divider's delay was fitted at ratio 20. With a 20 ps step the run at ratio 10 completes at every corner, and the fit now runs there because it is the shorter run.
 
 First PFD comparison read as a phase error
    The first comparison after the operating point compares edges that the preset placed, not a real phase error, and it spoiled the reset-delay fit. The fit skips it.
+
+Oscillator fit read on clk_int
+   The output buffer's AC-coupled input re-biases for 10 to 20 ns after every start or band change, which moves the clk_int edges. At slow a clk_int period was 2.9% off 10 ns after a change while the ring node was 0.15% off. The fit reads the ring node and only counts the clk_int edges.
+
+Fixed band wait in the oscillator fit
+   A fixed 40 ns wait after each band change, and 1 ns after a vctrl step, left up to 0.3% at slow and 0.1 to 0.16% in fast bands at typ. The fit now measures the bands in rising code, waits by the plates that each change releases (6 to 54 ns), waits 2 ns plus 4 ns a volt after a vctrl step, and checks the first level of every band over two windows and every profiled band's return to vmid.
+
+Far-edge case preset too early
+   The first far-edge case preset vctrl as the RATIO write returned, but the new band arrives 1.5 reference cycles later, so the case started in ratio 16's band. The script's start check caught it, and the case now waits for the new band before the preset.
 
 Drift case lost lock at once
    Applying the whole measured drift to the ring in one step is a frequency step that temperature never makes. The case ramps the ring's scale in 0.2% steps every 10 reference cycles.
@@ -230,3 +239,67 @@ Noise bench
 
 Too few ring periods at the slow corner
    The band search ran every band for 24 ns, sized for 1.0 GHz, and a middle band at the slow corner held only 11 rising edges against the 12 needed. A run that holds too few periods now doubles its length, up to three times.
+
+Divider start-up
+----------------
+
+Prescaler stopped for good after power-up
+   mc is written only by the mc flop, which the prescaler's own output clocks, so mc floats while q is low. A prescaler that stops with q and qb2 low and mc near mid-supply has its power-off feet half on, each clock edge pulls qb2 down before y2 can fall, and q never rises again. With a 20 ns supply ramp under a running 1.1 GHz clock the divider never started at slow, at ss with -40 C and at ss with bcs passives. A weak keeper on mc in counter_rest takes a floating mc to a rail, where the prescaler always runs, and costs 5 to 7 ps of mc delay.
+
+Stuck divider put down to the operating point
+   The first divider_fhigh run at ss with bcs passives that divided no ratio was taken for an artefact of the operating point, because a rerun from another start passed. It was the state above. A run from that state forced by .ic, and supply ramps at every corner and crossing, showed it.
+
+Block benches
+-------------
+
+Pump bench too short for the slow corner
+   The band-search runs of the pump bench were cut from 16 to 12 ns to save time, checked at the typical corner only. In the next CI run the slow corner's run held 3 rising edges in its window against the 4 needed, and the bench stopped, so ref_spur and pump_mismatch had no figure there. The runs are back at 16 ns, and a shortened bench is now run at every corner before it lands.
+
+Stopped power of the monitor divider with either sign
+   While the clock gate is shut nothing on the block's own supply switches, but the running clock couples 30 uA spikes through the gate's input devices into the supply. Averaged over six periods, the solver's residue on those spikes was 15 nA either way, a thousand times the leakage. The stopped power is now read at dc with en low and the clock held low and then high, and a check that the gated clock stays low keeps a leaking gate failing.
+
+Pump samples drew different mismatch in each deck
+   The pump bench copied the oscillator's control input ahead of the bias and the pump in two of its decks, so a sample's bias and pump drew different mismatch in its sweep and ripple runs than in its gain run. The control input is now its own subcircuit, vco_input, placed after the bias and the pump in every deck.
+
+History figure taken later than the band search looks
+   At the slow corners the oscillator bench's return pass measured 62 ns after a band change, longer than the band search's own 40 ns, so it understated what the search sees. It now measures at 40 ns.
+
+Flow
+----
+
+Bus pattern that matched nothing stopped OpenSTA
+   ``get_ports -quiet {duty_code[*]}`` on logic without that bus stopped the flow's synthesis step in read_sdc with "stoi", despite -quiet. The constraints match the bus by its name, which selects every bit.
+
+Duty-cycle monitor
+------------------
+
+Transmission-gate tree too slow to simulate
+   The 64:1 tree's 252 transistors made a 200 ns run of the cell cost 83 CPU s against 32 s without it, four times over the bench's budget, and its switches had little gate drive at mid-rail at the slow corner. A 6-bit R-2R ladder with twelve switches working from the rails replaced the string and the tree.
+
+Kickback offset that did not cancel
+   The comparator's input charge landed on the 40 kohm ladder but hardly moved the filter's capacitor, which gave an offset of 10 to over 45 mV that changed with the common-mode level, so the two conversions did not cancel it (-2.2 points at 1 GHz and 45 %). The filter now reaches the comparator through a copy of the ladder with every leg on the filter, so both inputs see the same source impedance.
+
+Tap whose load changed with pol
+   A NAND tap before the polarity select distorted the duty cycle by -1.4 or -2.5 % depending on pol, where nothing cancels it (-2.3 points). The tap is now an inverter gated by en followed by two inverters with fixed loads, with a pmos to nmos ratio near 1.4.
+
+Filter current on the driver
+   With 30 kohm in the first section, the current drawn from the driver followed the filter level, so the driver's delays gave an error that grew with the distance from 50 %. The first resistor is now 100 kohm.
+
+Slow edges at the slow corner
+   Internal edges of 100 to 140 ps at 1 GHz gave about 1.2 points at 40 and 60 %. The clock path, the select and the driver are now larger.
+
+Time step too small
+   A ladder-copy node at 0.75 GHz and the pol node at the fast corner stopped the run with "timestep too small". The deck sets rshunt=1e11 and xmu=0.4.
+
+Filter settling past the budget
+   With the ladder copy's load the slowest time constant was 95 to 130 ns, against the 640 ns of settling. The capacitors are now 0.14 and 0.2 pF.
+
+Duty-cycle monitor logic
+------------------------
+
+duty_en high after cal rose
+   duty_en first came from the monitor's rising-edge flop, so it would have stayed high for half a cycle after cal rose when a search opened the loop. It is now registered with cal on the falling edge.
+
+Reading of 63 at a duty cycle of exactly 50% in the model
+   Both conversions sit on tap 32 at 50%, and the model's ripple at the comparator's decision tips one of them, so the reading was 63 against 64.00 under a one-step limit in the logic bench. The bench allows 1.1 steps, the extra 0.1 being the cell's ripple budget.
+

@@ -1,7 +1,7 @@
 Logic
 =====
 
-The logic starts the loop, searches and keeps the oscillator band of every ratio, detects lock and loss of lock, changes the ratio on request and measures the output frequency. It is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``fanclk_logic`` at the top. It runs on the 50 MHz reference, except the two counters of mon_clk (the ring divided by 8), which run on mon_clk and are read across a Gray-code crossing.
+The logic starts the loop, searches and keeps the oscillator band of every ratio, detects lock and loss of lock, changes the ratio on request and measures the output frequency and duty cycle. It is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``fanclk_logic`` at the top. It runs on the 50 MHz reference, except the two counters of mon_clk (the ring divided by 8), which run on mon_clk and are read across a Gray-code crossing.
 
 .. list-table::
    :header-rows: 1
@@ -20,6 +20,8 @@ The logic starts the loop, searches and keeps the oscillator band of every ratio
      - lock and loss of lock from late
    * - ``freq_monitor``
      - monitor windows, MON_COUNT and freq_fault
+   * - ``duty_monitor``
+     - the two conversions of a duty reading, DUTY and duty_fault
    * - ``registers``
      - register port, control and status
    * - ``clock_counter``
@@ -48,67 +50,28 @@ Ports
    * - read_data[7:0]
      - output
      - register read data, valid from the rising edge that samples read_enable
-   * - en, cal, band[4:0], p[3:0], s, mon_en
+   * - en, cal, band[4:0], p[3:0], s, mon_en, duty_en
      - output
      - to the analog top, each from a flop on the falling edge of ref_clk
-   * - mon_clk, late
+   * - duty_pol, duty_code[5:0]
+     - output
+     - to the duty-cycle monitor, from flops on the rising edge of ref_clk
+   * - mon_clk, late, duty_cmp
      - input
      - from the analog top
 
-Every output is driven by a flop with an asynchronous reset, so all of them are known as soon as reset_n is low. After reset, en is 0, cal is 1, band is 16, p is 5, s is 0, mon_en is 0 and read_data is 0.
+Every output is driven by a flop with an asynchronous reset, so all of them are known as soon as reset_n is low. After reset, en is 0, cal is 1, band is 16, p is 5, s is 0, mon_en is 0, read_data is 0, and duty_en, duty_pol and duty_code are 0.
 
 Registers
 ---------
 
 A write is sampled on the rising edge of ref_clk with write_enable high. A read is sampled the same way and its data appear on read_data after that edge, where they stay until the next read. The reference domain leaves reset on the second rising edge after reset_n rises, and a write before that edge is lost.
 
-.. list-table::
-   :header-rows: 1
+The register map is in the datasheet, under Registers.
 
-   * - address
-     - register
-     - access
-     - reset
-     - bits
-   * - 0
-     - CTRL
-     - read, write
-     - 0x00
-     - 0 enable, 1 auto_recal, 2 mon_en, 3 flush (reads 0), 7:4 ignored
-   * - 1
-     - RATIO
-     - read, write
-     - 10
-     - 4:0 n, from 10 to 20
-   * - 2
-     - STATUS
-     - read, write 1 to clear
-     - 0x00
-     - 0 lock, 1 lol, 2 cal_fail, 3 freq_fault, 4 busy, 5 err
-   * - 3
-     - BAND
-     - read
-     - 16
-     - 4:0 the band driven to the oscillator
-   * - 4
-     - MON_COUNT low
-     - read
-     - 0
-     - 7:0 of the last monitor count
-   * - 5
-     - MON_COUNT high
-     - read
-     - 0
-     - 2:0 count bits 10:8
-   * - 6
-     - MON_TOL
-     - read, write
-     - 6
-     - 7:0 monitor window half-width in counts
+lock and busy follow the logic. lol, cal_fail, freq_fault, err and duty_fault are sticky and are cleared by writing 1 to their bit of STATUS. An event in the same cycle as the clear wins. busy is high from enable until lock, through every search and while the loop waits for lock, and low in lock, in the failed state and while enable is clear.
 
-lock and busy follow the logic. lol, cal_fail, freq_fault and err are sticky and are cleared by writing 1 to their bit of STATUS. An event in the same cycle as the clear wins. busy is high from enable until lock, through every search and while the loop waits for lock, and low in lock, in the failed state and while enable is clear.
-
-A write of a RATIO outside 10 to 20, or to any address other than 0, 1, 2 and 6, is refused. It sets err and changes nothing else. A read of an unused address returns 0.
+A write of a RATIO outside 10 to 20, or to any address other than 0, 1, 2, 6 and 8, is refused. It sets err and changes nothing else. A read of an unused address returns 0.
 
 The analog mon_en pin is the CTRL mon_en bit ORed with search active. It rises on the same falling edge as the first band of a search is driven, before the settling cycles, so that a search always has mon_clk even with the bit clear.
 
@@ -160,6 +123,37 @@ Every complete window updates MON_COUNT. freq_fault is judged only on a window t
 
 MON_COUNT is read in two bytes. Reading the low byte (address 4) holds the high bits for the next read of address 5, and reading the high byte first holds the low byte for the next read of address 4, so both orders return one count even when a window ends between the two reads.
 
+Duty-cycle monitor
+------------------
+
+The duty-cycle monitor reads the share of each clk_out period spent high, from the ``dutymon`` cell of the analog top. The cell averages clk_out (duty_pol high) or its inverse (duty_pol low) in an RC filter and compares the average with tap duty_code of a 64-tap string on each falling edge of ref. The logic searches the tap code by successive approximation once with each polarity and reports DUTY = 64 + kH - kL, with kH the code found on clk_out and kL the code found on its inverse. DUTY is the duty cycle in units of 1/128 (0.78 %), 64 at 50 %. The comparator's offset and the filter driver's unequal edges shift both codes the same way, so they cancel in the difference.
+
+The monitor runs while the CTRL duty_en bit is set, the loop is closed and lock is asserted. cal is then low, so clk_out runs at the programmed ratio. A reading is dropped when lock is lost or cleared, and when a RATIO write is applied, and the next reading starts once lock is asserted again. Readings follow each other without a gap while the conditions hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cycle of a conversion
+     - action
+   * - 0
+     - duty_pol set (high for the first conversion), duty_code set to the first trial code 32
+   * - 0.5
+     - duty_en rises on the first conversion of a run
+   * - 1 to 32
+     - filter settling, with the comparator's decisions ignored
+   * - 32.5 to 37.5
+     - six comparator decisions on the falling edges of ref
+   * - 33 to 38
+     - duty_cmp taken on each rising edge, which keeps the trial bit when high and tries the next bit
+   * - 38
+     - the code is final and cycle 0 of the next conversion begins, on the other polarity
+
+A reading is two conversions, 76 reference cycles (1.52 us). At the end of the second, DUTY takes the reading and its valid bit is set, and duty_fault is set when the reading differs from 64 by more than DUTY_TOL. The last reading is kept while the monitor stops. The valid bit is cleared only by clearing duty_en in CTRL.
+
+duty_en is driven with cal on the falling edge of ref, so it falls on the same edge as cal rises when a search opens the loop, and it is never high while cal is high. duty_pol and duty_code change on the rising edge, half a period before the comparator decides, which leaves the string 10 ns to settle. duty_cmp is launched by the falling edge of ref inside the cell and is taken on the next rising edge without a synchroniser, so it is timed as a half-period input path on ref.
+
+The filter's settling count is the SETTLE_CYCLES parameter of ``duty_monitor``, 32 cycles, which is the cell's settling budget after pol changes.
+
 Clock domains
 -------------
 
@@ -170,7 +164,7 @@ mon_clk has its own reset synchroniser, so the counters leave reset on mon_clk e
 Testbench
 ---------
 
-The logic bench, ``tb/logic_bench.sv``, closes the loop around the real-number model of the Loop model chapter, with its nominal parameters, through ``tb/system.sv``. ``system`` joins ``fanclk_logic`` to ``fanclk_model``, runs a 50 MHz reference and asserts reset at time zero, and offers tasks for register writes and reads, reset, the ring's scale and waiting for lock. It also gives the logic its own copies of mon_clk and late (``core_mon_clk``, ``core_late``), which a bench may force without reaching the model.
+The logic bench, ``tb/logic_bench.sv``, closes the loop around the real-number model of the Loop model chapter, with its nominal parameters, through ``tb/system.sv``. ``system`` joins ``fanclk_logic`` to ``fanclk_model``, runs a 50 MHz reference and asserts reset at time zero, and offers tasks for register writes and reads, reset, the ring's scale and waiting for lock. It also gives the logic its own copies of mon_clk, late and duty_cmp (``core_mon_clk``, ``core_late``, ``core_duty_cmp``), which a bench may force without reaching the model.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +181,10 @@ The logic bench, ``tb/logic_bench.sv``, closes the loop around the real-number m
      - reset for four cycles, returning once the logic accepts writes; the model keeps its state
    * - ``set_scale(value)``
      - the model's ``vco.scale``
+   * - ``set_clk_out_skew(seconds)``
+     - the model's ``clk_out_skew_s``, an extra delay of clk_out's falling edge, or of its rising edge when negative, which sets the duty cycle of clk_out
+   * - ``set_duty_offset(volts)``
+     - the model's ``dutymon.offset_v``, the comparator's input offset
    * - ``wait_cycles(cycles)``
      - rising edges of ref_clk
    * - ``wait_lock(most, cycles)``
@@ -196,7 +194,7 @@ The tasks drive the port from one process at a time.
 
 ``python3 -m measure.logic`` compiles the logic, the model and the bench with Icarus, runs them and prints ``failures``, ``cases`` and ``x_outputs``, with ``cpu_s``. It exits non-zero when Icarus is missing, the compile or the run fails or runs past its time limit, or a case line is missing, repeated or unparsed. A case that fails stays in its place and is printed as a miss. An ERROR line from the model's own checks fails the case in progress.
 
-Each case checks its result with assertions, and a few rules are checked in every case: p, s and band change only on the falling edge of ref, no output is unknown after reset, cal and mon_en are high while a search runs, and busy is low in lock. A case that needs a locked loop takes over the loop that the previous case left, when that case passed and left it locked at the nominal ring speed with the entry it needs, and otherwise starts from reset and a cold start.
+Each case checks its result with assertions, and a few rules are checked in every case: p, s, band and duty_en change only on the falling edge of ref and duty_pol and duty_code only on the rising edge, no output is unknown after reset, cal and mon_en are high while a search runs, busy is low in lock, and duty_en is low while cal is high. Every duty conversion lasts 38 cycles with its first decision 33 cycles after duty_pol changes, and every reading ends after at least 76 cycles of lock with duty_en set in CTRL. A case that needs a locked loop takes over the loop that the previous case left, when that case passed and left it locked at the nominal ring speed with the entry it needs, and otherwise starts from reset and a cold start.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +203,7 @@ Each case checks its result with assertions, and a few rules are checked in ever
      - what it checks
      - review finding
    * - reset
-     - outputs known from the assertion of reset, with late and mon_clk unknown, and after its release; their reset values; the count of unknown output bits is ``x_outputs``
+     - outputs known from the assertion of reset, with late, mon_clk and duty_cmp unknown, and after its release; their reset values; the count of unknown output bits is ``x_outputs``
      -
    * - cold_start
      - bias wait of 64 cycles, eleven searches for ratios 10 to 20 in order, every entry valid and each no slower than the one below it, lock at 16 within the time-out, BAND equal to entry 16, clk_out at 16 times the reference
@@ -220,7 +218,16 @@ Each case checks its result with assertions, and a few rules are checked in ever
      - a step from 16 to 20 in the middle of a window: no freq_fault, the window restarted, the same relock time as without the monitor, MON_COUNT of 640
      - DR-8
    * - refused_writes
-     - RATIO 9, 21 and 255, writes to BAND, MON_COUNT and addresses 7 and 15: err set and cleared by writing 1, no other register or output changed; RATIO 10 and 20 accepted
+     - RATIO 9, 21 and 255, writes to BAND, MON_COUNT, DUTY and addresses 9 and 15: err set and cleared by writing 1, no other register or output changed; RATIO 10 and 20 accepted
+     -
+   * - duty_reading
+     - clk_out set to 40, 50 and 60 % at N = 16, 10 and 20, the last two with a comparator offset of 40 mV and -40 mV (about 2 taps): each reading within 1.1 steps of 128 times the duty cycle that the bench measures on clk_out (one step of quantisation and the filter's ripple budget), valid set, readings 76 cycles apart, no duty_fault with DUTY_TOL at 127
+     -
+   * - duty_fault
+     - clk_out at 40 % and at 60 %: duty_fault clear with DUTY_TOL equal to the reading's distance from 64 and set with one less; kept after a write of 0 and after a clear in the cycle of a new fault; cleared by a write of 1; no duty_fault at 50 % with DUTY_TOL at reset
+     -
+   * - duty_idle
+     - no activity at the duty pins and no reading with duty_en clear, DUTY not valid; duty_en low through a relock from the table and through a search, the last reading kept valid, the first new reading 76 to 78 cycles after lock; valid cleared and readings stopped when duty_en is cleared
      -
    * - stale_entry
      - a step to 20 whose entry holds band 31: time-out after 128 cycles, lol, a refill and lock with another band
@@ -260,11 +267,11 @@ These figures come from one run of ``signoff sim signoff/fanclk.toml logic --cor
    * - failures
      - 0
    * - cases
-     - 16
+     - 19
    * - x_outputs
      - 0
    * - CPU time of the bench
-     - 97 s
+     - 105 s
    * - enable to the loop closing at 16
      - 1935 cycles (38.7 us)
    * - relock from the table, 16 to 20 and 20 to 16
@@ -273,5 +280,25 @@ These figures come from one run of ``signoff sim signoff/fanclk.toml logic --cor
      - 49 cycles (0.98 us)
    * - relock 10 to 20 with a search for a flushed entry
      - 198 cycles (3.96 us)
+   * - lock to the first duty reading
+     - 77 cycles (1.54 us)
+
+The duty readings of the duty_reading case were the same at every ratio and comparator offset, except at 50 % with no offset, where clk_out sits exactly on tap 32 in both conversions and the ripple decides the last bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clk_out duty cycle
+     - DUTY, N = 16, no offset
+     - DUTY, N = 10 with 40 mV and N = 20 with -40 mV
+   * - 40.000 %
+     - 51 (39.84 %)
+     - 51 (39.84 %)
+   * - 50.000 %
+     - 63 (49.22 %)
+     - 64 (50.00 %)
+   * - 60.000 %
+     - 77 (60.16 %)
+     - 77 (60.16 %)
 
 The bench's planted fault, ``tests/faults/search_wrong_way.patch``, makes the search compare the wrong way, and is caught by the ``logic_bench`` row.

@@ -190,12 +190,39 @@ Fit
      - PFD driving the pump, inputs through ``bench_buffer``, 20 ns comparisons. Two comparisons at zero error give the delay and the reset width. Errors of 0.5 to 2.0 ns in 0.3 ns steps on both sides bracket each late window, and a second run with five errors inside each bracket sets it to within 25 ps.
    * - osc_hz
      - ``model_vco.sp``
-     - bias, oscillator and output buffer with 200 fF on clk_out and 30 fF on clk_int, vctrl through 100 ohm (C2 at the ring frequency), band bits through 1 kohm. A probe run at the four corners of the band and level ranges (two points when one band is fitted) sets each level's hold time and each run's time step (60 steps a cycle at its fastest point). The band bank's off plates are held by weak devices, and after a band change or the ring's start the frequency settles with a time constant of 10 to 40 ns at the slow corner. Each band's first level, every probe point and the drift runs therefore wait a further 40 ns, which leaves up to about 0.5% of the 1.5% by which the ring drifts after its largest capacitor is switched off. Each level must give two periods within 0.5% of each other after settling, or the fit fails.
+     - bias, oscillator and output buffer with 200 fF on clk_out and 30 fF on clk_int, vctrl through 100 ohm (C2 at the ring frequency), band bits through 1 kohm. The frequency is read on the ring node, and clk_int must give the same count of edges. A probe run at the four corners of the band and level ranges (two points when one band is fitted) sets each level's hold time and each run's time step (60 steps a cycle at its fastest point). Each level is measured only after the settling of its change, over one period, or over two windows of two periods at a band's first level, which must agree within 0.03%.
    * - divider_delay_s
      - ``model_divider.sp``
-     - bias, oscillator, output buffer, divider and monitor divider at ratio 20 with the ring near 1 GHz. The delay runs from a clk_int edge through the prescaler edge that it causes to the divided edge, and each divided period must hold 20 clk_int periods.
+     - bias, oscillator, output buffer, divider and monitor divider at ratio 10 with the ring near 1 GHz and a 20 ps step. The delay runs from a clk_int edge through the prescaler edge that it causes to the divided edge, and each divided period must hold 10 clk_int periods. The divided edge comes from the counter's last stage at every ratio, so the shortest ratio serves.
 
-Every band is measured at vmid, so the band search sees each band as measured. Bands 0, 4, 8 and so on to 28, and band 31, are measured at all nine levels. The other bands take the shape :math:`\ln F(v) - \ln F(v_\mathrm{mid})` of the two profiled bands that bracket them in :math:`\ln F(v_\mathrm{mid})`, interpolated in that quantity. One run of the fit at the typical corner with every band profiled, made on the schematic outside CI while the fit was written, agreed with the filled table within 0.5% inside the window and within 0.75% at 0.1 V. It took 164 CPU seconds against 66.
+Bands 0, 4, 8 and so on to 28, and band 31, are measured at all nine levels, and every other band that the bench's cases can reach is measured at vmid, so the band search sees each band that it tries as measured. The model bench asks for ratios 10 to 20, and a band is left out when the probe puts its vmid frequency more than 25% outside 0.5 to 1.0 GHz. Its vmid frequency is then interpolated in log frequency between the measured bands on either side, and the bench fails if the logic drives it in any case (the event log names every band). The other bands take the shape :math:`\ln F(v) - \ln F(v_\mathrm{mid})` of the two profiled bands that bracket them in :math:`\ln F(v_\mathrm{mid})`, interpolated in that quantity. One run of the fit at the typical corner with every band profiled, made on the schematic outside CI while the fit was written, agreed with the filled table within 0.5% inside the window and within 0.75% at 0.1 V. It took 164 CPU seconds against 66.
+
+Settling
+~~~~~~~~
+
+An off plate of the band bank is pulled up by a weak device, so after a band change the ring settles for as long as the plates that the change releases take to charge. A start from the operating point counts every off plate as released. The band code counts plate units (band 0 has all 31 off), and the wait after a change grows with the units that it releases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - plate units released
+     - 0 or 1
+     - 2 or 3
+     - 4 to 7
+     - 8 to 15
+     - 16 to 31
+   * - wait, ns
+     - 6
+     - 8
+     - 16
+     - 29
+     - 54
+
+These waits take the ring to 0.03% of its final frequency at the slow corner, where the pull-up is weakest, and were read from runs of the ring alone at that corner. The bands are measured eight to a run in rising code. Within a run a change releases at most three units (3 to 4, 11 to 12 and so on), and every second change only adds the smallest plate, so the long waits come only at each run's start. A step of vctrl settles through the control input's own nodes, with a time constant near 0.6 ns, and waits 2 ns and 4 ns a volt. A profiled band starts at vmid, climbs to the top level, steps from there to the bottom level and climbs back to vmid. Its table takes the second vmid, and the first must agree with it within 0.03%, or the fit fails. The model bench prints the difference for each profiled band.
+
+A fit at the slow corner was compared, outside CI, with one that waited 100 ns after every band change, 6 ns and 6 ns a volt after every step of vctrl and read two periods a level. The measured points agreed within 0.01% at vmid and inside the window, and within 0.05% at 0.1 V and vdd - 0.1 V, where the fit that waited 40 ns after each band change and read clk_int differed by up to 0.3%.
+
+The frequency is read on the ring node rather than on clk_int. The output buffer's input biases itself through its coupling capacitor for some 10 ns after every start or band change, and moves the clk_int edges meanwhile, so a period read on clk_int can be several percent wrong early in a run while the ring's own period is already close to its final value.
 
 Loop transfer
 -------------
@@ -234,6 +261,8 @@ Model bench
      - for ratios 10 and 20, the ring scaled so that the target lies at 16 points evenly inside the step between the band at or above the target at vmid and the next slower band (at :math:`(k + 1/2)/16` of that step in log frequency, k from 0 to 15); each case flushes the table and writes the ratio with auto_recal clear
    * - relock_drift_us
      - a fresh cold start at 16 with auto_recal set, the ring's scale ramped by the measured drift in 0.2% steps every 10 reference cycles, then a step to 20 on the table filled before the ramp; once with the drift and once with its inverse, and the worse is printed
+   * - relock_far_edge_us
+     - a table step from 16 to 20 with auto_recal set that starts at one edge of the control window, with the lock point in band 20's entry 1% inside the band's frequency at the other edge, in the band and at the edge with the least loop gain (below)
    * - drift_unlocked_cycles
      - reference cycles with lock low during the worse drift ramp and the 100 cycles of settling after it
    * - drift_hangs
@@ -245,4 +274,6 @@ A relock time runs from the reference edge at which the RATIO write takes effect
 
 The drift is the ring's frequency at 125 C over that at -40 C, measured in the same run on the corner's own oscillator, in the band that the preset gives for 1.0 GHz, with cal high so that the ring runs at the bias generator's vmid at each temperature. drift_pct is that ratio less one, in percent, which is the staleness of a table filled cold and used hot. The oscillator bench's drift_pct divides the same change by the frequency at the corner's temperature instead, so the two figures differ. A drift case takes the length of its run as its figure, whatever its relock, when lock drops during the ramp and its settling, lock is not held at the step, or vctrl leaves the control window in that time, because the drift has then left the pull range at ratio 16 and a refill that follows a loss replaces the stale table. A relock after which vctrl leaves the window fails in the same way, as a dr3 case does. Such a case must still end in lock, by a refill if need be, which drift_hangs counts.
 
-The bench also prints the fitted figures icp_ua (at vmid), kvco_min_per_v and kvco_max_per_v (over every band and the window, as the phase margin takes them), r_kohm, c1_pf, c2_pf, bandwidth_n10_mhz and bandwidth_n20_mhz (crossover at the band and vctrl preset for each ratio), pfd_reset_ps, late_window_ns, divider_delay_ps, drift_pct and cpu_s.
+The far-edge case answers the review's case CR-4, in which a table step starts from ratio 16's lock point near one edge of the window while band 20's entry puts the lock point near the other, where the loop gain is least. Its candidates are the band that the search keeps for ratio 20 at vmid and its two neighbours. For each candidate and each edge the lock point is placed where the band's frequency lies 1% inside its frequency at that edge, and the case takes the candidate and edge whose loop gain there (:math:`I_\mathrm{cp} \cdot K_\mathrm{vco}/f`) is least. The testbench flushes the table, searches 16 at the fitted frequencies and 20 at the scale that puts the chosen band's vmid frequency on 1.0 GHz, so that the search keeps that band, and settles at 16. When the step's new band arrives, it sets the scale that puts the lock point at 1.0 GHz and presets both filter voltages to the other edge of the window. The script checks that the case started in the chosen band from that edge, and the figure is taken as for relock_drift_us, vctrl inside the window included. The bench prints the band, the lock point with its Kvco/f and Icp, and the scale.
+
+The bench also prints the fitted figures icp_ua (at vmid), kvco_min_per_v and kvco_max_per_v (over every band and the window, as the phase margin takes them), r_kohm, c1_pf, c2_pf, bandwidth_n10_mhz and bandwidth_n20_mhz (crossover at the band and vctrl preset for each ratio), pfd_reset_ps, late_window_ns, divider_delay_ps, drift_pct and cpu_s. Its log gives the CPU seconds at the end of each stage and each block fit's simulator seconds.

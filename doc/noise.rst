@@ -35,7 +35,7 @@ Five sources are added. Each is taken at its own input to the loop, shaped by th
 Ring
 ----
 
-The ring is run free at the band and control voltage that give 1.0 GHz at the corner. The band is found by a binary search at vmid in short runs of the ring with its bias and output buffer, and vctrl by a secant on the measured frequency, to within 0.5%. The time step is one 200th of the measured period, with trap integration.
+The ring is run free at the band and control voltage that give 1.0 GHz at the corner. The band is found by a binary search at vmid in short runs of the ring with its bias and output buffer, and vctrl by a secant on the measured frequency, to within 0.5%. The search runs take 50 steps a cycle, and every later run takes one 200th of the measured period as its step, with trap integration.
 
 The impulse sensitivity is taken from one transient that repeats the quiet run and adds 49 charge kicks of 1 fC (a current pulse of 8 ps) in 51 intervals of 6 cycles. Every ring node is kicked at 16 phases of the cycle. One phase of one node gets a second kick of 2 fC, which must give twice the shift within 10%, and two intervals carry a kick of no charge, whose fitted shifts are the numerical floor. Each kick's shift is fitted from the edges of all ring nodes, both directions, in the 2.5 cycles before it and in the 2.5 cycles that follow the 2.5 cycles the ring takes to recover. A shift Δt of a kick of charge q at phase x gives the sensitivity h(x) = -2π f Δt / q in rad/C, so an earlier edge is a phase advance.
 
@@ -58,7 +58,7 @@ The divided edge and both PFD paths are taken to add white jitter at the same ra
 Loop
 ----
 
-The loop is fitted in the same run by ``measure.fit.fit_blocks`` for the band found above and its neighbour, and the transfers to the output phase come from ``measure.transfer`` at the lock point. They include the PFD's sampling delay exp(-sT/2) and the measured PFD and divider delays. With G the open-loop gain, N = 20, Icp the fitted pump current, Kvco the local gain in Hz/V, and C2 taken with the load on vctrl, their magnitudes are:
+The loop is fitted in the same run by ``measure.fit.fit_blocks`` for the band found above, and the transfers to the output phase come from ``measure.transfer`` at the lock point. They include the PFD's sampling delay exp(-sT/2) and the measured PFD and divider delays. With G the open-loop gain, N = 20, Icp the fitted pump current, Kvco the local gain in Hz/V, and C2 taken with the load on vctrl, their magnitudes are:
 
 .. list-table::
    :header-rows: 1

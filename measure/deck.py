@@ -146,14 +146,12 @@ def main(arguments):
     if len(arguments) != 1:
         raise waves.MeasureError("usage: python3 -m measure.deck benches/NAME.sp")
     setup = corner()
+    start = waves.cpu_seconds()
     for name, value in figures(run(setup, arguments[0], "run.sp")):
         waves.report(name, value)
+    waves.report("cpu_s", waves.cpu_seconds() - start)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except waves.MeasureError as error:
-        print(f"deck bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_bench(lambda: main(sys.argv[1:]), "deck bench")

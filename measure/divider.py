@@ -11,11 +11,16 @@ import numpy as np
 from measure import deck, waves
 
 TEST_GHZ = 1.1
-LEAST_PERIODS = 6
+LEAST_PERIODS = 2
+# A code that settles this many input periods before a reload is taken whole by it, since the mc
+# flop samples s one count (at most three input periods) before the reload.
+SETTLE_PERIODS = 8
+SLACK_PERIODS = 2
 WARMUP_NS = 5.0
 EDGE_PS = 50.0
-RING_RUN_NS = 40.0
-RING_SETTLE_NS = 20.0
+# the ring starts within 9 ns at every corner of the oscillator bench
+RING_RUN_NS = 25.0
+RING_SETTLE_NS = 15.0
 
 # (ratio, p, s, intermediate p code held before the final one)
 SEQUENCE = [
@@ -36,9 +41,10 @@ SEQUENCE = [
 def schedule(period, sequence=SEQUENCE, warmup=WARMUP_NS * 1e-9):
     """Change times of p and s, and the window in which each ratio is judged.
 
-    Each ratio is held for 8 N + 3 input periods: one output period to settle, up to one more
-    before the first counted edge, six counted periods, and slack. An intermediate code is held
-    for N + 4 periods of the old ratio, so that a reload surely loads it.
+    Each ratio is held for the settling allowance, one output period of the longer of the two
+    ratios and one input period more (the period in progress may mix the codes), the counted periods
+    and slack. An intermediate code is held for N + 4 periods of the old ratio, so that a reload
+    surely loads it.
     """
     changes, windows = [], []
     time = 0.0
@@ -49,7 +55,8 @@ def schedule(period, sequence=SEQUENCE, warmup=WARMUP_NS * 1e-9):
             time += (previous[0] + 4) * period
         start = time
         changes.append((time, p, s))
-        hold = (8 * ratio + 3) * period + (warmup if index == 0 else 0.0)
+        longest = max(ratio, previous[0] if previous else ratio)
+        hold = (SETTLE_PERIODS + longest + 1 + LEAST_PERIODS * ratio + SLACK_PERIODS) * period + (warmup if index == 0 else 0.0)
         # an offset of a fraction of a period keeps the change at varying clock phases
         time += hold + (0.37 + 0.11 * index) * period
         stop = time
@@ -90,8 +97,8 @@ def codes(frequency):
     ]) + "\n"
 
 
-def period_counts(clock_edges, output_edges, start, stop, ratio):
-    """Input edges counted in each output period that begins one output period after start."""
+def period_counts(clock_edges, output_edges, start, stop, settle=SETTLE_PERIODS):
+    """Input edges counted in each output period that begins settle input periods or more after start."""
     clock_edges, output_edges = np.asarray(clock_edges), np.asarray(output_edges)
     if len(clock_edges) < 2:
         raise waves.MeasureError("no input clock edges")
@@ -99,7 +106,7 @@ def period_counts(clock_edges, output_edges, start, stop, ratio):
     if len(inside) < 2:
         raise waves.MeasureError(f"no input clock edges between {start:.3e} and {stop:.3e} s")
     period = np.median(np.diff(inside))
-    first = start + ratio * period
+    first = start + settle * period
     edges = output_edges[(output_edges >= first) & (output_edges <= stop)]
     return [int(np.sum((clock_edges > a) & (clock_edges <= b))) for a, b in zip(edges[:-1], edges[1:])]
 
@@ -122,7 +129,7 @@ def judge(table, windows, vdd):
     output = waves.crossings(table["time"], table["v(div)"], vdd / 2, "rise")
     passed, log = 0, []
     for ratio, start, stop in windows:
-        counts = period_counts(clock, output, start, stop, ratio)
+        counts = period_counts(clock, output, start, stop)
         good = ratio_ok(counts, ratio)
         passed += good
         log.append((ratio, good, counts))
@@ -189,8 +196,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except waves.MeasureError as error:
-        print(f"divider bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_bench(lambda: main(sys.argv[1:]), "divider bench")

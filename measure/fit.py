@@ -1,7 +1,7 @@
 """Block fits for the loop model, measured at the corner that signoff gives.
 
-fit_blocks(corner, folder, bands=None) runs the blocks in ngspice through the corner's header and
-netlist and returns a dict of plain numbers and lists:
+fit_blocks(corner, folder, bands=None, span=None) runs the blocks in ngspice through the corner's
+header and netlist and returns a dict of plain numbers and lists:
 
     vdd, vmid, window (low, high)      volts; vmid is the bias generator's, measured
     oscillator {band: {vctrl, hz}}     clk_int frequency of each band asked for, at OSC_POINTS levels
@@ -12,6 +12,7 @@ netlist and returns a dict of plain numbers and lists:
     pfd_delay_s, pfd_reset_s           input edge to up or dn, and the up pulse at zero error
     late_up_s, late_dn_s, late_window_s  input phase error above which late is set, up or dn leading
     divider_delay_s                    clk_int edge to the divided edge at the PFD
+    seconds {block: seconds}           wall time of each block's runs, which run side by side
 
 nominal() gives the same dict with the first-cut design values, and write_params() the model's
 include file for either.
@@ -19,6 +20,8 @@ include file for either.
 
 import math
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -475,23 +478,32 @@ def pfd_fit(corner, folder):
 
 # oscillator
 
-PROBE_HOLD = 16e-9
-PROBE_STEP = 5e-12
-# settling after a change of level: a fixed part, and a part for the size of the vctrl step, since
-# the control input's own bias nodes settle in about 0.7 ns after a 0.25 V step
-SETTLE = 0.5e-9
-SETTLE_PER_VOLT = 5e-9
-PERIODS = 2
+PROBE_STEP = 10e-12
+# probe holds at the top and the bottom level, each about three periods of the slowest band
+PROBE_TOP_HOLD = 10e-9
+PROBE_BOTTOM_HOLD = 16e-9
+# periods measured at each level, and in each of the two windows of a judged level
+PERIODS = 1
+JUDGED_PERIODS = 2
 HOLD_MARGIN = 1.2
 STEPS_A_CYCLE = 60
 START = 8e-9
-# The bank's off plates are held by weak devices, so the ring settles with a time constant of 10 to
-# 40 ns at slow after a band change or its start. Each band's first level and every probe point wait
-# 40 ns more, which leaves about 0.5% of a large band change.
-BAND_SETTLE = 40e-9
+# settling after a change of level: the control input's own nodes settle with a time constant
+# near 0.6 ns, so even the smallest step waits some 2 ns
+SETTLE = 2e-9
+SETTLE_PER_VOLT = 4e-9
+# An off plate is pulled up by a weak device, so after a band change the ring settles for longer the
+# more plate units it releases, and a fresh start counts every off plate as released. These waits
+# take the ring node to 0.03% at the slow corner, where the pull-up is weakest.
+RELEASE_SETTLE = ((0, 6e-9), (1, 6e-9), (3, 8e-9), (7, 16e-9), (15, 29e-9), (31, 54e-9))
 GROUP = 8
 PROFILE_EVERY = 4
-SETTLED = 0.005
+# a band measured at vmid only is left out when its guessed vmid frequency lies further than this
+# outside the span of frequencies that the caller's cases reach
+SPAN_MARGIN = 1.25
+# largest change between the two last windows of a band's first level, and between a profiled
+# band's vmid at the start and at the end of its walk
+CONVERGED = 3e-4
 
 
 def band_bits(band):
@@ -508,29 +520,53 @@ def oscillator_values(schedule, vdd, step, cal=False):
     return lines + vectors(step=step, stop=schedule[-1][3])
 
 
-def level_frequency(time, clock, vdd, start, stop, periods=PERIODS):
-    """Frequency over the last periods inside [start, stop]; the last two periods must agree."""
-    edges = waves.crossings(time, clock, vdd / 2, "rise")
+def release_settle(previous, band):
+    """Wait after a change from band previous to band, set by the plate units that it releases."""
+    released = previous & ~band & (BANDS - 1)
+    return next(wait for units, wait in RELEASE_SETTLE if released <= units)
+
+
+def level_frequency(time, ring, clock, vdd, start, stop, judged=False):
+    """Ring frequency over the last PERIODS inside [start, stop].
+
+    clk_int must give as many rising edges as the ring over the same span. A judged level is
+    measured over its last JUDGED_PERIODS, which must agree with the JUDGED_PERIODS before them
+    within CONVERGED."""
+    periods = JUDGED_PERIODS if judged else PERIODS
+    edges = waves.crossings(time, ring, vdd / 2, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < periods + 1:
+    wanted = 2 * periods if judged else periods
+    if len(edges) < wanted + 1:
         raise waves.MeasureError(f"{len(edges)} rising edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, "
-                                 f"fewer than {periods + 1}")
-    lengths = np.diff(edges[-(periods + 1):])
-    if np.ptp(lengths) > SETTLED * np.mean(lengths):
-        raise waves.MeasureError(f"the ring is not settled between {start * 1e9:.2f} and {stop * 1e9:.2f} ns "
-                                 f"(periods {lengths.min() * 1e12:.1f} to {lengths.max() * 1e12:.1f} ps)")
-    return float(periods / (edges[-1] - edges[-(periods + 1)]))
+                                 f"fewer than {wanted + 1}")
+    last = edges[-1] - edges[-(periods + 1)]
+    if judged:
+        before = edges[-(periods + 1)] - edges[-(2 * periods + 1)]
+        if abs(last / before - 1) > CONVERGED:
+            raise waves.MeasureError(f"the ring is not settled between {start * 1e9:.2f} and {stop * 1e9:.2f} ns "
+                                     f"(last periods {(last / before - 1) * 100:+.3f}% from those before)")
+    clocked = waves.crossings(time, clock, vdd / 2, "rise")
+    count = int(np.sum((clocked > edges[-(periods + 1)]) & (clocked <= edges[-1])))
+    if count != periods:
+        raise waves.MeasureError(f"clk_int gave {count} rising edges for {periods} ring periods "
+                                 f"between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(periods / last)
 
 
-def oscillator_run(corner, folder, schedule, step, cal=False):
+def oscillator_run(corner, folder, schedule, step, cal=False, judged=(), settled=None):
+    """Frequency of every point of a schedule, from the edges after its settled time (its start when
+    settled is None); the points listed in judged are checked for settling."""
     folder = Path(folder)
     corner_file(corner, folder)
     run_deck("model_vco", folder, oscillator_values(schedule, corner["vdd"], step, cal), minutes=20)
     table = waves.read_table(folder / "model_vco.txt")
-    if "v(clk_int)" not in table:
-        raise waves.MeasureError("model_vco.txt has no v(clk_int)")
-    return [level_frequency(table["time"], table["v(clk_int)"], corner["vdd"], start, stop)
-            for _, _, start, stop in schedule]
+    for name in ("v(ring)", "v(clk_int)"):
+        if name not in table:
+            raise waves.MeasureError(f"model_vco.txt has no {name}")
+    settled = [start for _, _, start, _ in schedule] if settled is None else settled
+    return [level_frequency(table["time"], table["v(ring)"], table["v(clk_int)"], corner["vdd"], begin, stop,
+                            judged=index in judged)
+            for index, ((_, _, _, stop), begin) in enumerate(zip(schedule, settled))]
 
 
 def period_guess(band, level, levels, ends):
@@ -544,6 +580,20 @@ def period_guess(band, level, levels, ends):
     return at_low + (at_high - at_low) * (level - low) / (high - low)
 
 
+def probe_schedule(first, last, levels):
+    """The probe: the fastest band from its start at the bottom level and then the top, and the
+    slowest band at the top and then the bottom. The fastest point, which sets a run's time step,
+    comes after the start has mostly settled, and going from the first band to the last only adds
+    plates, which settle fast. One band gives two points."""
+    points = list(dict.fromkeys([(first, levels[0]), (first, levels[-1]), (last, levels[-1]), (last, levels[0])]))
+    schedule, time = [], 0.0
+    for index, (band, level) in enumerate(points):
+        hold = (PROBE_TOP_HOLD if level == levels[-1] else PROBE_BOTTOM_HOLD) + (START if index == 0 else 0.0)
+        schedule.append((band, level, time, time + hold))
+        time += hold
+    return schedule
+
+
 def profile_bands(bands):
     """Bands measured at every level: every PROFILE_EVERY-th band and the last; the others are
     measured at vmid only. A short request is measured whole."""
@@ -551,6 +601,65 @@ def profile_bands(bands):
         return list(bands)
     chosen = {band for band in bands if band % PROFILE_EVERY == 0} | {bands[0], bands[-1]}
     return sorted(chosen)
+
+
+def walk(profiled):
+    """Level indices in the order measured: vmid alone, or vmid up to the top, then from the bottom
+    back to vmid, so that no step of vctrl is larger than the window."""
+    middle = OSC_POINTS // 2
+    if not profiled:
+        return [middle]
+    return list(range(middle, OSC_POINTS)) + list(range(middle + 1))
+
+
+def band_schedule(members, full, levels, guess):
+    """(band, vctrl, start, stop) points of one run over members in rising order, the indices of
+    the points judged for settling (each band's first), and each point's settled time. Each point
+    waits for the settling of its change of band or level and is measured only after it, over
+    PERIODS held with one more and HOLD_MARGIN, or twice JUDGED_PERIODS where it is judged."""
+    schedule, judged, settled, time, previous = [], [], [], 0.0, None
+    for band in members:
+        for position, index in enumerate(walk(band in full)):
+            level = levels[index]
+            if previous is None:
+                wait = START + release_settle(BANDS - 1, band)
+            else:
+                wait = SETTLE + SETTLE_PER_VOLT * abs(level - previous[1])
+                if band != previous[0]:
+                    wait = max(wait, release_settle(previous[0], band))
+            periods = PERIODS
+            if position == 0:
+                judged.append(len(schedule))
+                periods = 2 * JUDGED_PERIODS
+            hold = wait + HOLD_MARGIN * (periods + 1) * guess(band, level)
+            schedule.append((band, level, time, time + hold))
+            settled.append(time + wait)
+            time += hold
+            previous = (band, level)
+    return schedule, judged, settled
+
+
+def measured_bands(bands, full, span, vmid_guess):
+    """Bands to measure: the profiled ones, and the others whose guessed vmid frequency lies within
+    SPAN_MARGIN of span (low, high) in Hz; every band when span is None."""
+    if span is None:
+        return list(bands)
+    low, high = span[0] / SPAN_MARGIN, span[1] * SPAN_MARGIN
+    return sorted(set(full) | {band for band in bands if low <= vmid_guess(band) <= high})
+
+
+def fill_bands(table, measured, middle_index):
+    """vmid of the bands left out, interpolated in ln f against the band code between the measured
+    bands on either side, so that fill_profiles then gives their other levels."""
+    measured = sorted(measured)
+    centres = [math.log(table[band]["hz"][middle_index]) for band in measured]
+    for band in table:
+        if band not in measured:
+            if not measured[0] < band < measured[-1]:
+                raise waves.MeasureError(f"band {band} lies outside the measured bands")
+            table[band]["hz"] = [0.0] * len(table[band]["hz"])
+            table[band]["hz"][middle_index] = float(math.exp(np.interp(band, measured, centres)))
+    return table
 
 
 def fill_profiles(table, middle_index):
@@ -581,14 +690,18 @@ def fill_profiles(table, middle_index):
     return table
 
 
-def oscillator_fit(corner, folder, bands=None):
-    """Frequency of each band at OSC_POINTS levels of vctrl, GROUP bands a transient.
+def oscillator_fit(corner, folder, bands=None, span=None):
+    """Frequency of each band at OSC_POINTS levels of vctrl, in runs of the bands that share a
+    block of GROUP codes, in rising order.
 
     Every band is measured at vmid, and the profiled bands at every level; the levels of the
-    others are filled from the shapes of their profiled neighbours. A probe run at the four corners
-    of the band and level ranges sets the hold time of every level and the time step of each run
-    (STEPS_A_CYCLE at the run's fastest point). Each level must then settle and give PERIODS
-    equal periods, or the fit fails."""
+    others are filled from the shapes of their profiled neighbours. With a span of frequencies
+    (low, high) in Hz, the bands measured at vmid only are left out where measured_bands says,
+    and filled between their measured neighbours. A probe run at the corners of the band and level
+    ranges sets the hold times and each run's time step (STEPS_A_CYCLE at its fastest point).
+    Rising band codes add plates more often than they release them, so most band changes settle
+    in a few ns. Each band's first level must show settled periods, and a profiled band's vmid must
+    come back to its first value at the end of the walk, or the fit fails."""
     folder = Path(folder)
     corner_file(corner, folder)
     vdd = corner["vdd"]
@@ -596,68 +709,78 @@ def oscillator_fit(corner, folder, bands=None):
     levels = osc_levels(vdd)
     middle_index = OSC_POINTS // 2
     full = profile_bands(bands)
-    first, last = bands[0], bands[-1]
-    # one band gives two probe points, not the same two twice
-    corners = list(dict.fromkeys([(last, levels[0]), (last, levels[-1]), (first, levels[0]), (first, levels[-1])]))
-    hold = PROBE_HOLD + BAND_SETTLE
-    probe = [(band, level, START + index * hold, START + (index + 1) * hold) for index, (band, level) in enumerate(corners)]
-    probe[0] = (last, levels[0], 0.0, probe[0][3])
-    ends = dict(zip(corners, (1 / f for f in oscillator_run(corner, folder, probe, PROBE_STEP))))
+    probe = probe_schedule(bands[0], bands[-1], levels)
+    ends = {(band, level): 1 / hz for (band, level, _, _), hz in zip(probe, oscillator_run(corner, folder, probe, PROBE_STEP))}
+
+    def guess(band, level):
+        return period_guess(band, level, levels, ends)
+
+    measured = measured_bands(bands, full, span, lambda band: 1 / guess(band, levels[middle_index]))
     table = {band: {"vctrl": list(levels), "hz": [0.0] * len(levels)} for band in bands}
-    runs = []
-    for group in range(0, len(bands), GROUP):
-        members = bands[group:group + GROUP]
-        schedule, time, previous, upward = [], START, None, True
-        for band in members:
-            changed = True
-            if band in full:
-                order = list(range(len(levels))) if upward else list(reversed(range(len(levels))))
-                upward = not upward
-            else:
-                order = [middle_index]
-            for index in order:
-                jump = 0.0 if previous is None else abs(levels[index] - previous)
-                hold = SETTLE + SETTLE_PER_VOLT * jump + (PERIODS + 1) * HOLD_MARGIN * period_guess(band, levels[index], levels, ends)
-                hold += BAND_SETTLE if changed else 0.0
-                schedule.append((band, levels[index], time, time + hold))
-                time += hold
-                previous, changed = levels[index], False
-        # the first level also covers the ring's start from its initial condition
-        schedule[0] = (schedule[0][0], schedule[0][1], 0.0, schedule[0][3])
-        fastest = min(period_guess(band, levels[-1] if band in full else levels[middle_index], levels, ends) for band in members)
-        step = fastest / STEPS_A_CYCLE
-        for (band, level, _, _), hz in zip(schedule, oscillator_run(corner, folder / f"bands_{members[0]}", schedule, step)):
-            table[band]["hz"][levels.index(level)] = hz
-        runs.append((members[0], members[-1], step, time))
-    return {"oscillator": fill_profiles(table, middle_index), "oscillator_profiled": full, "oscillator_runs": runs}
+    blocks = []
+    for block in sorted({band // GROUP for band in measured}):
+        members = [band for band in measured if band // GROUP == block]
+        schedule, judged, settled = band_schedule(members, full, levels, guess)
+        fastest = min(guess(band, levels[-1] if band in full else levels[middle_index]) for band in members)
+        blocks.append((members, schedule, judged, settled, fastest / STEPS_A_CYCLE))
+
+    # the blocks' runs are independent, so they run side by side
+    with ThreadPoolExecutor(len(blocks)) as pool:
+        jobs = [pool.submit(oscillator_run, corner, folder / f"bands_{members[0]}", schedule, step,
+                            judged=judged, settled=settled)
+                for members, schedule, judged, settled, step in blocks]
+    runs, returns = [], {}
+    for (members, schedule, judged, _, step), job in zip(blocks, jobs):
+        found = job.result()
+        for position, ((band, level, _, _), hz) in enumerate(zip(schedule, found)):
+            index = levels.index(level)
+            if band in full and index == middle_index and position in judged:
+                returns[band] = hz
+            table[band]["hz"][index] = hz
+        runs.append((members[0], members[-1], step, schedule[-1][3]))
+    for band, first in returns.items():
+        back = table[band]["hz"][middle_index]
+        if abs(first / back - 1) > CONVERGED:
+            raise waves.MeasureError(f"band {band} gave {first / 1e9:.5f} GHz at vmid first and {back / 1e9:.5f} GHz "
+                                     f"at the end of its walk, so it had not settled")
+    table = fill_profiles(fill_bands(table, measured, middle_index), middle_index)
+    return {"oscillator": table, "oscillator_profiled": full, "oscillator_measured": measured, "oscillator_runs": runs,
+            "oscillator_returns": {band: table[band]["hz"][middle_index] / first - 1 for band, first in returns.items()}}
 
 
-def ring_at_vmid(corner, folder, band):
-    """Frequency of one band with cal high, so the ring runs at the bias generator's vmid."""
+def ring_at_vmid(corner, folder, band, period):
+    """Frequency of one band with cal high, so the ring runs at the bias generator's vmid, from a
+    start; period is a guess within HOLD_MARGIN, which also sets the time step."""
     folder = Path(folder)
     corner_file(corner, folder)
-    schedule = [(band, corner["vdd"] / 2, 0.0, PROBE_HOLD + BAND_SETTLE)]
-    return oscillator_run(corner, folder, schedule, PROBE_STEP, cal=True)[0]
+    wait = START + release_settle(BANDS - 1, band)
+    schedule = [(band, corner["vdd"] / 2, 0.0, wait + HOLD_MARGIN * (2 * JUDGED_PERIODS + 1) * period)]
+    return oscillator_run(corner, folder, schedule, period / STEPS_A_CYCLE, cal=True, judged=(0,), settled=[wait])[0]
 
 
 # divider
 
-DIVIDER_RATIO = 20
+DIVIDER_RATIO = 10
 DIVIDER_TARGET_HZ = 1.0e9
-DIVIDER_STEP = 10e-12
+# 50 steps a cycle of the ring at 1.0 GHz
+DIVIDER_STEP = 20e-12
 DIVIDER_START = 8e-9
 
 
 def divider_fit(corner, folder, band, vctrl, hz):
-    """clk_int edge to divided edge at ratio 20 with the ring at hz, as the prescaler edge after the
-    last clk_int edge before it and the counter's edge after that prescaler edge. The counter
-    starts in any state, so the run holds the first divided edge and two whole periods after it."""
+    """clk_int edge to divided edge at DIVIDER_RATIO with the ring at hz, as the prescaler edge
+    after the last clk_int edge before it and the counter's edge after that prescaler edge. The
+    shortest ratio serves, since the divided edge comes from the counter's last stage at every
+    ratio. The counter starts in any state, so the run holds the first divided edge and two whole
+    periods after it."""
     folder = Path(folder)
     corner_file(corner, folder)
     vdd = corner["vdd"]
     stop = DIVIDER_START + 3.3 * DIVIDER_RATIO / hz
     lines = [f".param band_level{bit}={vdd * value:g}" for bit, value in zip((4, 3, 2, 1, 0), band_bits(band))]
-    lines += [f".param vctl_level={vctrl:.6f}"] + vectors(step=DIVIDER_STEP, stop=stop)
+    lines += [f".param p_level{bit}={vdd * ((DIVIDER_RATIO // 2) >> bit & 1):g}" for bit in (3, 2, 1, 0)]
+    lines += [f".param s_level={vdd * (DIVIDER_RATIO % 2):g}", f".param vctl_level={vctrl:.6f}"]
+    lines += vectors(step=DIVIDER_STEP, stop=stop)
     run_deck("model_divider", folder, lines, minutes=10)
     table = waves.read_table(folder / "model_divider.txt")
     for name in ("time", "v(clk_int)", "v(xdiv.q)", "v(div)"):
@@ -693,17 +816,32 @@ def divider_delay(clock, prescaled, divided, ratio):
 
 # all blocks
 
-def fit_blocks(corner, folder, bands=None):
-    """Every block at the corner, in ngspice runs one after another under folder."""
+def fit_blocks(corner, folder, bands=None, span=None):
+    """Every block at the corner in ngspice under folder: the pump, filter, PFD and oscillator side
+    by side, then the divider in the oscillator's band for its target. bands and span go to
+    oscillator_fit. seconds holds the wall time of each block's runs."""
     folder = Path(folder)
-    fit = {"corner": corner["corner"], "process": corner["process"], "temp": corner["temp"]}
-    fit.update(pump_fit(corner, folder / "pump"))
-    fit.update(filter_fit(corner, folder / "filter"))
-    fit.update(pfd_fit(corner, folder / "pfd"))
-    fit.update(oscillator_fit(corner, folder / "vco", bands))
+    fit = {"corner": corner["corner"], "process": corner["process"], "temp": corner["temp"], "seconds": {}}
+
+    def timed(name, run):
+        start = time.monotonic()
+        found = run()
+        return name, found, time.monotonic() - start
+
+    def keep(name, found, seconds):
+        fit.update(found)
+        fit["seconds"][name] = seconds
+
+    with ThreadPoolExecutor(4) as pool:
+        jobs = [pool.submit(timed, "pump", lambda: pump_fit(corner, folder / "pump")),
+                pool.submit(timed, "filter", lambda: filter_fit(corner, folder / "filter")),
+                pool.submit(timed, "pfd", lambda: pfd_fit(corner, folder / "pfd")),
+                pool.submit(timed, "oscillator", lambda: oscillator_fit(corner, folder / "vco", bands, span))]
+    for job in jobs:
+        keep(*job.result())
     band = nearest_band(fit, DIVIDER_TARGET_HZ)
     vctrl = control_for(fit, band, DIVIDER_TARGET_HZ)
-    fit.update(divider_fit(corner, folder / "divider", band, vctrl, DIVIDER_TARGET_HZ))
+    keep(*timed("divider", lambda: divider_fit(corner, folder / "divider", band, vctrl, DIVIDER_TARGET_HZ)))
     return check(fit)
 
 

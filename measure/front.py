@@ -132,8 +132,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except waves.MeasureError as error:
-        print(f"front bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_bench(main, "front bench")

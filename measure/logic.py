@@ -2,10 +2,8 @@
 
 import os
 import re
-import resource
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 from measure import waves
@@ -23,6 +21,9 @@ CASES = (
     "mon_count_read",
     "mon_step",
     "refused_writes",
+    "duty_reading",
+    "duty_fault",
+    "duty_idle",
     "stale_entry",
     "refill_on_recal",
     "flushed_search",
@@ -128,13 +129,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     files = [str(path) for path in sources()]
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = waves.cpu_seconds()
     text = run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", TOP, "-o", "bench.vvp", *files],
                folder, COMPILE_MINUTES, "compile")
     if re.search(r"(?im)^.*\b(error|sorry)\b", text):
         raise waves.MeasureError("compile: " + text.strip()[-500:])
     text = run(["vvp", "-n", "bench.vvp"], folder, RUN_MINUTES, "run")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     result = parse(text)
     for name, reason in result["misses"].items():
@@ -142,13 +142,9 @@ def main():
     waves.report("failures", result["failures"])
     waves.report("cases", result["cases"])
     waves.report("x_outputs", result["x_outputs"])
-    waves.report("cpu_s", after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
+    waves.report("cpu_s", waves.cpu_seconds() - start)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except waves.MeasureError as error:
-        print(f"logic bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_bench(main, "logic bench")

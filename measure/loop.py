@@ -77,10 +77,14 @@ def write_setup(corner, folder):
     (Path(folder) / "loop_setup.spice").write_text("\n".join(lines) + "\n")
 
 
+def run_text(lines):
+    return "* written by measure/loop.py for this run\n" + "\n".join(lines) + "\n"
+
+
 def run_deck(name, folder, lines, minutes, keep=None):
     """Write NAME_run.spice and run benches/NAME.sp in folder; keep renames its table and log so a later run leaves them."""
     folder = Path(folder)
-    (folder / f"{name}_run.spice").write_text("* written by measure/loop.py for this run\n" + "\n".join(lines) + "\n")
+    (folder / f"{name}_run.spice").write_text(run_text(lines))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = waves.ngspice(str(BENCHES / f"{name}.sp"), folder, minutes=minutes)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -93,19 +97,31 @@ def run_deck(name, folder, lines, minutes, keep=None):
 
 # preset band and control voltage
 
+def oscillator_values(band, vctrl, stop=OSCILLATOR_RUN):
+    return param_lines({**code_params(band), "vctrl": vctrl, "step": 1 / (STEPS_PER_CYCLE * TARGET_HZ), "stop": stop})
+
+
 def oscillator_frequency(folder, band, vctrl, vdd, stop=OSCILLATOR_RUN):
     """clk_int's frequency over the second half of a run."""
-    values = {**code_params(band), "vctrl": vctrl, "step": 1 / (STEPS_PER_CYCLE * TARGET_HZ), "stop": stop}
-    table, _, _ = run_deck("loop_oscillator", folder, param_lines(values), minutes=5)
+    table, _, _ = run_deck("loop_oscillator", folder, oscillator_values(band, vctrl, stop), minutes=5)
     frequency = waves.frequency(table["time"], table["v(clk_int)"], vdd / 2, start=stop / 2, least=5)
     print(f"oscillator band {band}, vctrl {vctrl:.4f} V: {frequency / 1e9:.5f} GHz", flush=True)
     return frequency
 
 
 def ring_state(folder, band, vctrl, vdd):
-    """The oscillator's frequency and its every node at the end of a run, the running state that the closed loop starts from."""
-    frequency = oscillator_frequency(folder, band, vctrl, vdd)
-    return frequency, top_state(waves.read_table(Path(folder) / "loop_oscillator_state.txt"), *RING_STATE)
+    """The oscillator's frequency and its every node at the end of a run, the running state that the closed loop starts from.
+
+    The preset's last run is used again when it was made at this band and vctrl, as it usually is.
+    """
+    folder = Path(folder)
+    written = folder / "loop_oscillator_run.spice"
+    if written.is_file() and written.read_text() == run_text(oscillator_values(band, vctrl)) and (folder / "loop_oscillator_state.txt").is_file():
+        table = waves.read_table(folder / "loop_oscillator.txt")
+        frequency = waves.frequency(table["time"], table["v(clk_int)"], vdd / 2, start=OSCILLATOR_RUN / 2, least=5)
+    else:
+        frequency = oscillator_frequency(folder, band, vctrl, vdd)
+    return frequency, top_state(waves.read_table(folder / "loop_oscillator_state.txt"), *RING_STATE)
 
 
 def preset(folder, vdd, measure=None):
@@ -378,16 +394,11 @@ def model_response(result):
     return reference, divided, time, vctrl
 
 
-def model_bands(band, bands=BANDS):
-    """The preset band and one neighbour, since the oscillator fit needs two bands to set its hold times."""
-    return [band, band + 1] if band + 1 < bands else [band - 1, band]
-
-
 def run_model(corner, folder, band, vctrl, first):
     fit, model = importlib.import_module("measure.fit"), importlib.import_module("measure.model")
     folder = Path(folder) / "model"
     folder.mkdir(exist_ok=True)
-    fitted = fit.fit_blocks(corner, folder, bands=model_bands(band))
+    fitted = fit.fit_blocks(corner, folder, bands=[band])
     stop = first + PHASE_STEP + MODEL_CYCLES * PERIOD
     return model_response(model.phase_step(fitted, folder, RATIO, band, vctrl, first, PHASE_STEP, stop))
 
@@ -421,11 +432,6 @@ def model_agreement(model, compared, skews, folder):
     return agreement_pct(model_skews, skews)
 
 
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def write_table(path, names, columns):
     rows = np.column_stack([np.asarray(column, float) for column in columns])
     lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
@@ -454,9 +460,9 @@ def main():
     waves.report("first_div_ns", first * 1e9)
 
     # the model from the same preset and step
-    before = cpu_seconds()
+    before = waves.cpu_seconds()
     model, model_settle, failure = model_step(corner, folder, band, vctrl, first)
-    waves.report("model_cpu_s", cpu_seconds() - before)
+    waves.report("model_cpu_s", waves.cpu_seconds() - before)
     failures += [failure] if failure else []
 
     # the whole transistor loop
@@ -483,15 +489,11 @@ def main():
         except waves.MeasureError as error:
             failures.append(f"no agreement figure: {error}")
 
-    waves.report("bench_cpu_s", cpu_seconds())
+    waves.report("bench_cpu_s", waves.cpu_seconds())
     for failure in failures:
         print(f"loop bench failed: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except waves.MeasureError as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_bench(main, "loop bench")

@@ -22,10 +22,12 @@ DR3_POSITIONS = 16
 DRIFT_COLD, DRIFT_HOT = -40.0, 125.0
 RELOCK_RATIO = 20
 CORNER_RATIOS = (10, 20)
+# the far-edge case's lock point lies this far inside the band's frequency at the window edge
+FAR_EDGE_MARGIN = 0.01
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ["fanclk_params.sv", "fanclk_pfd.sv", "fanclk_pump.sv", "fanclk_vco.sv", "fanclk_divider.sv",
-         "fanclk_mondiv.sv", "fanclk_model.sv"]
+         "fanclk_mondiv.sv", "fanclk_dutymon.sv", "fanclk_model.sv"]
 
 
 # icarus
@@ -146,16 +148,17 @@ def phase_step(fit, folder, ratio, band, vctrl, first_div_edge, step, stop):
 # scenario log
 
 def cases(path):
-    """Scenario log: {case: {write, ratio, div, lock, vctrl, search, end, recovered}} and the
+    """Scenario log: {case: {write, ratio, div, lock, vctrl, search, end, recovered, start}} and the
     monitor, cold start and drift lines. recovered is (time, lock, busy, searches) at the end of the
-    watch that follows a drift case, or None; a drift line is (time, lock, cycles out of lock, least
-    and largest vctrl) over a ramp."""
+    watch that follows a drift case, or None; start is (band, vctrl) where a case logs the state that
+    it starts from, or None; a drift line is (time, lock, cycles out of lock, least and largest
+    vctrl) over a ramp."""
     found, current, monitors, starts, drifted = {}, None, [], [], []
     try:
         for kind, words in events(path):
             if kind == "case":
                 current = {"write": None, "ratio": None, "div": [], "lock": [], "vctrl": [], "search": [],
-                           "end": None, "recovered": None}
+                           "end": None, "recovered": None, "start": None}
                 found[words[0]] = current
             elif kind == "write" and current is not None and current["end"] is None:
                 current["write"], current["ratio"] = float(words[0]) * 1e-9, int(words[1])
@@ -167,6 +170,8 @@ def cases(path):
                 current["vctrl"].append((float(words[0]) * 1e-9, float(words[1])))
             elif kind == "search" and current is not None:
                 current["search"].append(float(words[0]) * 1e-9)
+            elif kind == "start" and current is not None:
+                current["start"] = (int(words[0]), float(words[1]))
             elif kind == "recovered":
                 if words[0] not in found or found[words[0]]["end"] is None:
                     raise waves.MeasureError(f"{path}: recovery of {words[0]}, which has not ended")
@@ -186,6 +191,23 @@ def cases(path):
         if case["write"] is None or case["end"] is None:
             raise waves.MeasureError(f"{path}: case {name} has no write or no end")
     return found, monitors, starts, drifted
+
+
+def bands_run(path):
+    """Every band that the logic drove, from the band lines of an event log."""
+    try:
+        return {int(words[0]) for kind, words in events(path) if kind == "band"}
+    except (IndexError, ValueError):
+        raise waves.MeasureError(f"{path}: unparsed band line") from None
+
+
+def check_bands(used, measured):
+    """The model may only have run bands that the fit measured."""
+    missing = sorted(set(used) - set(measured))
+    if missing:
+        raise waves.MeasureError(f"the model ran band {', '.join(map(str, missing))}, which the fit left out")
+    if not used:
+        raise waves.MeasureError("the event log names no band")
 
 
 def lock_held_from(lock, start, initial=0):
@@ -323,6 +345,21 @@ def recovery(case):
     return moment - case["write"], recovered
 
 
+def far_edge_figure(case, edge, window, tolerance=1e-3):
+    """relock_far_edge figure in us and whether the loop relocked with vctrl inside the window. The
+    case must have started in the planned band from the planned edge, or it tested something else."""
+    if case["start"] is None:
+        raise waves.MeasureError("the far-edge case logged no start")
+    band, vctrl = case["start"]
+    if band != edge["band"] or abs(vctrl - edge["start"]) > tolerance:
+        raise waves.MeasureError(f"the far-edge case started in band {band} at {vctrl:.4f} V, "
+                                 f"not band {edge['band']} at {edge['start']:.4f} V")
+    moment = relock_time(case)
+    if moment is None or not vctrl_inside(case, case["write"] + moment, window):
+        return (case["end"] - case["write"]) * 1e6, False
+    return moment * 1e6, True
+
+
 def worst(values):
     """Largest value and its index."""
     if not values:
@@ -346,9 +383,37 @@ def dr3_scales(fit, ratio, positions=DR3_POSITIONS):
     return [target / (fast ** (1 - x) * slow ** x) for x in (np.arange(positions) + 0.5) / positions]
 
 
-def plan(fit, drift):
+def far_edge(fit, ratio=RELOCK_RATIO, margin=FAR_EDGE_MARGIN):
+    """The table step to ratio that starts at the far edge of the window with the least loop gain.
+
+    The candidates are the band that the search keeps for ratio at vmid and its two neighbours,
+    each with its lock point where the band's frequency lies margin inside its frequency at one
+    edge of the window, which the ring's scale puts at the target. The case takes the candidate
+    whose loop gain (Icp times Kvco/f) at the lock point is least, and starts vctrl at the other
+    edge. search_scale makes the band's own vmid frequency the target, so that a search keeps it."""
+    target = ratio * REFERENCE_HZ
+    low, high = fit["window"]
+    centre = blocks.nearest_band(fit, target)
+    found = []
+    for band in (centre - 1, centre, centre + 1):
+        if band not in fit["oscillator"]:
+            continue
+        for edge, start, inside in ((high, low, 1 / (1 + margin)), (low, high, 1 + margin)):
+            hz = blocks.frequency(fit, band, edge) * inside
+            vctrl = blocks.control_for(fit, band, hz)
+            per_volt = blocks.kvco_per_v(fit, band, vctrl)
+            gain = blocks.pump_current(fit, vctrl) * per_volt
+            found.append({"gain": gain, "band": band, "scale": target / hz, "vctrl": vctrl, "start": start,
+                          "kvco_per_v": per_volt, "search_scale": target / blocks.frequency(fit, band, fit["vmid"])})
+    if not found:
+        raise waves.MeasureError(f"no band near ratio {ratio} for the far-edge case")
+    return min(found, key=lambda case: case["gain"])
+
+
+def plan(fit, drift, edge):
     lines = [f"dr3 {ratio} {scale:.9f}" for ratio in DR3_RATIOS for scale in dr3_scales(fit, ratio)]
     lines += [f"drift {drift:.9f}", f"drift {1 / drift:.9f}"]
+    lines.append(f"far_edge {edge['band']} {edge['search_scale']:.9f} {edge['scale']:.9f} {edge['start']:.6f}")
     return "\n".join(lines) + "\n"
 
 
@@ -369,11 +434,12 @@ def header_at(corner, temp, folder):
     return dict(corner, header=str(path), temp=temp)
 
 
-def ring_drift(corner, folder, band):
-    """Ring frequency at the band and vmid (cal high) at the hot end over that at the cold end."""
+def ring_drift(corner, folder, band, period):
+    """Ring frequency at the band and vmid (cal high) at the hot end over that at the cold end;
+    period is the ring's period at the corner's own temperature, which sets the runs' holds."""
     folder = Path(folder)
-    cold = blocks.ring_at_vmid(header_at(corner, DRIFT_COLD, folder / "cold"), folder / "cold", band)
-    hot = blocks.ring_at_vmid(header_at(corner, DRIFT_HOT, folder / "hot"), folder / "hot", band)
+    cold = blocks.ring_at_vmid(header_at(corner, DRIFT_COLD, folder / "cold"), folder / "cold", band, period)
+    hot = blocks.ring_at_vmid(header_at(corner, DRIFT_HOT, folder / "hot"), folder / "hot", band, period)
     return hot / cold
 
 
@@ -391,7 +457,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     start = cpu_seconds(0.0)
 
-    fit = blocks.fit_blocks(corner, folder / "fit")
+    fit = blocks.fit_blocks(corner, folder / "fit", span=(min(RATIOS) * REFERENCE_HZ, max(RATIOS) * REFERENCE_HZ))
     stages = [("fit", cpu_seconds(start))]
     params = blocks.write_params(fit, folder / "fanclk_params.svh",
                                  f"fanclk model parameters at corner {corner['corner']} ({corner['process']}, "
@@ -400,15 +466,18 @@ def main():
 
     margins = {ratio: transfer.phase_margin(fit, ratio) for ratio in CORNER_RATIOS}
     band_20, vctrl_20 = blocks.preset(fit, RELOCK_RATIO * REFERENCE_HZ)
-    drift = ring_drift(corner, folder / "drift", band_20)
+    drift = ring_drift(corner, folder / "drift", band_20, 1 / blocks.frequency(fit, band_20, fit["vmid"]))
     stages.append(("drift", cpu_seconds(start)))
 
-    (folder / "plan.txt").write_text(plan(fit, drift))
+    edge = far_edge(fit)
+    (folder / "plan.txt").write_text(plan(fit, drift, edge))
     program = compile_model(folder / "bench", params, "tb_model_bench",
                             [*sorted((ROOT / "rtl").glob("*.sv")), ROOT / "tb" / "system.sv", ROOT / "model" / "tb_model_bench.sv"])
+    stages.append(("compile", cpu_seconds(start)))
     log = folder / "bench" / "events.txt"
     run_vvp(program, folder / "bench", [f"+plan={folder / 'plan.txt'}", f"+log={log}"])
     found, monitors, starts, drifted = cases(log)
+    check_bands(bands_run(log), fit["oscillator_measured"])
     stages.append(("icarus", cpu_seconds(start)))
 
     relock_16_20, ok_16_20 = relock_figure(found["relock_16_20"])
@@ -422,6 +491,7 @@ def main():
     relock_drift, drift_index = worst([value for value, _ in drift_figures])
     recoveries = [recovery(found[name]) for name in drift_names]
     drift_searches = [found[name]["recovered"][3] for name in drift_names]
+    relock_far_edge, ok_far_edge = far_edge_figure(found["relock_far_edge"], edge, fit["window"])
 
     points = transfer.operating_points(fit)
     per_volt = [point[2] for point in points]
@@ -433,6 +503,7 @@ def main():
     waves.report("dr3_failures", len(failures))
     waves.report("dr3_cases", tried)
     waves.report("relock_drift_us", relock_drift)
+    waves.report("relock_far_edge_us", relock_far_edge)
     waves.report("drift_pct", (drift - 1) * 100)
     waves.report("drift_unlocked_cycles", max(ramp[2] for ramp in drifted))
     waves.report("drift_hangs", sum(not recovered for _, recovered in recoveries))
@@ -455,6 +526,15 @@ def main():
     notes = [f"least margin at N = {ratio}: {m[0]:.2f} deg, band {m[1]}, vctrl {m[2]:.3f} V, crossover {m[3] / 1e6:.2f} MHz"
              for ratio, m in margins.items()]
     notes.append("cpu seconds at the end of " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in stages))
+    notes.append("wall seconds of the fit, its blocks side by side: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in fit["seconds"].items()))
+    left = sorted(set(range(blocks.BANDS)) - set(fit["oscillator_measured"]))
+    notes.append(f"oscillator fit: bands left out and filled, none of them run by the model: {', '.join(map(str, left)) or 'none'}")
+    notes.append("oscillator fit: vmid at the end of each profiled band's walk against its first, "
+                 + ", ".join(f"band {band} {share * 100:+.4f}%" for band, share in fit["oscillator_returns"].items()))
+    notes.append(f"far-edge case: band {edge['band']}, lock point {edge['vctrl']:.3f} V with Kvco/f {edge['kvco_per_v']:.3f} per volt "
+                 f"and Icp {blocks.pump_current(fit, edge['vctrl']) * 1e6:.1f} uA, start {edge['start']:.3f} V, "
+                 f"scale {edge['scale']:.4f} (search at {edge['search_scale']:.4f}), "
+                 f"{'relocked' if ok_far_edge else 'not relocked within its run, or vctrl left the window'}")
     notes.append(f"monitor worst at ratio {monitor_ratio}")
     notes.append(f"drift {DRIFT_COLD:g} to {DRIFT_HOT:g} C at band {band_20}: x{drift:.5f}; worst drift case {drift_index}")
     notes += [f"{name}: relock {value:.2f} us{'' if relocked else ' (not relocked, or the drift left the pull range)'}, "
@@ -474,8 +554,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (waves.MeasureError, KeyError, ValueError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_bench(main, "model bench", errors=(KeyError, ValueError,))

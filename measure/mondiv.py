@@ -74,6 +74,8 @@ def columns(table, *names):
 
 CLOCK_DECK = "benches/mondiv.sp"
 RING_DECK = "benches/mondiv_ring.sp"
+STOPPED_DECK = "benches/mondiv_stopped.sp"
+STOPPED_FIGURES = ("stopped_low_uw", "stopped_high_uw")
 
 
 def enable_time(time, enable, vdd):
@@ -119,6 +121,21 @@ def ring_run(setup, stop, fastest=FASTEST_GHZ * 1e9):
     return run_deck(setup, RING_DECK, "ring", {"step": f"{1.0 / (50 * fastest):.4e}", "stop": f"{stop:.6e}"})
 
 
+def stopped_power(found):
+    """Mean supply power of the stopped divider in uW, over its clock held low and held high.
+
+    The stopped divider draws only leakage from its own supply. The running clock's gate charge comes
+    from the clock's driver, and the currents that it couples into the supply cancel over each
+    period. In a transient they are a thousand times the leakage and leave a residue of either sign,
+    so the supply is read at dc instead.
+    """
+    values = dict(found)
+    missing = [name for name in STOPPED_FIGURES if name not in values]
+    if missing:
+        raise waves.MeasureError(f"the stopped run printed no {', '.join(missing)}")
+    return float(np.mean([values[name] for name in STOPPED_FIGURES]))
+
+
 def measure(setup):
     vdd = setup["vdd"]
     check_stop = ENABLE_NS * 1e-9 + (LEAST_PERIODS + 2) * RATIO / (CHECK_GHZ * 1e9)
@@ -131,14 +148,10 @@ def measure(setup):
     figures = {}
     figures["div8_ok"], ratios, start = judge_division(check, vdd)
     print("1.1 GHz periods in input periods: " + " ".join(f"{value:.3f}" for value in ratios), file=sys.stderr)
-    time, clock, output, current = columns(check, "time", "v(clk)", "v(mon_clk)", "i(vdiv)")
+    time, output, gated = columns(check, "time", "v(mon_clk)", "v(xdut.c0)")
     figures["stopped_low_ok"] = held_low(time, output, 1e-9, start, vdd)
-    # whole clock periods only, so the gate coupling of the running clock averages out
-    edges = waves.crossings(time, clock, vdd / 2, "rise")
-    edges = edges[(edges > 1e-9) & (edges < start)]
-    if len(edges) < 2:
-        raise waves.MeasureError("no whole clock period before enable")
-    figures["stopped_power_uw"] = 1e6 * mean_power(time, current, edges[0], edges[-1], vdd)
+    figures["stopped_gate_ok"] = held_low(time, gated, 1e-9, start, vdd)
+    figures["stopped_power_uw"] = stopped_power(deck.figures(deck.run(setup, STOPPED_DECK, "stopped.sp")))
 
     time, output, current = columns(power, "time", "v(mon_clk)", "i(vdiv)")
     start = enable_time(time, columns(power, "v(en)")[0], vdd)
@@ -168,7 +181,7 @@ def main():
     except waves.MeasureError as error:
         print(f"mondiv: {error}", file=sys.stderr)
         return 1
-    for name in ("div8_ok", "div8_ok_fhigh", "fhigh_ghz", "power_uw", "stopped_low_ok", "stopped_power_uw"):
+    for name in ("div8_ok", "div8_ok_fhigh", "fhigh_ghz", "power_uw", "stopped_low_ok", "stopped_gate_ok", "stopped_power_uw"):
         waves.report(name, figures[name])
     return 0
 

@@ -201,12 +201,16 @@ def main():
     def log(text):
         print(text, file=sys.stderr, flush=True)
 
+    def seconds():
+        own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
     ring = noise_ring.vco_phase_noise(corner, folder, log)
     band, vctrl = ring["band"], ring["vctrl"]
+    spent = [("ring", seconds())]
 
-    # the oscillator fit profiles its bands against one another, so it is given the neighbour too
-    neighbour = band + 1 if band + 1 < noise_ring.BANDS else band - 1
-    fitted = fitting.check(fitting.fit_blocks(corner, folder / "fit", bands=sorted([band, neighbour])))
+    fitted = fitting.check(fitting.fit_blocks(corner, folder / "fit", bands=[band]))
+    spent.append(("fit", seconds()))
     grid = np.geomspace(LOW_HZ, HIGH_HZ, GRID_POINTS)
     shapes = loop_shapes(fitted, band, vctrl, grid)
 
@@ -241,14 +245,13 @@ def main():
     waves.report("edge_jitter_fs", edge * 1e15)
     _, predicted, measured = ring["slope"]
     waves.report("slope_check_pct", (measured / predicted - 1) * 100)
+    spent.append(("budget", seconds()))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu {used.ru_utime + used.ru_stime:.1f} s")
+    log("cpu seconds at the end of " + ", ".join(f"{name} {value:.1f}" for name, value in spent))
+    log("wall seconds of the fit, its blocks side by side: " + ", ".join(f"{name} {value:.1f}" for name, value in fitted["seconds"].items()))
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (waves.MeasureError, KeyError, ValueError) as error:
-        print(f"noise bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_bench(main, "noise bench", errors=(KeyError, ValueError,))

@@ -25,6 +25,9 @@ OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 TARGET_HZ = 1.0e9
 BANDS = 32
 STEPS_PER_CYCLE = 200
+# the band search and the control probe only rank bands and aim the quiet run, so they run at the
+# 50 steps a cycle that a frequency needs
+SEARCH_STEPS_PER_CYCLE = 50
 SEARCH_CYCLES = 24
 SEARCH_SKIP = 8
 RUN_DOUBLINGS = 3
@@ -212,24 +215,24 @@ def find_ring(corner, folder, ring, log):
     """Band and vctrl of 1.0 GHz, and a quiet run there: period, settled time and node waveforms."""
     vdd = corner["vdd"]
     vmid = vdd / 2
-    step = 1 / TARGET_HZ / STEPS_PER_CYCLE
+    search_step = 1 / TARGET_HZ / SEARCH_STEPS_PER_CYCLE
     search_stop = SEARCH_CYCLES / TARGET_HZ
 
-    def at(band, vctrl, stop):
+    def at(band, vctrl, stop, step):
         return ring_at(folder, ring, band, vctrl, step, stop, vdd)
 
-    band, seen = waves.nearest_band(lambda code: at(code, vmid, search_stop)[1], TARGET_HZ, BANDS)
+    band, seen = waves.nearest_band(lambda code: at(code, vmid, search_stop, search_step)[1], TARGET_HZ, BANDS)
     log("band search at vmid: " + ", ".join(f"{code}: {value / 1e9:.4f}" for code, value in sorted(seen.items())) + " GHz")
     points = [(vmid, seen[band])]
     probe = vmid + (CONTROL_PROBE if seen[band] < TARGET_HZ else -CONTROL_PROBE)
-    points.append((probe, at(band, probe, search_stop)[1]))
+    points.append((probe, at(band, probe, search_stop, search_step)[1]))
     quiet_stop = QUIET_CYCLES / TARGET_HZ
     for _ in range(CONTROL_STEPS):
         vctrl = waves.control_for(TARGET_HZ, points[-2:])
         if not CONTROL_MARGIN <= vctrl <= vdd - CONTROL_MARGIN:
             raise waves.MeasureError(f"band {band} needs vctrl = {vctrl:.3f} V for 1.0 GHz")
         step = 1 / points[-1][1] / STEPS_PER_CYCLE
-        table, frequency = at(band, vctrl, quiet_stop)
+        table, frequency = at(band, vctrl, quiet_stop, step)
         points.append((vctrl, frequency))
         if abs(frequency / TARGET_HZ - 1) <= FREQUENCY_TOLERANCE:
             break
@@ -577,7 +580,9 @@ def vco_phase_noise(corner, folder, log):
     ring = Ring(corner["netlist"])
     log(f"ring nodes {', '.join(ring.names)}")
     band, vctrl, period, settled, step, quiet = find_ring(corner, folder, ring, log)
+    stages = [("search", waves.cpu_seconds())]
     per_node = measure_isf(corner, folder, ring, band, vctrl, period, settled, step, quiet, log)
+    stages.append(("kicks", waves.cpu_seconds()))
 
     edges = waves.crossings(quiet["time"], quiet[f"v({ring.names[-1]})"], corner["vdd"] / 2, "rise")
     levels = cycle_levels(quiet, ring.names, float(edges[-3]), period)
@@ -589,6 +594,7 @@ def vco_phase_noise(corner, folder, log):
 
     devices = ring.devices()
     collected = [held_run(folder, ring, band, vctrl, level, devices, index) for index, level in enumerate(levels)]
+    stages.append(("held", waves.cpu_seconds()))
     frequency = collected[0][0]
     if any(not np.allclose(entry[0], frequency) for entry in collected):
         raise waves.MeasureError("the held runs have different frequencies")
@@ -609,6 +615,8 @@ def vco_phase_noise(corner, folder, log):
     measured = slope_run(corner, folder, ring, band, vctrl, step, devices[chosen], current, quiet_hz)
     log(f"dc check on {devices[chosen][0]}: predicted {predicted / 2 / math.pi:.4g} Hz/A, measured {measured / 2 / math.pi:.4g} Hz/A")
     check_slope(predicted, measured)
+    stages.append(("slope", waves.cpu_seconds()))
+    log("cpu seconds of the ring at the end of " + ", ".join(f"{name} {value:.1f}" for name, value in stages))
     return {
         "band": band, "vctrl": vctrl, "frequency": 1 / period, "offsets": frequency, "phase_noise": total,
         "isf": per_node, "isf_stats": stats, "names": ring.names, "levels": levels,

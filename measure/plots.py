@@ -131,8 +131,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except waves.MeasureError as error:
-        print(f"plots failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_bench(lambda: main(sys.argv[1:]), "plots")

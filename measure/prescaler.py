@@ -6,7 +6,6 @@ gets the very same capacitors; otherwise the saving would credit the copy with t
 """
 
 import re
-import sys
 from pathlib import Path
 
 from measure import deck, waves
@@ -47,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except waves.MeasureError as error:
-        print(f"prescaler bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_bench(main, "prescaler bench")

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import deck, waves
+from measure.mondiv import mean_power
 
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
@@ -36,16 +37,12 @@ GAIN_DECK = "benches/pump_gain.sp"
 SWEEP_DECK = "benches/pump_sweep.sp"
 RIPPLE_DECK = "benches/pump_ripple.sp"
 
-KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
-VCO_INPUT = ("xcalp", "xcaln", "xtvn", "xtvp", "xtmn", "xtmp", "xnct", "xrct", "xpbd", "xpin")
-
-
 def window(vdd):
     return WINDOW_MARGIN, vdd - WINDOW_MARGIN
 
 
-def subcircuit(text, name):
-    """Ports and device lines of one subcircuit in a netlist, continuation lines joined and comments dropped."""
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.split("$")[0].strip()
@@ -53,47 +50,76 @@ def subcircuit(text, name):
             lines[-1] += " " + line[1:].strip()
         elif line and not line.startswith("*"):
             lines.append(line)
-    for index, line in enumerate(lines):
+    return lines
+
+
+def definitions(text):
+    """Ports and body lines of every subcircuit in a netlist, by name."""
+    found, current = {}, None
+    for line in logical_lines(text):
         words = line.lower().split()
-        if words[:2] == [".subckt", name]:
-            ports = [word for word in words[2:] if "=" not in word]
-            body = []
-            for device in lines[index + 1:]:
-                if device.lower().startswith(".ends"):
-                    return ports, body
-                body.append(device)
-    raise waves.MeasureError(f"the netlist has no complete subcircuit {name}")
+        if words[0] == ".subckt":
+            if current is not None or len(words) < 2:
+                raise waves.MeasureError(f"unreadable subcircuit line: {line}")
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(line)
+    if current is not None:
+        raise waves.MeasureError(f"subcircuit {current} has no .ends")
+    return found
 
 
-def input_copy(text, name, devices, nodes, prefix):
-    """Named devices of a subcircuit, copied with its ports tied to bench nodes and its inner nets renamed."""
-    ports, body = subcircuit(text, name)
-    found = {line.split()[0].lower(): line.split() for line in body}
-    copy = []
-    for device in devices:
-        if device not in found:
-            raise waves.MeasureError(f"subcircuit {name} has no device {device}")
-        words = found[device]
-        last = next(index for index, word in enumerate(words) if index > 0 and word.lower() in KIT_DEVICES)
-        renamed = []
-        for word in words[1:last]:
-            if word.lower() in ports:
-                if word.lower() not in nodes:
-                    raise waves.MeasureError(f"{name}.{device} reaches port {word}, which the copy does not drive")
-                renamed.append(nodes[word.lower()])
-            else:
-                renamed.append(f"{prefix}_{word}")
-        copy.append(" ".join([f"{words[0]}_{prefix}", *renamed, *words[last:]]))
-    return copy
+def terminals(words):
+    """The node words of a device or instance line."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        plain = [word for word in words[1:] if "=" not in word]
+        return plain[:-1]
+    if kind in "rclvi":
+        return words[1:3]
+    if kind == "m":
+        return words[1:5]
+    raise waves.MeasureError(f"no terminals known for device {words[0]}")
 
 
-def vco_input(netlist, folder):
-    """The oscillator's control input and bias diode, as the pump and the bias generator see them, as an include file."""
-    text = Path(netlist).read_text()
-    nodes = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "vmid": "vmid", "cal": "vcocal", "ib_vco": "ib_vco"}
-    path = Path(folder) / "pump_vco_input.spice"
-    path.write_text("\n".join(["* control input of the oscillator", *input_copy(text, "vco", VCO_INPUT, nodes, "load")]) + "\n")
-    return path
+def flattened(found, name, seen=()):
+    """Body of a subcircuit with the instances of the netlist's own subcircuits expanded, named as ngspice names them."""
+    if name in seen:
+        raise waves.MeasureError(f"subcircuit {name} contains itself")
+    body = found[name][1]
+    lines = []
+    for line in body:
+        words = line.split()
+        inner = words[-1].lower() if words[0][0].lower() == "x" else None
+        if inner not in found:
+            lines.append(line)
+            continue
+        nodes = terminals(words)
+        inner_ports = found[inner][0]
+        if len(nodes) != len(inner_ports) or len(words) != len(nodes) + 2:
+            raise waves.MeasureError(f"instance {words[0]} of {inner} does not match its {len(inner_ports)} ports")
+        mapping = dict(zip(inner_ports, nodes))
+        for device in flattened(found, inner, (*seen, name)):
+            parts = device.split()
+            count = len(terminals(parts))
+            renamed = [mapping.get(node.lower(), node if node == "0" else f"{words[0]}.{node}") for node in parts[1:1 + count]]
+            lines.append(" ".join([f"{words[0]}.{parts[0]}", *renamed, *parts[1 + count:]]))
+    return lines
+
+
+def subcircuit(text, name):
+    """Ports and device lines of one subcircuit in a netlist, continuation lines joined and comments dropped.
+
+    Instances of the netlist's own subcircuits are expanded, with devices and inner nets named as
+    ngspice names them (xinput.xnct, xinput.vc), so a caller sees every device of the cell.
+    """
+    found = definitions(text)
+    if name not in found:
+        raise waves.MeasureError(f"the netlist has no complete subcircuit {name}")
+    return found[name][0], flattened(found, name)
 
 
 # oscillator gain
@@ -179,10 +205,10 @@ def current_figures(vctrl, up, dn, vdd):
     return figures
 
 
-def pump_currents(corner, folder, load):
+def pump_currents(corner, folder):
     tables = []
     for name, up_on in (("up", 1), ("dn", 0)):
-        deck.run(corner, SWEEP_DECK, f"sweep_{name}.sp", {"up_on": up_on}, {"pump_vco_input.spice": load}, minutes=5)
+        deck.run(corner, SWEEP_DECK, f"sweep_{name}.sp", {"up_on": up_on}, minutes=5)
         (folder / "pump_sweep.txt").replace(folder / f"sweep_{name}.txt")
         tables.append(current_table(folder / f"sweep_{name}.txt"))
     (vctrl, up), (vctrl_dn, dn) = tables
@@ -193,11 +219,11 @@ def pump_currents(corner, folder, load):
 
 # ripple
 
-def run_pump(corner, folder, load, start, skew, cycles, name):
+def run_pump(corner, folder, start, skew, cycles, name):
     if CLOCK_START + skew < 0:
         raise waves.MeasureError(f"a skew of {skew * 1e12:.1f} ps puts the first div edge before the run")
     settings = {"vstart": f"{start:g}", "skew": f"{skew:.6g}", "cycles": cycles}
-    deck.run(corner, RIPPLE_DECK, f"{name}.sp", settings, {"pump_vco_input.spice": load}, minutes=5)
+    deck.run(corner, RIPPLE_DECK, f"{name}.sp", settings, minutes=5)
     (folder / "pump_ripple.txt").replace(folder / f"{name}.txt")
     return waves.read_table(folder / f"{name}.txt")
 
@@ -285,15 +311,16 @@ def spur_dbc(kvco, amplitude, reference=REFERENCE_HZ):
     return 20 * np.log10(kvco * amplitude / (2 * reference))
 
 
-def ripple(corner, folder, load, start, label):
-    """Ripple amplitude at the skew where the net charge a cycle is zero, and that skew at the PFD inputs."""
+def ripple(corner, folder, start, label):
+    """Ripple amplitude at the skew where the net charge a cycle is zero, that skew at the PFD inputs, and the
+    pump's supply power over the last cycle, as in lock."""
     vdd = corner["vdd"]
     ratio = filter_ratio(corner["netlist"])
     count = 0
 
     def run(skew, cycles):
         nonlocal count
-        table = run_pump(corner, folder, load, start, skew, cycles, f"{label}_{count}")
+        table = run_pump(corner, folder, start, skew, cycles, f"{label}_{count}")
         count += 1
         return table, drift(table["time"], table["v(vctrl)"], table["v(xfilter.nz)"], ratio, cycles)
 
@@ -317,9 +344,12 @@ def ripple(corner, folder, load, start, label):
     if abs(last - before) > PERIODIC_TOLERANCE * last:
         raise waves.MeasureError(f"{label} end: ripple not periodic ({before:.3g} then {last:.3g} V)")
     offset = input_skew(table, vdd, RIPPLE_CYCLES - SETTLE_CYCLES)
+    if "i(vpump)" not in table:
+        raise waves.MeasureError("the ripple table has no pump supply current")
+    power = mean_power(table["time"], table["i(vpump)"], end - PERIOD, end, vdd)
     print(f"{label} end from {start:.3f} V: {count} runs, source skew {skew * 1e12:.2f} ps, "
           f"residual drift {residual * 1e6:.2f} uV a cycle", file=sys.stderr)
-    return last, offset
+    return last, offset, power
 
 
 def worst_end(low, high):
@@ -339,11 +369,10 @@ def main():
     vdd = corner["vdd"]
 
     band, frequency, (kvco_low, kvco_high) = vco_gain(corner, folder)
-    load = vco_input(corner["netlist"], folder)
-    currents = pump_currents(corner, folder, load)
+    currents = pump_currents(corner, folder)
     low, high = window(vdd)
-    amplitude_low, offset_low = ripple(corner, folder, load, low, "low")
-    amplitude_high, offset_high = ripple(corner, folder, load, high, "high")
+    amplitude_low, offset_low, power_low = ripple(corner, folder, low, "low")
+    amplitude_high, offset_high, power_high = ripple(corner, folder, high, "high")
 
     spur_low = spur_dbc(kvco_low, amplitude_low)
     spur_high = spur_dbc(kvco_high, amplitude_high)
@@ -365,14 +394,13 @@ def main():
     waves.report("kvco_high_mhz_v", kvco_high / 1e6)
     waves.report("ripple_low_uv", amplitude_low * 1e6)
     waves.report("ripple_high_uv", amplitude_high * 1e6)
+    waves.report("power_low_uw", power_low * 1e6)
+    waves.report("power_high_uw", power_high * 1e6)
+    waves.report("power_uw", worst_end(power_low, power_high)[0] * 1e6)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"worse end {end}; ngspice cpu {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except waves.MeasureError as error:
-        print(f"pump bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_bench(main, "pump bench")

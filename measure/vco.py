@@ -3,7 +3,6 @@
 import os
 import resource
 import shutil
-import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -35,8 +34,10 @@ SEARCH_REFERENCE_CYCLES = 32
 MONITOR_DIVIDE = 8
 RATIOS = (10, 20)
 
-SEGMENT_BANDS = 8
-RETURN_BANDS = (16, 15, 8, 7)
+GROUP_BANDS = 8
+# chains through the three low bits of a group of eight bands, each change turning bits on only
+CHAINS = ((0, 1, 3, 7), (2, 6), (4, 5))
+RETURN_BANDS = (16, 15, 7)
 HISTORY_BANDS = (15, 7)
 CAL_BAND = 7
 SEARCH_SETTLE = 2 / REFERENCE_HZ
@@ -52,8 +53,8 @@ LOGIC_EDGE = 0.1e-9
 PROBE_HOLD = 20e-9
 PROBE_STEP = 6e-12
 PROBE_SLOW_HOLD = 40e-9
-PROBE_SLOW_STEP = 25e-12
-PROBE_BAND_HOLD = 100e-9
+# 55 steps a cycle of band 31 at the high window edge at every corner (0.59 GHz at fast)
+PROBE_SLOW_STEP = 30e-12
 PROBE_TRIES = 3
 PROBE_PERIODS = 3
 SETTLED_SHARE = 0.005
@@ -121,15 +122,21 @@ def released(before, after):
     return bool(before % CAL & ~(after % CAL))
 
 
-def band_wait(before, after, probe):
-    """Least wait after a change from band before to band after, from the probe's settling after the same kind of change.
+def band_wait(before, after, probe, least=0.0):
+    """Least wait after a change from band before to band after.
 
-    A bit that turns off leaves its plates to the weak pull-ups, which can take tens of ns to set
-    them, while a bit that turns on is pulled down by its strong switch.
+    A bit that turns on is pulled down by its strong switch, and the wait follows the probe's settling
+    after the same kind of change, with margin. A bit that turns off leaves its plates to the weak
+    pull-ups, which can take tens of ns to set them, so only the return pass makes that change, and it
+    waits least, the band search's own settling time, to see what the search sees.
     """
     if before is None or before % CAL == after % CAL:
         return 0.0
-    return SETTLE_MARGIN * probe["release" if released(before, after) else "engage"]
+    if released(before, after):
+        if not least:
+            raise MeasureError(f"the change from band {before} to {after} turns a bit off in a run that does not wait for it")
+        return least
+    return SETTLE_MARGIN * probe["engage"]
 
 
 def step_key(before, after):
@@ -143,15 +150,21 @@ def control_wait(before, after, probe):
     return probe["steps"].get(step_key(before, after), 0.0)
 
 
-def segments(vdd):
-    """The sweep's runs, each a list of (code, level) visits: groups of bands, up in even bands and down in odd ones."""
+def chains(vdd):
+    """The sweep's runs, each a list of (code, level) visits, up in every other band and down in the rest.
+
+    Each run is a chain of bands within a group of eight in which every band change only turns bank
+    bits on, so no window waits for a released plate. A run starts from its operating point, where
+    the off plates are already set.
+    """
     order = levels(vdd)
     runs = []
-    for first in range(0, BANDS, SEGMENT_BANDS):
-        visits = []
-        for code in range(first, first + SEGMENT_BANDS):
-            visits += [(code, level) for level in (order if code % 2 == 0 else order[::-1])]
-        runs.append(visits)
+    for first in range(0, BANDS, GROUP_BANDS):
+        for chain in CHAINS:
+            visits = []
+            for index, offset in enumerate(chain):
+                visits += [(first + offset, level) for level in (order if index % 2 == 0 else order[::-1])]
+            runs.append(visits)
     return runs
 
 
@@ -159,7 +172,7 @@ def return_pass(vdd):
     """Bands revisited at vmid, each entered from a band above it, then CAL_BAND with cal high and vctrl at the low edge.
 
     Codes from CAL up are bands with cal high. Bands 15 and 7 turn off the plates of bits 4 and 3
-    here, and turn on only bit 0 in the sweep. Bands 16 and 8 lead into them.
+    here, and turn on bits only in the sweep. Band 16 leads into them.
     """
     return [(code, vdd / 2) for code in RETURN_BANDS] + [(CAL + CAL_BAND, WINDOW_EDGE)]
 
@@ -171,15 +184,15 @@ def timed(visits, vdd, probe, stretch=1.0, least=0.0):
     largest step of the sweep, or after the same step at the slow end where the probe made it, for
     one more period where the band changes, and for the ring's start-up in the first window. The
     first window of a band waits at least as long as the probe's ring took to settle after the same
-    kind of band change, with margin, and no window waits less than least. It then holds 1.5
-    estimated periods with 20% to spare.
+    kind of band change, with margin, and no window entered by a change of band or cal waits less
+    than least. It then holds 1.5 estimated periods with 20% to spare.
     """
     windows, now, last, before = [], 0.0, None, None
     for code, level in visits:
         cycle = period(probe, code % CAL, level, vdd)
         settle = max(LEAST_SETTLE, probe["settle"], control_wait(before, level, probe))
         lead = settle + (cycle if code != last else 0.0) + (SETTLE_MARGIN * probe["start"] if not windows else 0.0)
-        lead = max(lead, band_wait(last, code, probe), least)
+        lead = max(lead, band_wait(last, code, probe, least), least if last is not None and code != last else 0.0)
         hold = lead + stretch * HOLD_PERIODS * PERIOD_MARGIN * cycle + GUARD
         windows.append(Window(code, level, now, now + hold, lead))
         now += hold
@@ -534,9 +547,8 @@ def control_targets(vdd):
 
 
 def band_targets():
-    """The slow probe's band changes at the low window edge: bit 4 off, bit 4 on, then bits 0 to 3 off."""
-    top, half = BANDS - 1, BANDS // 2
-    return [(half - 1, WINDOW_EDGE), (top, WINDOW_EDGE), (half, WINDOW_EDGE)]
+    """The slow probe's band change at the low window edge, bit 4 turned on, which leads into its control steps on band 31."""
+    return [(BANDS // 2 - 1, WINDOW_EDGE), (BANDS - 1, WINDOW_EDGE)]
 
 
 def control_settling(visits, times):
@@ -558,54 +570,55 @@ def probe(setup, folder):
     """Start-up and settling times, the highest frequency and the periods of bands 0 and 31, from two short runs of the sweep deck.
 
     Band 0 runs on a step fine enough for any ring of this kit, and band 31 on a coarser step with
-    longer holds, since its period is not known yet. The slow run steps band 31 through the sweep's
-    levels and then makes the band changes of band_targets at the low window edge, and times the
-    ring's settling after each step and change.
+    longer holds, since its period is not known yet. The slow run starts in band 15, turns bit 4 on
+    and steps band 31 through the sweep's levels, and times the ring's settling after the change and
+    each step.
     """
     vdd = setup["vdd"]
     fast_targets = [(0, vdd), (0, vdd - WINDOW_EDGE)]
-    steps, changes = control_targets(vdd), band_targets()
-    slow_targets = steps + changes
-    slow_holds = [PROBE_SLOW_HOLD] * len(steps) + [PROBE_BAND_HOLD] * len(changes)
+    changes, steps = band_targets(), control_targets(vdd)
+    if changes[-1] != steps[0]:
+        raise MeasureError("the probe's band change does not lead into its control steps")
+    slow_targets = changes[:-1] + steps
     slow_shares = [SETTLED_SHARE] + [BAND_SHARE] * (len(slow_targets) - 1)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         fast = pool.submit(probe_run, setup, prepare(folder / "probe_fast"), fast_targets, [PROBE_HOLD] * 2, PROBE_STEP, "fast probe",
                            [SETTLED_SHARE, BAND_SHARE])
-        slow = pool.submit(probe_run, setup, prepare(folder / "probe_slow"), slow_targets, slow_holds, PROBE_SLOW_STEP, "slow probe", slow_shares)
+        slow = pool.submit(probe_run, setup, prepare(folder / "probe_slow"), slow_targets, [PROBE_SLOW_HOLD] * len(slow_targets),
+                           PROBE_SLOW_STEP, "slow probe", slow_shares)
         (fhigh, start, _), (fast_high, settle, _) = fast.result()
         timed_slow = slow.result()
     values, times = [value for value, *_ in timed_slow], [since for _, since, _ in timed_slow]
+    first = len(changes) - 1
     found = {"fhigh": fhigh, "start": start, "settle": settle, "fast_high": 1 / fast_high,
-             "slow_high": 1 / values[len(steps) // 2], "slow": 1 / values[len(steps) - 1]}
-    found["steps"] = control_settling(steps, times[1:len(steps)])
-    found.update(band_settling(slow_targets[len(steps) - 1:], times[len(steps):]))
+             "slow_high": 1 / values[first + len(steps) // 2], "slow": 1 / values[first + len(steps) - 1]}
+    found["steps"] = control_settling(steps, times[first + 1:])
+    found.update(band_settling(changes, times[1:first + 1]))
     print("vco probe: highest {:.4f} GHz; band 0 at the high window edge {:.4f} GHz; band 31 at the high and low edges {:.4f} and {:.4f} GHz; "
           "start-up {:.2f} ns, control step {:.2f} ns".format(
               fhigh / 1e9, 1 / found["fast_high"] / 1e9, 1 / found["slow_high"] / 1e9, 1 / found["slow"] / 1e9, start * 1e9, settle * 1e9), flush=True)
-    print("vco probe: band 31 settles in {} ns after the steps {}; band changes settle in {:.2f} ns with a bit turned off, {:.2f} ns with bits only turned on".format(
+    print("vco probe: band 31 settles in {} ns after the steps {}; band changes settle in {:.2f} ns with a bit turned on".format(
         ", ".join(f"{since * 1e9:.1f}" for since in found["steps"].values()),
-        ", ".join(f"{low:.2f} to {high:.2f} V" for low, high in found["steps"]), found["release"] * 1e9, found["engage"] * 1e9), flush=True)
+        ", ".join(f"{low:.2f} to {high:.2f} V" for low, high in found["steps"]), found["engage"] * 1e9), flush=True)
     return found
 
 
 def band_settling(visits, times):
-    """The longest settling time after a band change that turns a bit off and after one that only turns bits on.
+    """The longest settling time after the probe's band changes, each of which turns bits on only.
 
     visits are the probe's (code, level) targets from the one before the first change, and times the
     settling time of each target after it.
     """
     if len(times) != len(visits) - 1 or not times:
         raise MeasureError(f"{len(times)} settling times for {len(visits) - 1} band changes")
-    found = {"release": [], "engage": []}
     for (before, _), (after, _), since in zip(visits[:-1], visits[1:], times):
         if before % CAL == after % CAL:
             raise MeasureError(f"probe target {after} does not change the band")
+        if released(before, after):
+            raise MeasureError(f"probe target {after} turns a bit off, which the sweep never does")
         if not np.isfinite(since) or since < 0:
             raise MeasureError(f"settling time {since} after the change from band {before} to {after}")
-        found["release" if released(before, after) else "engage"].append(since)
-    if not all(found.values()):
-        raise MeasureError("the probe needs a band change that turns a bit off and one that only turns bits on")
-    return {name: max(values) for name, values in found.items()}
+    return {"engage": max(times)}
 
 
 def sweep_run(setup, folder, visits, found, title, least=0.0):
@@ -639,7 +652,8 @@ def write_points(path, points):
 
 
 def drift_run(setup, folder, code, cycle, start):
-    """Frequencies of one band with cal high at -40 C, the corner's temperature and 125 C, and the ring and bias power at the corner's temperature."""
+    """Frequencies of one band with cal high at -40 C, the corner's temperature and 125 C, and the power of the ring and bias together and
+    of the bias alone at the corner's temperature."""
     vdd = setup["vdd"]
     bits = " ".join(f"bit{bit}={code >> bit & 1}" for bit in range(5))
     stop = 2 * (SETTLE_MARGIN * start + DRIFT_PERIODS * PERIOD_MARGIN * cycle)
@@ -656,13 +670,13 @@ def drift_run(setup, folder, code, cycle, start):
             found = []
             for name in ("cold", "own", "hot"):
                 table = waves.read_table(folder / f"vco_drift_{name}.txt")
-                time, out, current = columns(table, "time", "v(out)", "i(vring)")
+                time, out, ring, bias = columns(table, "time", "v(out)", "i(vring)", "i(vbias)")
                 value, _, steps = settled(time, out, vdd, 0.0, time[-1])
                 if steps < LEAST_STEPS:
                     raise MeasureError(f"{steps:.0f} time steps a cycle in the {name} drift run")
                 found.append(value)
                 if name == "own":
-                    power = power_mw(time, out, current, vdd)
+                    power = power_mw(time, out, ring + bias, vdd), power_mw(time, out, bias, vdd)
             return found, power
         except MeasureError as error:
             print(f"vco drift: {error}; running twice as long", flush=True)
@@ -692,8 +706,8 @@ def main():
     results = start_run(setup, folder)
     found = probe(setup, folder)
 
-    # the return pass holds every band for the band search's own settling time before it counts
-    runs = [(visits, f"sweep {index}", 0.0) for index, visits in enumerate(segments(vdd))] + [(return_pass(vdd), "return pass", SEARCH_SETTLE)]
+    # the return pass holds each band it enters for the band search's own settling time before it counts
+    runs = [(visits, f"sweep {index}", 0.0) for index, visits in enumerate(chains(vdd))] + [(return_pass(vdd), "return pass", SEARCH_SETTLE)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(sweep_run, setup, prepare(folder / title.replace(" ", "_")), visits, found, title, least) for visits, title, least in runs]
         try:
@@ -714,7 +728,7 @@ def main():
         f"band {code} {(value / bands[code][MIDDLE, 1] - 1) * 100:+.2f}%" for code, value in revisits.items()), flush=True)
 
     code = target_band(bands)
-    (cold, own, hot), power = drift_run(setup, folder, code, 1 / bands[code][MIDDLE, 1], found["start"])
+    (cold, own, hot), (power, bias) = drift_run(setup, folder, code, 1 / bands[code][MIDDLE, 1], found["start"])
     middle = bands[code][MIDDLE, 1]
     if abs(own / middle - 1) > abs(results["cal_error_pct"]) / 100 + CAL_TOLERANCE:
         raise MeasureError(f"drift run at the corner's temperature gives {own / 1e9:.4f} GHz, the sweep {middle / 1e9:.4f} GHz in band {code}")
@@ -723,6 +737,7 @@ def main():
     results["drift_pct"] = drift_pct(cold, own, hot)
     results["drift_headroom_pct"] = results["pull_margin_pct"] - results["drift_pct"]
     results["power_mw"] = power
+    results["bias_uw"] = bias * 1e3
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     results["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in results.items():
@@ -730,8 +745,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"vco: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_bench(main, "vco")

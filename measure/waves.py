@@ -2,7 +2,9 @@
 
 import os
 import re
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -141,3 +143,21 @@ def control_for(target, points):
 
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for, simulators included."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_bench(call, label, errors=()):
+    """Runs a bench's main from the command line: its return is the exit status, and a measurement
+    error is printed and exits 1."""
+    try:
+        status = call()
+    except (MeasureError, *errors) as error:
+        print(f"{label} failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    sys.exit(status or 0)
+

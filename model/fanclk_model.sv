@@ -12,7 +12,11 @@ module fanclk_model (
   input  logic       mon_en,
   output logic       clk_out,
   output logic       mon_clk,
-  output logic       late
+  output logic       late,
+  input  logic       duty_en,
+  input  logic       duty_pol,
+  input  logic [5:0] duty_code,
+  output logic       duty_cmp
 );
   real vctrl;
   logic up, dn, ring, div;
@@ -41,12 +45,29 @@ module fanclk_model (
 
   fanclk_mondiv mondiv (.clk(ring), .en(mon_en), .mon_clk(mon_clk));
 
+  fanclk_dutymon dutymon (
+    .clk(clk_out), .ref_clk(ref_clk), .en(duty_en), .pol(duty_pol), .code(duty_code), .cmp(duty_cmp)
+  );
+
+  // Extra delay of clk_out's falling edge, or of its rising edge when negative. A testbench sets
+  // it to move the duty cycle of clk_out, and it must stay under a quarter of the ring's period.
+  real clk_out_skew_s = 0.0;
+
   // output buffer: clk_out held low while cal is high, switched only while the ring is low
   initial clk_out = 1'b0;
-  always @(posedge ring) clk_out <= !cal;
-  always @(negedge ring) clk_out <= 1'b0;
+  always @(posedge ring) clk_out <= #(clk_out_skew_s < 0.0 ? -clk_out_skew_s * 1e9 : 0.0) !cal;
+  always @(negedge ring) clk_out <= #(clk_out_skew_s > 0.0 ? clk_out_skew_s * 1e9 : 0.0) 1'b0;
 
   // checks
   always @(posedge ref_clk)
     if (en) assert ((^{cal, band, p, s, mon_en}) !== 1'bx) else $error("fanclk_model: unknown control input");
+
+  realtime last_rise = 0;
+  always @(posedge ring) begin
+    if (last_rise > 0)
+      assert (4.0 * (clk_out_skew_s < 0.0 ? -clk_out_skew_s : clk_out_skew_s) * 1e9 < $realtime - last_rise)
+        else $error("fanclk_model: clk_out skew of %g s over a quarter period", clk_out_skew_s);
+    last_rise = $realtime;
+  end
+  always @(negedge en) last_rise = 0;
 endmodule

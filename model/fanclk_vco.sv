@@ -88,15 +88,23 @@ module fanclk_vco (
     held_scale = scale;
   endtask
 
-  // next edge where the phase reaches one half cycle, by fixed-point steps on the mean rate
+  // next edge where the phase reaches one half cycle, by up to four fixed-point steps on the mean
+  // rate; the steps stop once the span moves by less than a hundredth of the 1 fs resolution
   task automatic schedule(input real t);
-    real left, span;
+    real left, span, next;
+    bit moving;
     gen = gen + 1;
     if (!held_en) return;
     left = 1.0 - phase;
     if (left < 0.0) left = 0.0;
     span = left / (2.0 * frequency(control_at(t)));
-    repeat (4) span = left / (2.0 * rate(t, t + span));
+    // the rate is constant while cal holds the ring at vmid or vctrl rests
+    moving = !held_cal && (b != 0.0 || c1 != 0.0 || c2 != 0.0);
+    for (int step = 0; step < 4 && moving; step++) begin
+      next = left / (2.0 * rate(t, t + span));
+      moving = next - span > 1e-17 || span - next > 1e-17;
+      span = next;
+    end
     fire <= #(span * 1e9) gen;
   endtask
 

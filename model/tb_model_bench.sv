@@ -1,8 +1,8 @@
 `timescale 1ns / 1fs
 
 // scenarios of the model bench, around the logic and the loop model in system
-//   +plan=PATH   lines "dr3 RATIO SCALE" and "drift SCALE"
-//   +log=PATH    events for measure/model.py: case, write, div, lock, vctrl, search, monitor, end
+//   +plan=PATH   lines "dr3 RATIO SCALE", "drift SCALE" and "far_edge BAND SEARCH_SCALE SCALE VCTRL"
+//   +log=PATH    events for measure/model.py: case, write, div, lock, vctrl, search, start, band, monitor, end
 // monitor lines give the ratio, the count read, and the ring edges and the time that they span over
 // the monitor's last window
 module tb_model_bench;
@@ -23,6 +23,8 @@ module tb_model_bench;
   int dr3_ratios [$];
   real dr3_scales [$];
   real drift_scales [$];
+  int far_band = -1;
+  real far_search_scale, far_scale, far_start;
 
   // ring edges, counted with the time of the last one, for the true frequency
   longint ring_edges = 0;
@@ -44,6 +46,7 @@ module tb_model_bench;
     end
 
   always @(posedge sys.model.div) if (logging) $fdisplay(log, "div %.6f", $realtime);
+  always @(sys.band) if (log != 0 && !$isunknown(sys.band)) $fdisplay(log, "band %0d", sys.band);
   always @(sys.core.lock) if (logging) $fdisplay(log, "lock %.6f %0d", $realtime, sys.core.lock === 1'b1);
   always @(posedge sys.ref_clk) if (logging) $fdisplay(log, "vctrl %.6f %.6f", $realtime, sys.model.vctrl);
 
@@ -74,6 +77,9 @@ module tb_model_bench;
         found = $fscanf(file, "%f", value);
         if (found != 1) $fatal(1, "%s: a drift line needs a scale", path);
         drift_scales.push_back(value);
+      end else if (kind == "far_edge") begin
+        found = $fscanf(file, "%d %f %f %f", far_band, far_search_scale, far_scale, far_start);
+        if (found != 4) $fatal(1, "%s: a far_edge line needs a band, two scales and a control voltage", path);
       end else
         $fatal(1, "%s: unknown line %s", path, kind);
     end
@@ -218,6 +224,31 @@ module tb_model_bench;
       watch_recovery($sformatf("drift_%0d", index));
       sys.set_scale(1.0);
     end
+
+    // Table step from the far edge of the window. The band for 20 is found by a search at a scale
+    // that makes it the nearest, the loop waits at 16, and the step then sets the scale that puts
+    // the lock point at the window edge and presets vctrl to the other edge.
+    if (far_band < 0) $fatal(1, "the plan has no far_edge line");
+    sys.write_register(sys.CTRL, sys.ENABLE | sys.FLUSH);
+    settle_at(16);
+    sys.set_scale(far_search_scale);
+    settle_at(20);
+    sys.set_scale(1.0);
+    settle_at(16);
+    sys.write_register(sys.CTRL, sys.ENABLE | sys.AUTO_RECAL);
+    begin_case("relock_far_edge");
+    write_ratio(20);
+    // the new band is driven on a falling edge a cycle or two after the write
+    for (int edges = 0; edges < 4 && sys.band !== 5'(far_band); edges++) begin
+      @(negedge sys.ref_clk);
+      #0.1;
+    end
+    sys.set_scale(far_scale);
+    sys.model.pump.preset(far_start);
+    $fdisplay(log, "start %0d %.6f", sys.band, sys.model.vctrl);
+    sys.wait_cycles(RELOCK_CYCLES - 2);
+    end_case();
+    sys.set_scale(1.0);
 
     $fdisplay(log, "done %.6f", $realtime);
     $fflush(log);

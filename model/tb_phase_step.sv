@@ -11,11 +11,15 @@ module tb_phase_step;
   logic [4:0] band = 5'd0;
   logic [3:0] p = 4'd10;
   logic s = 1'b0;
-  wire clk_out, mon_clk, late;
+  logic duty_en = 1'b0;
+  logic duty_pol = 1'b0;
+  logic [5:0] duty_code = 6'd0;
+  wire clk_out, mon_clk, late, duty_cmp;
 
   fanclk_model dut (
     .ref_clk(ref_clk), .en(en), .cal(cal), .band(band), .p(p), .s(s), .mon_en(mon_en),
-    .clk_out(clk_out), .mon_clk(mon_clk), .late(late)
+    .clk_out(clk_out), .mon_clk(mon_clk), .late(late),
+    .duty_en(duty_en), .duty_pol(duty_pol), .duty_code(duty_code), .duty_cmp(duty_cmp)
   );
 
   int ratio, code, log;

@@ -19,7 +19,11 @@ module fanclk_logic (
     output logic       s,
     output logic       mon_en,
     input  logic       mon_clk,
-    input  logic       late
+    input  logic       late,
+    output logic       duty_en,
+    output logic       duty_pol,
+    output logic [5:0] duty_code,
+    input  logic       duty_cmp
 );
 
     // resets
@@ -53,6 +57,11 @@ module fanclk_logic (
     logic        freq_fault_set;
     logic [4:0]  next_band;
     logic [10:0] mon_count;
+    logic        duty_enable;
+    logic [6:0]  duty_tolerance;
+    logic        duty_fault_set;
+    logic        duty_valid;
+    logic [6:0]  duty_reading;
 
     registers registers (
         .clock         (ref_clk),
@@ -75,7 +84,12 @@ module fanclk_logic (
         .cal_fail_set  (cal_fail_set),
         .freq_fault_set(freq_fault_set),
         .band          (band),
-        .mon_count     (mon_count)
+        .mon_count     (mon_count),
+        .duty_enable   (duty_enable),
+        .duty_tolerance(duty_tolerance),
+        .duty_fault_set(duty_fault_set),
+        .duty_valid    (duty_valid),
+        .duty_reading  (duty_reading)
     );
 
     // sequencer
@@ -206,8 +220,27 @@ module fanclk_logic (
         .fault     (freq_fault_set)
     );
 
-    // Every analog input changes on the falling edge of ref, half a period from the
-    // divider's reload in lock.
+    // duty-cycle monitor, in lock only
+    logic duty_active;
+
+    duty_monitor duty (
+        .clock    (ref_clk),
+        .reset_n  (ref_reset_n),
+        .enable   (duty_enable),
+        .run      (duty_enable && loop_closed && lock),
+        .restart  (monitor_restart),
+        .tolerance(duty_tolerance),
+        .active   (duty_active),
+        .pol      (duty_pol),
+        .code     (duty_code),
+        .cmp      (duty_cmp),
+        .reading  (duty_reading),
+        .valid    (duty_valid),
+        .fault    (duty_fault_set)
+    );
+
+    // Every analog input except duty_pol and duty_code changes on the falling edge of ref, half
+    // a period from the divider's reload in lock. duty_en falls on the same edge as cal rises.
     always_ff @(negedge ref_clk or negedge ref_reset_n)
         if (!ref_reset_n) begin
             en <= 1'b0;
@@ -216,6 +249,7 @@ module fanclk_logic (
             p <= 4'd5;
             s <= 1'b0;
             mon_en <= 1'b0;
+            duty_en <= 1'b0;
         end else begin
             en <= bias_enable;
             cal <= next_cal;
@@ -223,6 +257,7 @@ module fanclk_logic (
             p <= applied_ratio[4:1];
             s <= applied_ratio[0];
             mon_en <= mon_enable || searching;
+            duty_en <= duty_active && loop_closed;
         end
 
 endmodule

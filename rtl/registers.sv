@@ -19,6 +19,8 @@ module registers (
     output logic [4:0]  ratio,
     output logic        ratio_written,
     output logic [7:0]  mon_tolerance,
+    output logic        duty_enable,
+    output logic [6:0]  duty_tolerance,
 
     // status
     input  logic        lock,
@@ -27,7 +29,10 @@ module registers (
     input  logic        cal_fail_set,
     input  logic        freq_fault_set,
     input  logic [4:0]  band,
-    input  logic [10:0] mon_count
+    input  logic [10:0] mon_count,
+    input  logic        duty_fault_set,
+    input  logic        duty_valid,
+    input  logic [6:0]  duty_reading
 );
 
     localparam logic [3:0] CTRL = 4'd0;
@@ -37,14 +42,18 @@ module registers (
     localparam logic [3:0] MON_COUNT_LOW = 4'd4;
     localparam logic [3:0] MON_COUNT_HIGH = 4'd5;
     localparam logic [3:0] MON_TOL = 4'd6;
+    localparam logic [3:0] DUTY = 4'd7;
+    localparam logic [3:0] DUTY_TOL = 4'd8;
 
     localparam logic [4:0] RESET_RATIO = 5'd10;
     localparam logic [7:0] RESET_TOLERANCE = 8'd6;
+    localparam logic [6:0] RESET_DUTY_TOLERANCE = 7'd6;
 
     logic lol;
     logic cal_fail;
     logic freq_fault;
     logic err;
+    logic duty_fault;
 
     // MON_COUNT read in two halves
     logic [10:0] held_count;
@@ -56,9 +65,9 @@ module registers (
     logic [7:0] status;
 
     assign ratio_ok = write_data >= 8'd10 && write_data <= 8'd20;
-    assign write_ok = address == CTRL || address == STATUS || address == MON_TOL
+    assign write_ok = address == CTRL || address == STATUS || address == MON_TOL || address == DUTY_TOL
                       || (address == RATIO && ratio_ok);
-    assign status = {2'b00, err, busy, freq_fault, cal_fail, lol, lock};
+    assign status = {1'b0, duty_fault, err, busy, freq_fault, cal_fail, lol, lock};
 
     // writes
     always_ff @(posedge clock or negedge reset_n)
@@ -70,6 +79,8 @@ module registers (
             ratio <= RESET_RATIO;
             ratio_written <= 1'b0;
             mon_tolerance <= RESET_TOLERANCE;
+            duty_enable <= 1'b0;
+            duty_tolerance <= RESET_DUTY_TOLERANCE;
         end else begin
             flush <= 1'b0;
             ratio_written <= 1'b0;
@@ -81,6 +92,7 @@ module registers (
                         auto_recal <= write_data[1];
                         mon_enable <= write_data[2];
                         flush <= write_data[3];
+                        duty_enable <= write_data[4];
                     end
                     RATIO:
                         if (ratio_ok) begin
@@ -88,6 +100,7 @@ module registers (
                             ratio_written <= 1'b1;
                         end
                     MON_TOL: mon_tolerance <= write_data;
+                    DUTY_TOL: duty_tolerance <= write_data[6:0];
                     default: ;
                 endcase
         end
@@ -102,11 +115,13 @@ module registers (
             cal_fail <= 1'b0;
             freq_fault <= 1'b0;
             err <= 1'b0;
+            duty_fault <= 1'b0;
         end else begin
             lol <= lol_set || (lol && !(clear_write && write_data[1]));
             cal_fail <= cal_fail_set || (cal_fail && !(clear_write && write_data[2]));
             freq_fault <= freq_fault_set || (freq_fault && !(clear_write && write_data[3]));
             err <= (write_enable && !write_ok) || (err && !(clear_write && write_data[5]));
+            duty_fault <= duty_fault_set || (duty_fault && !(clear_write && write_data[6]));
         end
 
     // reads
@@ -119,7 +134,7 @@ module registers (
         end else if (read_enable) begin
             read_data <= '0;
             case (address)
-                CTRL: read_data <= {5'b00000, mon_enable, auto_recal, enable};
+                CTRL: read_data <= {3'b000, duty_enable, 1'b0, mon_enable, auto_recal, enable};
                 RATIO: read_data <= {3'b000, ratio};
                 STATUS: read_data <= status;
                 BAND: read_data <= {3'b000, band};
@@ -142,6 +157,8 @@ module registers (
                         low_pending <= 1'b1;
                     end
                 MON_TOL: read_data <= mon_tolerance;
+                DUTY: read_data <= {duty_valid, duty_reading};
+                DUTY_TOL: read_data <= {1'b0, duty_tolerance};
                 default: ;
             endcase
         end

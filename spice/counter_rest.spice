@@ -112,6 +112,15 @@ xpm5 mc ym vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2             $ drives the pre
 xnm5 mc clk mm2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xnm6 mm2 ym vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 
+* mc keeper
+* mc floats while q is low, and a prescaler stopped with mc near mid-supply holds itself
+* stopped with the clock running. The keeper takes a floating mc to a rail, where the
+* prescaler always runs.
+xpk1 mck mc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xnk1 mck mc vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xpk2 mc mck vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1             $ weak, so the mc stage overrides it
+xnk2 mc mck vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+
 * output flop, div_out is l delayed by one count
 xpo1 xo l no vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 xpo2 no ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
@@ -144,6 +153,7 @@ cwlb lb vss 3f
 cwxm xm vss 1f
 cwym ym vss 1f
 cwmc mc vss 2f
+cwmck mck vss 1f
 cwxo xo vss 1f
 cwyo yo vss 1f
 cwob ob vss 1f

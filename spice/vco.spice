@@ -1,5 +1,6 @@
-* three-stage current-starved ring with a 5-bit capacitor bank
-.subckt vco vdd vss vctrl vmid cal band4 band3 band2 band1 band0 ib_vco out
+* control input: the select, the control current and the diodes on ib_vco and pbias
+* The pump bench loads vctrl and the bias with this cell, so every device that they see belongs here.
+.subckt vco_input vdd vss vctrl vmid cal ib_vco pbias
 
 * control select
 xcalp calb cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -9,8 +10,28 @@ xtvp vctrl cal vc vdd sg13_lv_pmos w=2u l=0.13u
 xtmn vmid cal vc vss sg13_lv_nmos w=2u l=0.13u                  $ matched to the vctrl gate
 xtmp vmid calb vc vdd sg13_lv_pmos w=2u l=0.13u
 
-* fixed current
+* input diode
 xpin ib_vco ib_vco vdd vdd sg13_lv_pmos w=4u l=1u ng=4          $ 10 ua input diode, long for mirror accuracy
+
+* control current
+xnct pbias vc ns vss sg13_lv_nmos w=96u l=0.26u ng=48           $ wide, so its source follows vc with little gate drive
+xrct ns vss vss rppd w=3u l=34u b=0                             $ about 3 kohm, r times branch current sets kvco/f
+
+* starving diode
+xpbd pbias pbias vdd vdd sg13_lv_pmos w=24u l=0.26u ng=12       $ same length as the ring sources, so the ratio holds over temperature
+
+* wire load estimate
+cw1 vc vss 2f
+cw2 ns vss 2f
+.ends vco_input
+
+* three-stage current-starved ring with a 5-bit capacitor bank
+.subckt vco vdd vss vctrl vmid cal band4 band3 band2 band1 band0 ib_vco out
+
+* control input
+xinput vdd vss vctrl vmid cal ib_vco pbias vco_input
+
+* fixed current
 xpfx nfix ib_vco vdd vdd sg13_lv_pmos w=20u l=1u ng=20          $ five times xpin, same finger
 xnfd nfix nfix vss vss sg13_lv_nmos w=16u l=2u ng=8             $ long for flicker
 xnfx pbias nfx vss vss sg13_lv_nmos w=48u l=2u ng=24            $ three times xnfd, 150 ua into the branch
@@ -23,14 +44,9 @@ xrf nfix nfx vss rppd w=0.5u l=400u b=0                         $ about 210 kohm
 xcf vss nfx vss vss sg13_lv_nmos w=40u l=25u                    $ gate capacitance, about 12 pf in an eighth of the area of a mim cap
 xbf nfix cal nfx vss sg13_lv_nmos w=0.5u l=0.13u
 
-* control current
-xnct pbias vc ns vss sg13_lv_nmos w=96u l=0.26u ng=48           $ wide, so its source follows vc with little gate drive
-xrct ns vss vss rppd w=3u l=34u b=0                             $ about 3 kohm, r times branch current sets kvco/f
-
 * starving bias
 * The branch carries as much current as each ring source (1:1 mirrors), which cuts the relative
 * flicker noise of the diodes that every ring current copies.
-xpbd pbias pbias vdd vdd sg13_lv_pmos w=24u l=0.26u ng=12       $ same length as the ring sources, so the ratio holds over temperature
 xpbn nbias pbias vdd vdd sg13_lv_pmos w=24u l=0.26u ng=12
 xnbd nbias nbias vss vss sg13_lv_nmos w=12u l=0.26u ng=6
 
@@ -110,8 +126,6 @@ cw2 r2 vss 3f
 cw3 out vss 3f
 cw4 pbias vss 3f
 cw5 nbias vss 3f
-cw6 vc vss 2f
-cw7 ns vss 2f
-cw8 nfix vss 1f
-cw9 nfx vss 1f
+cw6 nfix vss 1f
+cw7 nfx vss 1f
 .ends vco

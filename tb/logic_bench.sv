@@ -71,6 +71,8 @@ module logic_bench;
 
     task automatic start_fresh();
         set_scale(1.0);
+        sys.set_clk_out_skew(0.0);
+        sys.set_duty_offset(0.0);
         sys.apply_reset();
         reusable = 1'b0;
         clear_history();
@@ -97,35 +99,101 @@ module logic_bench;
                 losses++;
         end
 
-    function logic [20:0] unknown_outputs();
-        logic [20:0] outputs;
-        logic [20:0] unknown;
+    function logic [28:0] unknown_outputs();
+        logic [28:0] outputs;
+        logic [28:0] unknown;
         // bit by bit, since Icarus misreads $isunknown of a concatenation of nets
-        outputs = {sys.read_data, sys.mon_en, sys.s, sys.p, sys.band, sys.cal, sys.en};
-        for (int index = 0; index < 21; index++)
+        outputs = {sys.duty_code, sys.duty_pol, sys.duty_en, sys.read_data, sys.mon_en, sys.s, sys.p, sys.band,
+                   sys.cal, sys.en};
+        for (int index = 0; index < 29; index++)
             unknown[index] = outputs[index] !== 1'b0 && outputs[index] !== 1'b1;
         return unknown;
     endfunction
 
     // rules that hold in every case
     realtime last_fall = 0;
+    realtime last_rise = 0;
 
     always @(negedge sys.ref_clk)
         last_fall = $realtime;
 
-    always @(sys.p or sys.s or sys.band)
+    always @(posedge sys.ref_clk)
+        last_rise = $realtime;
+
+    always @(sys.p or sys.s or sys.band or sys.duty_en)
         if (sys.reset_n === 1'b1 && $realtime != last_fall && case_name != "")
-            fail("p, s or band changed away from the falling edge of ref");
+            fail("p, s, band or duty_en changed away from the falling edge of ref");
+
+    always @(sys.duty_pol or sys.duty_code)
+        if (sys.reset_n === 1'b1 && $realtime != last_rise && case_name != "")
+            fail("duty_pol or duty_code changed away from the rising edge of ref");
 
     always @(posedge sys.ref_clk)
         if (sys.reset_n === 1'b1 && case_name != "") begin
             if (unknown_outputs() != '0)
-                fail($sformatf("an output is unknown (en cal band p s mon_en read_data: %b %b %b %b %b %b %b)",
-                               sys.en, sys.cal, sys.band, sys.p, sys.s, sys.mon_en, sys.read_data));
+                fail($sformatf("an output is unknown (en cal band p s mon_en read_data duty_en duty_pol duty_code: %b %b %b %b %b %b %b %b %b %b)",
+                               sys.en, sys.cal, sys.band, sys.p, sys.s, sys.mon_en, sys.read_data,
+                               sys.duty_en, sys.duty_pol, sys.duty_code));
             if (sys.core.search.active === 1'b1 && !(sys.cal === 1'b1 && sys.mon_en === 1'b1))
                 fail("a search runs without cal and mon_en");
             if (sys.core.control.state == LOCKED && sys.core.busy !== 1'b0)
                 fail("busy is high in lock");
+            if (sys.duty_en === 1'b1 && sys.cal !== 1'b0)
+                fail("duty_en high with cal high");
+        end
+
+    // Duty readings, seen from the pins and the monitor's state. A reading must span 76 cycles
+    // of lock with DUTY_EN set, and a conversion runs 32 cycles on its first trial code and
+    // then 6 decisions.
+    localparam int CONVERSION_CYCLES = 38;
+    localparam int READING_CYCLES = 76;
+    localparam int FIRST_DECISION = 33;
+
+    int duty_readings = 0;
+    int duty_steady = 0;
+    int duty_cycle = 0;
+    int last_reading_cycle = -1;
+    int last_pol_cycle = -1;
+    int first_code_change = -1;
+    logic sampled_pol = 1'b0;
+    logic [5:0] sampled_code = '0;
+
+    always @(posedge sys.ref_clk)
+        if (sys.reset_n === 1'b1) begin
+            duty_cycle++;
+            duty_steady = (sys.core.lock === 1'b1 && sys.core.loop_closed === 1'b1 && sys.core.duty_enable === 1'b1)
+                          ? duty_steady + 1 : 0;
+
+            // the monitor's state before this edge: its last decision on pol low ends a reading
+            if (sys.core.duty.active === 1'b1 && sys.core.duty.pol === 1'b0
+                && sys.core.duty.timer == 6'(CONVERSION_CYCLES)) begin
+                duty_readings++;
+                last_reading_cycle = duty_cycle;
+                if (duty_steady < READING_CYCLES && case_name != "")
+                    fail($sformatf("a reading ended after only %0d cycles of lock with DUTY_EN set", duty_steady));
+            end
+        end else begin
+            duty_steady = 0;
+        end
+
+    always @(negedge sys.ref_clk)
+        if (sys.reset_n === 1'b1) begin
+            if (sys.core.duty.active !== 1'b1) begin
+                last_pol_cycle = -1;
+            end else if (sys.duty_pol !== sampled_pol) begin
+                if (last_pol_cycle >= 0 && case_name != "") begin
+                    if (duty_cycle - last_pol_cycle != CONVERSION_CYCLES)
+                        fail($sformatf("a conversion ran %0d cycles", duty_cycle - last_pol_cycle));
+                    if (first_code_change != FIRST_DECISION)
+                        fail($sformatf("the first decision came %0d cycles after pol changed", first_code_change));
+                end
+                last_pol_cycle = duty_cycle;
+                first_code_change = -1;
+            end else if (sys.duty_code !== sampled_code && first_code_change < 0 && last_pol_cycle >= 0) begin
+                first_code_change = duty_cycle - last_pol_cycle;
+            end
+            sampled_pol = sys.duty_pol;
+            sampled_code = sys.duty_code;
         end
 
     // The bench counts mon_clk itself over each of a search's last two windows, and checks
@@ -237,7 +305,10 @@ module logic_bench;
         if (reusable && (ratio == 0 || ratio == sys.core.applied_ratio || sys.core.band_store.valid[ratio - 10] === 1'b1)
             && (!full || sys.core.band_store.valid === 11'h7ff)) begin
             write(sys.CTRL, control | sys.ENABLE);
+            sys.set_clk_out_skew(0.0);
+            sys.set_duty_offset(0.0);
             write(sys.MON_TOL, 8'd6);
+            write(sys.DUTY_TOL, 8'd6);
             write(sys.STATUS, 8'hff);
             if (ratio != 0 && ratio != sys.core.applied_ratio) begin
                 write(sys.RATIO, 8'(ratio));
@@ -287,16 +358,18 @@ module logic_bench;
 
     // outputs known from the assertion of reset, with unknown inputs from the analog top
     task automatic case_reset();
-        logic [20:0] unknown;
+        logic [28:0] unknown;
         begin_case("reset");
 
         force sys.core_late = 1'bx;
         force sys.core_mon_clk = 1'bx;
+        force sys.core_duty_cmp = 1'bx;
         #1 unknown = unknown_outputs();
         sys.wait_cycles(4);
         unknown |= unknown_outputs();
         release sys.core_late;
         release sys.core_mon_clk;
+        release sys.core_duty_cmp;
         sys.wait_cycles(2);
         @(negedge sys.ref_clk);
         sys.reset_n = 1'b1;
@@ -307,7 +380,8 @@ module logic_bench;
         if (x_outputs != 0)
             fail($sformatf("%0d output bits unknown after reset", x_outputs));
         if (!(sys.en === 1'b0 && sys.cal === 1'b1 && sys.band === 5'd16 && sys.p === 4'd5 && sys.s === 1'b0
-              && sys.mon_en === 1'b0 && sys.read_data === 8'h00))
+              && sys.mon_en === 1'b0 && sys.read_data === 8'h00
+              && sys.duty_en === 1'b0 && sys.duty_pol === 1'b0 && sys.duty_code === 6'd0))
             fail("reset values of the outputs");
         end_case();
     endtask
@@ -765,11 +839,11 @@ module logic_bench;
     endtask
 
     // refused writes set err and change nothing else
-    logic [3:0] refused_addresses[7] = '{4'd1, 4'd1, 4'd1, 4'd3, 4'd4, 4'd7, 4'd15};
-    logic [7:0] refused_values[7] = '{8'd9, 8'd21, 8'd255, 8'd20, 8'd1, 8'h01, 8'h05};
+    logic [3:0] refused_addresses[8] = '{4'd1, 4'd1, 4'd1, 4'd3, 4'd4, 4'd7, 4'd9, 4'd15};
+    logic [7:0] refused_values[8] = '{8'd9, 8'd21, 8'd255, 8'd20, 8'd1, 8'h81, 8'h05, 8'h05};
 
-    logic [7:0] previous_values[7];
-    logic [7:0] current_values[7];
+    logic [7:0] previous_values[9];
+    logic [7:0] current_values[9];
 
     task automatic case_refused_writes();
         logic [7:0] value;
@@ -782,8 +856,8 @@ module logic_bench;
         if (give_up())
             return;
         write(sys.MON_TOL, 8'd9);
-        for (int index = 0; index < 7; index++) begin
-            for (int where = 0; where < 7; where++)
+        for (int index = 0; index < 8; index++) begin
+            for (int where = 0; where < 9; where++)
                 if (where != 4 && where != 5)
                 begin
                     read(4'(where), value);
@@ -792,7 +866,7 @@ module logic_bench;
             state = sys.core.control.state;
             write(refused_addresses[index], refused_values[index]);
             sys.wait_cycles(2);
-            for (int where = 0; where < 7; where++)
+            for (int where = 0; where < 9; where++)
                 if (where != 4 && where != 5)
                 begin
                     read(4'(where), value);
@@ -801,7 +875,7 @@ module logic_bench;
             if (current_values[2][5] !== 1'b1)
                 fail($sformatf("no err after writing %0d to address %0d", refused_values[index], refused_addresses[index]));
             current_values[2][5] = previous_values[2][5];
-            for (int where = 0; where < 7; where++)
+            for (int where = 0; where < 9; where++)
                 if (where != 4 && where != 5 && current_values[where] !== previous_values[where])
                     fail($sformatf("writing %0d to address %0d changed address %0d", refused_values[index], refused_addresses[index], where));
             if (sys.core.control.state != state || sys.p !== 4'd8 || sys.s !== 1'b0)
@@ -860,6 +934,275 @@ module logic_bench;
         end_case();
     endtask
 
+    // clk_out's own duty cycle over whole periods since the last clear
+    realtime clk_out_rise = 0;
+    realtime clk_out_fall = 0;
+    real     clk_out_high_ns = 0.0;
+    real     clk_out_span_ns = 0.0;
+
+    always @(posedge sys.clk_out) begin
+        if (clk_out_rise > 0 && clk_out_fall > clk_out_rise) begin
+            clk_out_high_ns += clk_out_fall - clk_out_rise;
+            clk_out_span_ns += $realtime - clk_out_rise;
+        end
+        clk_out_rise = $realtime;
+    end
+
+    always @(negedge sys.clk_out)
+        clk_out_fall = $realtime;
+
+    // a STATUS clear of DUTY_FAULT, and whether a new fault was raised in its cycle
+    logic clear_met_fault = 1'b0;
+
+    always @(posedge sys.ref_clk)
+        if (sys.write_enable === 1'b1 && sys.address == sys.STATUS && sys.write_data[sys.DUTY_FAULT_BIT] === 1'b1)
+            clear_met_fault = sys.core.duty_fault_set === 1'b1;
+
+    // returns on the falling edge after the count of readings has grown by count
+    task automatic wait_readings(input int count);
+        int first;
+        int cycles = 0;
+        first = duty_readings;
+        while (duty_readings - first < count && cycles < (count + 1) * READING_CYCLES) begin
+            @(negedge sys.ref_clk);
+            cycles++;
+        end
+        if (duty_readings - first < count)
+            fail($sformatf("%0d of %0d readings in %0d cycles", duty_readings - first, count, cycles));
+    endtask
+
+    // returns on the rising edge that ends a reading, before the monitor's flops take it
+    task automatic wait_reading_edge();
+        int cycles = 0;
+        do begin
+            @(posedge sys.ref_clk);
+            cycles++;
+        end while (!(sys.core.duty.active === 1'b1 && sys.core.duty.pol === 1'b0
+                     && sys.core.duty.timer == 6'(CONVERSION_CYCLES)) && cycles < 2 * READING_CYCLES);
+        if (cycles >= 2 * READING_CYCLES)
+            fail("no reading ended");
+    endtask
+
+    task automatic read_duty(output int reading);
+        logic [7:0] value;
+        read(sys.DUTY, value);
+        if (value[7] !== 1'b1)
+            fail($sformatf("DUTY reads %h without its valid bit", value));
+        reading = value[6:0];
+    endtask
+
+    // clk_out's duty cycle at a ratio, set through the model's output skew
+    task automatic set_duty(input int ratio, input real duty);
+        sys.set_clk_out_skew((duty - 0.5) * 20.0e-9 / ratio);
+    endtask
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    // One step of quantisation, and the filter's ripple of up to 0.1 of a tap step, which can
+    // tip a conversion whose input sits on a tap.
+    localparam real READING_LIMIT = 1.1;
+
+    // readings at 40, 50 and 60 % at 0.8, 0.5 and 1.0 GHz, the last two with a comparator offset
+    // of about 2 taps either way, each held to the duty cycle that the bench measures on clk_out
+    task automatic case_duty_reading();
+        int ratios[3] = '{16, 10, 20};
+        real offsets[3] = '{0.0, 0.04, -0.04};
+        real duties[3] = '{0.4, 0.5, 0.6};
+        int cycles;
+        int reading;
+        int previous_cycle;
+        real truth;
+        begin_case("duty_reading");
+
+        start_locked(16, sys.DUTY_EN, 1'b1);
+        if (give_up())
+            return;
+        write(sys.DUTY_TOL, 8'd127);
+        foreach (ratios[point]) begin
+            if (ratios[point] != 16)
+                step_ratio(ratios[point], cycles);
+            sys.set_duty_offset(offsets[point]);
+            foreach (duties[index]) begin
+                set_duty(ratios[point], duties[index]);
+                wait_readings(1);
+                clk_out_high_ns = 0.0;
+                clk_out_span_ns = 0.0;
+                previous_cycle = last_reading_cycle;
+                wait_readings(1);
+                truth = clk_out_high_ns / clk_out_span_ns;
+                read_duty(reading);
+                $display("info: ratio %0d, offset %0.0f mV: clk_out duty %0.3f %%, DUTY %0d (%0.2f %%)",
+                         ratios[point], offsets[point] * 1e3, 100.0 * truth, reading, 100.0 * reading / 128.0);
+                if (last_reading_cycle - previous_cycle != READING_CYCLES)
+                    fail($sformatf("readings %0d cycles apart", last_reading_cycle - previous_cycle));
+                if (magnitude(truth - duties[index]) > 0.01)
+                    fail($sformatf("clk_out ran at %0.2f %% against %0.0f %% set", 100.0 * truth, 100.0 * duties[index]));
+                if (magnitude(reading - 128.0 * truth) > READING_LIMIT)
+                    fail($sformatf("DUTY %0d at a duty cycle of %0.3f %% (%0.3f steps)", reading, 100.0 * truth, 128.0 * truth));
+            end
+        end
+        check_status(8'h40, 8'h00, "DUTY_FAULT with DUTY_TOL at 127");
+        sys.set_clk_out_skew(0.0);
+        sys.set_duty_offset(0.0);
+        end_case();
+    endtask
+
+    // DUTY_FAULT against DUTY_TOL on both sides of 50 %: clear at the reading's own distance
+    // from 64, set one below it, kept by a write of 0 and by a clear in the cycle of a new
+    // fault, cleared by a write of 1
+    task automatic case_duty_fault();
+        real duties[2] = '{0.4, 0.6};
+        int reading;
+        int spread;
+        begin_case("duty_fault");
+
+        start_locked(16, sys.DUTY_EN, 1'b1);
+        if (give_up())
+            return;
+        wait_readings(2);
+        read_duty(reading);
+        if (distance(reading, 64) > 1)
+            fail($sformatf("DUTY %0d at 50 %%", reading));
+        check_status(8'h40, 8'h00, "DUTY_FAULT at 50 % with DUTY_TOL at reset");
+
+        foreach (duties[index]) begin
+            set_duty(16, duties[index]);
+            wait_readings(2);
+            read_duty(reading);
+            spread = distance(reading, 64);
+            $display("info: duty_fault: DUTY %0d at %0.0f %%", reading, 100.0 * duties[index]);
+            if (spread < 10)
+                fail($sformatf("DUTY %0d at %0.0f %%", reading, 100.0 * duties[index]));
+
+            write(sys.DUTY_TOL, 8'(spread));
+            write(sys.STATUS, 8'h40);
+            wait_readings(2);
+            check_status(8'h40, 8'h00, $sformatf("DUTY_FAULT with DUTY %0d and DUTY_TOL %0d", reading, spread));
+
+            write(sys.DUTY_TOL, 8'(spread - 1));
+            wait_readings(1);
+            check_status(8'h7f, 8'h41, $sformatf("STATUS with DUTY %0d and DUTY_TOL %0d", reading, spread - 1));
+
+            wait_reading_edge();
+            write(sys.STATUS, 8'h40);
+            if (!clear_met_fault)
+                fail("the clear did not meet a new fault");
+            check_status(8'h40, 8'h40, "DUTY_FAULT after a clear in the cycle of a new fault");
+            sys.wait_cycles(8);
+            write(sys.STATUS, 8'h3f);
+            check_status(8'h40, 8'h40, "DUTY_FAULT after a write of 0 to its bit");
+            write(sys.STATUS, 8'h40);
+            check_status(8'h40, 8'h00, "DUTY_FAULT after a write of 1");
+        end
+        sys.set_clk_out_skew(0.0);
+        write(sys.DUTY_TOL, 8'd6);
+        end_case();
+    endtask
+
+    // a RATIO write and the relock after it; duty_en must be low from the second cycle after the
+    // write until lock
+    task automatic step_watching_duty(input int ratio, output int cycles, output int cal_cycles);
+        logic dropped;
+        dropped = 1'b0;
+        cycles = -1;
+        cal_cycles = 0;
+        write(sys.RATIO, 8'(ratio));
+        for (int cycle = 1; cycle <= START_CYCLES; cycle++) begin
+            @(posedge sys.ref_clk);
+            if (cycle > 1 && sys.core.lock !== 1'b1 && sys.duty_en !== 1'b0)
+                fail($sformatf("duty_en high without lock %0d cycles after the step to %0d", cycle, ratio));
+            if (sys.cal === 1'b1)
+                cal_cycles++;
+            dropped |= sys.core.lock !== 1'b1;
+            if (dropped && sys.core.lock === 1'b1) begin
+                cycles = cycle;
+                break;
+            end
+        end
+        if (cycles < 0)
+            fail($sformatf("no lock after the step to %0d", ratio));
+    endtask
+
+    // cycles from now to the end of the next reading
+    task automatic cycles_to_reading(output int cycles);
+        int first;
+        first = duty_readings;
+        for (cycles = 0; duty_readings == first && cycles < 2 * READING_CYCLES; cycles++)
+            @(negedge sys.ref_clk);
+        if (duty_readings == first)
+            fail("no reading after lock");
+    endtask
+
+    // no conversion with DUTY_EN clear, while the loop relocks or while a search holds cal high;
+    // the last reading is kept through both, and valid drops when DUTY_EN is cleared
+    task automatic case_duty_idle();
+        int cycles;
+        int cal_cycles;
+        int readings;
+        logic [7:0] value;
+        begin_case("duty_idle");
+
+        start_locked(16, 8'h00, 1'b1);
+        if (give_up())
+            return;
+        readings = duty_readings;
+        for (int cycle = 0; cycle < 2 * READING_CYCLES; cycle++) begin
+            @(posedge sys.ref_clk);
+            if (sys.duty_en !== 1'b0 || sys.duty_pol !== 1'b0 || sys.duty_code !== 6'd0)
+                fail("the monitor runs with DUTY_EN clear");
+        end
+        if (duty_readings != readings)
+            fail("a reading with DUTY_EN clear");
+        read(sys.DUTY, value);
+        if (value[7] !== 1'b0)
+            fail("DUTY valid with DUTY_EN clear");
+
+        // relock from the table
+        write(sys.CTRL, sys.ENABLE | sys.DUTY_EN);
+        wait_readings(1);
+        sys.wait_cycles(20);
+        readings = duty_readings;
+        step_watching_duty(20, cycles, cal_cycles);
+        if (duty_readings != readings)
+            fail("a reading ended during the relock");
+        cycles_to_reading(cycles);
+        $display("info: duty_idle: first reading %0d cycles after lock at 20", cycles);
+        if (cycles < READING_CYCLES || cycles > READING_CYCLES + 2)
+            fail($sformatf("first reading %0d cycles after lock", cycles));
+
+        // a search for an entry dropped by the bench
+        sys.core.band_store.valid[14 - 10] = 1'b0;
+        readings = duty_readings;
+        step_watching_duty(14, cycles, cal_cycles);
+        $display("info: duty_idle: search and lock at 14 in %0d cycles, %0d with cal high", cycles, cal_cycles);
+        if (cal_cycles < 100)
+            fail($sformatf("cal high for only %0d cycles, so no search ran", cal_cycles));
+        if (duty_readings != readings)
+            fail("a reading ended during the search");
+        if (sys.core.duty_valid !== 1'b1)
+            fail("the search dropped the valid bit");
+        cycles_to_reading(cycles);
+        if (cycles < READING_CYCLES || cycles > READING_CYCLES + 2)
+            fail($sformatf("first reading %0d cycles after lock", cycles));
+
+        // DUTY_EN cleared
+        write(sys.CTRL, sys.ENABLE);
+        sys.wait_cycles(2);
+        if (sys.duty_en !== 1'b0)
+            fail("duty_en high after DUTY_EN was cleared");
+        read(sys.DUTY, value);
+        if (value[7] !== 1'b0)
+            fail("DUTY still valid after DUTY_EN was cleared");
+        readings = duty_readings;
+        sys.wait_cycles(2 * READING_CYCLES);
+        if (duty_readings != readings)
+            fail("a reading after DUTY_EN was cleared");
+        check_frequency(14);
+        end_case();
+    endtask
+
     initial begin
         case_reset();
         case_cold_start();
@@ -868,6 +1211,9 @@ module logic_bench;
         case_mon_count_read();
         case_mon_step();
         case_refused_writes();
+        case_duty_reading();
+        case_duty_fault();
+        case_duty_idle();
         case_stale_entry();
         case_refill_on_recal();
         case_flushed_search();

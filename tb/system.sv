@@ -23,6 +23,10 @@ module system;
     wire        clk_out;
     wire        mon_clk;
     wire        late;
+    wire        duty_en;
+    wire        duty_pol;
+    wire  [5:0] duty_code;
+    wire        duty_cmp;
 
     always #(REF_HALF_PERIOD) ref_clk = ~ref_clk;
 
@@ -32,6 +36,7 @@ module system;
     // the logic's own copies of its analog inputs, which a bench may force without touching the model
     wire core_mon_clk = mon_clk;
     wire core_late = late;
+    wire core_duty_cmp = duty_cmp;
 
     fanclk_logic core (
         .ref_clk     (ref_clk),
@@ -48,7 +53,11 @@ module system;
         .s           (s),
         .mon_en      (mon_en),
         .mon_clk     (core_mon_clk),
-        .late        (core_late)
+        .late        (core_late),
+        .duty_en     (duty_en),
+        .duty_pol    (duty_pol),
+        .duty_code   (duty_code),
+        .duty_cmp    (core_duty_cmp)
     );
 
     fanclk_model model (
@@ -61,7 +70,11 @@ module system;
         .mon_en  (mon_en),
         .clk_out (clk_out),
         .mon_clk (mon_clk),
-        .late    (late)
+        .late     (late),
+        .duty_en  (duty_en),
+        .duty_pol (duty_pol),
+        .duty_code(duty_code),
+        .duty_cmp (duty_cmp)
     );
 
     // register addresses
@@ -72,12 +85,15 @@ module system;
     localparam logic [3:0] MON_COUNT_LOW = 4'd4;
     localparam logic [3:0] MON_COUNT_HIGH = 4'd5;
     localparam logic [3:0] MON_TOL = 4'd6;
+    localparam logic [3:0] DUTY = 4'd7;
+    localparam logic [3:0] DUTY_TOL = 4'd8;
 
     // CTRL bits
     localparam logic [7:0] ENABLE = 8'h01;
     localparam logic [7:0] AUTO_RECAL = 8'h02;
     localparam logic [7:0] MON_EN = 8'h04;
     localparam logic [7:0] FLUSH = 8'h08;
+    localparam logic [7:0] DUTY_EN = 8'h10;
 
     // STATUS bits
     localparam int LOCK_BIT = 0;
@@ -86,6 +102,7 @@ module system;
     localparam int FREQ_FAULT_BIT = 3;
     localparam int BUSY_BIT = 4;
     localparam int ERR_BIT = 5;
+    localparam int DUTY_FAULT_BIT = 6;
 
     // port cycles start and end on the falling edge, half a period from the sampling edge
     task automatic write_register(input logic [3:0] where, input logic [7:0] value);
@@ -133,6 +150,16 @@ module system;
     // oscillator frequency as a multiple of the nominal model's
     task automatic set_scale(input real value);
         model.vco.scale = value;
+    endtask
+
+    // extra delay of clk_out's falling edge in seconds, or of its rising edge when negative
+    task automatic set_clk_out_skew(input real seconds);
+        model.clk_out_skew_s = seconds;
+    endtask
+
+    // comparator offset of the duty-cycle monitor in volts
+    task automatic set_duty_offset(input real volts);
+        model.dutymon.offset_v = volts;
     endtask
 
     // Waits for lock to be asserted, up to a number of reference cycles, and returns the cycles

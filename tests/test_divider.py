@@ -21,15 +21,15 @@ def edges(ratio, periods, period=1e-9, delay=0.3e-9, skip=()):
 
 def test_counts_known_answer():
     clock, output = edges(12, 8)
-    counts = divider.period_counts(clock, output, 0.0, clock[-1], 12)
+    counts = divider.period_counts(clock, output, 0.0, clock[-1])
     assert counts == [12] * (len(counts))
-    assert len(counts) >= 6
+    assert len(counts) == 6
     assert divider.ratio_ok(counts, 12)
 
 
 def test_factor_of_two_fails():
     clock, output = edges(20, 8)
-    counts = divider.period_counts(clock, output, 0.0, clock[-1], 10)
+    counts = divider.period_counts(clock, output, 0.0, clock[-1])
     assert set(counts) == {20}
     assert not divider.ratio_ok(counts, 10)
 
@@ -37,22 +37,32 @@ def test_factor_of_two_fails():
 def test_one_long_period_fails_first_or_last():
     for skip in ({2}, {6}):
         clock, output = edges(11, 9, skip=skip)
-        counts = divider.period_counts(clock, output, 0.0, clock[-1], 11)
+        counts = divider.period_counts(clock, output, 0.0, clock[-1])
         assert 12 in counts
         assert not divider.ratio_ok(counts, 11)
 
 
 def test_settling_period_is_not_judged():
-    # a wrong first period ends inside the one output period allowed after the change
+    # a wrong period that ends within the settling allowance after the change
     clock = np.arange(1, 120) * 1e-9
     output = np.array([3.3e-9] + [(5 + 13 * k) * 1e-9 + 0.3e-9 for k in range(8)])
-    counts = divider.period_counts(clock, output, 0.0, clock[-1], 13)
+    counts = divider.period_counts(clock, output, 0.0, clock[-1])
     assert counts == [13] * 6
 
 
+def test_period_after_the_allowance_is_judged():
+    # a wrong period that starts after the allowance is counted and fails
+    clock = np.arange(1, 120) * 1e-9
+    output = np.array([3.3e-9, 9.3e-9] + [(21 + 13 * k) * 1e-9 + 0.3e-9 for k in range(7)])
+    counts = divider.period_counts(clock, output, 0.0, clock[-1])
+    assert counts == [12] + [13] * 6
+    assert not divider.ratio_ok(counts, 13)
+
+
 def test_too_few_periods_fail():
-    clock, output = edges(10, 5)
-    counts = divider.period_counts(clock, output, 0.0, clock[-1], 10)
+    clock, output = edges(10, 3)
+    counts = divider.period_counts(clock, output, 0.0, clock[-1])
+    assert counts == [10]
     assert not divider.ratio_ok(counts, 10)
 
 
@@ -80,13 +90,44 @@ def test_schedule_covers_every_ratio_and_both_codes():
     period = 1 / 1.1e9
     changes, windows, stop = divider.schedule(period)
     assert sorted(ratio for ratio, _, _ in windows) == list(range(10, 21))
-    for ratio, start, stop_window in windows:
-        assert stop_window - start >= (8 * ratio + 3) * period
     codes = [p for _, p, _ in changes]
     assert 0 in codes and 15 in codes
     assert all(b[0] > a[0] for a, b in zip(changes, changes[1:]))
     for ratio, p, s, _ in divider.SEQUENCE:
         assert 2 * p + s == ratio
+
+
+def ideal_output(change, old, new, phase, period, stop):
+    """Output edges of a divider that reloads at each edge, with a period in progress at the change that mixes the codes.
+
+    The last old edge lies phase periods before the change; a reload within the allowance after it
+    starts a period one input period longer than the longer ratio, and every later one is new.
+    """
+    edges = [change - phase * period]
+    while edges[-1] < stop:
+        last = edges[-1]
+        if last < change:
+            length = old
+        elif last < change + divider.SETTLE_PERIODS * period:
+            length = max(old, new) + 1
+        else:
+            length = new
+        edges.append(last + length * period)
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("frequency", [1.1e9, 2.65e9])
+def test_schedule_leaves_the_counted_periods_at_any_phase(frequency):
+    period = 1 / frequency
+    _, windows, _ = divider.schedule(period)
+    clock = np.arange(0, windows[-1][2] / period + 2) * period
+    old = None
+    for ratio, start, stop in windows:
+        for phase in np.linspace(0.01, (old or ratio) - 0.01, 37):
+            output = ideal_output(start, old or ratio, ratio, phase, period, stop)
+            counts = divider.period_counts(clock, output, start, stop)
+            assert divider.ratio_ok(counts, ratio), (ratio, phase, counts)
+        old = ratio
 
 
 def test_sources_follow_the_code():

@@ -168,28 +168,51 @@ def test_fill_profiles_interpolates_shape():
     assert filled[1]["hz"][2] == pytest.approx(1.0e9 * math.exp((math.log(1.5) + math.log(1.25)) / 2))
 
 
-def square_wave(period, start=0.0, stop=20e-9, points=20001):
+def square_wave(period, start=0.0, stop=20e-9, points=20001, delay=0.0):
     time = np.linspace(start, stop, points)
-    return time, np.where(((time - start) % period) < period / 2, 1.2, 0.0)
+    return time, np.where(((time - start - delay) % period) < period / 2, 1.2, 0.0)
+
+
+def chirp(time, rate):
+    """A clock whose frequency rises from 1 GHz by rate (Hz/s)."""
+    phase = 1e9 * time + rate * time ** 2 / 2
+    return np.where(phase % 1 < 0.5, 1.2, 0.0)
 
 
 def test_level_frequency_known():
-    time, clock = square_wave(1.0e-9)
-    assert fit.level_frequency(time, clock, 1.2, 0.0, 20e-9) == pytest.approx(1.0e9, rel=1e-3)
+    time, ring = square_wave(1.0e-9)
+    _, clock = square_wave(1.0e-9, delay=0.3e-9)
+    assert fit.level_frequency(time, ring, clock, 1.2, 0.0, 20e-9) == pytest.approx(1.0e9, rel=1e-3)
+    assert fit.level_frequency(time, ring, clock, 1.2, 0.0, 20e-9, judged=True) == pytest.approx(1.0e9, rel=1e-3)
 
 
-def test_level_frequency_unsettled():
-    time = np.linspace(0, 20e-9, 20001)
-    phase = 1e9 * time + 2e16 * time ** 2
-    clock = np.where(phase % 1 < 0.5, 1.2, 0.0)
-    with pytest.raises(waves.MeasureError):
-        fit.level_frequency(time, clock, 1.2, 5e-9, 20e-9)
+def test_level_frequency_judged_unsettled():
+    # 0.1% a nanosecond: the last two periods differ from the two before by about 0.2%
+    time = np.linspace(0, 20e-9, 200001)
+    ring = chirp(time, 1e15)
+    assert fit.level_frequency(time, ring, ring, 1.2, 5e-9, 20e-9) > 1.0e9
+    with pytest.raises(waves.MeasureError, match="not settled"):
+        fit.level_frequency(time, ring, ring, 1.2, 5e-9, 20e-9, judged=True)
+
+
+def test_level_frequency_judged_within_tolerance():
+    time = np.linspace(0, 20e-9, 200001)
+    ring = chirp(time, 2e13)
+    assert fit.level_frequency(time, ring, ring, 1.2, 5e-9, 20e-9, judged=True) == pytest.approx(1.0e9, rel=1e-3)
+
+
+def test_level_frequency_missing_clock_edge():
+    time, ring = square_wave(1.0e-9)
+    _, clock = square_wave(1.0e-9, delay=0.3e-9)
+    clock[(time > 18.1e-9) & (time < 18.9e-9)] = 0.0
+    with pytest.raises(waves.MeasureError, match="clk_int"):
+        fit.level_frequency(time, ring, clock, 1.2, 0.0, 20e-9)
 
 
 def test_level_frequency_too_few_edges():
-    time, clock = square_wave(8e-9)
+    time, ring = square_wave(25e-9)
     with pytest.raises(waves.MeasureError):
-        fit.level_frequency(time, clock, 1.2, 0.0, 20e-9)
+        fit.level_frequency(time, ring, ring, 1.2, 0.0, 20e-9)
 
 
 def test_hold_times_follow_the_probe():
@@ -203,15 +226,78 @@ def test_hold_times_follow_the_probe():
     assert fit.period_guess(7, 0.6, levels, single) == pytest.approx(1.0e-9)
 
 
-def one_band_stubs(monkeypatch, chosen):
+@pytest.mark.parametrize("previous, band, released", [(0, 1, 0), (1, 2, 1), (3, 4, 3), (7, 8, 7), (15, 16, 15),
+                                                      (31, 0, 31), (16, 15, 16), (6, 5, 2), (5, 6, 1)])
+def test_release_settle_counts_the_plates_released(previous, band, released):
+    expected = next(wait for units, wait in fit.RELEASE_SETTLE if released <= units)
+    assert fit.release_settle(previous, band) == expected
+
+
+def test_release_settle_grows_with_the_plates():
+    waits = [fit.release_settle(units, 0) for units in (0, 1, 3, 7, 15, 31)]
+    assert waits == sorted(waits)
+    assert waits[-1] > 5 * waits[0]
+    # rising band codes release a few plates at a time, falling ones their largest plate
+    assert fit.release_settle(15, 16) < fit.release_settle(16, 15)
+
+
+def test_walk_returns_to_vmid():
+    middle = fit.OSC_POINTS // 2
+    assert fit.walk(False) == [middle]
+    order = fit.walk(True)
+    assert order[0] == order[-1] == middle
+    assert sorted(order[:-1]) == list(range(fit.OSC_POINTS))
+
+
+def constant_guess(band, level):
+    return 1e-9
+
+
+def test_band_schedule_waits_for_each_change():
+    levels = fit.osc_levels(1.2)
+    schedule, judged, settled = fit.band_schedule([6, 7, 8], [8], levels, constant_guess)
+    assert [band for band, *_ in schedule] == [6, 7] + [8] * (fit.OSC_POINTS + 1)
+    assert judged == [0, 1, 2]
+    holds = [stop - start for _, _, start, stop in schedule]
+    periods = fit.HOLD_MARGIN * 1e-9
+    # a start counts every off plate (band 6 leaves 25 units off), 6 to 7 adds a plate, 7 to 8 releases 7 units
+    assert holds[0] == pytest.approx(fit.START + fit.release_settle(31, 6) + periods * (2 * fit.JUDGED_PERIODS + 1))
+    assert holds[1] == pytest.approx(fit.release_settle(6, 7) + periods * (2 * fit.JUDGED_PERIODS + 1))
+    assert holds[2] == pytest.approx(fit.release_settle(7, 8) + periods * (2 * fit.JUDGED_PERIODS + 1))
+    assert fit.release_settle(7, 8) > fit.release_settle(6, 7)
+    # the walk then waits only for vctrl, most for the jump from the top level to the bottom one
+    jump = fit.SETTLE + fit.SETTLE_PER_VOLT * (levels[-1] - levels[0])
+    assert max(holds[3:]) == pytest.approx(jump + periods * (fit.PERIODS + 1))
+    assert all(b[2] == a[3] for a, b in zip(schedule, schedule[1:]))
+    assert schedule[0][2] == 0.0
+    # each point is measured only after its wait
+    assert settled[0] == pytest.approx(fit.START + fit.release_settle(31, 6))
+    assert settled[2] - schedule[2][2] == pytest.approx(fit.release_settle(7, 8))
+
+
+def test_probe_goes_from_the_fastest_band_to_the_slowest():
+    levels = fit.osc_levels(1.2)
+    probe = fit.probe_schedule(0, 31, levels)
+    assert [(band, level) for band, level, _, _ in probe] == [(0, levels[0]), (0, levels[-1]), (31, levels[-1]), (31, levels[0])]
+    assert probe[0][3] == pytest.approx(fit.START + fit.PROBE_BOTTOM_HOLD)
+    assert probe[1][3] - probe[1][2] == pytest.approx(fit.PROBE_TOP_HOLD)
+    assert probe[-1][3] - probe[-1][2] == pytest.approx(fit.PROBE_BOTTOM_HOLD)
+    assert [(band, level) for band, level, _, _ in fit.probe_schedule(9, 9, levels)] == [(9, levels[0]), (9, levels[-1])]
+
+
+def one_band_stubs(monkeypatch, chosen, slip=None):
     """Block fits from the first-cut values and an oscillator whose band chosen runs 1.0 GHz at
-    0.6 V, 3% slower a band; the oscillator runs are recorded."""
+    0.6 V, 3% slower a band; the oscillator runs are recorded. slip moves the first judged vmid of
+    a profiled band by that share, as a ring that had not settled."""
     first_cut = fit.nominal()
     runs = []
 
-    def oscillator_run(corner, folder, schedule, step, cal=False):
-        runs.append((list(schedule), step))
-        return [1e9 * (1 + 0.5 * (level - 0.6)) * 0.97 ** (band - chosen) for band, level, _, _ in schedule]
+    def oscillator_run(corner, folder, schedule, step, cal=False, judged=(), settled=None):
+        runs.append((list(schedule), step, list(judged), settled))
+        found = [1e9 * (1 + 0.5 * (level - 0.6)) * 0.97 ** (band - chosen) for band, level, _, _ in schedule]
+        if slip is not None and judged:
+            found[judged[-1]] *= 1 + slip
+        return found
 
     monkeypatch.setattr(fit, "corner_file", lambda corner, folder: None)
     monkeypatch.setattr(fit, "oscillator_run", oscillator_run)
@@ -229,26 +315,103 @@ def test_fit_blocks_one_band(monkeypatch, tmp_path, chosen):
     levels = fit.osc_levels(1.2)
     assert sorted(found["oscillator"]) == [chosen]
     assert found["oscillator"][chosen]["hz"] == pytest.approx([1e9 * (1 + 0.5 * (v - 0.6)) for v in levels], rel=1e-12)
-    probe, (schedule, step) = runs
-    assert [(band, level) for band, level, _, _ in probe[0]] == [(chosen, levels[0]), (chosen, levels[-1])]
-    assert [level for _, level, _, _ in schedule] == levels
-    # each level holds three periods and a margin, the time step is a 60th of the fastest period
+    (probe, _, _, _), (schedule, step, judged, settled) = runs
+    assert [(band, level) for band, level, _, _ in probe] == [(chosen, levels[0]), (chosen, levels[-1])]
+    assert all(start < begin < stop for (_, _, start, stop), begin in zip(schedule, settled))
+    assert [level for _, level, _, _ in schedule] == [levels[index] for index in fit.walk(True)]
+    assert judged == [0]
+    # each level holds its periods, one more and a margin, the time step is a 60th of the fastest period
     for band, level, start, stop in schedule[1:]:
-        assert 3 * fit.HOLD_MARGIN / (1e9 * (1 + 0.5 * (level - 0.6))) < stop - start < fit.BAND_SETTLE
-    # the band's first level and every probe point wait for the bank to settle
-    assert schedule[0][3] - schedule[0][2] > fit.START + fit.BAND_SETTLE
-    assert all(stop - start == pytest.approx(fit.PROBE_HOLD + fit.BAND_SETTLE) for _, _, start, stop in probe[0][1:])
+        assert (fit.PERIODS + 1) * fit.HOLD_MARGIN / (1e9 * (1 + 0.5 * (level - 0.6))) < stop - start < fit.release_settle(31, 0)
     assert step == pytest.approx(1 / (1e9 * (1 + 0.5 * (levels[-1] - 0.6))) / fit.STEPS_A_CYCLE)
+    assert set(found["seconds"]) == {"pump", "filter", "pfd", "oscillator", "divider"}
 
 
-def test_band_settle_after_each_band_change(monkeypatch, tmp_path):
-    runs = one_band_stubs(monkeypatch, 7)
-    fit.oscillator_fit({"vdd": 1.2}, tmp_path, bands=[6, 7, 8])
-    schedule = runs[1][0]
-    waited = [band for index, (band, _, start, stop) in enumerate(schedule)
-              if stop - start > fit.BAND_SETTLE and (index == 0 or schedule[index - 1][0] != band)]
-    assert waited == [6, 7, 8]
-    assert sum(stop - start > fit.BAND_SETTLE for _, _, start, stop in schedule) == 3
+def test_fit_groups_in_rising_order(monkeypatch, tmp_path):
+    runs = one_band_stubs(monkeypatch, 0)
+    found = fit.oscillator_fit({"vdd": 1.2}, tmp_path)
+    groups = [[band for band, *_ in schedule] for schedule, _, _, _ in runs[1:]]
+    assert len(groups) == fit.BANDS // fit.GROUP
+    for group in groups:
+        assert group == sorted(group)
+    assert sorted(found["oscillator"]) == list(range(fit.BANDS))
+    assert found["oscillator_profiled"] == fit.profile_bands(list(range(fit.BANDS)))
+
+
+def test_measured_bands_follow_the_span():
+    guesses = {band: 2.0e9 * 0.95 ** band for band in range(fit.BANDS)}
+    full = fit.profile_bands(list(range(fit.BANDS)))
+    assert fit.measured_bands(list(range(fit.BANDS)), full, None, guesses.get) == list(range(fit.BANDS))
+    chosen = fit.measured_bands(list(range(fit.BANDS)), full, (0.5e9, 1.0e9), guesses.get)
+    inside = [band for band, hz in guesses.items() if 0.5e9 / fit.SPAN_MARGIN <= hz <= 1.0e9 * fit.SPAN_MARGIN]
+    assert chosen == sorted(set(full) | set(inside))
+    # 2.0 GHz x 0.95^b lies within the span and its margin from band 10 on, so 1 to 9 but 4 and 8 are left out
+    assert [band for band in range(fit.BANDS) if band not in chosen] == [1, 2, 3, 5, 6, 7, 9]
+
+
+def test_fill_bands_interpolates_in_log_frequency():
+    levels = [0.1, 0.6, 1.1]
+    table = {band: {"vctrl": levels, "hz": [0.0, 1e9 * 0.9 ** band, 0.0]} for band in range(5)}
+    filled = fit.fill_bands(table, [0, 4], 1)
+    assert [filled[band]["hz"][1] for band in range(5)] == pytest.approx([1e9 * 0.9 ** band for band in range(5)], rel=1e-12)
+    assert filled[2]["hz"][0] == 0.0
+    with pytest.raises(waves.MeasureError):
+        fit.fill_bands({band: {"vctrl": levels, "hz": [0.0, 1e9, 0.0]} for band in range(5)}, [0, 3], 1)
+
+
+def test_fit_leaves_out_bands_outside_the_span(monkeypatch, tmp_path):
+    runs = one_band_stubs(monkeypatch, 6)
+    span = (0.6e9, 0.9e9)
+    found = fit.oscillator_fit({"vdd": 1.2}, tmp_path, span=span)
+    levels, middle = fit.osc_levels(1.2), fit.OSC_POINTS // 2
+    # the choice follows the probe's guess of each band's vmid frequency
+    ends = {(band, level): 1 / hz for (band, level, _, _), hz in zip(runs[0][0], [
+        1e9 * (1 + 0.5 * (level - 0.6)) * 0.97 ** (band - 6) for band, level, _, _ in runs[0][0]])}
+    expected = fit.measured_bands(list(range(fit.BANDS)), fit.profile_bands(list(range(fit.BANDS))), span,
+                                  lambda band: 1 / fit.period_guess(band, levels[middle], levels, ends))
+    assert found["oscillator_measured"] == expected
+    left = [band for band in range(fit.BANDS) if band not in expected]
+    assert left and set(fit.profile_bands(list(range(fit.BANDS)))) <= set(expected)
+    measured = {band for schedule, _, _, _ in runs[1:] for band, *_ in schedule}
+    assert measured == set(expected)
+    # the stub's bands are 3% apart, so the filled bands come out exact
+    for band in left:
+        assert found["oscillator"][band]["hz"][middle] == pytest.approx(1e9 * 0.97 ** (band - 6), rel=1e-9)
+    for schedule, _, _, _ in runs[1:]:
+        assert len({band // fit.GROUP for band, *_ in schedule}) == 1
+
+
+def test_ring_at_vmid_waits_for_the_start(monkeypatch, tmp_path):
+    calls = []
+
+    def oscillator_run(corner, folder, schedule, step, cal=False, judged=(), settled=None):
+        calls.append((schedule, step, cal, judged, settled))
+        return [1.0e9]
+
+    monkeypatch.setattr(fit, "corner_file", lambda corner, folder: None)
+    monkeypatch.setattr(fit, "oscillator_run", oscillator_run)
+    assert fit.ring_at_vmid({"vdd": 1.2}, tmp_path, 6, 1e-9) == 1.0e9
+    (schedule, step, cal, judged, settled), = calls
+    # band 6 leaves plates 0, 3 and 4 off, 25 units, so the start waits as long as the largest release
+    wait = fit.START + fit.release_settle(31, 6)
+    assert fit.release_settle(31, 6) == fit.RELEASE_SETTLE[-1][1]
+    assert cal and judged == (0,) and settled == [wait]
+    assert schedule == [(6, 0.6, 0.0, pytest.approx(wait + fit.HOLD_MARGIN * (2 * fit.JUDGED_PERIODS + 1) * 1e-9))]
+    assert step == pytest.approx(1e-9 / fit.STEPS_A_CYCLE)
+
+
+@pytest.mark.parametrize("slip", [1e-3, -1e-3])
+def test_fit_fails_when_vmid_does_not_come_back(monkeypatch, tmp_path, slip):
+    one_band_stubs(monkeypatch, 7, slip=slip)
+    with pytest.raises(waves.MeasureError, match="had not settled"):
+        fit.oscillator_fit({"vdd": 1.2}, tmp_path, bands=[7])
+
+
+def test_fit_takes_vmid_from_the_end_of_the_walk(monkeypatch, tmp_path):
+    one_band_stubs(monkeypatch, 7, slip=1e-4)
+    found = fit.oscillator_fit({"vdd": 1.2}, tmp_path, bands=[7])
+    assert found["oscillator"][7]["hz"][fit.OSC_POINTS // 2] == pytest.approx(1e9, rel=1e-12)
+    assert found["oscillator_returns"][7] == pytest.approx(1 / (1 + 1e-4) - 1)
 
 
 # phase detector

@@ -13,14 +13,15 @@ def text(name):
 
 def test_passing_run():
     result = logic.parse(text("logic_pass.txt"))
-    assert result == {"failures": 0, "cases": 16, "x_outputs": 0, "misses": {}}
+    assert result == {"failures": 0, "cases": 19, "x_outputs": 0, "misses": {}}
 
 
 def test_failing_case_stays_a_listed_miss():
     result = logic.parse(text("logic_fail.txt"))
-    assert result["cases"] == 16
-    assert result["failures"] == 2
+    assert result["cases"] == 19
+    assert result["failures"] == 3
     assert result["misses"]["mon_step"] == "fail 1: freq_fault raised by the step"
+    assert result["misses"]["duty_fault"] == "fail 2: DUTY_FAULT with DUTY 51 and DUTY_TOL 13: STATUS reads 01000001"
 
 
 def test_model_error_fails_the_case_in_progress():
@@ -28,6 +29,7 @@ def test_model_error_fails_the_case_in_progress():
     assert result["misses"]["stale_entry"].startswith("model: ERROR: model/fanclk_vco.sv")
     assert "refused_writes" not in result["misses"]
     assert "refill_on_recal" not in result["misses"]
+    assert "duty_reading" not in result["misses"] and "duty_idle" not in result["misses"]
 
 
 def test_unknown_outputs_are_counted():
@@ -38,6 +40,12 @@ def test_unknown_outputs_are_counted():
 def test_missing_case_line_fails():
     with pytest.raises(waves.MeasureError, match="refill_on_recal"):
         logic.parse(text("logic_missing.txt"))
+
+
+def test_missing_duty_case_fails():
+    damaged = text("logic_pass.txt").replace("case duty_idle pass\n", "")
+    with pytest.raises(waves.MeasureError, match="duty_idle"):
+        logic.parse(damaged)
 
 
 def test_garbled_case_line_fails():

@@ -335,18 +335,12 @@ def test_model_stand_in_agrees(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "measure.model", model)
     response, settle, failure = loop.model_step({}, tmp_path, 7, 0.6, 10e-9)
     assert failure is None and 0 < settle < 0.2e-6
-    assert asked == [[7, 8], ({"bands": [7, 8]}, 20, 7)]
+    assert asked == [[7], ({"bands": [7]}, 20, 7)]
     figures, compared, skews = loop.lock_figures(table, VDD, stop)
     assert loop.model_agreement(response, compared, skews, tmp_path) == pytest.approx(10.0, abs=0.1)
     written = waves.read_table(tmp_path / "model_skew.txt")
     assert written["time"] == pytest.approx(compared, abs=1e-15)
     assert written["skew"][1:] == pytest.approx(skews[1:] + 100e-12, abs=1e-15)
-
-
-def test_model_bands():
-    assert loop.model_bands(7) == [7, 8]
-    assert loop.model_bands(0) == [0, 1]
-    assert loop.model_bands(31) == [30, 31]
 
 
 def test_model_missing_fails(monkeypatch, tmp_path):
@@ -436,6 +430,28 @@ def test_preset_on_a_known_oscillator():
 def test_preset_outside_the_window():
     with pytest.raises(waves.MeasureError):
         loop.preset(None, 1.2, lambda band, vctrl, stop=None: 1.6e9 / (1 + band / 12) * (1 + 0.01 * (vctrl - 0.6)))
+
+
+def oscillator_files(folder, band, vctrl, frequency=1e9):
+    """The tables and run file that a loop_oscillator run at band and vctrl leaves in folder."""
+    time = np.linspace(0, loop.OSCILLATOR_RUN, 4001)
+    clock = np.where((time * frequency) % 1 < 0.5, VDD, 0.0)
+    loop.write_table(folder / "loop_oscillator.txt", ["time", "v(clk_int)"], [time, clock])
+    (folder / "loop_oscillator_run.spice").write_text(loop.run_text(loop.oscillator_values(band, vctrl)))
+    names = ["time", "xbias.n1", "xvco.r1", "xbuf.o1", "xdiv.q", "xmon.q", "ring", "clk_int", "div", "vmid", "ib_vco", "clk_out", "mon_clk"]
+    loop.write_table(folder / "loop_oscillator_state.txt", names, [np.array([0.0, 1e-9])] + [np.array([0.1, 0.2])] * (len(names) - 1))
+
+
+def test_ring_state_reuses_the_last_preset_run(monkeypatch, tmp_path):
+    oscillator_files(tmp_path, 6, 0.586337)
+    runs = []
+    monkeypatch.setattr(loop, "oscillator_frequency", lambda folder, band, vctrl, vdd: runs.append((band, vctrl)) or 1e9)
+    frequency, state = loop.ring_state(tmp_path, 6, 0.586337, VDD)
+    assert runs == [] and frequency == pytest.approx(1e9, rel=1e-3)
+    assert state["xtop.xvco.r1"] == 0.2 and state["clk_out"] == 0.2
+    loop.ring_state(tmp_path, 6, 0.5864, VDD)
+    loop.ring_state(tmp_path, 7, 0.586337, VDD)
+    assert runs == [(6, 0.5864), (7, 0.586337)]
 
 
 def test_codes():

@@ -286,11 +286,100 @@ def test_dr3_scales_band_at_the_target():
     assert max(scales) * 1.0005e9 / 1.03 < 1.0e9
 
 
+# far-edge case
+
+def shaped_fit(slopes):
+    """Bands 3% apart at vmid whose Kvco/f is slopes[band] below vmid and twice that above, and a
+    pump whose current falls to half at the top of the window."""
+    found = fit.nominal()
+    middle, levels = found["vmid"], fit.osc_levels(found["vdd"])
+    for band in range(fit.BANDS):
+        below, above = slopes.get(band, 0.5), 2 * slopes.get(band, 0.5)
+        centre = 1.0e9 * 0.97 ** (band - 6)
+        found["oscillator"][band] = {"vctrl": levels, "hz": [centre * float(np.exp((below if v < middle else above) * (v - middle)))
+                                                            for v in levels]}
+    vctrl = found["pump"]["vctrl"]
+    found["pump"]["up_a"] = [60e-6 if v < 0.85 else 30e-6 for v in vctrl]
+    found["pump"]["dn_a"] = list(found["pump"]["up_a"])
+    return found
+
+
+def test_far_edge_least_gain_band_and_side():
+    # band 6 runs at 1.0 GHz at vmid; band 5's slope below vmid is the least of the three
+    found = shaped_fit({5: 0.2, 6: 0.5, 7: 0.4})
+    edge = model.far_edge(found)
+    assert fit.nearest_band(found, 1e9) == 6
+    assert edge["band"] == 5 and edge["start"] == pytest.approx(0.85)
+    # the lock point lies 1% inside the band's frequency at the low edge, and the scale puts it at 1.0 GHz
+    assert fit.frequency(found, 5, edge["vctrl"]) == pytest.approx(1.01 * fit.frequency(found, 5, 0.35), rel=1e-9)
+    assert edge["scale"] * fit.frequency(found, 5, edge["vctrl"]) == pytest.approx(1e9, rel=1e-9)
+    assert edge["search_scale"] * fit.frequency(found, 5, found["vmid"]) == pytest.approx(1e9, rel=1e-9)
+    assert edge["kvco_per_v"] == pytest.approx(0.2, rel=1e-2)
+
+
+@pytest.mark.parametrize("slopes, band", [({5: 0.6, 6: 0.5, 7: 0.35}, 7), ({5: 0.35, 6: 0.5, 7: 0.6}, 5)])
+def test_far_edge_picks_the_least_in_either_order(slopes, band):
+    assert model.far_edge(shaped_fit(slopes))["band"] == band
+
+
+def test_far_edge_counts_the_pump_current():
+    # above vmid the slope is twice that below, so the low edge has the least gain with an even pump
+    found = shaped_fit({})
+    vctrl = found["pump"]["vctrl"]
+    found["pump"]["up_a"] = [60e-6] * len(vctrl)
+    found["pump"]["dn_a"] = list(found["pump"]["up_a"])
+    assert model.far_edge(found)["start"] == pytest.approx(0.85)
+    # a pump that gives a sixth of its current near the top of the window moves it there
+    found["pump"]["up_a"] = [60e-6 if v < 0.75 else 10e-6 for v in vctrl]
+    found["pump"]["dn_a"] = list(found["pump"]["up_a"])
+    assert model.far_edge(found)["start"] == pytest.approx(0.35)
+
+
+def test_plan_has_the_far_edge_line():
+    found = fit.nominal()
+    edge = model.far_edge(found)
+    lines = model.plan(found, 1.0145, edge).splitlines()
+    assert lines[-1].split()[:2] == ["far_edge", str(edge["band"])]
+    assert [float(word) for word in lines[-1].split()[2:]] == pytest.approx([edge["search_scale"], edge["scale"], edge["start"]], rel=1e-6)
+    assert sum(line.startswith("dr3 ") for line in lines) == 2 * model.DR3_POSITIONS
+
+
+def far_case(band=5, start=0.35, relock=1.2e-6, vctrl=0.82):
+    found = case([(1e-6 + relock, 1)], slow=5, vctrl=vctrl)
+    found["start"] = (band, start)
+    return found
+
+
+def test_far_edge_figure():
+    edge = {"band": 5, "start": 0.35}
+    value, relocked = model.far_edge_figure(far_case(), edge, WINDOW)
+    assert relocked and value == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("band, start", [(6, 0.35), (5, 0.85), (5, 0.36)])
+def test_far_edge_figure_wrong_start_fails(band, start):
+    with pytest.raises(waves.MeasureError):
+        model.far_edge_figure(far_case(band=band, start=start), {"band": 5, "start": 0.35}, WINDOW)
+
+
+def test_far_edge_figure_without_a_start_fails():
+    found = far_case()
+    found["start"] = None
+    with pytest.raises(waves.MeasureError):
+        model.far_edge_figure(found, {"band": 5, "start": 0.35}, WINDOW)
+
+
+@pytest.mark.parametrize("vctrl", [0.86, 0.34])
+def test_far_edge_figure_outside_the_window(vctrl):
+    value, relocked = model.far_edge_figure(far_case(vctrl=vctrl), {"band": 5, "start": 0.35}, WINDOW)
+    assert not relocked and value == pytest.approx(4.0)
+
+
 # logs
 
 def events_text(tmp_path):
     lines = ["corner nominal", "cold_start 39790.000000 1980", "case relock_16_20", "write 41810.000000 20",
-             "lock 41830.000000 0"]
+             "lock 41830.000000 0", "start 5 0.350000"]
     lines += [f"div {t * 1e9:.6f}" for t in divided(41810e-9, 10, 4e-6)]
     lines += ["lock 42270.000000 1", "vctrl 41830.000000 0.600000", "search 41850.000000", "end 45810.000000",
               "recovered relock_16_20 45830.000000 1 0 1",
@@ -312,6 +401,28 @@ def test_cases_parse(tmp_path):
     assert relock["search"] == [pytest.approx(41.85e-6)]
     assert relock["recovered"] == (pytest.approx(45.83e-6), 1, 0, 1)
     assert model.recovery(relock) == (pytest.approx(0.46e-6), True)
+    assert relock["start"] == (5, pytest.approx(0.35))
+
+
+def test_bands_run(tmp_path):
+    path = tmp_path / "events.txt"
+    path.write_text("band 16\ncase relock_16_20\nband 8\nband 12\nband 8\nend 1.0\n")
+    assert model.bands_run(path) == {8, 12, 16}
+    model.check_bands({8, 12, 16}, range(4, 20))
+    with pytest.raises(waves.MeasureError, match="band 3"):
+        model.check_bands({3, 8}, range(4, 20))
+    with pytest.raises(waves.MeasureError):
+        model.check_bands(set(), range(32))
+    path.write_text("band x\n")
+    with pytest.raises(waves.MeasureError):
+        model.bands_run(path)
+
+
+def test_cases_short_start_line(tmp_path):
+    path = events_text(tmp_path)
+    path.write_text(path.read_text().replace("start 5 0.350000", "start 5"))
+    with pytest.raises(waves.MeasureError):
+        model.cases(path)
 
 
 def test_cases_short_drift_line(tmp_path):

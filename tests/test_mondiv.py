@@ -144,3 +144,30 @@ def test_enable_times_match_the_decks():
     root = Path(__file__).parents[1]
     assert f"{mondiv.ENABLE_NS:g}n 0 {mondiv.ENABLE_NS + 0.1:g}n" in (root / mondiv.CLOCK_DECK).read_text()
     assert f"{mondiv.RING_ENABLE_NS:g}n 0 {mondiv.RING_ENABLE_NS + 0.1:g}n" in (root / mondiv.RING_DECK).read_text()
+
+
+STOPPED_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+stopped_low_uw = 0.0009
+stopped_high_uw = 0.0013
+mon_low_v = 1.2e-07
+mon_high_v = 1.2e-07
+"""
+
+
+def test_stopped_power_is_the_mean_of_both_clock_levels():
+    assert mondiv.stopped_power(deck.figures(STOPPED_LOG)) == pytest.approx(0.0011)
+    swapped = STOPPED_LOG.replace("0.0009", "x").replace("0.0013", "0.0009").replace("x", "0.0013")
+    assert mondiv.stopped_power(deck.figures(swapped)) == pytest.approx(0.0011)
+
+
+def test_stopped_power_needs_both_levels():
+    with pytest.raises(waves.MeasureError):
+        mondiv.stopped_power(deck.figures(STOPPED_LOG.replace("stopped_high_uw", "stopped_hi_uw")))
+    with pytest.raises(waves.MeasureError):
+        deck.figures(STOPPED_LOG.replace("0.0013", "nan?"))
+
+
+def test_stopped_deck_fills():
+    root = Path(__file__).parents[1]
+    lines = deck.fill(root / mondiv.STOPPED_DECK, "header.spice", "cells.spice", root)
+    assert sum(line.split()[-1] == "mondiv" for line in lines if line.startswith("x")) == 2

@@ -401,3 +401,25 @@ def test_ring_run_stopped_ring_fails(monkeypatch):
     with pytest.raises(MeasureError):
         noise_ring.ring_at(None, FakeRing, 31, 0.35, 5e-12, 24e-9, 1.2)
     assert len(stops) == noise_ring.RUN_DOUBLINGS + 1
+
+
+def test_find_ring_searches_coarse_and_runs_quiet_fine(monkeypatch, tmp_path):
+    # bands 4% apart with band 6 at 1.0 GHz at vmid, and 0.5 of the frequency per volt
+    runs = []
+
+    def run(folder, ring, band, vctrl, step, stop, kicks=()):
+        frequency = 1.0e9 * 0.96 ** (band - 6) * (1 + 0.5 * (vctrl - 0.6) + 0.01)
+        runs.append((band, step, stop))
+        time = np.arange(0, stop, step)
+        return {"time": time, "v(ring)": 0.6 + 0.5 * np.sin(2 * np.pi * frequency * time)}
+
+    monkeypatch.setattr(noise_ring, "ring_run", run)
+    (tmp_path / "noise_ring.txt").write_text("")
+    band, vctrl, period, _, step, _ = noise_ring.find_ring({"vdd": 1.2}, tmp_path, FakeRing, lambda text: None)
+    assert band == 6 and 1 / period == pytest.approx(1.0e9, rel=noise_ring.FREQUENCY_TOLERANCE)
+    coarse = 1 / noise_ring.TARGET_HZ / noise_ring.SEARCH_STEPS_PER_CYCLE
+    searched = [entry for entry in runs if entry[2] == noise_ring.SEARCH_CYCLES / noise_ring.TARGET_HZ]
+    quiet = [entry for entry in runs if entry[2] == noise_ring.QUIET_CYCLES / noise_ring.TARGET_HZ]
+    assert searched and all(entry[1] == pytest.approx(coarse) for entry in searched)
+    assert quiet and all(entry[1] < coarse / 3 for entry in quiet)
+    assert step == pytest.approx(quiet[-1][1])

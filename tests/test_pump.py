@@ -226,33 +226,45 @@ def test_not_run_by_signoff_needs_the_kit(monkeypatch):
         pump.main()
 
 
-# oscillator load copy
+# subcircuits
 
-def test_input_copy_renames():
-    text = (CASES / "pump_vco_cells.spice").read_text()
-    nodes = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl"}
-    copy = pump.input_copy(text, "vco", ("xnct", "xrct"), nodes, "load")
-    assert copy == [
-        "xnct_load load_pbias vctrl load_ns 0 sg13_lv_nmos w=16u l=0.26u ng=8",
-        "xrct_load load_ns 0 0 rppd w=0.5u l=32u b=0",
+def test_subcircuit_expands_own_instances():
+    ports, body = pump.subcircuit((CASES / "pump_vco_cells.spice").read_text(), "vco")
+    assert ports[:3] == ["vdd", "vss", "vctrl"] and len(ports) == 12
+    assert body == [
+        "xinput.xnct pbias vctrl xinput.ns vss sg13_lv_nmos w=16u l=0.26u ng=8",
+        "xinput.xrct xinput.ns vss 0 rppd w=0.5u l=32u b=0",
+        "xinput.cw1 xinput.ns vss 2f",
+        "xring out band0 vss vss sg13_lv_nmos w=1u l=0.13u",
     ]
 
 
-def test_input_copy_refuses():
+def test_subcircuit_refuses():
     text = (CASES / "pump_vco_cells.spice").read_text()
-    nodes = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl"}
     with pytest.raises(waves.MeasureError):
-        pump.input_copy(text, "vco", ("xpin",), nodes, "load")
+        pump.subcircuit(text, "pump")
     with pytest.raises(waves.MeasureError):
-        pump.input_copy(text, "vco", ("xring",), nodes, "load")
+        pump.subcircuit(text.replace("xinput vdd vss vctrl pbias", "xinput vdd vss vctrl"), "vco")
     with pytest.raises(waves.MeasureError):
-        pump.input_copy(text, "pump", ("xnct",), nodes, "load")
+        pump.subcircuit(text.replace("cw1 ns vss 2f", "xloop a b c vco_input"), "vco")
+    with pytest.raises(waves.MeasureError):
+        pump.subcircuit(text.replace(".ends vco\n", ""), "vco")
+
+
+def test_vco_input_is_whole_in_the_ring():
+    text = (ROOT / "spice/vco.spice").read_text()
+    _, inner = pump.subcircuit(text, "vco_input")
+    _, ring = pump.subcircuit(text, "vco")
+    names = {line.split()[0] for line in ring}
+    assert {"xinput." + line.split()[0] for line in inner} <= names
+    assert {"xinput.xnct", "xinput.xpbd", "xinput.xtvn", "xinput.xpin"} <= names
+    assert not any(line.split()[-1] == "vco_input" for line in ring)
 
 
 def test_skew_before_the_run_refused(tmp_path):
     corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "dir": str(tmp_path)}
     with pytest.raises(waves.MeasureError):
-        pump.run_pump(corner, tmp_path, tmp_path / "load.spice", 0.35, -pump.CLOCK_START - 1e-12, 6, "low_0")
+        pump.run_pump(corner, tmp_path, 0.35, -pump.CLOCK_START - 1e-12, 6, "low_0")
 
 
 # deck order
@@ -267,12 +279,16 @@ def test_bias_and_pump_come_first(name):
 
 
 @pytest.mark.parametrize("name", [pump.GAIN_DECK, pump.SWEEP_DECK, pump.RIPPLE_DECK])
-def test_decks_fill(name, tmp_path):
-    load = tmp_path / "pump_vco_input.spice"
-    load.write_text("* load\n")
-    files = {"pump_vco_input.spice": load} if name != pump.GAIN_DECK else {}
-    lines = deck.fill(ROOT / name, "header.spice", "cells.spice", ROOT, files=files)
+def test_decks_fill(name):
+    lines = deck.fill(ROOT / name, "header.spice", "cells.spice", ROOT)
     assert lines[1].endswith("header.spice") and lines[2].endswith("cells.spice")
+
+
+@pytest.mark.parametrize("name", [pump.SWEEP_DECK, pump.RIPPLE_DECK])
+def test_decks_load_with_the_whole_input(name):
+    ports, _ = pump.subcircuit((ROOT / "spice/vco.spice").read_text(), "vco_input")
+    loads = [line.split() for line in (ROOT / name).read_text().splitlines() if line.lower().endswith(" vco_input")]
+    assert len(loads) == 1 and len(loads[0]) == len(ports) + 2
 
 
 def test_mismatch_only_inside_the_window():

@@ -59,16 +59,27 @@ def test_period_estimate_from_probe():
     assert vco.period(PROBE, 0, 0.35, VDD) == pytest.approx(0.75e-9)
 
 
-def test_segments_visit_every_band_and_level_once_with_band_changes_at_equal_levels():
-    runs = vco.segments(VDD)
+def test_chains_visit_every_band_and_level_once_turning_bits_on_only():
+    runs = vco.chains(VDD)
     visits = [visit for run in runs for visit in run]
-    assert len(runs) == vco.BANDS // vco.SEGMENT_BANDS
     assert sorted(visits) == sorted((code, level) for code in range(vco.BANDS) for level in vco.levels(VDD))
     for run in runs:
         assert run[0] == (run[0][0], vco.WINDOW_EDGE)
+        assert len({code // vco.GROUP_BANDS for code, _ in run}) == 1
         for before, after in zip(run[:-1], run[1:]):
             if before[0] != after[0]:
-                assert after[0] == before[0] + 1 and after[1] == before[1]
+                assert not vco.released(before[0], after[0]) and after[1] == before[1]
+
+
+def sweep_entries():
+    """The band each band is entered from in the sweep, None where it opens a run."""
+    entered = {}
+    for run in vco.chains(VDD):
+        entered[run[0][0]] = None
+        for before, after in zip(run[:-1], run[1:]):
+            if before[0] != after[0]:
+                entered[after[0]] = before[0]
+    return entered
 
 
 def test_return_pass_enters_each_band_from_above_and_ends_with_cal():
@@ -77,16 +88,13 @@ def test_return_pass_enters_each_band_from_above_and_ends_with_cal():
     assert codes == sorted(codes, reverse=True)
     assert all(level == pytest.approx(VDD / 2) for _, level in visits[:-1])
     assert visits[-1] == (vco.CAL + vco.CAL_BAND, vco.WINDOW_EDGE)
-    entered = {}
-    for run in vco.segments(VDD):
-        for before, after in zip(run[:-1], run[1:]):
-            if before[0] != after[0]:
-                entered[after[0]] = before[0]
-    assert [code for code in codes[1:] if entered.get(code, code) < code] == list(vco.HISTORY_BANDS)
+    entered = sweep_entries()
+    assert [code for code in codes if entered[code] is not None and entered[code] < code] == list(vco.HISTORY_BANDS)
+    assert [after for before, after in zip(codes[:-1], codes[1:]) if vco.released(before, after)] == list(vco.HISTORY_BANDS)
 
 
 def test_windows_are_contiguous_and_hold_their_periods():
-    visits = vco.segments(VDD)[1]
+    visits = vco.chains(VDD)[3]
     windows = vco.timed(visits, VDD, PROBE)
     assert windows[0].start == 0
     for before, after in zip(windows[:-1], windows[1:]):
@@ -100,46 +108,56 @@ def test_windows_are_contiguous_and_hold_their_periods():
     longer = vco.timed(visits, VDD, PROBE, stretch=2.0)
     assert longer[1].stop - longer[1].start - longer[1].settle - vco.GUARD == pytest.approx(3.6 * cycle)
     held = vco.timed(visits, VDD, PROBE, least=40e-9)
-    released = [10, 20, 30]
-    assert [window.settle for window in held] == pytest.approx([45e-9 if index in released else 40e-9 for index in range(len(visits))])
+    entered = [5, 10, 15]
+    assert [window.settle for window in held[1:]] == pytest.approx(
+        [40e-9 if index in entered else windows[index].settle for index in range(1, len(visits))])
+    assert held[0].settle == pytest.approx(windows[0].settle)
 
 
-@pytest.mark.parametrize("before, after, wait", [(8, 9, 4.5e-9), (9, 10, 45e-9), (16, 15, 45e-9), (15, 16, 45e-9), (7, 7 + vco.CAL, 0.0), (None, 12, 0.0)])
+@pytest.mark.parametrize("before, after, wait", [(8, 9, 4.5e-9), (24, 31, 4.5e-9), (7, 7 + vco.CAL, 0.0), (None, 12, 0.0)])
 def test_band_wait_follows_the_kind_of_change(before, after, wait):
     assert vco.band_wait(before, after, PROBE) == pytest.approx(wait)
+    assert vco.band_wait(before, after, PROBE, 40e-9) == pytest.approx(wait)
+
+
+@pytest.mark.parametrize("before, after", [(9, 10), (16, 15), (15, 16), (15, 7)])
+def test_a_released_plate_waits_only_where_the_run_says(before, after):
+    assert vco.band_wait(before, after, PROBE, 40e-9) == pytest.approx(40e-9)
+    with pytest.raises(MeasureError):
+        vco.band_wait(before, after, PROBE)
 
 
 def test_first_window_of_a_band_waits_for_the_band_change():
-    visits = vco.segments(VDD)[1]
-    windows = vco.timed(visits, VDD, PROBE)
+    windows = vco.timed(vco.chains(VDD)[3], VDD, PROBE)
     entered = {window.code: window for window in windows[::-1]}
-    assert entered[9].settle == pytest.approx(vco.SETTLE_MARGIN * PROBE["engage"])
-    assert entered[10].settle == pytest.approx(vco.SETTLE_MARGIN * PROBE["release"])
-    assert entered[12].settle == pytest.approx(vco.SETTLE_MARGIN * PROBE["release"])
+    assert [entered[code].settle for code in (9, 11, 15)] == pytest.approx([vco.SETTLE_MARGIN * PROBE["engage"]] * 3)
     later = [window for window in windows[1:] if window not in entered.values()]
     assert [window.settle for window in later] == pytest.approx([PROBE["settle"]] * len(later))
+    with pytest.raises(MeasureError):
+        vco.timed([(9, 0.6), (10, 0.6)], VDD, PROBE)
     passed = vco.timed(vco.return_pass(VDD), VDD, PROBE, least=vco.SEARCH_SETTLE)
-    assert [window.settle for window in passed[1:]] == pytest.approx([45e-9, 45e-9, 45e-9, 40e-9])
+    assert [window.settle for window in passed[1:]] == pytest.approx([vco.SEARCH_SETTLE] * 3)
+    assert passed[0].settle < vco.SEARCH_SETTLE
 
 
 def test_control_step_waits_as_long_as_the_probe_step():
     probe = dict(PROBE, steps={(0.43, 0.6): 12e-9, (0.6, 0.43): 0.5e-9})
-    windows = vco.timed(vco.segments(VDD)[1], VDD, probe)
+    windows = vco.timed(vco.chains(VDD)[3], VDD, probe)
     up = [window.settle for before, window in zip(windows[:-1], windows[1:]) if vco.step_key(before.level, window.level) == (0.43, 0.6)]
     down = [window.settle for before, window in zip(windows[:-1], windows[1:]) if vco.step_key(before.level, window.level) == (0.6, 0.43)]
-    assert up == pytest.approx([12e-9] * 4)
-    assert down == pytest.approx([PROBE["settle"]] * 4)
+    assert up == pytest.approx([12e-9] * 2)
+    assert down == pytest.approx([PROBE["settle"]] * 2)
 
 
 def test_step_cap_follows_the_fastest_window():
-    windows = vco.timed(vco.segments(VDD)[0], VDD, PROBE)
+    windows = vco.timed(vco.chains(VDD)[0], VDD, PROBE)
     assert vco.step_cap(windows, VDD, PROBE) == pytest.approx(0.5e-9 / (vco.LEAST_STEPS * vco.STEP_MARGIN))
-    windows = vco.timed(vco.segments(VDD)[3], VDD, PROBE)
+    windows = vco.timed(vco.chains(VDD)[-1], VDD, PROBE)
     assert vco.step_cap(windows, VDD, PROBE) > 2 * 0.5e-9 / (vco.LEAST_STEPS * vco.STEP_MARGIN)
 
 
 def test_schedule_sources_follow_the_windows():
-    windows = vco.timed([(5, 0.35), (5, 0.43), (6, 0.43), (vco.CAL + 4, 0.35)], VDD, PROBE)
+    windows = vco.probe_windows([(5, 0.35), (5, 0.43), (6, 0.43), (vco.CAL + 4, 0.35)], [5e-9] * 4)
     text = vco.schedule_text(windows, VDD, 10e-12, "test")
     assert "tmax=1.0000e-11" in text
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
@@ -159,26 +177,24 @@ def probe_table(path, changes, stop):
     np.savetxt(path, np.column_stack([time, out]), header="time v(out)", comments="")
 
 
-PROBE_TARGETS = [(31, 0.85), (31, 0.35)] + vco.band_targets()
-PROBE_HOLDS = [40e-9, 40e-9, 200e-9, 200e-9, 200e-9]
-PROBE_SHARES = [vco.SETTLED_SHARE] * 2 + [vco.BAND_SHARE] * 3
+PROBE_TARGETS = vco.band_targets() + [(31, 0.85)]
+PROBE_HOLDS = [40e-9, 200e-9, 40e-9]
+PROBE_SHARES = [vco.SETTLED_SHARE] + [vco.BAND_SHARE] * 2
 
 
-@pytest.mark.parametrize("late_off, early_off", [(60e-9, 30e-9), (30e-9, 60e-9)])
-def test_probe_times_the_band_changes(monkeypatch, tmp_path, late_off, early_off):
-    """Band 15 and band 16 settle late_off and early_off after the change, band 31 12 ns after bit 4 turns back on."""
-    changes = [(0.0, 0.30e9), (40e-9, 0.24e9), (42e-9, 0.22e9), (80e-9, 0.55e9), (80e-9 + late_off, 0.5e9),
-               (280e-9, 0.25e9), (292e-9, 0.22e9), (480e-9, 0.44e9), (480e-9 + early_off, 0.48e9)]
+@pytest.mark.parametrize("on", [12e-9, 60e-9])
+def test_probe_times_the_band_change(monkeypatch, tmp_path, on):
+    """Band 15 starts, band 31 settles on after bit 4 turns on, then steps up."""
+    changes = [(0.0, 0.55e9), (10e-9, 0.5e9), (40e-9, 0.25e9), (40e-9 + on, 0.22e9), (240e-9, 0.33e9), (243e-9, 0.30e9)]
 
     def ring(setup, folder, *_):
-        probe_table(folder / vco.TABLE, changes, 680e-9)
+        probe_table(folder / vco.TABLE, changes, 280e-9)
 
     monkeypatch.setattr(vco, "run", ring)
     found = vco.probe_run({"vdd": VDD}, tmp_path, PROBE_TARGETS, PROBE_HOLDS, 25e-12, "test", PROBE_SHARES)
-    assert [value for value, *_ in found] == pytest.approx([0.30e9, 0.22e9, 0.5e9, 0.22e9, 0.48e9], rel=1e-3)
-    times = vco.band_settling(PROBE_TARGETS[1:], [since for _, since, _ in found[2:]])
-    assert times["release"] == pytest.approx(60e-9, abs=2.5e-9)
-    assert times["engage"] == pytest.approx(12e-9, abs=4.6e-9)
+    assert [value for value, *_ in found] == pytest.approx([0.5e9, 0.22e9, 0.30e9], rel=1e-3)
+    times = vco.band_settling(PROBE_TARGETS[:2], [found[1][1]])
+    assert times == {"engage": pytest.approx(on, abs=4.6e-9)}
 
 
 def probe_ring(folder, targets, holds, values, delays):
@@ -191,11 +207,11 @@ def probe_ring(folder, targets, holds, values, delays):
 
 
 def test_probe_known_answer(monkeypatch, tmp_path):
-    """Band 0 settles to 0.3% 2 ns after its step and fully after 6 ns. Band 31 settles 9 ns after the step from 0.43 to 0.6 V and
-    2 ns after the others, bit 4 off 45 ns, bits 0 to 3 off 25 ns, bit 4 on 5 ns."""
+    """Band 0 settles to 0.3% 2 ns after its step and fully after 6 ns. Band 31 settles 5 ns after bit 4 turns on, 9 ns after the
+    step from 0.43 to 0.6 V and 2 ns after the others."""
     steps = vco.control_targets(VDD)
-    slow_values = [0.20e9, 0.21e9, 0.25e9, 0.29e9, 0.30e9, 0.29e9, 0.25e9, 0.21e9, 0.20e9, 0.40e9, 0.20e9, 0.38e9]
-    slow_delays = [8e-9, 2e-9, 9e-9] + [2e-9] * 6 + [45e-9, 5e-9, 25e-9]
+    slow_values = [0.80e9, 0.40e9, 0.42e9, 0.50e9, 0.58e9, 0.60e9, 0.58e9, 0.50e9, 0.42e9, 0.40e9]
+    slow_delays = [8e-9, 5e-9, 2e-9, 9e-9] + [2e-9] * 6
 
     def ring(setup, folder, *_):
         if folder.name == "probe_fast":
@@ -203,22 +219,23 @@ def test_probe_known_answer(monkeypatch, tmp_path):
             changes = [(0.0, 1.7e9), (5e-9, 1.6e9), (hold, 1.55e9), (hold + 2e-9, 1.5e9 * 1.003), (hold + 6e-9, 1.5e9)]
             probe_table(folder / vco.TABLE, changes, 2 * hold)
         else:
-            holds = [vco.PROBE_SLOW_HOLD] * len(steps) + [vco.PROBE_BAND_HOLD] * 3
-            probe_ring(folder, steps + vco.band_targets(), holds, slow_values, slow_delays)
+            targets = vco.band_targets()[:-1] + steps
+            probe_ring(folder, targets, [vco.PROBE_SLOW_HOLD] * len(targets), slow_values, slow_delays)
 
     monkeypatch.setattr(vco, "run", ring)
     found = vco.probe({"vdd": VDD}, tmp_path)
     assert found["fhigh"] == pytest.approx(1.6e9, rel=1e-3)
     assert 1 / found["fast_high"] == pytest.approx(1.5e9, rel=1e-3)
-    assert 1 / found["slow_high"] == pytest.approx(0.30e9, rel=1e-3)
-    assert 1 / found["slow"] == pytest.approx(0.20e9, rel=1e-3)
+    assert 1 / found["slow_high"] == pytest.approx(0.60e9, rel=1e-3)
+    assert 1 / found["slow"] == pytest.approx(0.40e9, rel=1e-3)
     assert found["start"] == pytest.approx(5e-9, abs=0.7e-9)
     assert found["settle"] == pytest.approx(6e-9, abs=0.7e-9)
-    assert found["steps"][(0.43, 0.6)] == pytest.approx(9e-9, abs=4e-9)
-    assert found["steps"][(0.6, 0.43)] == pytest.approx(2e-9, abs=4e-9)
+    # a period of band 31 is the resolution, 2.5 ns at 0.4 GHz
+    assert found["steps"][(0.43, 0.6)] == pytest.approx(9e-9, abs=2.5e-9)
+    assert found["steps"][(0.6, 0.43)] == pytest.approx(2e-9, abs=2.5e-9)
     assert len(found["steps"]) == 8
-    assert found["release"] == pytest.approx(45e-9, abs=3e-9)
-    assert found["engage"] == pytest.approx(5e-9, abs=5e-9)
+    assert "release" not in found
+    assert found["engage"] == pytest.approx(5e-9, abs=2.5e-9)
 
 
 def test_control_settling_keeps_the_longest_of_each_step():
@@ -242,9 +259,9 @@ def test_control_settling_rejects_a_garbled_probe(spoil):
         vco.control_settling(visits, times)
 
 
-@pytest.mark.parametrize("spoil", ["count", "nan", "negative", "no change", "one kind"])
+@pytest.mark.parametrize("spoil", ["count", "nan", "negative", "no change", "turned off"])
 def test_band_settling_rejects_a_garbled_probe(spoil):
-    visits, times = PROBE_TARGETS[1:], [50e-9, 3e-9, 40e-9]
+    visits, times = vco.band_targets() + [(29, 0.35)], [3e-9, 4e-9]
     if spoil == "count":
         times = times[:-1]
     elif spoil == "nan":
@@ -252,9 +269,9 @@ def test_band_settling_rejects_a_garbled_probe(spoil):
     elif spoil == "negative":
         times[0] = -1e-9
     elif spoil == "no change":
-        visits = visits[:2] + [(31, 0.35)]
+        visits = [visits[0], visits[0], visits[1]]
     else:
-        visits, times = visits[:2], times[:1]
+        visits = visits[::-1]
     with pytest.raises(MeasureError):
         vco.band_settling(visits, times)
 

@@ -1,77 +1,97 @@
 fanclk
 ======
 
-fanclk is a per-tile clock PLL for a many-core processor whose tiles run under dynamic voltage and frequency scaling. It multiplies a 50 MHz reference by N = 2P + S, from 10 to 20, so that the tile clock steps from 0.5 to 1.0 GHz in 50 MHz steps. It is an integer-N charge-pump PLL on IHP SG13G2 with the 1.2 V devices only, and works from 1.14 to 1.26 V and from -40 to 125 C. The analog blocks are hand-written SPICE subcircuits, and the logic is synthesisable SystemVerilog.
+fanclk is a per-tile clock PLL for a many-core processor whose tiles run under dynamic voltage and frequency scaling. It multiplies a 50 MHz reference by N = 2P + S, from 10 to 20, so that the tile clock steps from 0.5 to 1.0 GHz in 50 MHz steps. It is an integer-N charge-pump PLL on IHP SG13G2 with the 1.2 V devices only, and works from 1.14 to 1.26 V and from -40 to 125 C. The analog blocks are hand-written SPICE subcircuits, and the logic is synthesisable SystemVerilog, routed through the kit's stock OpenROAD flow.
 
 ```
              +-----+ up/dn +------+      +--------+ vctrl +-------------------+     +--------+
- ref 50 MHz->| PFD |------>| pump |----->| filter |------>| VCO, 3-stage ring |---->| outbuf |--> clk_out
-             +-----+       +------+      +--------+       | 32 bands          |     +--------+
-               ^  \late                   ^ cal            +-------------------+        | clk_int
-               |   \                      |                  ^ band[4:0], cal          |
-               |    +--------------> +-------------------+   |                         v
-               |                     | logic (ref clock) |---+            +------------------------+
-               +---- div_out --------| sequencer, band   |<-- mon_clk ----| mondiv, divide by 8    |<-+
-                         ^           | search, lock,     |                +------------------------+  |
-                         |           | registers, monitor|---- p[3:0], s --+                          |
-                   +------------------------------------------------------+ |                         |
-                   | divider: TSPC 2/3 prescaler, powered-off second latch |<------------- clk_int ---+
+ ref 50 MHz->| PFD |------>| pump |----->| filter |------>| VCO, 3-stage ring |---->| outbuf |--+--> clk_out
+             +-----+       +------+      +--------+       | 32 bands          |     +--------+  |
+               ^  \ late                  ^ cal            +-------------------+        |        |
+               |   \                      |                  ^ band[4:0], cal          |        v
+               |    +--------------> +-------------------+   |                         |  +------------------+
+               |                     | logic (ref clock) |---+                         |  | dutymon: filter, |
+               |                     | sequencer, band   |<------ duty_cmp ------------|--| R-2R ladder,     |
+               |                     | search, lock,     |------- duty_en, pol, code --|->| comparator       |
+               |                     | registers, freq.  |                             |  +------------------+
+               |                     | and duty monitors |<-- mon_clk --+-----------------------+
+               +---- div_out --------|                   |              | mondiv, divide by 8   |<--+
+                         ^           +-------------------+              +-----------------------+   |
+                         |                    | p[3:0], s                          ^                |
+                   +-------------------------------------------------------+      |                |
+                   | divider: TSPC 2/3 prescaler, powered-off second latch |<-----+------ clk_int --+
                    | in divide-by-2, one P/S down counter with comparator  |
                    +-------------------------------------------------------+
 ```
 
-The divider is what sets the design apart. Its TSPC 2/3 prescaler cuts the precharge of its second latch through the modulus control whenever it divides by two, and P and S share one programmable down counter with an equality comparator, all in transistors.
+The divider is what sets the design apart. Its TSPC 2/3 prescaler cuts the precharge of its second latch through the modulus control whenever it divides by two, and P and S share one programmable down counter with an equality comparator, all in transistors. The prescaler and the counter's first stage, which run at the ring's frequency, are drawn in Magic from the kit's transistor generators (`layout/front.tcl`), and every bench that uses them simulates their extracted netlist, the transistor loop included.
 
-The prescaler and the counter's first stage, which run at the ring's frequency, are drawn in Magic from the kit's transistor generators (`layout/front.tcl`). They pass the kit's DRC and LVS, and every bench that uses them simulates their extracted netlist, the transistor loop included. The drawn front end is signed off on its own by `signoff/front.toml`.
+Beside the frequency monitor, a duty-cycle monitor reads clk_out's duty cycle in steps of 1/128: a filtered copy of clk_out is compared with an R-2R ladder by a comparator clocked by the reference, and the logic searches the ladder code on clk_out and on its inverse.
 
 ## Results
 
-Figures from one run of `make test` through `.ci/run` in a fresh clone of commit 622c0e5, which ran `signoff run` on `signoff/fanclk.toml` (SIGNOFF OPEN, only the flow rows open) and on `signoff/front.toml` (SIGNOFF PASS). The worst column is the worst of the typical, slow and fast corners. The last column says whether a figure comes from the schematic, from the extracted front end alone, from the schematic with the extracted front end, or from the model.
+Figures from one run of `bash .ci/run` in a fresh clone of commit 7b220d8, which ran `signoff run` on `signoff/fanclk.toml` (SIGNOFF PASS) and on `signoff/front.toml` (SIGNOFF PASS) in 2,495 s (41.6 minutes) on 8 cores. The worst column is the worst of the typical, slow and fast corners. The last column says whether a figure comes from the schematic, from the extracted front end alone, from the schematic with the extracted front end, from the routed logic, or from the model.
 
 | row | limit | worst | where | bench | from |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band at 0.35 V | at most 0.5 GHz | 0.391 GHz | fast | vco | schematic |
-| highest frequency, fastest band at vdd - 0.35 V | at least 1.0 GHz | 1.463 GHz | slow | vco | schematic |
-| least overlap of adjacent bands | at least 10% | 53.7 % | slow | vco | schematic |
-| divider ratios 10 to 20 correct at 1.1 GHz | 11 | 11  | every corner | divider | schematic, extracted front end |
-| front end divides by 2 and by 3 exactly at 1.1 GHz | 2 | 2 | every corner | front | extracted |
-| monitor divide-by-8 correct at 1.1 GHz | 1 | 1  | every corner | mondiv | schematic |
-| reference spur | at most -35 dBc | -68.9 dBc | fast | pump | schematic |
-| lock on transistors, divided frequency error after settling | at most 0.1% | 0.0848 % | typ | loop | schematic, extracted front end |
-| loop power at 1.0 GHz, typical corner | at most 14 mW | 1.87 mW | typ | loop | schematic, extracted front end |
-| model against transistors, phase-step response | at most 20% | 6.3 % | slow | loop | model and schematic, extracted front end |
-| relock 16 to 20 | at most 2 us | 0.98 us | slow | model | model |
-| relock 10 to 20 with band search | at most 6 us | 4.44 us | slow | model | model |
-| phase margin at N = 10 | at least 50 deg | 52.5 deg | slow | model | model |
-| phase margin at N = 20 | at least 50 deg | 52.5 deg | slow | model | model |
-| monitor reading error, 0.5 to 1.0 GHz | at most 0.5% | 2e-08 % | every corner | model | model with logic |
-| random jitter, 10 kHz to 25 MHz | at most 12 ps | 11.6 ps | slow | noise | model, estimate |
-| prescaler saving in divide-by-2 (stretch) | at least 30% | 44.3 % | typ | prescaler | extracted |
-| front end's highest input frequency, both modes exact (stretch) | at least 1.32 GHz | 1.881 GHz | slow | front_fmax | extracted (2.897 GHz on the schematic) |
+| lowest frequency, slowest band at 0.35 V | at most 0.5 GHz | 0.3905 GHz | fast | vco | schematic |
+| highest frequency, fastest band at vdd - 0.35 V | at least 1 GHz | 1.463 GHz | slow | vco | schematic |
+| least overlap of adjacent bands | at least 10 % | 53.72 % | slow | vco | schematic |
+| divider ratios 10 to 20 correct at 1.1 GHz | at least 11 | 11  | every corner | divider | schematic, extracted front end |
+| front end divides by 2 and by 3 exactly at 1.1 GHz | at least 2 | 2  | every corner | front | extracted |
+| monitor divide-by-8 correct at 1.1 GHz | at least 1 | 1  | every corner | mondiv | schematic |
+| reference spur | at most -35 dBc | -68.91 dBc | fast | pump | schematic |
+| lock on transistors, divided frequency error after settling | at most 0.1 % | 0.08538 % | typ | loop | schematic, extracted front end |
+| loop power at 1.0 GHz, typical corner | at most 14 mW | 1.952 mW | typ | loop | schematic, extracted front end |
+| model against transistors, phase-step response | at most 20 % | 7.466 % | typ | loop | model and schematic, extracted front end |
+| relock 16 to 20 | at most 2 us | 0.9803 us | slow | model | model, fitted with the extracted front end |
+| relock 10 to 20 with band search | at most 6 us | 4.46 us | slow | model | model, fitted with the extracted front end |
+| phase margin at N = 10 | at least 50 deg | 52.44 deg | slow | model | model, fitted with the extracted front end |
+| phase margin at N = 20 | at least 50 deg | 52.44 deg | slow | model | model, fitted with the extracted front end |
+| monitor reading error, 0.5 to 1.0 GHz | at most 0.5 % | 1.953e-08 % | typ | model | model, fitted with the extracted front end |
+| random jitter, 10 kHz to 25 MHz | at most 12 ps | 11.59 ps | slow | noise | model, estimate |
+| logic bench failures | at most 0 | 0  | no corners | logic | logic and model |
+| outputs unknown after reset | at most 0 | 0  | no corners | logic | logic and model |
+| logic routed: route violations | at most 0 | 0  | no corners | flow | routed logic |
+| logic routed: antenna violations | at most 0 | 0  | no corners | flow | routed logic |
+| worst setup slack, slow library, 5% derate | at least 0 ns | 0.948 ns | no corners | flow | routed logic |
+| worst hold slack, slow library | at least 0 ns | 0.229 ns | no corners | flow | routed logic |
+| worst setup slack, fast library | at least 0 ns | 2.198 ns | no corners | flow | routed logic |
+| worst hold slack, fast library | at least 0 ns | 0.0895 ns | no corners | flow | routed logic |
+| relock 16 to 20 from the far window edge (project) | at most 2 us | 1.48 us | fast | model | model, fitted with the extracted front end |
+| divider start from a supply ramp, input periods (project) | at most 30 | 13  | fast | divider_start | schematic, extracted front end |
+| duty-cycle monitor reading error, 40 to 60 %, 0.5 to 1.0 GHz (project) | at most 2 % | 0.8874 % | slow | dutymon | schematic |
+| duty-cycle monitor power, enabled at 1 GHz (project) | at most 100 uW | 91.27 uW | typ | dutymon | schematic |
+| prescaler saving in divide-by-2 (stretch) | at least 30 % | 44.28 % | typ | prescaler | extracted |
+| front end's highest input frequency, both modes exact (stretch) | at least 1.32 GHz | 1.881 GHz | slow | front_fmax | extracted |
 
-The logic bench runs 16 cases on the real logic around the loop model with 0 failures and no unknown output after reset. The oscillator also holds its range with 15% margin at each end at the four crossings of supply, temperature and passives (doc/crossings.rst).
+Every row of the specification and of the project, at every corner, crossing and mismatch sample, is in the datasheet (doc/datasheet.rst and its generated tables in doc/rows.rst), with the bench that made it. The design review (doc/design_review.rst) names the test or run that covers each review finding, and doc/failures.rst keeps each design failure with its cause and fix.
 
-The drawn cells measure 222.7 um2 (prescaler) and 159.1 um2 (counter's first stage), with 41.5 and 30.3 fF of extracted wiring, and pass DRC and LVS. Both planted faults of the drawn front end are caught: a missing contact by LVS, and the power-off feet driven from the inverse of mc by the front bench.
-
-What is still open, with its best figure and reason, is listed in `signoff/pending`: the logic's flow through the kit's OpenROAD flow, the duty-cycle monitor, and items found in review.
-
-The datasheet (doc/datasheet.rst) gives every figure at each corner with its run, and the design review (doc/design_review.rst) names the test or run that covers each review finding.
+Open items are listed, with their best figures and reasons, in `signoff/pending`: CI takes 41.6 minutes against the 30 that it aims at, the duty-cycle monitor's accuracy is held from 40 to 60 % only, and the oscillator bench costs more than its planned 3 minutes a point. No row of the specification or of the project is open.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool, on the PATH, with ngspice 45, Magic, netgen and KLayout, the IHP SG13G2 PDK in `$PDK_ROOT` and Python 3 with NumPy and pytest. The layout pictures need the klayout module of `$PYTHON_EXE`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Each configuration ends with its own verdict, and `make test` prints both, so the IP is signed off only when both end `SIGNOFF PASS`.
+`signoff` is the project's sign-off tool. It must be on the PATH, with ngspice 45, Icarus Verilog, Magic, netgen, KLayout, the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 PDK in `$PDK_ROOT`, and Python 3 with NumPy and pytest. The layout pictures need the klayout module of `$PYTHON_EXE`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints at the end. Each configuration ends with its own verdict, and `make test` prints both, fanclk's first, so the IP is signed off only when both end `SIGNOFF PASS`.
 
 ## Commands
 
+On a fresh machine with the tools above, two commands build and judge everything:
+
 | command | what it does |
 |---|---|
+| `bash .ci/run` | installs the apt and pip packages that the project uses, then runs `make test`; this is what CI runs |
 | `make test` | the tests of the measurement scripts, the layout, then `signoff run` on both configurations in `signoff/` side by side (each with its log in `build/`), then the pending list |
+
+A whole run takes about 42 minutes on 8 cores. While working, one bench at one corner is enough: `signoff sim signoff/fanclk.toml BENCH --corner C --out build/NAME`. A bench whose rows carry `at` settings then runs at every one of them, unless `--at` names the point.
+
+| further target | what it does |
+|---|---|
 | `make layout` | the drawn front end, `build/layout/prescaler.gds` and `build/layout/counter_first.gds` |
 | `make layout_plots` | the layout pictures in doc/plots |
-| `make front_schematic` | the front end's highest input frequency at the slow corner on the schematic, to set beside the extracted figure |
+| `make flow` | the logic through the OpenROAD flow into `build/flow/run` |
 | `make loop CORNER=slow` | the closed transistor loop and its model at one corner |
-| `make crossings` | each block's shortest bench once at the four crossings, outside CI, with the table in `build/crossings/table.rst` |
+| `make front_schematic` | the front end's highest input frequency at the slow corner on the schematic |
+| `make crossings` | each block's shortest bench once at the four crossings, outside CI |
 | `make plots` | the plots in doc/plots from the tables of a run (`LOOP_RUNS`, `VCO_RUN`, `NOISE_TABLE` name the run folders) |
+| `make datasheet` | the datasheet's row and figure tables, doc/rows.rst, from the values of a run in `build/signoff` (`DATASHEET_RUN` names the run) |
 | `make nominal` | regenerates `model/fanclk_nominal.svh`, the model's first-cut parameters for the logic bench |
-
-`make test` is what CI runs, through `.ci/run`. `signoff sim signoff/fanclk.toml BENCH --corner C` runs one bench at one corner; a bench whose rows carry `at` settings then runs at every one of them, unless `--at` names the point.
