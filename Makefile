@@ -29,14 +29,19 @@ layout_plots: layout
 		$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
 	done
 
-# The configurations run side by side, each with its own log, because the front end's is short.
+# The configurations run side by side, each with its own log. The front end's is short, so it runs
+# at a lower priority and takes the cores that the main configuration leaves idle; its log is
+# printed first, so that the last verdict printed is the main configuration's.
+LOW_PRIORITY := front
 signoff: layout
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
-		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+		name=$$(basename $$config .toml); niceness=0; \
+		for low in $(LOW_PRIORITY); do if [ "$$name" = "$$low" ]; then niceness=10; fi; done; \
+		nice -n $$niceness signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
+	for config in $(filter $(LOW_PRIORITY:%=signoff/%.toml),$(CONFIGS)) $(filter-out $(LOW_PRIORITY:%=signoff/%.toml),$(CONFIGS)); do \
 		echo "signoff run $$config"; \
 		cat build/$$(basename $$config .toml).signoff.log; \
 	done; \

@@ -59,7 +59,7 @@ Review of the plan
      - The transistor loop was budgeted at its 20 ps step cap. Overlapping edges make the average step 5 to 10 ps, so a corner run may exceed 30 minutes.
      - moderate
      - The steps and CPU time were measured first. The whole transistor loop now runs at every corner in one run, 41 to 80 reference cycles after the step as the model's settling time asks, and the two-run form is not used.
-     - Loop bench (``loop.loop_steps``, ``loop.loop_cpu_s``, ``loop.model_cpu_s``) at every corner, row ``lock_corners``, and the Simulation cost section of the datasheet.
+     - Loop bench (``loop.loop_steps``, ``loop.loop_cpu_s``, ``loop.model_fit_s``, ``loop.model_wait_s``) at every corner, row ``lock_corners``, and the Simulation cost section of the datasheet.
    * - DR-10
      - During a search at the fast corner mon_clk reaches 158 to 230 MHz, above the monitor's 137.5 MHz.
      - moderate

@@ -12,7 +12,8 @@ header and netlist and returns a dict of plain numbers and lists:
     pfd_delay_s, pfd_reset_s           input edge to up or dn, and the up pulse at zero error
     late_up_s, late_dn_s, late_window_s  input phase error above which late is set, up or dn leading
     divider_delay_s                    clk_int edge to the divided edge at the PFD
-    seconds {block: seconds}           wall time of each block's runs, which run side by side
+    seconds {block: seconds}           wall time of each block's runs, which run side by side, or of
+                                       reading the block's fit from the store (measure/fitstore.py)
 
 nominal() gives the same dict with the first-cut design values, and write_params() the model's
 include file for either.
@@ -26,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import waves
+from measure import fitstore, waves
 
 REFERENCE_HZ = 50e6
 BANDS = 32
@@ -38,6 +39,9 @@ OUTER_MARGIN = 0.1
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ("spice/divider.spice", "spice/fanclk.spice")
+
+# where the block fits are kept by fingerprint; None runs every fit
+STORE = fitstore.STORE
 
 KEYS = ("vdd", "vmid", "window", "oscillator", "pump", "cal_ohm", "r_ohm", "c1_f", "c2_f", "c_load_f",
         "pfd_delay_s", "pfd_reset_s", "late_up_s", "late_dn_s", "late_window_s", "divider_delay_s")
@@ -748,9 +752,20 @@ def oscillator_fit(corner, folder, bands=None, span=None):
             "oscillator_returns": {band: table[band]["hz"][middle_index] / first - 1 for band, first in returns.items()}}
 
 
+def keep(kind, corner, decks, arguments, run):
+    """run(), or the fit of this kind that the store holds under the same fingerprint."""
+    if STORE is None:
+        return run()
+    return fitstore.kept(kind, corner, decks, arguments, run, store=STORE)
+
+
 def ring_at_vmid(corner, folder, band, period):
     """Frequency of one band with cal high, so the ring runs at the bias generator's vmid, from a
     start; period is a guess within HOLD_MARGIN, which also sets the time step."""
+    return keep("ring_at_vmid", corner, ["model_vco"], (band, period), lambda: _ring_at_vmid(corner, folder, band, period))
+
+
+def _ring_at_vmid(corner, folder, band, period):
     folder = Path(folder)
     corner_file(corner, folder)
     wait = START + release_settle(BANDS - 1, band)
@@ -819,29 +834,34 @@ def divider_delay(clock, prescaled, divided, ratio):
 def fit_blocks(corner, folder, bands=None, span=None):
     """Every block at the corner in ngspice under folder: the pump, filter, PFD and oscillator side
     by side, then the divider in the oscillator's band for its target. bands and span go to
-    oscillator_fit. seconds holds the wall time of each block's runs."""
+    oscillator_fit. Each block's fit is kept in the store by its fingerprint (measure/fitstore.py),
+    and read from there where an earlier run kept it. seconds holds the wall time of each block's
+    runs, or of reading it."""
     folder = Path(folder)
     fit = {"corner": corner["corner"], "process": corner["process"], "temp": corner["temp"], "seconds": {}}
+    oscillator_arguments = (None if bands is None else sorted(set(bands)), span)
+    blocks = {"pump": (["model_pump"], (), lambda: pump_fit(corner, folder / "pump")),
+              "filter": (["model_filter"], (), lambda: filter_fit(corner, folder / "filter")),
+              "pfd": (["model_pfd"], (), lambda: pfd_fit(corner, folder / "pfd")),
+              "oscillator": (["model_vco"], oscillator_arguments, lambda: oscillator_fit(corner, folder / "vco", bands, span))}
 
-    def timed(name, run):
+    def timed(name, decks, arguments, run):
         start = time.monotonic()
-        found = run()
-        return name, found, time.monotonic() - start
+        values = keep(name, corner, decks, arguments, run)
+        return name, values, time.monotonic() - start
 
-    def keep(name, found, seconds):
-        fit.update(found)
+    def add(name, values, seconds):
+        fit.update(values)
         fit["seconds"][name] = seconds
 
-    with ThreadPoolExecutor(4) as pool:
-        jobs = [pool.submit(timed, "pump", lambda: pump_fit(corner, folder / "pump")),
-                pool.submit(timed, "filter", lambda: filter_fit(corner, folder / "filter")),
-                pool.submit(timed, "pfd", lambda: pfd_fit(corner, folder / "pfd")),
-                pool.submit(timed, "oscillator", lambda: oscillator_fit(corner, folder / "vco", bands, span))]
+    with ThreadPoolExecutor(len(blocks)) as pool:
+        jobs = [pool.submit(timed, name, *block) for name, block in blocks.items()]
     for job in jobs:
-        keep(*job.result())
+        add(*job.result())
     band = nearest_band(fit, DIVIDER_TARGET_HZ)
     vctrl = control_for(fit, band, DIVIDER_TARGET_HZ)
-    keep(*timed("divider", lambda: divider_fit(corner, folder / "divider", band, vctrl, DIVIDER_TARGET_HZ)))
+    add(*timed("divider", ["model_divider"], (band, vctrl, DIVIDER_TARGET_HZ),
+               lambda: divider_fit(corner, folder / "divider", band, vctrl, DIVIDER_TARGET_HZ)))
     return check(fit)
 
 

@@ -3,6 +3,7 @@
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -438,8 +439,10 @@ def ring_drift(corner, folder, band, period):
     """Ring frequency at the band and vmid (cal high) at the hot end over that at the cold end;
     period is the ring's period at the corner's own temperature, which sets the runs' holds."""
     folder = Path(folder)
-    cold = blocks.ring_at_vmid(header_at(corner, DRIFT_COLD, folder / "cold"), folder / "cold", band, period)
-    hot = blocks.ring_at_vmid(header_at(corner, DRIFT_HOT, folder / "hot"), folder / "hot", band, period)
+    ends = [(header_at(corner, temp, folder / name), folder / name) for temp, name in ((DRIFT_COLD, "cold"), (DRIFT_HOT, "hot"))]
+    # the two runs are independent, so they run side by side
+    with ThreadPoolExecutor(2) as pool:
+        cold, hot = pool.map(lambda end: blocks.ring_at_vmid(*end, band, period), ends)
     return hot / cold
 
 

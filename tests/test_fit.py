@@ -299,6 +299,7 @@ def one_band_stubs(monkeypatch, chosen, slip=None):
             found[judged[-1]] *= 1 + slip
         return found
 
+    monkeypatch.setattr(fit, "STORE", None)
     monkeypatch.setattr(fit, "corner_file", lambda corner, folder: None)
     monkeypatch.setattr(fit, "oscillator_run", oscillator_run)
     monkeypatch.setattr(fit, "pump_fit", lambda corner, folder: {key: first_cut[key] for key in ("vdd", "vmid", "window", "pump", "cal_ohm")})
@@ -388,6 +389,7 @@ def test_ring_at_vmid_waits_for_the_start(monkeypatch, tmp_path):
         calls.append((schedule, step, cal, judged, settled))
         return [1.0e9]
 
+    monkeypatch.setattr(fit, "STORE", None)
     monkeypatch.setattr(fit, "corner_file", lambda corner, folder: None)
     monkeypatch.setattr(fit, "oscillator_run", oscillator_run)
     assert fit.ring_at_vmid({"vdd": 1.2}, tmp_path, 6, 1e-9) == 1.0e9

@@ -427,6 +427,20 @@ def test_preset_on_a_known_oscillator():
     assert measure(band, vctrl) == frequency
 
 
+def test_preset_tells_the_band_before_refining():
+    calls = []
+
+    def measure(band, vctrl, stop=None):
+        calls.append((band, vctrl, stop))
+        return 1.6e9 / (1 + band / 12) * (1 + 0.5 * (vctrl - 0.6) + 0.2 * (vctrl - 0.6) ** 2)
+
+    told = []
+    band, _, _ = loop.preset(None, 1.2, measure, chosen=lambda band: told.append((band, len(calls))))
+    searched = sum(1 for _, _, stop in calls if stop == loop.SEARCH_RUN)
+    # told once, with the band that the preset returns, after the search runs and before any refinement run
+    assert told == [(band, searched)] and searched < len(calls)
+
+
 def test_preset_outside_the_window():
     with pytest.raises(waves.MeasureError):
         loop.preset(None, 1.2, lambda band, vctrl, stop=None: 1.6e9 / (1 + band / 12) * (1 + 0.01 * (vctrl - 0.6)))
