@@ -5,6 +5,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import sys
 import time
 import traceback
@@ -131,20 +132,44 @@ def ring_state(folder, band, vctrl, vdd):
     return frequency, top_state(waves.read_table(folder / "loop_oscillator_state.txt"), *RING_STATE)
 
 
-def preset(folder, vdd, measure=None, chosen=None):
+def side_runs(folder, vdd, calls):
+    """clk_int's frequency for each (band, vctrl, stop), the runs side by side, each in a folder of its own
+    under the run folder with the run folder's setup."""
+    folder = Path(folder)
+
+    def one(numbered):
+        index, (band, vctrl, stop) = numbered
+        side = folder / f"side_{index}"
+        side.mkdir(exist_ok=True)
+        shutil.copy(folder / "loop_setup.spice", side / "loop_setup.spice")
+        return oscillator_frequency(side, band, vctrl, vdd, stop)
+
+    with ThreadPoolExecutor(len(calls)) as pool:
+        return list(pool.map(one, enumerate(calls)))
+
+
+def preset(folder, vdd, measure=None, chosen=None, measure_many=None):
     """Band and vctrl for the target on the corner's own oscillator, refined by secant steps.
 
     The band is chosen on short runs, which only rank the bands, and the control voltage on longer
-    ones; chosen(band) is called as soon as the band is known.
+    ones; chosen(band) is called as soon as the band is known. The band search runs the middle of
+    each halving and both middles that can follow it side by side (measure_many, a list of (band,
+    vctrl, stop) in and their frequencies out), and the first refinement runs the middle and both
+    of its neighbours, so the preset waits for fewer runs than it makes; the choices are those of
+    the one-at-a-time search. The secant steps run in the run folder, one at a time.
     """
-    measure = measure or (lambda band, vctrl, stop=OSCILLATOR_RUN: oscillator_frequency(folder, band, vctrl, vdd, stop))
+    if measure is None:
+        measure = lambda band, vctrl, stop=OSCILLATOR_RUN: oscillator_frequency(folder, band, vctrl, vdd, stop)
+        measure_many = measure_many or (lambda calls: side_runs(folder, vdd, calls))
+    measure_many = measure_many or (lambda calls: [measure(*call) for call in calls])
     middle = vdd / 2
-    band, _ = waves.nearest_band(lambda code: measure(code, middle, SEARCH_RUN), TARGET_HZ, BANDS)
+    band, _, _ = waves.nearest_band_ahead(lambda codes: measure_many([(code, middle, SEARCH_RUN) for code in codes]), TARGET_HZ, BANDS)
     if chosen is not None:
         chosen(band)
-    seen = {band: measure(band, middle)}
+    at_middle, above, below = measure_many([(band, level, OSCILLATOR_RUN) for level in (middle, middle + 0.1, middle - 0.1)])
+    seen = {band: at_middle}
     offset = 0.1 if seen[band] < TARGET_HZ else -0.1
-    points = [(middle, seen[band]), (middle + offset, measure(band, middle + offset))]
+    points = [(middle, seen[band]), (middle + offset, above if offset > 0 else below)]
     for _ in range(PRESET_REFINEMENTS + 1):
         vctrl = waves.control_for(TARGET_HZ, points[-2:])
         if not WINDOW_MARGIN <= vctrl <= vdd - WINDOW_MARGIN:

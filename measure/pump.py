@@ -3,6 +3,7 @@
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -368,11 +369,21 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
 
-    band, frequency, (kvco_low, kvco_high) = vco_gain(corner, folder)
-    currents = pump_currents(corner, folder)
+    # The oscillator gain and the two ends' ripple are independent, so each runs side by side in a
+    # folder of its own; the pump sweeps follow the gain in its folder.
     low, high = window(vdd)
-    amplitude_low, offset_low, power_low = ripple(corner, folder, low, "low")
-    amplitude_high, offset_high, power_high = ripple(corner, folder, high, "high")
+
+    def gain_and_currents(part):
+        return vco_gain(part, Path(part["dir"])), pump_currents(part, Path(part["dir"]))
+
+    parts = {name: dict(corner, dir=str(folder / name)) for name in ("gain", "low", "high")}
+    for part in parts.values():
+        Path(part["dir"]).mkdir(exist_ok=True)
+    with ThreadPoolExecutor(len(parts)) as pool:
+        gain = pool.submit(gain_and_currents, parts["gain"])
+        ends = [pool.submit(ripple, parts[name], Path(parts[name]["dir"]), start, name) for name, start in (("low", low), ("high", high))]
+    (band, frequency, (kvco_low, kvco_high)), currents = gain.result()
+    (amplitude_low, offset_low, power_low), (amplitude_high, offset_high, power_high) = (end.result() for end in ends)
 
     spur_low = spur_dbc(kvco_low, amplitude_low)
     spur_high = spur_dbc(kvco_high, amplitude_high)

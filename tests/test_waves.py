@@ -120,6 +120,34 @@ def test_nearest_band(target):
     assert len(seen) <= 7
 
 
+@pytest.mark.parametrize("bands", [32, 31, 5, 2])
+def test_nearest_band_ahead_matches_the_bisection(bands):
+    rng = np.random.default_rng(7)
+    for _ in range(200):
+        table = np.sort(rng.uniform(0.3e9, 2.0e9, bands))[::-1]
+        target = rng.uniform(0.2e9, 2.1e9)
+        asked = []
+
+        def many(wanted):
+            asked.append(list(wanted))
+            return [table[band] for band in wanted]
+
+        band, seen, rounds = waves.nearest_band_ahead(many, target, bands)
+        expected, plain = waves.nearest_band(lambda code: table[code], target, bands)
+        assert band == expected
+        assert set(plain) <= set(seen) and all(seen[code] == table[code] for code in seen)
+        # no band is run twice, and 32 bands take three rounds where the bisection takes five runs,
+        # or four where the last pair holds an end band that no halving measured
+        assert sum(map(len, asked)) == len(seen) and rounds == len(asked)
+        if bands == 32:
+            assert rounds <= (4 if band in (0, 1, bands - 2, bands - 1) else 3)
+
+
+def test_nearest_band_ahead_short_answer_fails():
+    with pytest.raises(waves.MeasureError):
+        waves.nearest_band_ahead(lambda wanted: [1e9], 1e9)
+
+
 def test_nearest_band_ends():
     table = 1.6e9 / (1 + np.arange(32) / 20)
     assert waves.nearest_band(lambda code: table[code], 2.0e9)[0] == 0
