@@ -134,7 +134,8 @@ def ring_state(folder, band, vctrl, vdd):
 
 def side_runs(folder, vdd, calls):
     """clk_int's frequency for each (band, vctrl, stop), the runs side by side, each in a folder of its own
-    under the run folder with the run folder's setup."""
+    under the run folder with the run folder's setup. A run that fails gives its MeasureError in place of
+    a frequency, for the caller to raise where it needs that run."""
     folder = Path(folder)
 
     def one(numbered):
@@ -142,7 +143,11 @@ def side_runs(folder, vdd, calls):
         side = folder / f"side_{index}"
         side.mkdir(exist_ok=True)
         shutil.copy(folder / "loop_setup.spice", side / "loop_setup.spice")
-        return oscillator_frequency(side, band, vctrl, vdd, stop)
+        try:
+            return oscillator_frequency(side, band, vctrl, vdd, stop)
+        except waves.MeasureError as error:
+            print(f"oscillator band {band}, vctrl {vctrl:.4f} V, run ahead: {error}", flush=True)
+            return error
 
     with ThreadPoolExecutor(len(calls)) as pool:
         return list(pool.map(one, enumerate(calls)))
@@ -167,9 +172,9 @@ def preset(folder, vdd, measure=None, chosen=None, measure_many=None):
     if chosen is not None:
         chosen(band)
     at_middle, above, below = measure_many([(band, level, OSCILLATOR_RUN) for level in (middle, middle + 0.1, middle - 0.1)])
-    seen = {band: at_middle}
+    seen = {band: needed(at_middle)}
     offset = 0.1 if seen[band] < TARGET_HZ else -0.1
-    points = [(middle, seen[band]), (middle + offset, above if offset > 0 else below)]
+    points = [(middle, seen[band]), (middle + offset, needed(above if offset > 0 else below))]
     for _ in range(PRESET_REFINEMENTS + 1):
         vctrl = waves.control_for(TARGET_HZ, points[-2:])
         if not WINDOW_MARGIN <= vctrl <= vdd - WINDOW_MARGIN:
@@ -179,6 +184,13 @@ def preset(folder, vdd, measure=None, chosen=None, measure_many=None):
             break
     vctrl, frequency = min(points[2:], key=lambda point: abs(point[1] - TARGET_HZ))
     return band, vctrl, frequency
+
+
+def needed(found):
+    """A frequency of measure_many that the preset uses: the error of its run is raised here."""
+    if isinstance(found, waves.MeasureError):
+        raise found
+    return found
 
 
 # preset state

@@ -133,34 +133,41 @@ def nearest_band(frequency_of, target, bands=32):
 def nearest_band_ahead(frequencies_of, target, bands=32):
     """The band and frequencies that nearest_band finds, with two halvings a round: each round
     measures the middle and both middles that can follow it, side by side through
-    frequencies_of(list of bands), which returns their frequencies in order. Returns (band, seen,
-    rounds)."""
+    frequencies_of(list of bands), which returns their frequencies in order. A band measured ahead
+    may give a MeasureError in place of its frequency, which is raised only where the halvings come
+    to need that band, as nearest_band would have raised it. Returns (band, seen, rounds)."""
     low, high = 0, bands - 1
-    seen, rounds = {}, 0
+    seen, failed, rounds = {}, {}, 0
 
     def ask(wanted):
         nonlocal rounds
-        wanted = [band for band in dict.fromkeys(wanted) if band not in seen]
+        wanted = [band for band in dict.fromkeys(wanted) if band not in seen and band not in failed]
         if wanted:
             found = list(frequencies_of(wanted))
             if len(found) != len(wanted):
                 raise MeasureError(f"{len(found)} frequencies for {len(wanted)} bands")
-            seen.update(zip(wanted, found))
+            for band, value in zip(wanted, found):
+                (failed if isinstance(value, MeasureError) else seen)[band] = value
             rounds += 1
+
+    def value(band):
+        if band in failed:
+            raise failed[band]
+        return seen[band]
 
     while high - low > 1:
         middle = (low + high) // 2
         ask([middle] + [(a + b) // 2 for a, b in ((middle, high), (low, middle)) if b - a > 1])
         for _ in range(2):
             middle = (low + high) // 2
-            if high - low <= 1 or middle not in seen:
+            if high - low <= 1 or (middle not in seen and middle not in failed):
                 break
-            if seen[middle] > target:
+            if value(middle) > target:
                 low = middle
             else:
                 high = middle
     ask([band for band in (low, high)])
-    return min((low, high), key=lambda band: abs(seen[band] - target)), seen, rounds
+    return min((low, high), key=lambda band: abs(value(band) - target)), seen, rounds
 
 
 def control_for(target, points):

@@ -441,6 +441,35 @@ def test_preset_tells_the_band_before_refining():
     assert told == [(band, searched)] and searched < len(calls)
 
 
+def oscillator(band, vctrl, stop=None):
+    return 1.6e9 / (1 + band / 12) * (1 + 0.5 * (vctrl - 0.6) + 0.2 * (vctrl - 0.6) ** 2)
+
+
+@pytest.mark.parametrize("slow_fails", [False, True])
+def test_preset_runs_ahead_with_the_same_choice(slow_fails):
+    """Runs made ahead that fail (a band too slow for a short run) do not stop the preset where it does
+    not use them, and the choice is that of the one-at-a-time preset."""
+    rounds = []
+
+    def many(calls):
+        rounds.append(calls)
+        return [waves.MeasureError("too few edges") if slow_fails and oscillator(band, vctrl) < 0.6e9 else oscillator(band, vctrl, stop)
+                for band, vctrl, stop in calls]
+
+    assert loop.preset(None, 1.2, oscillator, measure_many=many) == loop.preset(None, 1.2, oscillator)
+    # the band search and the first refinement wait for four rounds, against eight one-at-a-time runs
+    assert len(rounds) <= 4 and sum(map(len, rounds)) > len(rounds)
+
+
+def test_preset_needs_its_middle_run():
+    def many(calls):
+        return [waves.MeasureError("no edges") if stop == loop.OSCILLATOR_RUN and vctrl == 0.6 else oscillator(band, vctrl, stop)
+                for band, vctrl, stop in calls]
+
+    with pytest.raises(waves.MeasureError):
+        loop.preset(None, 1.2, oscillator, measure_many=many)
+
+
 def test_preset_outside_the_window():
     with pytest.raises(waves.MeasureError):
         loop.preset(None, 1.2, lambda band, vctrl, stop=None: 1.6e9 / (1 + band / 12) * (1 + 0.01 * (vctrl - 0.6)))

@@ -143,6 +143,22 @@ def test_nearest_band_ahead_matches_the_bisection(bands):
             assert rounds <= (4 if band in (0, 1, bands - 2, bands - 1) else 3)
 
 
+def test_nearest_band_ahead_failure_ahead_counts_only_where_needed():
+    table = 1.6e9 / (1 + np.arange(32) / 20)
+
+    def many(wanted):
+        # the slow bands give too few edges in a short run, as band 23 does at the slow corner
+        return [waves.MeasureError(f"band {band} too slow") if table[band] < 0.8e9 else table[band] for band in wanted]
+
+    # target 1.4 GHz: the halvings stay among the fast bands, though band 23 was run ahead and failed
+    band, seen, _ = waves.nearest_band_ahead(many, 1.4e9)
+    assert band == waves.nearest_band(lambda code: table[code], 1.4e9)[0]
+    assert 23 not in seen
+    # target 0.75 GHz: the halvings need a slow band, which fails as the bisection would
+    with pytest.raises(waves.MeasureError):
+        waves.nearest_band_ahead(many, 0.75e9)
+
+
 def test_nearest_band_ahead_short_answer_fails():
     with pytest.raises(waves.MeasureError):
         waves.nearest_band_ahead(lambda wanted: [1e9], 1e9)
