@@ -30,7 +30,7 @@ Beside the frequency monitor, a duty-cycle monitor reads clk_out's duty cycle in
 
 ## Results
 
-Figures from one run of `bash .ci/run` in a fresh clone of commit 7b220d8, which ran `signoff run` on `signoff/fanclk.toml` (SIGNOFF PASS) and on `signoff/front.toml` (SIGNOFF PASS) in 2,495 s (41.6 minutes) on 8 cores. The worst column is the worst of the typical, slow and fast corners. The last column says whether a figure comes from the schematic, from the extracted front end alone, from the schematic with the extracted front end, from the routed logic, or from the model.
+Figures from one run of `bash .ci/run` in a fresh clone of commit 7319684, which ran `signoff run` on `signoff/fanclk.toml` (SIGNOFF PASS) and on `signoff/front.toml` (SIGNOFF PASS) in 1,932 s (32.2 minutes) on 8 cores. The worst column is the worst of the typical, slow and fast corners. The last column says whether a figure comes from the schematic, from the extracted front end alone, from the schematic with the extracted front end, from the routed logic, or from the model.
 
 | row | limit | worst | where | bench | from |
 |---|---|---|---|---|---|
@@ -67,11 +67,11 @@ Figures from one run of `bash .ci/run` in a fresh clone of commit 7b220d8, which
 
 Every row of the specification and of the project, at every corner, crossing and mismatch sample, is in the datasheet (doc/datasheet.rst and its generated tables in doc/rows.rst), with the bench that made it. The design review (doc/design_review.rst) names the test or run that covers each review finding, and doc/failures.rst keeps each design failure with its cause and fix.
 
-Open items are listed, with their best figures and reasons, in `signoff/pending`: CI takes 41.6 minutes against the 30 that it aims at, the duty-cycle monitor's accuracy is held from 40 to 60 % only, and the oscillator bench costs more than its planned 3 minutes a point. No row of the specification or of the project is open.
+Open items are listed, with their best figures and reasons, in `signoff/pending`: CI takes 32.2 minutes against the 30 that it aims at (three attempts in runs/attempts/ci_time.md), the duty-cycle monitor's accuracy is held from 40 to 60 % only, and the oscillator bench costs more than its planned 3 minutes a point. No row of the specification or of the project is open.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool. It must be on the PATH, with ngspice 45, Icarus Verilog, Magic, netgen, KLayout, the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 PDK in `$PDK_ROOT`, and Python 3 with NumPy and pytest. The layout pictures need the klayout module of `$PYTHON_EXE`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints at the end. Each configuration ends with its own verdict, and `make test` prints both, fanclk's first, so the IP is signed off only when both end `SIGNOFF PASS`.
+`signoff` is the project's sign-off tool. It must be on the PATH, with ngspice 45, Icarus Verilog, Magic, netgen, KLayout, the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 PDK in `$PDK_ROOT`, and Python 3 with NumPy and pytest. The layout pictures need the klayout module of `$PYTHON_EXE`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints at the end. Each configuration ends with its own verdict, and `make test` prints both, the front end's first and the main configuration's last, so the IP is signed off only when both end `SIGNOFF PASS`.
 
 ## Commands
 
@@ -80,9 +80,9 @@ On a fresh machine with the tools above, two commands build and judge everything
 | command | what it does |
 |---|---|
 | `bash .ci/run` | installs the apt and pip packages that the project uses, then runs `make test`; this is what CI runs |
-| `make test` | the tests of the measurement scripts, the layout, then `signoff run` on both configurations in `signoff/` side by side (each with its log in `build/`), then the pending list |
+| `make test` | the tests of the measurement scripts, the layout, then `signoff run` on both configurations in `signoff/` side by side (each with its log in `build/`; the front end's at a lower priority), then the pending list |
 
-A whole run takes about 42 minutes on 8 cores. While working, one bench at one corner is enough: `signoff sim signoff/fanclk.toml BENCH --corner C --out build/NAME`. A bench whose rows carry `at` settings then runs at every one of them, unless `--at` names the point.
+A whole run takes about 32 minutes on 8 cores. Block fits are kept in `build/fit_store` by the fingerprint of what they simulate, so a bench that another has fitted at the same corner reads the fit; `make clean` empties it. While working, one bench at one corner is enough: `signoff sim signoff/fanclk.toml BENCH --corner C --out build/NAME`. A bench whose rows carry `at` settings then runs at every one of them, unless `--at` names the point.
 
 | further target | what it does |
 |---|---|
@@ -93,5 +93,5 @@ A whole run takes about 42 minutes on 8 cores. While working, one bench at one c
 | `make front_schematic` | the front end's highest input frequency at the slow corner on the schematic |
 | `make crossings` | each block's shortest bench once at the four crossings, outside CI |
 | `make plots` | the plots in doc/plots from the tables of a run (`LOOP_RUNS`, `VCO_RUN`, `NOISE_TABLE` name the run folders) |
-| `make datasheet` | the datasheet's row and figure tables, doc/rows.rst, from the values of a run in `build/signoff` (`DATASHEET_RUN` names the run) |
+| `make datasheet` | the datasheet's row and figure tables, doc/rows.rst, from the values of a run in `build/signoff`, and its simulation cost table, doc/cost.rst, from the run's folders (`DATASHEET_RUN` names the run) |
 | `make nominal` | regenerates `model/fanclk_nominal.svh`, the model's first-cut parameters for the logic bench |

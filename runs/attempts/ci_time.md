@@ -1,0 +1,27 @@
+# ci_time
+
+Aim: `bash .ci/run` in a fresh clone under 30 minutes on 8 cores, shortening only what does not change a figure. Every figure below is the wall time of `.ci/run` with an empty HOME on this machine, and the split into the main configuration's rows and faults from its report.json. No row's figure changed: the values.csv of the CI runs of ad7b378 and 7319684 are equal line for line, and doc/rows.rst as generated from the second run of attempt 1 differs from that of 7319684 only in its run name and the order of the rows. The CPU figures of the benches move by 10 to 30 % from run to run with the load, the same simulation included.
+
+## Attempt 1: shorter block benches, the model fit's blocks side by side
+
+What was run: two CI runs of an earlier state of this branch, whose commits were later folded into efce64b. The divider, divider_fhigh and outbuf benches were shortened, and the model fit ran its pump, filter, PFD and oscillator blocks side by side.
+
+Figure: 2,263 s in the first run (which failed at the pump bench's slow corner, since mended), 2,495 s (41.6 min) in the second, with 2,112 s of rows and 371 s of faults. Running the fit's blocks side by side cut the faults from 562 to 371 s, and the rows grew from 1,692 to 2,112 s between the two runs.
+
+Why it failed: the rows held about 15,000 CPU s for 8 workers, and each planted fault reran its rows from nothing on 2 cores; the half-length loop resistor's three model runs took two rounds of a whole block fit.
+
+## Attempt 2: block fits kept by fingerprint, the loop bench ahead
+
+What was run: the CI run of ad7b378. Block fits are kept in build/fit_store by the fingerprint of what they simulate (measure/fitstore.py), so the noise bench reads the loop bench's fits at the same corner and a fault's model run fits again only the filter that its patch reaches. The loop bench fits the model's blocks beside its preset and runs its simulators at niceness -5; the model's drift ends run side by side; the front end's configuration runs at niceness 10.
+
+Figure: 1,987 s (33.1 min): 1,816 s of rows and 162 s of faults. The fault model runs took 63 to 74 s each against about 185 s before.
+
+Why it failed: the rows now end with the loop bench at the fast corner. It started 313 s into the rows, after the locked rows listed before it, spent 257 s on its preset and start runs and 1,245 CPU s on its transistor run of 69,572 time steps. A run by hand of a 100 ns slice of that deck took 148.6 s with the duty-cycle monitor in it and 109.8 s with the monitor's cell replaced by an empty one: since the monitor entered the loop deck, each step costs about a third more in device evaluation. The faults are bound by the wrong-way search's logic bench (160 s).
+
+## Attempt 3: the loop preset's runs ahead, the pump bench's parts side by side
+
+What was run: the CI run of 87fb65e, stopped once its loop bench failed at the slow corner (a run made ahead, band 23, gave too few edges in its short run; mended in 7319684 and recorded in doc/failures.rst), then the CI run of 7319684. The loop preset measures two halvings of its band search a round, and the middle of the window with both neighbours in one round (waves.nearest_band_ahead and loop.side_runs, with the choices of the one-at-a-time search, tested in tests/test_waves.py and tests/test_loop.py). The pump bench runs its gain and its two ends' ripple side by side. The duty-cycle monitor's rows are listed before the shorter divider, buffer and PFD rows, so that the last points of the run are short.
+
+Figure: 1,932 s (32.2 min): 1,778 s of rows and 143 s of faults. The loop bench at the fast corner took 214 s before its transistor run (257 s in attempt 2), but started at 335 s (313 s), since the pump's parts side by side only moved CPU from the oscillator and divider runs that fill the first slots. It ended at 1,778 s, and the last of the other rows at 1,751 s.
+
+Why it is out of reach for now: the longest path is the loop bench at the fast corner, about 300 s of locked rows ahead of it, about 200 s of preset and 1,230 CPU s of transistor run, which the plan's 40 compared cycles and the duty-cycle monitor in the deck fix; with the 143 s of faults after the rows, that path alone takes about 30 minutes. The other rows' CPU (about 14,500 s of bench time over 8 workers) ends within 30 s of it, so a shorter loop alone would gain little either. Reaching 30 minutes needs both a cheaper duty-cycle monitor in the loop deck (fewer devices, such as a ladder copy without switches) and about a tenth less CPU in the other benches, the oscillator bench's 7 points of about 260 CPU s first.
