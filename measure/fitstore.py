@@ -30,42 +30,6 @@ INCLUDE = re.compile(r"^\.(include|inc|lib)\s+(\S+)", re.I)
 _version = None
 
 
-def logical_lines(text):
-    """Lines with continuations joined, comments and blank lines dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
-def parts(text):
-    """(subcircuits {name: [lines]}, top-level lines) of a netlist; a name defined twice keeps both bodies."""
-    found, top, current = {}, [], None
-    for line in logical_lines(text):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            if current is not None or len(words) < 2:
-                raise waves.MeasureError(f"unreadable subcircuit line: {line}")
-            current = words[1]
-            found.setdefault(current, []).append([line])
-        elif words[0] == ".ends":
-            if current is None:
-                raise waves.MeasureError("an .ends without its .subckt")
-            found[current][-1].append(line)
-            current = None
-        elif current is not None:
-            found[current][-1].append(line)
-        else:
-            top.append(line)
-    if current is not None:
-        raise waves.MeasureError(f"subcircuit {current} has no .ends")
-    return found, top
-
-
 def instances(lines):
     """Names of the subcircuits that instance lines call: an x line's last word without an equals sign."""
     names = []
@@ -82,11 +46,11 @@ def closure(decks, libraries):
     """Text of every subcircuit that the decks reach through the libraries, in a fixed order."""
     defined = {}
     for text in libraries:
-        for name, bodies in parts(text)[0].items():
+        for name, bodies in waves.netlist_parts(text)[0].items():
             defined.setdefault(name, []).extend(bodies)
-    waiting = [name for text in decks for name in instances(parts(text)[1])]
+    waiting = [name for text in decks for name in instances(waves.netlist_parts(text)[1])]
     for text in decks:
-        for bodies in parts(text)[0].values():
+        for bodies in waves.netlist_parts(text)[0].values():
             waiting += [name for body in bodies for name in instances(body)]
     reached = {}
     while waiting:
@@ -103,7 +67,7 @@ def included(text, folder, seen=()):
     their paths count, and they are in the text already."""
     kit = os.environ.get("PDK_ROOT")
     found = []
-    for line in logical_lines(text):
+    for line in waves.logical_lines(text):
         match = INCLUDE.match(line)
         if not match:
             continue
@@ -142,7 +106,7 @@ def fingerprint(kind, corner, decks, arguments, root=ROOT, version=None):
     digest = hashlib.sha256()
     pieces = [kind, repr(arguments), repr({key: corner.get(key) for key in ("corner", "process", "vdd", "temp", "passives")}),
               header, *included(header, Path(corner["header"]).parent), *deck_texts, closure(deck_texts, netlists),
-              *["\n".join(parts(text)[1]) for text in netlists],
+              *["\n".join(waves.netlist_parts(text)[1]) for text in netlists],
               *included(netlists[0], Path(corner["netlist"]).parent),
               *[(root / path).read_text() for path in CODE], version if version is not None else simulator()]
     for piece in pieces:

@@ -42,34 +42,12 @@ def window(vdd):
     return WINDOW_MARGIN, vdd - WINDOW_MARGIN
 
 
-def logical_lines(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
 def definitions(text):
-    """Ports and body lines of every subcircuit in a netlist, by name."""
-    found, current = {}, None
-    for line in logical_lines(text):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            if current is not None or len(words) < 2:
-                raise waves.MeasureError(f"unreadable subcircuit line: {line}")
-            current = words[1]
-            found[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None:
-            found[current][1].append(line)
-    if current is not None:
-        raise waves.MeasureError(f"subcircuit {current} has no .ends")
+    """Ports and body lines of every subcircuit in a netlist, by name; of a name defined twice, the last."""
+    found = {}
+    for name, bodies in waves.netlist_parts(text)[0].items():
+        head, *body, _ = bodies[-1]
+        found[name] = ([word for word in head.lower().split()[2:] if "=" not in word], body)
     return found
 
 

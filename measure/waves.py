@@ -17,6 +17,42 @@ class MeasureError(RuntimeError):
 PASSIVES = ("typ", "bcs", "wcs")
 
 
+def logical_lines(text):
+    """Netlist lines with continuations joined, and comments and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def netlist_parts(text):
+    """(subcircuits {name: [lines]}, top-level lines) of a netlist; a name defined twice keeps both bodies."""
+    found, top, current = {}, [], None
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if current is not None or len(words) < 2:
+                raise MeasureError(f"unreadable subcircuit line: {line}")
+            current = words[1]
+            found.setdefault(current, []).append([line])
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasureError("an .ends without its .subckt")
+            found[current][-1].append(line)
+            current = None
+        elif current is not None:
+            found[current][-1].append(line)
+        else:
+            top.append(line)
+    if current is not None:
+        raise MeasureError(f"subcircuit {current} has no .ends")
+    return found, top
+
+
 def read_table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
