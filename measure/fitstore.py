@@ -103,6 +103,13 @@ def fingerprint(kind, corner, decks, arguments, root=ROOT, version=None):
     header = Path(corner["header"]).read_text()
     netlists = [Path(corner["netlist"]).read_text()] + [(root / path).read_text() for path in LIBRARIES]
     deck_texts = [(root / "benches" / f"{deck}.sp").read_text() for deck in decks]
+    for deck, text in zip(decks, deck_texts):
+        # a fit deck reads the corner file, which the fingerprint covers, and its values, which the fit's
+        # arguments and code set; any other file that it read would go unseen
+        for line in waves.logical_lines(text):
+            match = INCLUDE.match(line)
+            if match and match[2].strip("'\"") not in ("model_corner.spice", f"{deck}_values.spice"):
+                raise waves.MeasureError(f"benches/{deck}.sp includes {match[2]}, which the fit store can't fingerprint")
     digest = hashlib.sha256()
     pieces = [kind, repr(arguments), repr({key: corner.get(key) for key in ("corner", "process", "vdd", "temp", "passives")}),
               header, *included(header, Path(corner["header"]).parent), *deck_texts, closure(deck_texts, netlists),

@@ -131,6 +131,19 @@ def test_included_file_counts(project, tmp_path):
         digest(project)
 
 
+def test_deck_with_another_include_fails(project):
+    root, _ = project
+    edit(root / "benches/model_test.sp", ".include model_corner.spice", ".include model_corner.spice\n.include extra_cells.spice")
+    with pytest.raises(waves.MeasureError):
+        digest(project)
+
+
+def test_deck_values_include_counts_as_arguments(project):
+    root, _ = project
+    edit(root / "benches/model_test.sp", ".include model_corner.spice", ".include model_corner.spice\n.include model_test_values.spice")
+    assert digest(project)
+
+
 def test_missing_netlist_fails(project):
     Path(project[1]["netlist"]).unlink()
     with pytest.raises(waves.MeasureError):
