@@ -76,7 +76,7 @@ and forces cmp low.
 The budgets of the cell and the figures measured on the schematic are given below. The ladder and
 load figures come from benches/dutymon_ladder.sp, run by hand, and the others from the dutymon bench
 in runs made while the cell was designed. The reading error, the power rows and the mismatch row of
-the CI run of commit 7319684 are the same to the digits given (0.64, 0.89 and 0.36 points; 91.3 and
+the CI run of commit 9edf327 are the same to the digits given (0.64, 0.89 and 0.36 points; 91.3 and
 0.14 uW at typ; 0.06 to 0.89 points over three samples).
 
 .. list-table::

@@ -30,7 +30,7 @@ Beside the frequency monitor, a duty-cycle monitor reads clk_out's duty cycle in
 
 ## Results
 
-Figures from one run of `bash .ci/run` in a fresh clone of commit 7319684, which ran `signoff run` on `signoff/fanclk.toml` (SIGNOFF PASS) and on `signoff/front.toml` (SIGNOFF PASS) in 1,932 s (32.2 minutes) on 8 cores. The worst column is the worst of the typical, slow and fast corners. The last column says whether a figure comes from the schematic, from the extracted front end alone, from the schematic with the extracted front end, from the routed logic, or from the model.
+Figures from one run of `bash .ci/run` in a fresh clone of commit 9edf327, which ran `signoff run` on `signoff/fanclk.toml` (SIGNOFF PASS) and on `signoff/front.toml` (SIGNOFF PASS) in 1,626 s (27.1 minutes) on 8 cores. The worst column is the worst of the typical, slow and fast corners. The last column says whether a figure comes from the schematic, from the extracted front end alone, from the schematic with the extracted front end, from the routed logic, or from the model.
 
 | row | limit | worst | where | bench | from |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Figures from one run of `bash .ci/run` in a fresh clone of commit 7319684, which
 
 Every row of the specification and of the project, at every corner, crossing and mismatch sample, is in the datasheet (doc/datasheet.rst and its generated tables in doc/rows.rst), with the bench that made it. The design review (doc/design_review.rst) names the test or run that covers each review finding, and doc/failures.rst keeps each design failure with its cause and fix.
 
-Open items are listed, with their best figures and reasons, in `signoff/pending`: CI takes 32.2 minutes against the 30 that it aims at (three attempts in runs/attempts/ci_time.md), the duty-cycle monitor's accuracy is held from 40 to 60 % only, and the oscillator bench costs more than its planned 3 minutes a point. No row of the specification or of the project is open.
+Open items are listed, with their best figures and reasons, in `signoff/pending`: CI took 27.1 minutes against the 30 that it aims at, but 32.2 minutes in a run of the same simulations on a slower host (runs/attempts/ci_time.md), the duty-cycle monitor's accuracy is held from 40 to 60 % only, and the oscillator bench costs more than its planned 3 minutes a point. No row of the specification or of the project is open.
 
 ## Sign-off
 
@@ -82,7 +82,7 @@ On a fresh machine with the tools above, two commands build and judge everything
 | `bash .ci/run` | installs the apt and pip packages that the project uses, then runs `make test`; this is what CI runs |
 | `make test` | the tests of the measurement scripts, the layout, then `signoff run` on both configurations in `signoff/` side by side (each with its log in `build/`; the front end's at a lower priority), then the pending list |
 
-A whole run takes about 32 minutes on 8 cores. Block fits are kept in `build/fit_store` by the fingerprint of what they simulate, so a bench that another has fitted at the same corner reads the fit; `make clean` empties it. While working, one bench at one corner is enough: `signoff sim signoff/fanclk.toml BENCH --corner C --out build/NAME`. A bench whose rows carry `at` settings then runs at every one of them, unless `--at` names the point.
+A whole run takes 27 to 32 minutes on 8 cores. Block fits are kept in `build/fit_store` by the fingerprint of what they simulate, so a bench that another has fitted at the same corner reads the fit; `make clean` empties it. While working, one bench at one corner is enough: `signoff sim signoff/fanclk.toml BENCH --corner C --out build/NAME`. A bench whose rows carry `at` settings then runs at every one of them, unless `--at` names the point.
 
 | further target | what it does |
 |---|---|

@@ -24,4 +24,10 @@ What was run: the CI run of 87fb65e, stopped once its loop bench failed at the s
 
 Figure: 1,932 s (32.2 min): 1,778 s of rows and 143 s of faults. The loop bench at the fast corner took 214 s before its transistor run (257 s in attempt 2), but started at 335 s (313 s), since the pump's parts side by side only moved CPU from the oscillator and divider runs that fill the first slots. It ended at 1,778 s, and the last of the other rows at 1,751 s.
 
-Why it is out of reach for now: the longest path is the loop bench at the fast corner, about 300 s of locked rows ahead of it, about 200 s of preset and 1,230 CPU s of transistor run, which the plan's 40 compared cycles and the duty-cycle monitor in the deck fix; with the 143 s of faults after the rows, that path alone takes about 30 minutes. The other rows' CPU (about 14,500 s of bench time over 8 workers) ends within 30 s of it, so a shorter loop alone would gain little either. Reaching 30 minutes needs both a cheaper duty-cycle monitor in the loop deck (fewer devices, such as a ladder copy without switches) and about a tenth less CPU in the other benches, the oscillator bench's 7 points of about 260 CPU s first.
+Why it missed: the longest path is the loop bench at the fast corner, about 300 s of locked rows ahead of it, about 200 s of preset and 1,230 CPU s of transistor run, which the plan's 40 compared cycles and the duty-cycle monitor in the deck fix; with the 143 s of faults after the rows, that path alone takes about 30 minutes. The other rows' CPU (about 14,500 s of bench time over 8 workers) ended within 30 s of it.
+
+## Result
+
+The CI run of 9edf327, which adds to 7319684 only the netlist parsing shared by the pump bench and the fit store and the store's refusal of a fit deck with another include, took 1,626 s (27.1 min): 1,482 s of rows and 134 s of faults, SIGNOFF PASS for both configurations, with a values.csv equal line for line to that of 7319684. Its benches took 12,180 s together against 14,503 s, and the loop's transistor run at the fast corner 998 CPU s against 1,228 for the same 69,572 time steps, so the host ran about a sixth faster. The loop bench at the fast corner started at 256 s and ended at 1,459 s, and the last of the other rows at 1,481 s.
+
+The aim is met in that run with about 3 minutes to spare, and missed by 2 minutes in a run of the same simulations on a slower host, so the margin stays on the pending list. More margin needs both a cheaper duty-cycle monitor in the loop deck (fewer devices, such as a ladder copy without switches) and less CPU in the other benches, the oscillator bench's 7 points of 210 to 290 CPU s first.
