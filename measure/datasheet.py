@@ -116,11 +116,15 @@ def cells(found):
     return corners, "; ".join(others)
 
 
+def list_table(columns):
+    """The head of a list table with these columns."""
+    first, *rest = columns
+    return [".. list-table::", "   :header-rows: 1", "", f"   * - {first}", *[f"     - {column}" for column in rest]]
+
+
 def heading(title, columns):
     """A section title and the head of a list table with these columns."""
-    first, *rest = columns
-    return [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
-            f"   * - {first}", *[f"     - {column}" for column in rest]]
+    return [title, "-" * len(title), "", *list_table(columns)]
 
 
 def table(title, entries, values):
