@@ -43,22 +43,22 @@ def instances(lines):
 
 
 def closure(decks, libraries):
-    """Text of every subcircuit that the decks reach through the libraries, in a fixed order."""
+    """Text of every subcircuit that the decks reach through the libraries, in a fixed order; both are
+    given as the (subcircuits, top-level lines) of waves.netlist_parts."""
     defined = {}
-    for text in libraries:
-        for name, bodies in waves.netlist_parts(text)[0].items():
+    for subcircuits, _ in libraries:
+        for name, bodies in subcircuits.items():
             defined.setdefault(name, []).extend(bodies)
-    waiting = [name for text in decks for name in instances(waves.netlist_parts(text)[1])]
-    for text in decks:
-        for bodies in waves.netlist_parts(text)[0].values():
-            waiting += [name for body in bodies for name in instances(body)]
+    waiting = []
+    for subcircuits, top in decks:
+        waiting += instances(top) + [inner for bodies in subcircuits.values() for body in bodies for inner in instances(body)]
     reached = {}
     while waiting:
         name = waiting.pop()
         if name in reached or name not in defined:
             continue
         reached[name] = defined[name]
-        waiting += [inner for body in defined[name] for inner in instances(body[1:])]
+        waiting += [inner for body in defined[name] for inner in instances(body)]
     return "\n".join(f"{name}\n" + "\n".join("\n".join(body) for body in reached[name]) for name in sorted(reached))
 
 
@@ -110,10 +110,11 @@ def fingerprint(kind, corner, decks, arguments, root=ROOT, version=None):
             match = INCLUDE.match(line)
             if match and match[2].strip("'\"") not in ("model_corner.spice", f"{deck}_values.spice"):
                 raise waves.MeasureError(f"benches/{deck}.sp includes {match[2]}, which the fit store can't fingerprint")
+    parsed = [waves.netlist_parts(text) for text in netlists]
     digest = hashlib.sha256()
     pieces = [kind, repr(arguments), repr({key: corner.get(key) for key in ("corner", "process", "vdd", "temp", "passives")}),
-              header, *included(header, Path(corner["header"]).parent), *deck_texts, closure(deck_texts, netlists),
-              *["\n".join(waves.netlist_parts(text)[1]) for text in netlists],
+              header, *included(header, Path(corner["header"]).parent), *deck_texts,
+              closure([waves.netlist_parts(text) for text in deck_texts], parsed), *["\n".join(top) for _, top in parsed],
               *included(netlists[0], Path(corner["netlist"]).parent),
               *[(root / path).read_text() for path in CODE], version if version is not None else simulator()]
     for piece in pieces:
