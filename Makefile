@@ -1,7 +1,7 @@
 PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
-LOOP_RUNS ?= build/loop/{corner}/spec/loop/{corner}
+RATIO ?= 20
+LOOP_RUNS ?= build/loop/n20/{corner}/spec/loop/{corner}
 VCO_RUN ?= build/signoff/fanclk/spec/vco/typ
 NOISE_TABLE ?= build/signoff/fanclk/spec/noise/typ/noise_budget.txt
 LAYOUTS := build/layout/prescaler.gds build/layout/counter_first.gds
@@ -29,26 +29,26 @@ layout_plots: layout
 		$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
 	done
 
-# The configurations run side by side, each with its own log. The front end's is short, so it runs
-# at a lower priority and takes the cores that the main configuration leaves idle; its log is
-# printed first, so that the last verdict printed is the main configuration's.
-LOW_PRIORITY := front
+# The two configurations share the cores by signoff's -j: the front end's short one gets FRONT_CORES
+# and the main one the rest. With no more cores than that they run one after the other. Each keeps
+# its own log, and the front end's is printed first, so that the last verdict is the main one's.
+FRONT_CORES ?= 2
 signoff: layout
-	@status=0; pids=""; \
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); niceness=0; \
-		for low in $(LOW_PRIORITY); do if [ "$$name" = "$$low" ]; then niceness=10; fi; done; \
-		nice -n $$niceness signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(filter $(LOW_PRIORITY:%=signoff/%.toml),$(CONFIGS)) $(filter-out $(LOW_PRIORITY:%=signoff/%.toml),$(CONFIGS)); do \
-		echo "signoff run $$config"; \
-		cat build/$$(basename $$config .toml).signoff.log; \
-	done; \
+	@cores=$$(nproc); status=0; \
+	if [ $$cores -gt $(FRONT_CORES) ]; then \
+		signoff run -j $(FRONT_CORES) signoff/front.toml > build/front.signoff.log 2>&1 & front=$$!; \
+		signoff run -j $$((cores - $(FRONT_CORES))) signoff/fanclk.toml > build/fanclk.signoff.log 2>&1 & main=$$!; \
+		wait $$front || status=1; wait $$main || status=1; \
+	else \
+		signoff run -j $$cores signoff/front.toml > build/front.signoff.log 2>&1 || status=1; \
+		signoff run -j $$cores signoff/fanclk.toml > build/fanclk.signoff.log 2>&1 || status=1; \
+	fi; \
+	for name in front fanclk; do echo "signoff run signoff/$$name.toml"; cat build/$$name.signoff.log; done; \
 	exit $$status
 
+# the closed transistor loop and its model at one corner and ratio
 loop:
-	signoff sim signoff/fanclk.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
+	signoff sim signoff/fanclk.toml loop --corner $(CORNER) -D loop_ratio=$(RATIO) --out build/loop/n$(RATIO)/$(CORNER)
 
 # the front end's highest input frequency on the schematic, against the extracted figure that CI gives
 front_schematic:

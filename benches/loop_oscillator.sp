@@ -1,12 +1,14 @@
 * oscillator at one band and control voltage, with the analog top's bias, buffer and dividers as loads
 
-* The instances below carry the analog top's instance and node names, so that the final node voltages
-* can be preset in the closed loop under xtop.
-* Run in a run folder of measure/loop.py, which writes the two includes:
+* Run in a run folder of measure/loop.py, which writes the three includes:
 * loop_setup.spice holds the corner's models, the cells, the divider, the analog top and the bench drivers,
-* loop_oscillator_run.spice holds .param lines for the band, ratio and vctrl bits, step and stop.
+* loop_oscillator_run.spice holds .param lines for the band, ratio and vctrl bits, step and stop,
+* loop_oscillator_blocks.spice holds the analog top's bias, oscillator, buffer and dividers with their
+* wire loads, copied from subcircuit fanclk with the top's instance and node names, so that the final
+* node voltages can be preset in the closed loop under xtop.
 .include loop_setup.spice
 .include loop_oscillator_run.spice
+.include loop_oscillator_blocks.spice
 
 vsup vdd 0 {vdd}
 
@@ -28,17 +30,6 @@ xs s 0 bench_level level={vdd*sbit}
 * control voltage, as the filter holds it
 vctl vctrl_src 0 {vctrl}
 rctl vctrl_src vctrl 1k
-
-* the analog top's blocks around the oscillator, with its wire loads
-xbias vdd 0 en ib_cp ib_vco vmid bias
-xvco vdd 0 vctrl vmid cal band4 band3 band2 band1 band0 ib_vco ring vco
-xbuf vdd 0 ring cal clk_out clk_int outbuf
-xdiv vdd 0 clk_int p3 p2 p1 p0 s div divider
-xmon vdd 0 clk_int mon_en mon_clk mondiv
-cw_vctrl vctrl 0 15f
-cw_clk_int clk_int 0 12f
-cw_div div 0 10f
-cw_vmid vmid 0 10f
 
 * loads: the tile's clock root, the logic pin, the pfd's div input
 cclk clk_out 0 200f

@@ -1,12 +1,14 @@
 * pfd, pump and filter at rest with vctrl held, the state that the closed loop starts from
 
-* Run in a run folder of measure/loop.py, which writes the two includes:
+* Run in a run folder of measure/loop.py, which writes the three includes:
 * loop_setup.spice holds the corner's models, the cells, the divider, the analog top and the bench drivers,
-* loop_preset_run.spice holds .param lines for vctrl, the level that div starts the loop with, step and stop.
-* The instances below carry the analog top's instance and node names, so that the final node voltages
-* can be preset in the closed loop under xtop.
+* loop_preset_run.spice holds .param lines for vctrl, the level that div starts the loop with, step and stop,
+* loop_preset_blocks.spice holds the analog top's bias, pfd, pump and filter with their wire loads,
+* copied from subcircuit fanclk with the top's instance and node names, so that the final node
+* voltages can be preset in the closed loop under xtop.
 .include loop_setup.spice
 .include loop_preset_run.spice
+.include loop_preset_blocks.spice
 
 vsup vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -24,18 +26,7 @@ vdiv div_raw 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n {vdd*divlevel})
 xrefbuf ref_raw ref vbench 0 bench_buffer wp=4u wn=2u
 xdivbuf div_raw div vbench 0 bench_buffer
 
-* the analog top's pfd, pump and filter, with its wire loads
-xbias vdd 0 en ib_cp ib_vco vmid bias
-xpfd vdd 0 ref div up upb dn dnb late pfd
-xpump vdd 0 up upb dn dnb cal ib_cp vmid vctrl pump
-xfilter vctrl 0 filter
-cw_vctrl vctrl 0 15f
-cw_div div 0 10f
-cw_updn1 up 0 4f
-cw_updn2 upb 0 4f
-cw_updn3 dn 0 4f
-cw_updn4 dnb 0 4f
-cw_vmid vmid 0 10f
+* the pfd's late pin load, as in the loop deck
 clate late 0 5f
 
 .option method=trap reltol=1e-4 rshunt=1e11

@@ -1,4 +1,4 @@
-* model fit: divider delay from clk_int to the divided clock, ring near 1 ghz
+* model fit: divider delay from clk_int to the divided clock, at the ratio and ring frequency that the values give
 * model_corner.spice holds the corner's models and netlists; model_divider_values.spice holds the
 * band, ratio and vctrl levels (band_level4..0, p_level3..0, s_level, vctl_level) and the step and stop
 * time as vectors
@@ -18,7 +18,7 @@ xb2 band2 0 bench_level level={band_level2}
 xb1 band1 0 bench_level level={band_level1}
 xb0 band0 0 bench_level level={band_level0}
 xctl vctrl 0 bench_level level={vctl_level}
-* ratio from the values file; the divided edge comes from the counter's last stage at every ratio
+* ratio from the values file
 xp3 p3 0 bench_level level={p_level3}
 xp2 p2 0 bench_level level={p_level2}
 xp1 p1 0 bench_level level={p_level1}

@@ -12,8 +12,7 @@ header and netlist and returns a dict of plain numbers and lists:
     pfd_delay_s, pfd_reset_s           input edge to up or dn, and the up pulse at zero error
     late_up_s, late_dn_s, late_window_s  input phase error above which late is set, up or dn leading
     divider_delay_s                    clk_int edge to the divided edge at the PFD
-    seconds {block: seconds}           wall time of each block's runs, which run side by side, or of
-                                       reading the block's fit from the store (measure/fitstore.py)
+    seconds {block: seconds}           wall time of each block's runs, which run side by side
 
 nominal() gives the same dict with the first-cut design values, and write_params() the model's
 include file for either.
@@ -27,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import fitstore, waves
+from measure import waves
 
 REFERENCE_HZ = 50e6
 BANDS = 32
@@ -39,9 +38,6 @@ OUTER_MARGIN = 0.1
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ("spice/divider.spice", "spice/fanclk.spice")
-
-# where the block fits are kept by fingerprint; None runs every fit
-STORE = fitstore.STORE
 
 KEYS = ("vdd", "vmid", "window", "oscillator", "pump", "cal_ohm", "r_ohm", "c1_f", "c2_f", "c_load_f",
         "pfd_delay_s", "pfd_reset_s", "late_up_s", "late_dn_s", "late_window_s", "divider_delay_s")
@@ -752,20 +748,9 @@ def oscillator_fit(corner, folder, bands=None, span=None):
             "oscillator_returns": {band: table[band]["hz"][middle_index] / first - 1 for band, first in returns.items()}}
 
 
-def keep(kind, corner, decks, arguments, run):
-    """run(), or the fit of this kind that the store holds under the same fingerprint."""
-    if STORE is None:
-        return run()
-    return fitstore.kept(kind, corner, decks, arguments, run, store=STORE)
-
-
 def ring_at_vmid(corner, folder, band, period):
     """Frequency of one band with cal high, so the ring runs at the bias generator's vmid, from a
     start; period is a guess within HOLD_MARGIN, which also sets the time step."""
-    return keep("ring_at_vmid", corner, ["model_vco"], (band, period), lambda: _ring_at_vmid(corner, folder, band, period))
-
-
-def _ring_at_vmid(corner, folder, band, period):
     folder = Path(folder)
     corner_file(corner, folder)
     wait = START + release_settle(BANDS - 1, band)
@@ -775,27 +760,27 @@ def _ring_at_vmid(corner, folder, band, period):
 
 # divider
 
-DIVIDER_RATIO = 10
-DIVIDER_TARGET_HZ = 1.0e9
-# 50 steps a cycle of the ring at 1.0 GHz
-DIVIDER_STEP = 20e-12
+# the loop's top ratio, with the ring at 1.0 GHz
+DIVIDER_RATIO = 20
+DIVIDER_STEPS_A_CYCLE = 50
 DIVIDER_START = 8e-9
 
 
-def divider_fit(corner, folder, band, vctrl, hz):
-    """clk_int edge to divided edge at DIVIDER_RATIO with the ring at hz, as the prescaler edge
-    after the last clk_int edge before it and the counter's edge after that prescaler edge. The
-    shortest ratio serves, since the divided edge comes from the counter's last stage at every
-    ratio. The counter starts in any state, so the run holds the first divided edge and two whole
-    periods after it."""
+def divider_fit(corner, folder, band, vctrl, ratio):
+    """clk_int edge to divided edge at ratio with the ring at ratio times the reference, as the
+    prescaler edge after the last clk_int edge before it and the counter's edge after that
+    prescaler edge. The counter starts in any state, so the run holds the first divided edge and
+    two whole periods after it."""
     folder = Path(folder)
     corner_file(corner, folder)
     vdd = corner["vdd"]
-    stop = DIVIDER_START + 3.3 * DIVIDER_RATIO / hz
+    p, s = divider_code(ratio)
+    hz = ratio * REFERENCE_HZ
+    stop = DIVIDER_START + 3.3 / REFERENCE_HZ
     lines = [f".param band_level{bit}={vdd * value:g}" for bit, value in zip((4, 3, 2, 1, 0), band_bits(band))]
-    lines += [f".param p_level{bit}={vdd * ((DIVIDER_RATIO // 2) >> bit & 1):g}" for bit in (3, 2, 1, 0)]
-    lines += [f".param s_level={vdd * (DIVIDER_RATIO % 2):g}", f".param vctl_level={vctrl:.6f}"]
-    lines += vectors(step=DIVIDER_STEP, stop=stop)
+    lines += [f".param p_level{bit}={vdd * (p >> bit & 1):g}" for bit in (3, 2, 1, 0)]
+    lines += [f".param s_level={vdd * s:g}", f".param vctl_level={vctrl:.6f}"]
+    lines += vectors(step=1 / (DIVIDER_STEPS_A_CYCLE * hz), stop=stop)
     run_deck("model_divider", folder, lines, minutes=10)
     table = waves.read_table(folder / "model_divider.txt")
     for name in ("time", "v(clk_int)", "v(xdiv.q)", "v(div)"):
@@ -805,7 +790,14 @@ def divider_fit(corner, folder, band, vctrl, hz):
     clock = waves.crossings(time, table["v(clk_int)"], vdd / 2, "rise")
     prescaled = waves.crossings(time, table["v(xdiv.q)"], vdd / 2, "rise")
     divided = waves.crossings(time, table["v(div)"], vdd / 2, "rise")
-    return {"divider_delay_s": divider_delay(clock, prescaled, divided, DIVIDER_RATIO)}
+    return {"divider_delay_s": divider_delay(clock, prescaled, divided, ratio)}
+
+
+def divider_code(ratio):
+    """P and S of a ratio N = 2P + S from 10 to 20."""
+    if not isinstance(ratio, int) or not 10 <= ratio <= 20:
+        raise waves.MeasureError(f"ratio {ratio!r} is not a whole number from 10 to 20")
+    return ratio // 2, ratio % 2
 
 
 def divider_delay(clock, prescaled, divided, ratio):
@@ -831,37 +823,35 @@ def divider_delay(clock, prescaled, divided, ratio):
 
 # all blocks
 
-def fit_blocks(corner, folder, bands=None, span=None):
+def fit_blocks(corner, folder, bands=None, span=None, ratio=DIVIDER_RATIO):
     """Every block at the corner in ngspice under folder: the pump, filter, PFD and oscillator side
-    by side, then the divider in the oscillator's band for its target. bands and span go to
-    oscillator_fit. Each block's fit is kept in the store by its fingerprint (measure/fitstore.py),
-    and read from there where an earlier run kept it. seconds holds the wall time of each block's
-    runs, or of reading it."""
+    by side, then the divider at ratio in the oscillator's band for ratio times the reference.
+    bands and span go to oscillator_fit. seconds holds the wall time of each block's runs."""
     folder = Path(folder)
     fit = {"corner": corner["corner"], "process": corner["process"], "temp": corner["temp"], "seconds": {}}
-    oscillator_arguments = (None if bands is None else sorted(set(bands)), span)
-    blocks = {"pump": (["model_pump"], (), lambda: pump_fit(corner, folder / "pump")),
-              "filter": (["model_filter"], (), lambda: filter_fit(corner, folder / "filter")),
-              "pfd": (["model_pfd"], (), lambda: pfd_fit(corner, folder / "pfd")),
-              "oscillator": (["model_vco"], oscillator_arguments, lambda: oscillator_fit(corner, folder / "vco", bands, span))}
+    blocks = {"pump": lambda: pump_fit(corner, folder / "pump"),
+              "filter": lambda: filter_fit(corner, folder / "filter"),
+              "pfd": lambda: pfd_fit(corner, folder / "pfd"),
+              "oscillator": lambda: oscillator_fit(corner, folder / "vco", bands, span)}
 
-    def timed(name, decks, arguments, run):
+    def timed(name, run):
         start = time.monotonic()
-        values = keep(name, corner, decks, arguments, run)
+        values = run()
         return name, values, time.monotonic() - start
 
     def add(name, values, seconds):
         fit.update(values)
         fit["seconds"][name] = seconds
 
+    divider_code(ratio)
     with ThreadPoolExecutor(len(blocks)) as pool:
-        jobs = [pool.submit(timed, name, *block) for name, block in blocks.items()]
+        jobs = [pool.submit(timed, name, run) for name, run in blocks.items()]
     for job in jobs:
         add(*job.result())
-    band = nearest_band(fit, DIVIDER_TARGET_HZ)
-    vctrl = control_for(fit, band, DIVIDER_TARGET_HZ)
-    add(*timed("divider", ["model_divider"], (band, vctrl, DIVIDER_TARGET_HZ),
-               lambda: divider_fit(corner, folder / "divider", band, vctrl, DIVIDER_TARGET_HZ)))
+    target = ratio * REFERENCE_HZ
+    band = nearest_band(fit, target)
+    vctrl = control_for(fit, band, target)
+    add(*timed("divider", lambda: divider_fit(corner, folder / "divider", band, vctrl, ratio)))
     return check(fit)
 
 

@@ -1,8 +1,9 @@
-"""Closed-loop bench: the model's phase-step response at the corner, then the whole transistor loop at N = 20."""
+"""Closed-loop bench: the model's phase-step response at the corner, then the whole transistor loop at
+N = 20, or at the ratio given with --ratio."""
 
+import argparse
 import importlib
 import math
-import os
 import re
 import resource
 import shutil
@@ -19,7 +20,6 @@ from measure import waves
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 RATIO = 20
-TARGET_HZ = REFERENCE_HZ * RATIO
 BANDS = 32
 WINDOW_MARGIN = 0.35
 PHASE_STEP = 1e-9
@@ -31,9 +31,10 @@ LATE_CYCLES = 16
 KICK_CYCLES = 10
 AGREEMENT_CYCLES = 40
 
+# oscillator runs in periods of the target; the band search only ranks the bands
 STEPS_PER_CYCLE = 50
-SEARCH_RUN = 20e-9
-OSCILLATOR_RUN = 40e-9
+SEARCH_PERIODS = 20
+OSCILLATOR_PERIODS = 40
 PRESET_TOLERANCE = 2e-4
 PRESET_REFINEMENTS = 2
 REST_RUN = 20e-9
@@ -45,16 +46,18 @@ MODEL_CYCLES = 100
 SETTLE_MARGIN = 1.5
 # keeps a slow corner's run inside the bench's minutes, about twice the agreement's cycles
 LONGEST_CYCLES = 80
-# The loop bench is the longest of the configuration and starts after most others, so its simulators
-# run at this niceness, ahead of the other benches' where the system lets a process raise its own
-# priority; no figure depends on it.
-NICENESS = -5
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 PARENTS = ("spice/divider.spice", "spice/fanclk.spice", "benches/drivers.spice")
+TOP = "fanclk"
 
-# the analog top's blocks in each state run, and the top's nets and ports that the run gives them
+# the analog top's instances that each state run holds, copied from the top
+RING_BLOCKS = ("xbias", "xvco", "xbuf", "xdiv", "xmon")
+REST_BLOCKS = ("xbias", "xpfd", "xpump", "xfilter")
+
+# the analog top's blocks whose nodes each state run gives, and the top's nets and ports that it gives
+# them; the nets that only those blocks reach are added from the top itself
 RING_STATE = (("xbias.", "xvco.", "xbuf.", "xdiv.", "xmon."), ("ring", "clk_int", "div", "vmid", "ib_vco"), ("clk_out", "mon_clk"))
 REST_STATE = (("xpfd.", "xpump.", "xfilter."), ("up", "upb", "dn", "dnb", "vctrl", "ib_cp"), ("late",))
 
@@ -69,6 +72,19 @@ def ratio_code(ratio):
     return ratio // 2, ratio % 2
 
 
+def target_hz(ratio):
+    ratio_code(ratio)
+    return ratio * REFERENCE_HZ
+
+
+def search_run(ratio):
+    return SEARCH_PERIODS / target_hz(ratio)
+
+
+def oscillator_run(ratio):
+    return OSCILLATOR_PERIODS / target_hz(ratio)
+
+
 def code_params(band, ratio=RATIO):
     p, s = ratio_code(ratio)
     names = [f"bit{index}" for index in range(4, -1, -1)] + [f"pbit{index}" for index in range(3, -1, -1)] + ["sbit"]
@@ -80,9 +96,85 @@ def param_lines(values):
 
 
 def write_setup(corner, folder):
-    paths = [Path(corner["header"]).resolve(), Path(corner["netlist"]).resolve()] + [ROOT / path for path in PARENTS]
-    lines = ["* written by measure/loop.py for this run"] + [f".include {path}" for path in paths]
-    (Path(folder) / "loop_setup.spice").write_text("\n".join(lines) + "\n")
+    """loop_setup.spice, and the blocks files of the two state runs, copied from the analog top that the
+    closed loop simulates. Returns the names that the ring and rest states give."""
+    folder = Path(folder)
+    netlists = [Path(corner["netlist"]).resolve()] + [ROOT / path for path in PARENTS]
+    includes = [f".include {path}" for path in [Path(corner["header"]).resolve()] + netlists]
+    (folder / "loop_setup.spice").write_text(run_text(includes))
+
+    ports, body = analog_top([path.read_text() for path in netlists])
+    outside = top_connection((BENCHES / "loop.sp").read_text(), len(ports))
+    names = []
+    for run, blocks, (prefixes, nets, named_ports) in (("oscillator", RING_BLOCKS, RING_STATE), ("preset", REST_BLOCKS, REST_STATE)):
+        lines = [f"* the analog top's {' '.join(blocks)} and their wire loads, from subcircuit {TOP}"]
+        (folder / f"loop_{run}_blocks.spice").write_text(run_text(lines + top_blocks(ports, body, outside, blocks)))
+        owned = own_nets(ports, body, [prefix.rstrip(".") for prefix in prefixes])
+        names.append((prefixes, tuple(dict.fromkeys(nets + tuple(owned))), named_ports))
+    return names
+
+
+# the analog top
+
+def analog_top(texts):
+    """Ports and body lines of the one definition of the analog top among the netlists' texts."""
+    found = [body for text in texts for body in waves.netlist_parts(text)[0].get(TOP, [])]
+    if len(found) != 1:
+        raise waves.MeasureError(f"{len(found)} definitions of the analog top {TOP}, not one")
+    header, *body, _ = found[0]
+    return [word.lower() for word in header.split()[2:] if "=" not in word], body
+
+
+def top_connection(deck, count):
+    """The closed loop's nets on the top's ports, in order, from the deck's xtop line."""
+    lines = [line for line in waves.netlist_parts(deck)[1] if line.split()[0].lower() == "xtop"]
+    if len(lines) != 1:
+        raise waves.MeasureError(f"the loop deck has {len(lines)} xtop lines, not one")
+    words = [word.lower() for word in lines[0].split()[1:] if "=" not in word]
+    if words[-1:] != [TOP] or len(words) - 1 != count:
+        raise waves.MeasureError(f"the loop deck's xtop is not {TOP} on its {count} ports")
+    return words[:-1]
+
+
+def element_nodes(line):
+    """Instance name and nodes of an instance, capacitor or resistor line."""
+    words = line.lower().split()
+    if words[0][0] == "x":
+        return words[0], [word for word in words[1:] if "=" not in word][:-1]
+    if words[0][0] in "cr" and len(words) >= 4:
+        return words[0], words[1:3]
+    raise waves.MeasureError(f"a line of the analog top that a state run can't place: {line}")
+
+
+def top_blocks(ports, body, outside, blocks):
+    """Lines of the top's named instances and of the wire loads whose nets all lie on them, with the
+    top's ports renamed to the closed loop's nets outside it; a missing instance fails."""
+    renamed = dict(zip(ports, outside))
+    elements = [(line, *element_nodes(line)) for line in body]
+    chosen = {name: (line, nodes) for line, name, nodes in elements if name in blocks}
+    missing = [name for name in blocks if name not in chosen]
+    if missing:
+        raise waves.MeasureError(f"the analog top has no {' '.join(missing)}")
+    reached = {node for _, nodes in chosen.values() for node in nodes}
+    loads = [(line, nodes) for line, name, nodes in elements if name[0] != "x" and set(nodes) <= reached]
+    lines = []
+    for line, nodes in [chosen[name] for name in blocks] + loads:
+        words = line.split()
+        for index, node in enumerate(nodes, start=1):
+            words[index] = renamed.get(node, node)
+        lines.append(" ".join(words))
+    return lines
+
+
+def own_nets(ports, body, blocks):
+    """The top's inner nets that only the named instances reach."""
+    reach = {}
+    for line in body:
+        name, nodes = element_nodes(line)
+        if name[0] == "x":
+            for node in nodes:
+                reach.setdefault(node, set()).add(name)
+    return sorted(net for net, names in reach.items() if net not in ports and names <= set(blocks))
 
 
 def run_text(lines):
@@ -105,34 +197,36 @@ def run_deck(name, folder, lines, minutes, keep=None):
 
 # preset band and control voltage
 
-def oscillator_values(band, vctrl, stop=OSCILLATOR_RUN):
-    return param_lines({**code_params(band), "vctrl": vctrl, "step": 1 / (STEPS_PER_CYCLE * TARGET_HZ), "stop": stop})
+def oscillator_values(band, vctrl, ratio=RATIO, stop=None):
+    stop = oscillator_run(ratio) if stop is None else stop
+    return param_lines({**code_params(band, ratio), "vctrl": vctrl, "step": 1 / (STEPS_PER_CYCLE * target_hz(ratio)), "stop": stop})
 
 
-def oscillator_frequency(folder, band, vctrl, vdd, stop=OSCILLATOR_RUN):
+def oscillator_frequency(folder, band, vctrl, vdd, ratio=RATIO, stop=None):
     """clk_int's frequency over the second half of a run."""
-    table, _, _ = run_deck("loop_oscillator", folder, oscillator_values(band, vctrl, stop), minutes=5)
+    stop = oscillator_run(ratio) if stop is None else stop
+    table, _, _ = run_deck("loop_oscillator", folder, oscillator_values(band, vctrl, ratio, stop), minutes=5)
     frequency = waves.frequency(table["time"], table["v(clk_int)"], vdd / 2, start=stop / 2, least=5)
     print(f"oscillator band {band}, vctrl {vctrl:.4f} V: {frequency / 1e9:.5f} GHz", flush=True)
     return frequency
 
 
-def ring_state(folder, band, vctrl, vdd):
+def ring_state(folder, band, vctrl, vdd, ratio=RATIO, names=RING_STATE):
     """The oscillator's frequency and its every node at the end of a run, the running state that the closed loop starts from.
 
     The preset's last run is used again when it was made at this band and vctrl, as it usually is.
     """
     folder = Path(folder)
     written = folder / "loop_oscillator_run.spice"
-    if written.is_file() and written.read_text() == run_text(oscillator_values(band, vctrl)) and (folder / "loop_oscillator_state.txt").is_file():
+    if written.is_file() and written.read_text() == run_text(oscillator_values(band, vctrl, ratio)) and (folder / "loop_oscillator_state.txt").is_file():
         table = waves.read_table(folder / "loop_oscillator.txt")
-        frequency = waves.frequency(table["time"], table["v(clk_int)"], vdd / 2, start=OSCILLATOR_RUN / 2, least=5)
+        frequency = waves.frequency(table["time"], table["v(clk_int)"], vdd / 2, start=oscillator_run(ratio) / 2, least=5)
     else:
-        frequency = oscillator_frequency(folder, band, vctrl, vdd)
-    return frequency, top_state(waves.read_table(folder / "loop_oscillator_state.txt"), *RING_STATE)
+        frequency = oscillator_frequency(folder, band, vctrl, vdd, ratio)
+    return frequency, top_state(waves.read_table(folder / "loop_oscillator_state.txt"), *names)
 
 
-def side_runs(folder, vdd, calls):
+def side_runs(folder, vdd, calls, ratio=RATIO):
     """clk_int's frequency for each (band, vctrl, stop), the runs side by side, each in a folder of its own
     under the run folder with the run folder's setup. A run that fails gives its MeasureError in place of
     a frequency, for the caller to raise where it needs that run."""
@@ -142,9 +236,10 @@ def side_runs(folder, vdd, calls):
         index, (band, vctrl, stop) = numbered
         side = folder / f"side_{index}"
         side.mkdir(exist_ok=True)
-        shutil.copy(folder / "loop_setup.spice", side / "loop_setup.spice")
+        for name in ("loop_setup.spice", "loop_oscillator_blocks.spice"):
+            shutil.copy(folder / name, side / name)
         try:
-            return oscillator_frequency(side, band, vctrl, vdd, stop)
+            return oscillator_frequency(side, band, vctrl, vdd, ratio, stop)
         except waves.MeasureError as error:
             print(f"oscillator band {band}, vctrl {vctrl:.4f} V, run ahead: {error}", flush=True)
             return error
@@ -153,8 +248,8 @@ def side_runs(folder, vdd, calls):
         return list(pool.map(one, enumerate(calls)))
 
 
-def preset(folder, vdd, measure=None, chosen=None, measure_many=None):
-    """Band and vctrl for the target on the corner's own oscillator, refined by secant steps.
+def preset(folder, vdd, measure=None, chosen=None, measure_many=None, ratio=RATIO):
+    """Band and vctrl for the ratio's target on the corner's own oscillator, refined by secant steps.
 
     The band is chosen on short runs, which only rank the bands, and the control voltage on longer
     ones; chosen(band) is called as soon as the band is known. The band search runs the middle of
@@ -163,26 +258,27 @@ def preset(folder, vdd, measure=None, chosen=None, measure_many=None):
     of its neighbours, so the preset waits for fewer runs than it makes; the choices are those of
     the one-at-a-time search. The secant steps run in the run folder, one at a time.
     """
+    target, search, run = target_hz(ratio), search_run(ratio), oscillator_run(ratio)
     if measure is None:
-        measure = lambda band, vctrl, stop=OSCILLATOR_RUN: oscillator_frequency(folder, band, vctrl, vdd, stop)
-        measure_many = measure_many or (lambda calls: side_runs(folder, vdd, calls))
+        measure = lambda band, vctrl, stop=run: oscillator_frequency(folder, band, vctrl, vdd, ratio, stop)
+        measure_many = measure_many or (lambda calls: side_runs(folder, vdd, calls, ratio))
     measure_many = measure_many or (lambda calls: [measure(*call) for call in calls])
     middle = vdd / 2
-    band, _, _ = waves.nearest_band_ahead(lambda codes: measure_many([(code, middle, SEARCH_RUN) for code in codes]), TARGET_HZ, BANDS)
+    band, _, _ = waves.nearest_band_ahead(lambda codes: measure_many([(code, middle, search) for code in codes]), target, BANDS)
     if chosen is not None:
         chosen(band)
-    at_middle, above, below = measure_many([(band, level, OSCILLATOR_RUN) for level in (middle, middle + 0.1, middle - 0.1)])
+    at_middle, above, below = measure_many([(band, level, run) for level in (middle, middle + 0.1, middle - 0.1)])
     seen = {band: needed(at_middle)}
-    offset = 0.1 if seen[band] < TARGET_HZ else -0.1
+    offset = 0.1 if seen[band] < target else -0.1
     points = [(middle, seen[band]), (middle + offset, needed(above if offset > 0 else below))]
     for _ in range(PRESET_REFINEMENTS + 1):
-        vctrl = waves.control_for(TARGET_HZ, points[-2:])
+        vctrl = waves.control_for(target, points[-2:])
         if not WINDOW_MARGIN <= vctrl <= vdd - WINDOW_MARGIN:
-            raise waves.MeasureError(f"band {band} needs vctrl {vctrl:.3f} V for {TARGET_HZ / 1e9:g} GHz, outside the control window")
-        points.append((vctrl, measure(band, vctrl)))
-        if abs(points[-1][1] / TARGET_HZ - 1) <= PRESET_TOLERANCE:
+            raise waves.MeasureError(f"band {band} needs vctrl {vctrl:.3f} V for {target / 1e9:g} GHz, outside the control window")
+        points.append((vctrl, measure(band, vctrl, run)))
+        if abs(points[-1][1] / target - 1) <= PRESET_TOLERANCE:
             break
-    vctrl, frequency = min(points[2:], key=lambda point: abs(point[1] - TARGET_HZ))
+    vctrl, frequency = min(points[2:], key=lambda point: abs(point[1] - target))
     return band, vctrl, frequency
 
 
@@ -221,10 +317,10 @@ def buffer_delay(table, vdd):
     return float(buffered[0] - raw[0])
 
 
-def rest_run(folder, vctrl, div_high, vdd):
+def rest_run(folder, vctrl, div_high, vdd, names=REST_STATE):
     values = {"vctrl": vctrl, "divlevel": int(div_high), "step": 10e-12, "stop": REST_RUN}
     table, _, _ = run_deck("loop_preset", folder, param_lines(values), minutes=5)
-    return top_state(table, *REST_STATE), buffer_delay(waves.read_table(Path(folder) / "loop_preset_edge.txt"), vdd)
+    return top_state(table, *names), buffer_delay(waves.read_table(Path(folder) / "loop_preset_edge.txt"), vdd)
 
 
 def ic_lines(state, per_line=4):
@@ -282,8 +378,8 @@ def held_reference():
 
 # loop runs
 
-def loop_lines(band, vctrl, state, reference, step, stop):
-    values = {**code_params(band), "step": step, "stop": stop}
+def loop_lines(band, vctrl, state, reference, step, stop, ratio=RATIO):
+    values = {**code_params(band, ratio), "step": step, "stop": stop}
     return param_lines(values) + [f"* preset at vctrl {vctrl:.6f} V"] + ic_lines(state) + [reference]
 
 
@@ -294,14 +390,14 @@ def first_edge(table, vdd):
     return float(edges[0])
 
 
-def start_run(folder, band, vctrl, vdd, step, ring):
+def start_run(folder, band, vctrl, vdd, step, ring, ratio=RATIO, names=REST_STATE):
     """The ring's running state, the pfd and pump at rest with div at its level there, and the first divided edge.
 
     The loop runs with the reference held low until that edge; the preset is checked against its initial solution.
     """
-    rest, delay = rest_run(folder, vctrl, ring["xtop.div"] > vdd / 2, vdd)
+    rest, delay = rest_run(folder, vctrl, ring["xtop.div"] > vdd / 2, vdd, names)
     state = {**ring, **rest}
-    table, text, _ = run_deck("loop", folder, loop_lines(band, vctrl, state, held_reference(), step, START_RUN), minutes=20, keep="loop_start")
+    table, text, _ = run_deck("loop", folder, loop_lines(band, vctrl, state, held_reference(), step, START_RUN, ratio), minutes=20, keep="loop_start")
     check_preset(initial_solution(text), state)
     return state, delay, first_edge(table, vdd)
 
@@ -441,20 +537,20 @@ def model_response(result):
     return reference, divided, time, vctrl
 
 
-def model_fit(corner, folder, band):
+def model_fit(corner, folder, band, ratio=RATIO):
     """The block fits that the model step needs, in the run folder's model folder."""
     fit = importlib.import_module("measure.fit")
     folder = Path(folder) / "model"
     folder.mkdir(exist_ok=True)
-    return fit.fit_blocks(corner, folder, bands=[band])
+    return fit.fit_blocks(corner, folder, bands=[band], ratio=ratio)
 
 
-def run_model(corner, folder, band, vctrl, first, fitted=None):
+def run_model(corner, folder, band, vctrl, first, fitted=None, ratio=RATIO):
     """The model's phase step; fitted, where given, returns the fits of a model_fit that the bench started earlier."""
     model = importlib.import_module("measure.model")
-    fitted = model_fit(corner, folder, band) if fitted is None else fitted()
+    fitted = model_fit(corner, folder, band, ratio) if fitted is None else fitted()
     stop = first + PHASE_STEP + MODEL_CYCLES * PERIOD
-    return model_response(model.phase_step(fitted, Path(folder) / "model", RATIO, band, vctrl, first, PHASE_STEP, stop))
+    return model_response(model.phase_step(fitted, Path(folder) / "model", ratio, band, vctrl, first, PHASE_STEP, stop))
 
 
 def loop_stop(first, model_settle=None):
@@ -465,10 +561,10 @@ def loop_stop(first, model_settle=None):
     return first + PHASE_STEP + (cycles + 0.5) * PERIOD
 
 
-def model_step(corner, folder, band, vctrl, first, fitted=None):
+def model_step(corner, folder, band, vctrl, first, fitted=None, ratio=RATIO):
     """The model's response and its settling time, or the reason why it did not run."""
     try:
-        model = run_model(corner, folder, band, vctrl, first, fitted)
+        model = run_model(corner, folder, band, vctrl, first, fitted, ratio)
         _, settle = frequency_error_pct(model[1], model[1][0])
     except Exception as error:
         where = traceback.extract_tb(error.__traceback__)[-1]
@@ -492,22 +588,21 @@ def write_table(path, names, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_ahead(niceness=NICENESS):
-    """Raise this process's priority, which its simulators inherit; False where the system refuses."""
-    try:
-        os.nice(niceness)
-    except PermissionError:
-        return False
-    return True
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.loop")
+    parser.add_argument("--ratio", type=int, default=RATIO, help=f"divider ratio N from 10 to 20, {RATIO} unless given")
+    ratio = parser.parse_args(argv).ratio
+    ratio_code(ratio)
+    return ratio
 
 
-def main():
+def main(argv=None):
+    ratio = arguments(sys.argv[1:] if argv is None else argv)
     corner = waves.corner()
     folder = Path(corner["dir"])
     vdd = corner["vdd"]
-    raised = run_ahead()
-    print(f"loop bench at niceness {os.nice(0)}" + ("" if raised else ", as the system refused a higher priority"), flush=True)
-    write_setup(corner, folder)
+    waves.report("ratio", ratio)
+    ring_names, rest_names = write_setup(corner, folder)
     failures = []
 
     # band and vctrl on the corner's own oscillator; the model's block fits need only the band, so
@@ -516,24 +611,24 @@ def main():
 
     def chosen(band):
         started = time.monotonic()
-        fitting["job"] = background.submit(lambda: (model_fit(corner, folder, band), time.monotonic() - started))
+        fitting["job"] = background.submit(lambda: (model_fit(corner, folder, band, ratio), time.monotonic() - started))
 
-    band, vctrl, frequency = preset(folder, vdd, chosen=chosen)
+    band, vctrl, frequency = preset(folder, vdd, chosen=chosen, ratio=ratio)
     waves.report("preset_band", band)
     waves.report("preset_vctrl_v", vctrl)
     waves.report("preset_ghz", frequency / 1e9)
     step = 1 / (STEPS_PER_CYCLE * frequency)
 
     # the running ring, the pfd and pump at rest, and the first divided edge
-    frequency, ring = ring_state(folder, band, vctrl, vdd)
+    frequency, ring = ring_state(folder, band, vctrl, vdd, ratio, ring_names)
     waves.report("ring_ghz", frequency / 1e9)
-    state, delay, first = start_run(folder, band, vctrl, vdd, step, ring)
+    state, delay, first = start_run(folder, band, vctrl, vdd, step, ring, ratio, rest_names)
     waves.report("preset_nodes", len(state))
     waves.report("first_div_ns", first * 1e9)
 
     # the model from the same preset and step
     before = time.monotonic()
-    model, model_settle, failure = model_step(corner, folder, band, vctrl, first, lambda: fitting["job"].result()[0])
+    model, model_settle, failure = model_step(corner, folder, band, vctrl, first, lambda: fitting["job"].result()[0], ratio)
     background.shutdown()
     if "job" in fitting and fitting["job"].exception() is None:
         waves.report("model_fit_s", fitting["job"].result()[1])
@@ -543,7 +638,7 @@ def main():
     # the whole transistor loop
     stop = loop_stop(first, model_settle)
     reference = reference_source(first + PHASE_STEP, delay, stop, vdd)
-    table, text, seconds = run_deck("loop", folder, loop_lines(band, vctrl, state, reference, step, stop), minutes=40)
+    table, text, seconds = run_deck("loop", folder, loop_lines(band, vctrl, state, reference, step, stop, ratio), minutes=40)
     check_preset(initial_solution(text), state)
     waves.report("loop_steps", rusage(text))
     waves.report("loop_cpu_s", seconds)

@@ -299,13 +299,12 @@ def one_band_stubs(monkeypatch, chosen, slip=None):
             found[judged[-1]] *= 1 + slip
         return found
 
-    monkeypatch.setattr(fit, "STORE", None)
     monkeypatch.setattr(fit, "corner_file", lambda corner, folder: None)
     monkeypatch.setattr(fit, "oscillator_run", oscillator_run)
     monkeypatch.setattr(fit, "pump_fit", lambda corner, folder: {key: first_cut[key] for key in ("vdd", "vmid", "window", "pump", "cal_ohm")})
     monkeypatch.setattr(fit, "filter_fit", lambda corner, folder: {key: first_cut[key] for key in ("r_ohm", "c1_f", "c2_f", "c_load_f")})
     monkeypatch.setattr(fit, "pfd_fit", lambda corner, folder: {key: first_cut[key] for key in ("pfd_delay_s", "pfd_reset_s", "late_up_s", "late_dn_s", "late_window_s")})
-    monkeypatch.setattr(fit, "divider_fit", lambda corner, folder, band, vctrl, hz: {"divider_delay_s": 0.4e-9})
+    monkeypatch.setattr(fit, "divider_fit", lambda corner, folder, band, vctrl, ratio: runs.append(("divider", band, vctrl, ratio)) or {"divider_delay_s": 0.4e-9})
     return runs
 
 
@@ -316,7 +315,8 @@ def test_fit_blocks_one_band(monkeypatch, tmp_path, chosen):
     levels = fit.osc_levels(1.2)
     assert sorted(found["oscillator"]) == [chosen]
     assert found["oscillator"][chosen]["hz"] == pytest.approx([1e9 * (1 + 0.5 * (v - 0.6)) for v in levels], rel=1e-12)
-    (probe, _, _, _), (schedule, step, judged, settled) = runs
+    (probe, _, _, _), (schedule, step, judged, settled), divider = runs
+    assert divider == ("divider", chosen, pytest.approx(0.6, abs=1e-9), 20)
     assert [(band, level) for band, level, _, _ in probe] == [(chosen, levels[0]), (chosen, levels[-1])]
     assert all(start < begin < stop for (_, _, start, stop), begin in zip(schedule, settled))
     assert [level for _, level, _, _ in schedule] == [levels[index] for index in fit.walk(True)]
@@ -326,6 +326,23 @@ def test_fit_blocks_one_band(monkeypatch, tmp_path, chosen):
         assert (fit.PERIODS + 1) * fit.HOLD_MARGIN / (1e9 * (1 + 0.5 * (level - 0.6))) < stop - start < fit.release_settle(31, 0)
     assert step == pytest.approx(1 / (1e9 * (1 + 0.5 * (levels[-1] - 0.6))) / fit.STEPS_A_CYCLE)
     assert set(found["seconds"]) == {"pump", "filter", "pfd", "oscillator", "divider"}
+
+
+@pytest.mark.parametrize("ratio, band", [(20, 0), (10, 23)])
+def test_fit_blocks_divider_at_the_ratio(monkeypatch, tmp_path, ratio, band):
+    runs = one_band_stubs(monkeypatch, 0)
+    fit.fit_blocks({"corner": "typ", "process": "tt", "temp": 27.0, "vdd": 1.2}, tmp_path, ratio=ratio)
+    # 3% slower a band, so 0.97^23 of 1.0 GHz is the band nearest 0.5 GHz at vmid
+    scale = 0.97 ** band
+    assert runs[-1] == ("divider", band, pytest.approx(0.6 + 2 * (ratio * 50e6 / (1e9 * scale) - 1), abs=1e-6), ratio)
+
+
+@pytest.mark.parametrize("ratio", [9, 21, 12.0])
+def test_fit_blocks_refuses_a_ratio(monkeypatch, tmp_path, ratio):
+    runs = one_band_stubs(monkeypatch, 0)
+    with pytest.raises(waves.MeasureError):
+        fit.fit_blocks({"corner": "typ", "process": "tt", "temp": 27.0, "vdd": 1.2}, tmp_path, ratio=ratio)
+    assert runs == []
 
 
 def test_fit_groups_in_rising_order(monkeypatch, tmp_path):
@@ -389,7 +406,6 @@ def test_ring_at_vmid_waits_for_the_start(monkeypatch, tmp_path):
         calls.append((schedule, step, cal, judged, settled))
         return [1.0e9]
 
-    monkeypatch.setattr(fit, "STORE", None)
     monkeypatch.setattr(fit, "corner_file", lambda corner, folder: None)
     monkeypatch.setattr(fit, "oscillator_run", oscillator_run)
     assert fit.ring_at_vmid({"vdd": 1.2}, tmp_path, 6, 1e-9) == 1.0e9
@@ -483,6 +499,70 @@ def test_divider_delay_known():
     prescaled = clock[::2] + 0.15e-9
     divided = prescaled[9::10] + 0.25e-9
     assert fit.divider_delay(clock, prescaled, divided, 20) == pytest.approx(0.4e-9, rel=1e-9)
+
+
+def divided_run(folder, ratio, delay, vdd=1.2):
+    """The table of a divider run at ratio with the ring at ratio times 50 MHz: the prescaler
+    edge 0.15 ns after clk_int and the divided edge delay less that after the prescaler's."""
+    period = 1 / (ratio * 50e6)
+    time = np.arange(0, 80e-9, period / 50)
+    clock = 1e-9 + period * np.arange(int(78e-9 / period))
+    p, s = divmod(ratio, 2)
+    # a pulse-swallowing count: s periods of 3 and p - s - 1 of 2, then the prescaler edge that ends the count
+    prescaled, index = [], 0
+    while index < len(clock):
+        for width in [3] * s + [2] * (p - s):
+            if index < len(clock):
+                prescaled.append(clock[index] + 0.15e-9)
+            index += width
+    prescaled = np.array(prescaled)
+    divided = prescaled[p - 1::p] + delay - 0.15e-9
+
+    def square(edges, width):
+        level = np.zeros_like(time)
+        for edge in edges:
+            level[(time >= edge) & (time < edge + width)] = vdd
+        return level
+
+    columns = [time, square(clock, period / 2), square(prescaled, period), square(divided, 10e-9)]
+    rows = ["time v(clk_int) v(xdiv.q) v(div)"] + [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
+    (Path(folder) / "model_divider.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("ratio", [10, 15, 20])
+def test_divider_fit_at_the_ratio(monkeypatch, tmp_path, ratio):
+    asked = []
+
+    def run_deck(name, folder, values=None, minutes=20):
+        asked.append(values)
+        divided_run(folder, ratio, 0.5e-9)
+
+    monkeypatch.setattr(fit, "corner_file", lambda corner, folder: None)
+    monkeypatch.setattr(fit, "run_deck", run_deck)
+    found = fit.divider_fit({"vdd": 1.2}, tmp_path, 6, 0.6, ratio)
+    # the square waves cross half supply a step after each edge
+    step = 1 / (fit.DIVIDER_STEPS_A_CYCLE * ratio * 50e6)
+    assert found["divider_delay_s"] == pytest.approx(0.5e-9, abs=step)
+    values = "\n".join(asked[0])
+    p, s = divmod(ratio, 2)
+    assert all(f".param p_level{bit}={1.2 * (p >> bit & 1):g}" in values for bit in range(4))
+    assert f".param s_level={1.2 * s:g}" in values
+    assert f"let step = {step:.6e}" in values
+    assert f"let stop = {fit.DIVIDER_START + 66e-9:.6e}" in values
+
+
+def test_divider_fit_at_another_ratio_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit, "corner_file", lambda corner, folder: None)
+    monkeypatch.setattr(fit, "run_deck", lambda name, folder, values=None, minutes=20: divided_run(folder, 10, 0.5e-9))
+    with pytest.raises(waves.MeasureError, match="not 20"):
+        fit.divider_fit({"vdd": 1.2}, tmp_path, 6, 0.6, 20)
+
+
+def test_divider_fit_garbled_table(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit, "corner_file", lambda corner, folder: None)
+    monkeypatch.setattr(fit, "run_deck", lambda name, folder, values=None, minutes=20: (Path(folder) / "model_divider.txt").write_text("time v(clk_int)\n0 0\n1e-9 1.2\n"))
+    with pytest.raises(waves.MeasureError, match="no column"):
+        fit.divider_fit({"vdd": 1.2}, tmp_path, 6, 0.6, 10)
 
 
 def test_divider_delay_wrong_count():

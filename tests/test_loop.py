@@ -125,6 +125,15 @@ def test_residual_skew_fails():
     assert failed(figures) == ["phase_error_ps"]
 
 
+def test_slow_loop_fails_on_settling():
+    table, stop = synthetic_run(cycles=80, current=10e-6)
+    figures, _, _ = loop.lock_figures(table, VDD, stop)
+    assert figures["settle_us"] == pytest.approx(28 * PERIOD * 1e6, abs=0.01)
+    assert failed(figures) == ["settle_us"]
+    table, stop = synthetic_run(cycles=80, current=30e-6)
+    assert failed(loop.lock_figures(table, VDD, stop)[0]) == []
+
+
 def test_late_flag_fails():
     table, stop = synthetic_run(late_window=0.0)
     figures, _, _ = loop.lock_figures(table, VDD, stop)
@@ -323,7 +332,7 @@ def stand_in(shift=0.0):
     reference = waves.crossings(table["time"], table["v(ref)"], VDD / 2)
     divided = waves.crossings(table["time"], table["v(xtop.div)"], VDD / 2) - shift * (np.arange(43) > 0)
     asked = []
-    fit = types.SimpleNamespace(fit_blocks=lambda corner, folder, bands: asked.append(bands) or {"bands": bands})
+    fit = types.SimpleNamespace(fit_blocks=lambda corner, folder, bands, ratio: asked.append((bands, ratio)) or {"bands": bands})
     model = types.SimpleNamespace(phase_step=lambda fitted, folder, ratio, band, vctrl, first, step, stop: asked.append((fitted, ratio, band)) or {
         "ref": reference, "div": divided, "time": table["time"], "vctrl": table["v(xtop.vctrl)"]})
     return fit, model, table, stop, asked
@@ -335,12 +344,21 @@ def test_model_stand_in_agrees(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "measure.model", model)
     response, settle, failure = loop.model_step({}, tmp_path, 7, 0.6, 10e-9)
     assert failure is None and 0 < settle < 0.2e-6
-    assert asked == [[7], ({"bands": [7]}, 20, 7)]
+    assert asked == [([7], 20), ({"bands": [7]}, 20, 7)]
     figures, compared, skews = loop.lock_figures(table, VDD, stop)
     assert loop.model_agreement(response, compared, skews, tmp_path) == pytest.approx(10.0, abs=0.1)
     written = waves.read_table(tmp_path / "model_skew.txt")
     assert written["time"] == pytest.approx(compared, abs=1e-15)
     assert written["skew"][1:] == pytest.approx(skews[1:] + 100e-12, abs=1e-15)
+
+
+def test_model_step_at_another_ratio(monkeypatch, tmp_path):
+    fit, model, _, _, asked = stand_in()
+    monkeypatch.setitem(sys.modules, "measure.fit", fit)
+    monkeypatch.setitem(sys.modules, "measure.model", model)
+    _, _, failure = loop.model_step({}, tmp_path, 23, 0.6, 10e-9, ratio=10)
+    assert failure is None
+    assert asked == [([23], 10), ({"bands": [23]}, 10, 23)]
 
 
 def test_model_missing_fails(monkeypatch, tmp_path):
@@ -436,7 +454,7 @@ def test_preset_tells_the_band_before_refining():
 
     told = []
     band, _, _ = loop.preset(None, 1.2, measure, chosen=lambda band: told.append((band, len(calls))))
-    searched = sum(1 for _, _, stop in calls if stop == loop.SEARCH_RUN)
+    searched = sum(1 for _, _, stop in calls if stop == loop.search_run(20))
     # told once, with the band that the preset returns, after the search runs and before any refinement run
     assert told == [(band, searched)] and searched < len(calls)
 
@@ -463,11 +481,37 @@ def test_preset_runs_ahead_with_the_same_choice(slow_fails):
 
 def test_preset_needs_its_middle_run():
     def many(calls):
-        return [waves.MeasureError("no edges") if stop == loop.OSCILLATOR_RUN and vctrl == 0.6 else oscillator(band, vctrl, stop)
+        return [waves.MeasureError("no edges") if stop == loop.oscillator_run(20) and vctrl == 0.6 else oscillator(band, vctrl, stop)
                 for band, vctrl, stop in calls]
 
     with pytest.raises(waves.MeasureError):
         loop.preset(None, 1.2, oscillator, measure_many=many)
+
+
+@pytest.mark.parametrize("ratio, band", [(20, 7), (10, 26)])
+def test_preset_at_the_ratio(ratio, band):
+    calls = []
+
+    def measure(band, vctrl, stop=None):
+        calls.append(stop)
+        return oscillator(band, vctrl)
+
+    found, vctrl, frequency = loop.preset(None, 1.2, measure, ratio=ratio)
+    assert found == band
+    assert frequency == pytest.approx(ratio * 50e6, rel=loop.PRESET_TOLERANCE)
+    assert oscillator(band, 0.6) == pytest.approx(ratio * 50e6, rel=0.03)
+    # 20 periods of the target a search run and 40 a refinement run
+    assert set(calls) == {20 / (ratio * 50e6), 40 / (ratio * 50e6)}
+
+
+def test_run_lengths_follow_the_target():
+    assert loop.search_run(20) == pytest.approx(20e-9)
+    assert loop.oscillator_run(20) == pytest.approx(40e-9)
+    assert loop.search_run(10) == pytest.approx(40e-9)
+    assert loop.oscillator_run(10) == pytest.approx(80e-9)
+    assert "step=4e-11 stop=8e-08" in loop.oscillator_values(26, 0.6, 10)[0]
+    with pytest.raises(waves.MeasureError):
+        loop.search_run(22)
 
 
 def test_preset_outside_the_window():
@@ -477,7 +521,7 @@ def test_preset_outside_the_window():
 
 def oscillator_files(folder, band, vctrl, frequency=1e9):
     """The tables and run file that a loop_oscillator run at band and vctrl leaves in folder."""
-    time = np.linspace(0, loop.OSCILLATOR_RUN, 4001)
+    time = np.linspace(0, loop.oscillator_run(20), 4001)
     clock = np.where((time * frequency) % 1 < 0.5, VDD, 0.0)
     loop.write_table(folder / "loop_oscillator.txt", ["time", "v(clk_int)"], [time, clock])
     (folder / "loop_oscillator_run.spice").write_text(loop.run_text(loop.oscillator_values(band, vctrl)))
@@ -488,13 +532,14 @@ def oscillator_files(folder, band, vctrl, frequency=1e9):
 def test_ring_state_reuses_the_last_preset_run(monkeypatch, tmp_path):
     oscillator_files(tmp_path, 6, 0.586337)
     runs = []
-    monkeypatch.setattr(loop, "oscillator_frequency", lambda folder, band, vctrl, vdd: runs.append((band, vctrl)) or 1e9)
+    monkeypatch.setattr(loop, "oscillator_frequency", lambda folder, band, vctrl, vdd, ratio: runs.append((band, vctrl, ratio)) or 1e9)
     frequency, state = loop.ring_state(tmp_path, 6, 0.586337, VDD)
     assert runs == [] and frequency == pytest.approx(1e9, rel=1e-3)
     assert state["xtop.xvco.r1"] == 0.2 and state["clk_out"] == 0.2
     loop.ring_state(tmp_path, 6, 0.5864, VDD)
     loop.ring_state(tmp_path, 7, 0.586337, VDD)
-    assert runs == [(6, 0.5864), (7, 0.586337)]
+    loop.ring_state(tmp_path, 6, 0.586337, VDD, ratio=10)
+    assert runs == [(6, 0.5864, 20), (7, 0.586337, 20), (6, 0.586337, 10)]
 
 
 def test_codes():
@@ -503,6 +548,19 @@ def test_codes():
     with pytest.raises(waves.MeasureError):
         loop.ratio_code(21)
     assert loop.code_params(6) == {"bit4": 0, "bit3": 0, "bit2": 1, "bit1": 1, "bit0": 0, "pbit3": 1, "pbit2": 0, "pbit1": 1, "pbit0": 0, "sbit": 0}
+    assert loop.code_params(26, 13) == {"bit4": 1, "bit3": 1, "bit2": 0, "bit1": 1, "bit0": 0, "pbit3": 0, "pbit2": 1, "pbit1": 1, "pbit0": 0, "sbit": 1}
+
+
+@pytest.mark.parametrize("argv, ratio", [([], 20), (["--ratio", "10"], 10), (["--ratio", "13"], 13)])
+def test_ratio_argument(argv, ratio):
+    assert loop.arguments(argv) == ratio
+
+
+def test_ratio_argument_refused():
+    with pytest.raises(waves.MeasureError):
+        loop.arguments(["--ratio", "9"])
+    with pytest.raises(SystemExit):
+        loop.arguments(["--ratio", "ten"])
 
 
 def test_rusage():
@@ -525,3 +583,54 @@ def test_buffer_delay():
     table["v(ref)"] = wave(time, [2.0445e-9, 14e-9], 2e-9)
     with pytest.raises(waves.MeasureError, match="not one"):
         loop.buffer_delay(table, VDD)
+
+
+# state runs' blocks, from the analog top
+
+def top_parts(text=None):
+    top = (ROOT / "spice/fanclk.spice").read_text() if text is None else text
+    ports, body = loop.analog_top([top, (ROOT / "spice/divider.spice").read_text()])
+    return ports, body, loop.top_connection((ROOT / "benches/loop.sp").read_text(), len(ports))
+
+
+def test_state_blocks_from_the_top():
+    ports, body, outside = top_parts()
+    assert outside[:2] == ["vdd", "0"] and outside[-1] == "duty_cmp"
+    assert loop.top_blocks(ports, body, outside, loop.REST_BLOCKS) == [
+        "xbias vdd 0 en ib_cp ib_vco vmid bias", "xpfd vdd 0 ref div up upb dn dnb late pfd",
+        "xpump vdd 0 up upb dn dnb cal ib_cp vmid vctrl pump", "xfilter vctrl 0 filter",
+        "cw_vctrl vctrl 0 15f", "cw_div div 0 10f", "cw_updn1 up 0 4f", "cw_updn2 upb 0 4f", "cw_updn3 dn 0 4f",
+        "cw_updn4 dnb 0 4f", "cw_vmid vmid 0 10f"]
+    ring = loop.top_blocks(ports, body, outside, loop.RING_BLOCKS)
+    assert ring[:5] == ["xbias vdd 0 en ib_cp ib_vco vmid bias", "xvco vdd 0 vctrl vmid cal band4 band3 band2 band1 band0 ib_vco ring vco",
+                        "xbuf vdd 0 ring cal clk_out clk_int outbuf", "xdiv vdd 0 clk_int p3 p2 p1 p0 s div divider",
+                        "xmon vdd 0 clk_int mon_en mon_clk mondiv"]
+    assert sorted(ring[5:]) == ["cw_clk_int clk_int 0 12f", "cw_div div 0 10f", "cw_vctrl vctrl 0 15f", "cw_vmid vmid 0 10f"]
+    assert loop.own_nets(ports, body, ["xpfd", "xpump", "xfilter"]) == ["dn", "dnb", "up", "upb"]
+
+
+def test_state_blocks_follow_a_change_in_the_top():
+    text = (ROOT / "spice/fanclk.spice").read_text()
+    cut = text.replace("xpump vdd vss up upb dn dnb cal ib_cp vmid", "xpump vdd vss dn dnb up upb cal ib_cut vmid")
+    assert cut != text
+    ports, body, outside = top_parts(cut)
+    assert "xpump vdd 0 dn dnb up upb cal ib_cut vmid vctrl pump" in loop.top_blocks(ports, body, outside, loop.REST_BLOCKS)
+    assert loop.own_nets(ports, body, ["xpfd", "xpump", "xfilter"]) == ["dn", "dnb", "ib_cut", "up", "upb"]
+
+
+def test_state_blocks_missing_or_garbled():
+    text = (ROOT / "spice/fanclk.spice").read_text()
+    ports, body, outside = top_parts(text.replace("xfilter vctrl vss filter\n", ""))
+    with pytest.raises(waves.MeasureError, match="no xfilter"):
+        loop.top_blocks(ports, body, outside, loop.REST_BLOCKS)
+    with pytest.raises(waves.MeasureError, match="2 definitions"):
+        loop.analog_top([text, text])
+    with pytest.raises(waves.MeasureError, match="0 definitions"):
+        loop.analog_top([(ROOT / "spice/divider.spice").read_text()])
+    with pytest.raises(waves.MeasureError, match="can't place"):
+        loop.top_blocks(*top_parts(text.replace("* wire load estimate", "vkick vctrl vss 0.1")), loop.REST_BLOCKS)
+    deck = (ROOT / "benches/loop.sp").read_text()
+    with pytest.raises(waves.MeasureError, match="on its"):
+        loop.top_connection(deck.replace("duty_cmp fanclk", "fanclk"), len(ports))
+    with pytest.raises(waves.MeasureError, match="xtop lines"):
+        loop.top_connection(deck.replace("xtop vdd", "xdut vdd"), len(ports))
