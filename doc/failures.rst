@@ -268,10 +268,10 @@ CI run time
 -----------
 
 Rows bound by the CPU of every bench
-   The rows of the main configuration held about 15,000 CPU s of simulation for 8 workers, so no order of the runs could bring them under half an hour, and each planted fault reran its rows from nothing on 2 cores: 371 s for the three faults in an earlier CI run, of which the half-length loop resistor's three model runs took two rounds of a full block fit each. The block fits are now kept by the fingerprint of what they simulate (measure/fitstore.py), so the noise bench reads the loop bench's fits at the same corner, and a fault's model run fits again only the blocks that its patch reaches, the filter for this fault. The faults took 162 s in the CI run of ad7b378.
+   The rows of the main configuration held about 15,000 CPU s of simulation for 8 workers, so no order of the runs could bring them under half an hour, and each planted fault reran its rows from nothing on 2 cores: 371 s for the three faults in an earlier CI run, of which the half-length loop resistor's three model runs took two rounds of a full block fit each. The block fits were then kept by the fingerprint of what they simulate, so the noise bench read the loop bench's fits at the same corner, and a fault's model run fitted again only the blocks that its patch reached, the filter for this fault. The faults took 162 s in the CI run of ad7b378. That store was later removed, because a figure and a caught fault must rest on the simulations of their own bench, so every bench runs its own block fits again.
 
 Loop bench at the fast corner on the longest path
-   The loop bench starts only after the locked rows listed before it (oscillator, divider, monitor, pump and its eight samples), about 300 s into the rows, and its transistor run at the fast corner alone took 1,245 CPU s for 69,572 time steps in the CI run of ad7b378. Since the duty-cycle monitor entered the loop deck each step costs about a third more: a 100 ns slice of that run took 148.6 s with the monitor and 109.8 s with the cell replaced by an empty one, in a run by hand of the deck (8,304 against 8,035 steps; the matrix load, which is device evaluation, took 134 s against 100 s). The loop bench now runs its simulators at a higher priority, fits the model's blocks beside its preset, and makes its preset's runs ahead (the next two halvings of the band search and both neighbours of vmid in one round), which cut the fast corner's time before its transistor run from 257 to 214 s in the CI run of 7319684. The rows still ended with it in that run, 1,778 s into them, and CI took 32.2 minutes; the CI run of 9edf327, with the same simulations on a faster host, took 27.1 minutes. The small margin stays on the pending list, with the attempts in runs/attempts/ci_time.md.
+   The loop bench starts only after the locked rows listed before it (oscillator, divider, monitor, pump and its eight samples), about 300 s into the rows, and its transistor run at the fast corner alone took 1,245 CPU s for 69,572 time steps in the CI run of ad7b378. Since the duty-cycle monitor entered the loop deck each step costs about a third more: a 100 ns slice of that run took 148.6 s with the monitor and 109.8 s with the cell replaced by an empty one, in a run by hand of the deck (8,304 against 8,035 steps; the matrix load, which is device evaluation, took 134 s against 100 s). The loop bench fits the model's blocks beside its preset and makes its preset's runs ahead (the next two halvings of the band search and both neighbours of vmid in one round), which, with its simulators then run at a higher priority, cut the fast corner's time before its transistor run from 257 to 214 s in the CI run of 7319684. The higher priority was later removed, because no bench may change its own priority. The rows still ended with it in that run, 1,778 s into them, and CI took 32.2 minutes; the CI run of 9edf327, with the same simulations on a faster host, took 27.1 minutes. The small margin stays on the pending list, with the attempts in runs/attempts/ci_time.md.
 
 A run ahead that failed the preset at the slow corner
    The first preset with runs ahead measured band 23 beside bands 15 and 7 at the slow corner. Band 23 runs at about 0.3 GHz there, which gives 3 edges in the 10 ns that the 20 ns search run measures, fewer than the 5 it needs, and the bench stopped although the search never needed band 23 (CI run of 87fb65e, which was stopped once this showed). A run made ahead now gives its error in place of its frequency, and the error is raised only where the search comes to need that band, as the one-at-a-time search would have raised it.

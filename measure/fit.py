@@ -760,23 +760,24 @@ def ring_at_vmid(corner, folder, band, period):
 
 # divider
 
-# the loop's top ratio, with the ring at 1.0 GHz
-DIVIDER_RATIO = 20
+# Benches that span the ratios measure the divider at the shortest ratio with the ring at the top
+# of the range, since the divided edge comes from the counter's last stage at every ratio; the loop
+# bench measures it at its own ratio and target.
+DIVIDER_RATIO = 10
+DIVIDER_HZ = 1.0e9
 DIVIDER_STEPS_A_CYCLE = 50
 DIVIDER_START = 8e-9
 
 
-def divider_fit(corner, folder, band, vctrl, ratio):
-    """clk_int edge to divided edge at ratio with the ring at ratio times the reference, as the
-    prescaler edge after the last clk_int edge before it and the counter's edge after that
-    prescaler edge. The counter starts in any state, so the run holds the first divided edge and
-    two whole periods after it."""
+def divider_fit(corner, folder, band, vctrl, ratio, hz):
+    """clk_int edge to divided edge at ratio with the ring at hz, as the prescaler edge after the
+    last clk_int edge before it and the counter's edge after that prescaler edge. The counter
+    starts in any state, so the run holds the first divided edge and two whole periods after it."""
     folder = Path(folder)
     corner_file(corner, folder)
     vdd = corner["vdd"]
     p, s = divider_code(ratio)
-    hz = ratio * REFERENCE_HZ
-    stop = DIVIDER_START + 3.3 / REFERENCE_HZ
+    stop = DIVIDER_START + 3.3 * ratio / hz
     lines = [f".param band_level{bit}={vdd * value:g}" for bit, value in zip((4, 3, 2, 1, 0), band_bits(band))]
     lines += [f".param p_level{bit}={vdd * (p >> bit & 1):g}" for bit in (3, 2, 1, 0)]
     lines += [f".param s_level={vdd * s:g}", f".param vctl_level={vctrl:.6f}"]
@@ -823,10 +824,10 @@ def divider_delay(clock, prescaled, divided, ratio):
 
 # all blocks
 
-def fit_blocks(corner, folder, bands=None, span=None, ratio=DIVIDER_RATIO):
+def fit_blocks(corner, folder, bands=None, span=None, ratio=DIVIDER_RATIO, hz=DIVIDER_HZ):
     """Every block at the corner in ngspice under folder: the pump, filter, PFD and oscillator side
-    by side, then the divider at ratio in the oscillator's band for ratio times the reference.
-    bands and span go to oscillator_fit. seconds holds the wall time of each block's runs."""
+    by side, then the divider at ratio in the oscillator's band for hz. bands and span go to
+    oscillator_fit. seconds holds the wall time of each block's runs."""
     folder = Path(folder)
     fit = {"corner": corner["corner"], "process": corner["process"], "temp": corner["temp"], "seconds": {}}
     blocks = {"pump": lambda: pump_fit(corner, folder / "pump"),
@@ -843,15 +844,15 @@ def fit_blocks(corner, folder, bands=None, span=None, ratio=DIVIDER_RATIO):
         fit.update(values)
         fit["seconds"][name] = seconds
 
+    # a ratio that the divider can't take fails before the fits run
     divider_code(ratio)
     with ThreadPoolExecutor(len(blocks)) as pool:
         jobs = [pool.submit(timed, name, run) for name, run in blocks.items()]
     for job in jobs:
         add(*job.result())
-    target = ratio * REFERENCE_HZ
-    band = nearest_band(fit, target)
-    vctrl = control_for(fit, band, target)
-    add(*timed("divider", lambda: divider_fit(corner, folder / "divider", band, vctrl, ratio)))
+    band = nearest_band(fit, hz)
+    vctrl = control_for(fit, band, hz)
+    add(*timed("divider", lambda: divider_fit(corner, folder / "divider", band, vctrl, ratio, hz)))
     return check(fit)
 
 

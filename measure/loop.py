@@ -542,7 +542,7 @@ def model_fit(corner, folder, band, ratio=RATIO):
     fit = importlib.import_module("measure.fit")
     folder = Path(folder) / "model"
     folder.mkdir(exist_ok=True)
-    return fit.fit_blocks(corner, folder, bands=[band], ratio=ratio)
+    return fit.fit_blocks(corner, folder, bands=[band], ratio=ratio, hz=target_hz(ratio))
 
 
 def run_model(corner, folder, band, vctrl, first, fitted=None, ratio=RATIO):

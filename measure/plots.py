@@ -15,7 +15,7 @@ import numpy as np
 from measure import loop, waves
 
 ROOT = Path(__file__).resolve().parent.parent
-LOOP_RUNS = "build/loop/{corner}/spec/loop/{corner}"
+LOOP_RUNS = "build/loop/n20/{corner}/spec/loop/{corner}"
 CORNERS = ("typ", "slow", "fast")
 VCO_RUN = "build/signoff/fanclk/spec/vco/typ"
 OUT = ROOT / "doc/plots"
@@ -42,9 +42,19 @@ def relative(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
+def run_ratio(folder):
+    """The ratio that a loop bench run printed in its command.log."""
+    log = Path(folder) / "command.log"
+    found = [line.split(" = ")[1] for line in (log.read_text().splitlines() if log.is_file() else []) if line.startswith("ratio = ")]
+    if len(found) != 1 or not found[0].strip().isdigit():
+        raise waves.MeasureError(f"{log} gives no ratio")
+    return int(found[0])
+
+
 def lock_transient(folder, corner, out):
     plt = pyplot()
 
+    ratio = run_ratio(folder)
     skew = waves.read_table(folder / "loop_skew.txt")
     vctrl = waves.read_table(folder / "loop_vctrl.txt")
     model = (folder / "model_skew.txt").is_file() and (folder / "model_vctrl.txt").is_file()
@@ -66,7 +76,7 @@ def lock_transient(folder, corner, out):
         axis.tick_params(labelsize=7)
         axis.legend(fontsize=7, loc=place)
     title = "transistors (schematic, extracted front end) and model" if model else "transistors (schematic, extracted front end), no model run"
-    top.set_title(f"N = {loop.RATIO}, {loop.PHASE_STEP * 1e9:g} ns phase step, {corner} corner\n{title}", fontsize=8)
+    top.set_title(f"N = {ratio}, {loop.PHASE_STEP * 1e9:g} ns phase step, {corner} corner\n{title}", fontsize=8)
     figure.text(0.01, 0.005, f"run {relative(folder)}", fontsize=6, color="0.4")
     return save(figure, out, relative(folder))
 

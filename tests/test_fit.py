@@ -304,7 +304,7 @@ def one_band_stubs(monkeypatch, chosen, slip=None):
     monkeypatch.setattr(fit, "pump_fit", lambda corner, folder: {key: first_cut[key] for key in ("vdd", "vmid", "window", "pump", "cal_ohm")})
     monkeypatch.setattr(fit, "filter_fit", lambda corner, folder: {key: first_cut[key] for key in ("r_ohm", "c1_f", "c2_f", "c_load_f")})
     monkeypatch.setattr(fit, "pfd_fit", lambda corner, folder: {key: first_cut[key] for key in ("pfd_delay_s", "pfd_reset_s", "late_up_s", "late_dn_s", "late_window_s")})
-    monkeypatch.setattr(fit, "divider_fit", lambda corner, folder, band, vctrl, ratio: runs.append(("divider", band, vctrl, ratio)) or {"divider_delay_s": 0.4e-9})
+    monkeypatch.setattr(fit, "divider_fit", lambda corner, folder, band, vctrl, ratio, hz: runs.append(("divider", band, vctrl, ratio, hz)) or {"divider_delay_s": 0.4e-9})
     return runs
 
 
@@ -316,7 +316,7 @@ def test_fit_blocks_one_band(monkeypatch, tmp_path, chosen):
     assert sorted(found["oscillator"]) == [chosen]
     assert found["oscillator"][chosen]["hz"] == pytest.approx([1e9 * (1 + 0.5 * (v - 0.6)) for v in levels], rel=1e-12)
     (probe, _, _, _), (schedule, step, judged, settled), divider = runs
-    assert divider == ("divider", chosen, pytest.approx(0.6, abs=1e-9), 20)
+    assert divider == ("divider", chosen, pytest.approx(0.6, abs=1e-9), 10, 1e9)
     assert [(band, level) for band, level, _, _ in probe] == [(chosen, levels[0]), (chosen, levels[-1])]
     assert all(start < begin < stop for (_, _, start, stop), begin in zip(schedule, settled))
     assert [level for _, level, _, _ in schedule] == [levels[index] for index in fit.walk(True)]
@@ -331,17 +331,18 @@ def test_fit_blocks_one_band(monkeypatch, tmp_path, chosen):
 @pytest.mark.parametrize("ratio, band", [(20, 0), (10, 23)])
 def test_fit_blocks_divider_at_the_ratio(monkeypatch, tmp_path, ratio, band):
     runs = one_band_stubs(monkeypatch, 0)
-    fit.fit_blocks({"corner": "typ", "process": "tt", "temp": 27.0, "vdd": 1.2}, tmp_path, ratio=ratio)
+    hz = ratio * 50e6
+    fit.fit_blocks({"corner": "typ", "process": "tt", "temp": 27.0, "vdd": 1.2}, tmp_path, ratio=ratio, hz=hz)
     # 3% slower a band, so 0.97^23 of 1.0 GHz is the band nearest 0.5 GHz at vmid
     scale = 0.97 ** band
-    assert runs[-1] == ("divider", band, pytest.approx(0.6 + 2 * (ratio * 50e6 / (1e9 * scale) - 1), abs=1e-6), ratio)
+    assert runs[-1] == ("divider", band, pytest.approx(0.6 + 2 * (hz / (1e9 * scale) - 1), abs=1e-6), ratio, hz)
 
 
 @pytest.mark.parametrize("ratio", [9, 21, 12.0])
 def test_fit_blocks_refuses_a_ratio(monkeypatch, tmp_path, ratio):
     runs = one_band_stubs(monkeypatch, 0)
     with pytest.raises(waves.MeasureError):
-        fit.fit_blocks({"corner": "typ", "process": "tt", "temp": 27.0, "vdd": 1.2}, tmp_path, ratio=ratio)
+        fit.fit_blocks({"corner": "typ", "process": "tt", "temp": 27.0, "vdd": 1.2}, tmp_path, ratio=ratio, hz=1e9)
     assert runs == []
 
 
@@ -501,10 +502,10 @@ def test_divider_delay_known():
     assert fit.divider_delay(clock, prescaled, divided, 20) == pytest.approx(0.4e-9, rel=1e-9)
 
 
-def divided_run(folder, ratio, delay, vdd=1.2):
-    """The table of a divider run at ratio with the ring at ratio times 50 MHz: the prescaler
-    edge 0.15 ns after clk_int and the divided edge delay less that after the prescaler's."""
-    period = 1 / (ratio * 50e6)
+def divided_run(folder, ratio, hz, delay, vdd=1.2):
+    """The table of a divider run at ratio with the ring at hz: the prescaler edge 0.15 ns after
+    clk_int and the divided edge delay less that after the prescaler's."""
+    period = 1 / hz
     time = np.arange(0, 80e-9, period / 50)
     clock = 1e-9 + period * np.arange(int(78e-9 / period))
     p, s = divmod(ratio, 2)
@@ -524,45 +525,45 @@ def divided_run(folder, ratio, delay, vdd=1.2):
             level[(time >= edge) & (time < edge + width)] = vdd
         return level
 
-    columns = [time, square(clock, period / 2), square(prescaled, period), square(divided, 10e-9)]
+    columns = [time, square(clock, period / 2), square(prescaled, period), square(divided, ratio * period / 2)]
     rows = ["time v(clk_int) v(xdiv.q) v(div)"] + [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
     (Path(folder) / "model_divider.txt").write_text("\n".join(rows) + "\n")
 
 
-@pytest.mark.parametrize("ratio", [10, 15, 20])
-def test_divider_fit_at_the_ratio(monkeypatch, tmp_path, ratio):
+@pytest.mark.parametrize("ratio, hz", [(10, 0.5e9), (15, 0.75e9), (20, 1e9), (10, 1e9)])
+def test_divider_fit_at_the_ratio(monkeypatch, tmp_path, ratio, hz):
     asked = []
 
     def run_deck(name, folder, values=None, minutes=20):
         asked.append(values)
-        divided_run(folder, ratio, 0.5e-9)
+        divided_run(folder, ratio, hz, 0.5e-9)
 
     monkeypatch.setattr(fit, "corner_file", lambda corner, folder: None)
     monkeypatch.setattr(fit, "run_deck", run_deck)
-    found = fit.divider_fit({"vdd": 1.2}, tmp_path, 6, 0.6, ratio)
+    found = fit.divider_fit({"vdd": 1.2}, tmp_path, 6, 0.6, ratio, hz)
     # the square waves cross half supply a step after each edge
-    step = 1 / (fit.DIVIDER_STEPS_A_CYCLE * ratio * 50e6)
+    step = 1 / (fit.DIVIDER_STEPS_A_CYCLE * hz)
     assert found["divider_delay_s"] == pytest.approx(0.5e-9, abs=step)
     values = "\n".join(asked[0])
     p, s = divmod(ratio, 2)
     assert all(f".param p_level{bit}={1.2 * (p >> bit & 1):g}" in values for bit in range(4))
     assert f".param s_level={1.2 * s:g}" in values
     assert f"let step = {step:.6e}" in values
-    assert f"let stop = {fit.DIVIDER_START + 66e-9:.6e}" in values
+    assert f"let stop = {fit.DIVIDER_START + 3.3 * ratio / hz:.6e}" in values
 
 
 def test_divider_fit_at_another_ratio_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(fit, "corner_file", lambda corner, folder: None)
-    monkeypatch.setattr(fit, "run_deck", lambda name, folder, values=None, minutes=20: divided_run(folder, 10, 0.5e-9))
+    monkeypatch.setattr(fit, "run_deck", lambda name, folder, values=None, minutes=20: divided_run(folder, 10, 1e9, 0.5e-9))
     with pytest.raises(waves.MeasureError, match="not 20"):
-        fit.divider_fit({"vdd": 1.2}, tmp_path, 6, 0.6, 20)
+        fit.divider_fit({"vdd": 1.2}, tmp_path, 6, 0.6, 20, 1e9)
 
 
 def test_divider_fit_garbled_table(monkeypatch, tmp_path):
     monkeypatch.setattr(fit, "corner_file", lambda corner, folder: None)
     monkeypatch.setattr(fit, "run_deck", lambda name, folder, values=None, minutes=20: (Path(folder) / "model_divider.txt").write_text("time v(clk_int)\n0 0\n1e-9 1.2\n"))
     with pytest.raises(waves.MeasureError, match="no column"):
-        fit.divider_fit({"vdd": 1.2}, tmp_path, 6, 0.6, 10)
+        fit.divider_fit({"vdd": 1.2}, tmp_path, 6, 0.6, 10, 0.5e9)
 
 
 def test_divider_delay_wrong_count():

@@ -332,7 +332,7 @@ def stand_in(shift=0.0):
     reference = waves.crossings(table["time"], table["v(ref)"], VDD / 2)
     divided = waves.crossings(table["time"], table["v(xtop.div)"], VDD / 2) - shift * (np.arange(43) > 0)
     asked = []
-    fit = types.SimpleNamespace(fit_blocks=lambda corner, folder, bands, ratio: asked.append((bands, ratio)) or {"bands": bands})
+    fit = types.SimpleNamespace(fit_blocks=lambda corner, folder, bands, ratio, hz: asked.append((bands, ratio, hz)) or {"bands": bands})
     model = types.SimpleNamespace(phase_step=lambda fitted, folder, ratio, band, vctrl, first, step, stop: asked.append((fitted, ratio, band)) or {
         "ref": reference, "div": divided, "time": table["time"], "vctrl": table["v(xtop.vctrl)"]})
     return fit, model, table, stop, asked
@@ -344,7 +344,7 @@ def test_model_stand_in_agrees(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "measure.model", model)
     response, settle, failure = loop.model_step({}, tmp_path, 7, 0.6, 10e-9)
     assert failure is None and 0 < settle < 0.2e-6
-    assert asked == [([7], 20), ({"bands": [7]}, 20, 7)]
+    assert asked == [([7], 20, 1e9), ({"bands": [7]}, 20, 7)]
     figures, compared, skews = loop.lock_figures(table, VDD, stop)
     assert loop.model_agreement(response, compared, skews, tmp_path) == pytest.approx(10.0, abs=0.1)
     written = waves.read_table(tmp_path / "model_skew.txt")
@@ -358,7 +358,7 @@ def test_model_step_at_another_ratio(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "measure.model", model)
     _, _, failure = loop.model_step({}, tmp_path, 23, 0.6, 10e-9, ratio=10)
     assert failure is None
-    assert asked == [([23], 10), ({"bands": [23]}, 10, 23)]
+    assert asked == [([23], 10, 0.5e9), ({"bands": [23]}, 10, 23)]
 
 
 def test_model_missing_fails(monkeypatch, tmp_path):

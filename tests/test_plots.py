@@ -38,3 +38,14 @@ def test_main_without_names_draws_both(monkeypatch):
 def test_main_refuses_an_unknown_plot():
     with pytest.raises(SystemExit):
         plots.main(["phase"])
+
+
+def test_run_ratio(tmp_path):
+    (tmp_path / "command.log").write_text("ratio = 10\noscillator band 20, vctrl 0.6000 V: 0.50137 GHz\npreset_band = 20\n")
+    assert plots.run_ratio(tmp_path) == 10
+    (tmp_path / "command.log").write_text("preset_band = 20\n")
+    with pytest.raises(waves.MeasureError):
+        plots.run_ratio(tmp_path)
+    (tmp_path / "command.log").unlink()
+    with pytest.raises(waves.MeasureError):
+        plots.run_ratio(tmp_path)

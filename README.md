@@ -80,16 +80,16 @@ On a fresh machine with the tools above, two commands build and judge everything
 | command | what it does |
 |---|---|
 | `bash .ci/run` | installs the apt and pip packages that the project uses, then runs `make test`; this is what CI runs |
-| `make test` | the tests of the measurement scripts, the layout, then `signoff run` on both configurations in `signoff/` side by side (each with its log in `build/`; the front end's at a lower priority), then the pending list |
+| `make test` | the tests of the measurement scripts, the layout, then `signoff run` on both configurations in `signoff/` side by side, the front end's with `-j 2` (`FRONT_CORES`) and the main one with the rest of the cores, each with its log in `build/`, then the pending list |
 
-A whole run takes 27 to 32 minutes on 8 cores. Block fits are kept in `build/fit_store` by the fingerprint of what they simulate, so a bench that another has fitted at the same corner reads the fit; `make clean` empties it. While working, one bench at one corner is enough: `signoff sim signoff/fanclk.toml BENCH --corner C --out build/NAME`. A bench whose rows carry `at` settings then runs at every one of them, unless `--at` names the point.
+The run of 9edf327 took 27.1 minutes on 8 cores, while benches still shared their block fits. Benches now share no results: the model, noise and loop benches each run the block fits that their own figures need, and a planted fault reruns its bench whole. While working, one bench at one corner is enough: `signoff sim signoff/fanclk.toml BENCH --corner C --out build/NAME`. A bench whose rows carry `at` settings then runs at every one of them, unless `--at` names the point.
 
 | further target | what it does |
 |---|---|
 | `make layout` | the drawn front end, `build/layout/prescaler.gds` and `build/layout/counter_first.gds` |
 | `make layout_plots` | the layout pictures in doc/plots |
 | `make flow` | the logic through the OpenROAD flow into `build/flow/run` |
-| `make loop CORNER=slow` | the closed transistor loop and its model at one corner |
+| `make loop CORNER=slow RATIO=10` | the closed transistor loop and its model at one corner and one ratio (20 unless given), in `build/loop/nRATIO/CORNER` |
 | `make front_schematic` | the front end's highest input frequency at the slow corner on the schematic |
 | `make crossings` | each block's shortest bench once at the four crossings, outside CI |
 | `make plots` | the plots in doc/plots from the tables of a run (`LOOP_RUNS`, `VCO_RUN`, `NOISE_TABLE` name the run folders) |
