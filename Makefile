@@ -76,3 +76,11 @@ nominal:
 
 clean:
 	rm -rf build
+
+# the whole transistor loop locked at N = 20 through a 60 mV drop of its supply, outside CI; the
+# configuration holds the corners and cells and this one bench, without the rows
+.PHONY: supply_drop
+supply_drop:
+	mkdir -p build/supply_drop
+	$(PYTHON) -m measure.supply --configuration > build/supply_drop/supply_drop.toml
+	signoff sim build/supply_drop/supply_drop.toml supply_drop --corner $(CORNER) --out build/supply_drop/$(CORNER)

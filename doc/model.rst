@@ -53,6 +53,10 @@ The instances are ``pfd`` (``fanclk_pfd``), ``pump`` (``fanclk_pump``, pump and 
      - control voltage in volts, refreshed at every pump event and every 1 ns
    * - ``fanclk_model.vco.scale``
      - real, 1.0 by default, multiplies the ring frequency from the moment it is written
+   * - ``fanclk_model.supply``
+     - analog supply in volts, the parameter file's vdd at the start; only the ring follows it
+   * - ``fanclk_model.vco.pushing_per_v``
+     - real, 0 by default, the ring's fractional change of frequency per volt of supply
    * - ``fanclk_model.pump.preset(v)``
      - task that sets vctrl and the voltage on C1 to v
    * - ``fanclk_model.ring``, ``fanclk_model.div``
@@ -148,15 +152,15 @@ The frequency of band :math:`b` is
 
 .. math::
 
-   f = s \, F_b(v), \qquad v = v_2 \text{ (cal low) or } v_\mathrm{mid} \text{ (cal high)}
+   f = s \, \big(1 + k (V_s - V_\mathrm{dd})\big) \, F_b(v), \qquad v = v_2 \text{ (cal low) or } v_\mathrm{mid} \text{ (cal high)}
 
-where :math:`F_b` is linear in :math:`v` between the levels of the band's table and beyond its ends, and :math:`s` is ``scale``. The ring toggles each time its phase advances by half a cycle:
+where :math:`F_b` is linear in :math:`v` between the levels of the band's table and beyond its ends, :math:`s` is ``scale``, :math:`k` is ``pushing_per_v``, :math:`V_s` is ``supply`` and :math:`V_\mathrm{dd}` is the parameter file's vdd, at which the table was fitted. The ring toggles each time its phase advances by half a cycle:
 
 .. math::
 
    \int_{t_k}^{t_{k+1}} f\big(v(t)\big)\, dt = \tfrac{1}{2}
 
-The integral over a span is taken as the span times :math:`f(\bar v)`, where :math:`\bar v` is the exact mean of the segment's vctrl over the span, which is exact where :math:`F_b` is linear over the values of vctrl in it. The next edge time comes from four fixed-point steps on that mean, and a change of segment, band, cal, en or scale first adds the phase gained so far and then solves for the rest of the half cycle. The phase left over at each edge is carried on, so rounding to the 1 fs resolution does not accumulate.
+The integral over a span is taken as the span times :math:`f(\bar v)`, where :math:`\bar v` is the exact mean of the segment's vctrl over the span, which is exact where :math:`F_b` is linear over the values of vctrl in it. The next edge time comes from four fixed-point steps on that mean, and a change of segment, band, cal, en, scale, supply or pushing first adds the phase gained so far and then solves for the rest of the half cycle. The phase left over at each edge is carried on, so rounding to the 1 fs resolution does not accumulate.
 
 Dividers
 --------
@@ -224,6 +228,17 @@ A fit at the slow corner was compared, outside CI, with one that waited 100 ns a
 
 The frequency is read on the ring node rather than on clk_int. The output buffer's input biases itself through its coupling capacitor for some 10 ns after every start or band change, and moves the clk_int edges meanwhile, so a period read on clk_int can be several percent wrong early in a run while the ring's own period is already close to its final value.
 
+Supply pushing
+~~~~~~~~~~~~~~
+
+The ring's pushing is fitted by the model bench itself rather than by ``fit_blocks``, because the loop and noise benches do not use it. ``measure.fit.supply_pushing`` runs ``benches/model_supply.sp`` twice side by side. The deck holds the bias, oscillator and output buffer of ``model_vco.sp`` with the same loads, at the band and vctrl preset for 1.0 GHz with cal low. One run puts the ring's supply at the corner's vdd and the other 60 mV lower, while the enable and band levels stay on vdd, as the logic's do. Each run waits for the start and for the release of every off plate, as the drift runs do, and reads the ring node over its last two periods, which must agree with the two before them within 0.03%. The hold times and the time step follow the ring's period at vdd in the fitted table. The pushing is
+
+.. math::
+
+   k = \frac{f(V_\mathrm{dd}) - f(V_\mathrm{dd} - 60\ \mathrm{mV})}{60\ \mathrm{mV} \cdot f(V_\mathrm{dd})}
+
+so the model's oscillator gives both measured frequencies where the table gives the first. The bench fails when the run at vdd differs from the fitted table by more than 2%, since the two decks would then measure different rings. The bias generator is inside the runs, so its share of the ring's change is in :math:`k`.
+
 Loop transfer
 -------------
 
@@ -241,10 +256,21 @@ Phase step
 
 ``measure.model.phase_step`` runs ``model/tb_phase_step.sv`` from the transistor loop's preset: the band and ratio are applied, both filter voltages are set to the preset vctrl, the PFD and pump are idle, and the ring starts at phase zero. The reference's first edge follows the first divided edge by the phase step. The returned edge times are moved so that the first divided edge falls where the transistor loop's did. A fit with fewer than 32 bands is written with each missing band copied from its nearest fitted band, which serves a run that stays in one band.
 
+Supply
+------
+
+Only the ring follows ``supply`` in the model. A drop of the supply also moves the pump currents, the PFD and divider delays, vmid and the top of the control window. These are left out because each is small beside the ring's own pushing:
+
+- The pump's sources are held by its replica amplifier, so their headroom matters little, and the up source sees a supply drop as a rise of vctrl. In the typical fit the up current at 0.673 V differs from that at 0.585 V by 0.17%. A mismatch of that size moves the static phase offset by about 0.2% of the 214 ps reset width, under 1 ps. A change of the bias current moves the up and dn currents alike, which changes the loop gain but not the frequency step that the drop makes.
+- The PFD's delay applies to the reference and to the divided edge alike, so its change cancels in the phase error. The divider's delay (506 ps in the typical fit) lengthens once. For a static gate that slows by about 5% for 60 mV this is a single phase step near 25 ps, an estimate, against the 0.85 ns late window.
+- vmid matters only while cal is high, and the loop stays closed through the drop. The top of the window falls with the supply, but the lock point after the drop stays well inside it (0.673 V against 0.79 V in the typical run below).
+
+The transistor loop through the same drop (Transistor supply drop, below) holds all of these and serves as the check.
+
 Model bench
 -----------
 
-``python3 -m measure.model`` is the bench model. It fits the blocks, writes ``fanclk_params.svh`` into its run folder, computes the phase margins, measures the ring's drift from -40 to 125 C at the band preset for 1.0 GHz with cal high (two runs of ``model_vco.sp`` with the header's temperature changed), and then runs ``model/tb_model_bench.sv`` with the logic in ``rtl/`` and ``tb/system.sv``. The testbench writes an event log, and the script computes every figure from it.
+``python3 -m measure.model`` is the bench model. It fits the blocks, writes ``fanclk_params.svh`` into its run folder, computes the phase margins, measures the ring's drift from -40 to 125 C at the band preset for 1.0 GHz with cal high (two runs of ``model_vco.sp`` with the header's temperature changed) and the ring's pushing (Supply pushing, above), and then runs ``model/tb_model_bench.sv`` and ``model/tb_supply_drop.sv`` side by side, each with the logic in ``rtl/`` and ``tb/system.sv``. Each testbench writes an event log, and the script computes every figure from them.
 
 .. list-table::
    :header-rows: 1
@@ -269,6 +295,12 @@ Model bench
      - drift cases after which the loop does not hold lock with busy low within 4000 reference cycles (80 us) of the step to 20
    * - drift_recovery_us, drift_searches
      - the longer of the two drift cases' times from the step to lock with busy low (the relock time where the case relocked), and the most searches begun in that time (a refill is eleven)
+   * - supply_drop_failures
+     - ``tb_supply_drop``: a normal start straight to ratio 20, 150 reference cycles after lock, then ``supply`` falls by 60 mV in 100 equal steps over 100 ns, with the fitted pushing, and stays down for 300 cycles; one count if the lock flag drops between the start of the fall and the end, and one if STATUS reads lol set at the end
+   * - supply_drop_phase_ns, supply_drop_late, supply_drop_late_run
+     - the largest reference-to-divider skew, the reference edges at which late is high, and the most of them in a row (the logic drops lock at four), from the start of the fall to the end, or to the rise of cal where the logic opens the loop
+   * - supply_drop_settle_us
+     - from the start of the fall to the end of the last divided period more than 0.1% from 50 MHz, printed only when the loop stayed closed and the periods after it hold to the end
 
 A relock time runs from the reference edge at which the RATIO write takes effect to the later of two moments: the end of the last divided period whose frequency is more than 0.1% from 50 MHz, and the assertion of lock. Both must hold to the end of the case, at least 1 us later, or the case has not relocked, and its figure is then the length of the case (8 us, or 12 us for relock_10_20). A dr3 case fails if no search began after its write, if it has not relocked in 8 us, or if any vctrl sample from the relock to the end of the case lies outside the control window. The bench fails unless exactly 16 dr3 cases ran at each of the two ratios. The monitor reads :math:`\mathrm{count} \cdot 8 \cdot 50\ \mathrm{MHz} / 256`.
 
@@ -276,4 +308,6 @@ The drift is the ring's frequency at 125 C over that at -40 C, measured in the s
 
 The far-edge case answers the review's case CR-4, in which a table step starts from ratio 16's lock point near one edge of the window while band 20's entry puts the lock point near the other, where the loop gain is least. Its candidates are the band that the search keeps for ratio 20 at vmid and its two neighbours. For each candidate and each edge the lock point is placed where the band's frequency lies 1% inside its frequency at that edge, and the case takes the candidate and edge whose loop gain there (:math:`I_\mathrm{cp} \cdot K_\mathrm{vco}/f`) is least. The testbench flushes the table, searches 16 at the fitted frequencies and 20 at the scale that puts the chosen band's vmid frequency on 1.0 GHz, so that the search keeps that band, and settles at 16. When the step's new band arrives, it sets the scale that puts the lock point at 1.0 GHz and presets both filter voltages to the other edge of the window. The script checks that the case started in the chosen band from that edge, and the figure is taken as for relock_drift_us, vctrl inside the window included. The bench prints the band, the lock point with its Kvco/f and Icp, and the scale.
 
-The bench also prints the fitted figures icp_ua (at vmid), kvco_min_per_v and kvco_max_per_v (over every band and the window, as the phase margin takes them), r_kohm, c1_pf, c2_pf, bandwidth_n10_mhz and bandwidth_n20_mhz (crossover at the band and vctrl preset for each ratio), pfd_reset_ps, late_window_ns, divider_delay_ps, drift_pct and cpu_s. Its log gives the CPU seconds at the end of each stage and each block fit's simulator seconds.
+The supply drop runs with auto_recal clear, so that the loop stays closed after a loss of lock and its whole response is seen. A loss sets lol either way. The script checks that the supply fell by 60 mV, that the testbench used the fitted pushing, and that the case ran at least 5 us after the start of the fall, and it checks the bands that the testbench drove as it does those of the scenarios.
+
+The bench also prints the fitted figures icp_ua (at vmid), kvco_min_per_v and kvco_max_per_v (over every band and the window, as the phase margin takes them), r_kohm, c1_pf, c2_pf, bandwidth_n10_mhz and bandwidth_n20_mhz (crossover at the band and vctrl preset for each ratio), pfd_reset_ps, late_window_ns, divider_delay_ps, drift_pct, pushing_pct_per_v (the pushing in percent per volt) and cpu_s. Its log gives the CPU seconds at the end of each stage and each block fit's simulator seconds.

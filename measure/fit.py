@@ -904,6 +904,63 @@ def write_params(fit, path, title):
     return Path(path)
 
 
+# supply pushing
+
+SUPPLY_DROP = 0.06
+
+
+def supply_values(supply, band, vctrl, vdd, step, stop):
+    """The ring's supply, the band levels on the corner's vdd and vctrl for benches/model_supply.sp."""
+    lines = [f".param supply={supply:.6f}"]
+    lines += [f"vband{bit} band{bit}_src 0 {vdd * value:g}" for bit, value in zip((4, 3, 2, 1, 0), band_bits(band))]
+    lines.append(f"vctl vctl_src 0 {vctrl:.6f}")
+    return lines + vectors(step=step, stop=stop)
+
+
+def supply_frequency(corner, folder, band, vctrl, supply, period):
+    """Ring frequency at one band and vctrl with cal low and the ring on the given supply, from a
+    start; period is a guess within HOLD_MARGIN, which also sets the time step."""
+    folder = Path(folder)
+    corner_file(corner, folder)
+    wait = START + release_settle(BANDS - 1, band)
+    stop = wait + HOLD_MARGIN * (2 * JUDGED_PERIODS + 1) * period
+    run_deck("model_supply", folder, supply_values(supply, band, vctrl, corner["vdd"], period / STEPS_A_CYCLE, stop), minutes=10)
+    return supply_table_frequency(folder / "model_supply.txt", supply, wait, stop)
+
+
+def supply_table_frequency(path, supply, start, stop):
+    """Settled ring frequency of a model_supply table between start and stop, judged as a band's first level."""
+    table = waves.read_table(path)
+    for name in ("time", "v(ring)", "v(clk_int)"):
+        if name not in table:
+            raise waves.MeasureError(f"{path}: no column {name}")
+    return level_frequency(table["time"], table["v(ring)"], table["v(clk_int)"], supply, start, stop, judged=True)
+
+
+def pushing(supplies, frequencies):
+    """Fractional change of frequency per volt of supply, against the frequency at the first supply."""
+    (first_v, second_v), (first_hz, second_hz) = supplies, frequencies
+    if not all(math.isfinite(value) for value in (first_v, second_v, first_hz, second_hz)):
+        raise waves.MeasureError("a supply or a frequency of the pushing is not finite")
+    if first_hz <= 0 or second_hz <= 0:
+        raise waves.MeasureError(f"the ring ran at {first_hz:.4g} and {second_hz:.4g} Hz")
+    if abs(first_v - second_v) < 1e-3:
+        raise waves.MeasureError(f"the supplies {first_v:g} and {second_v:g} V are not apart")
+    return (first_hz - second_hz) / (first_v - second_v) / first_hz
+
+
+def supply_pushing(corner, folder, band, vctrl, period, drop=SUPPLY_DROP):
+    """The ring's pushing at one band and vctrl with cal low, from its frequency with the ring on
+    the corner's vdd and on vdd less drop, the two runs side by side. The control levels stay on
+    vdd, as the logic's do on the chip. period is the ring's period at vdd within HOLD_MARGIN."""
+    folder = Path(folder)
+    supplies = (corner["vdd"], corner["vdd"] - drop)
+    runs = (("high", supplies[0]), ("low", supplies[1]))
+    with ThreadPoolExecutor(len(runs)) as pool:
+        found = list(pool.map(lambda run: supply_frequency(corner, folder / run[0], band, vctrl, run[1], period), runs))
+    return {"pushing_per_v": pushing(supplies, found), "supply_v": supplies, "supply_hz": tuple(found)}
+
+
 def main(argv):
     if len(argv) == 2 and argv[0] == "--nominal":
         write_params(nominal(), argv[1], "first-cut design values, python3 -m measure.fit --nominal PATH")

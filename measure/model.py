@@ -361,6 +361,141 @@ def far_edge_figure(case, edge, window, tolerance=1e-3):
     return moment * 1e6, True
 
 
+# supply drop
+
+SUPPLY_FALL = 100e-9
+SUPPLY_SETTLE_CYCLES = 150
+SUPPLY_WATCH_CYCLES = 300
+# least span from the start of the drop to the end of the case, for the loop to settle
+SUPPLY_WATCH_LEAST = 5e-6
+# largest difference between the pushing run's frequency at vdd and the fitted table there
+PUSHING_TABLE_TOLERANCE = 0.02
+# The logic drops lock after four comparisons in a row with late high.
+LOSS_CYCLES = 4
+
+
+def supply_drop_table(path):
+    """tb_supply_drop's log as {"drop": (time, supply, pushing), "dropped": (time, supply), "lock": [(time, level)],
+    "cal": [(time, level)], "div": [...], "ref": [(time, late, vctrl)], "status": (lock, lol), "end": time}, in
+    seconds and volts."""
+    found = {"drop": None, "dropped": None, "lock": [], "cal": [], "div": [], "ref": [], "status": None, "end": None}
+    try:
+        for kind, words in events(path):
+            if kind == "drop":
+                found["drop"] = (float(words[0]) * 1e-9, float(words[1]), float(words[2]))
+            elif kind == "dropped":
+                found["dropped"] = (float(words[0]) * 1e-9, float(words[1]))
+            elif kind in ("lock", "cal"):
+                found[kind].append((float(words[0]) * 1e-9, int(words[1])))
+            elif kind == "div":
+                found["div"].append(float(words[0]) * 1e-9)
+            elif kind == "ref":
+                found["ref"].append((float(words[0]) * 1e-9, int(words[1]), float(words[2])))
+            elif kind == "status":
+                found["status"] = (int(words[1]), int(words[2]))
+            elif kind == "end":
+                found["end"] = float(words[0]) * 1e-9
+            elif kind not in ("corner", "band", "locked"):
+                raise waves.MeasureError(f"{path}: unknown line {kind}")
+    except (IndexError, ValueError):
+        raise waves.MeasureError(f"{path}: unparsed line") from None
+    missing = [name for name in ("drop", "dropped", "status", "end") if found[name] is None]
+    missing += [name for name in ("div", "ref", "lock") if not found[name]]
+    if missing:
+        raise waves.MeasureError(f"{path}: no {', '.join(missing)} line")
+    return found
+
+
+def longest_run(flags):
+    """Most True values in a row."""
+    most = count = 0
+    for flag in flags:
+        count = count + 1 if flag else 0
+        most = max(most, count)
+    return most
+
+
+def supply_drop_figures(table, drop, pushing, least=SUPPLY_WATCH_LEAST):
+    """Judgement of the supply drop: the lock flag held from the start of the drop to the end, and
+    lol clear at the end, each that fails counting one. The run must have dropped the supply by drop
+    with the pushing asked for, and watched at least least after the start of the drop.
+
+    Over the span from the start to the end, or to cal rising where the logic opens the loop, it also
+    gives the largest reference-to-divider skew (s), the comparisons with late high, the most of them
+    in a row, the time from the start to divided periods held within 0.1% (None if the last one is
+    outside or the loop opened), and vctrl before the drop and at the end of the span. lost_s is the
+    time from the start to the first drop of the lock flag, None if it never dropped."""
+    start, supply, used = table["drop"]
+    if abs(used - pushing) > 1e-6 * max(1.0, abs(pushing)):
+        raise waves.MeasureError(f"the drop ran with a pushing of {used:g} per volt, not {pushing:g}")
+    if abs(supply - table["dropped"][1] - drop) > 1e-6:
+        raise waves.MeasureError(f"the supply fell from {supply:.4f} to {table['dropped'][1]:.4f} V, not by {drop:g} V")
+    if table["end"] - start < least:
+        raise waves.MeasureError(f"the case ends {(table['end'] - start) * 1e6:.2f} us after the drop, under {least * 1e6:g} us")
+    held = lock_held_from(table["lock"], start) == start
+    lol = bool(table["status"][1])
+
+    opened = next((time for time, level in table["cal"] if time >= start and level), None)
+    stop = table["end"] if opened is None else opened
+    edges = [(time, late, vctrl) for time, late, vctrl in table["ref"] if start <= time <= stop]
+    div = np.asarray(table["div"], float)
+    div = div[div <= stop + PERIOD / 2]
+    if not edges or len(div) < 2:
+        raise waves.MeasureError("no reference or divided edges after the drop")
+    reference = np.array([time for time, _, _ in edges])
+    nearest = np.clip(np.searchsorted(div, reference), 1, len(div) - 1)
+    nearest = np.where(np.abs(div[nearest - 1] - reference) < np.abs(div[nearest] - reference), nearest - 1, nearest)
+    skews = reference - div[nearest]
+    lates = [bool(late) for _, late, _ in edges]
+    before = [vctrl for time, _, vctrl in table["ref"] if time < start]
+    settled = frequency_settled_from(div, start) if opened is None else None
+    return {
+        "failures": int(not held) + int(lol),
+        "held": held,
+        "lol": lol,
+        "phase_s": float(np.max(np.abs(skews))),
+        "late": sum(lates),
+        "late_run": longest_run(lates),
+        "settle_s": None if settled is None else settled - start,
+        "vctrl_before": before[-1] if before else None,
+        "vctrl_after": edges[-1][2],
+        "lost_s": next((time - start for time, level in table["lock"] if time >= start and not level), None),
+        "opened_s": None if opened is None else opened - start,
+    }
+
+
+def drop_note(found, drop=blocks.SUPPLY_DROP):
+    """One line on the supply drop for the bench's log."""
+    if found["held"]:
+        lock = "lock held"
+    elif found["lost_s"] is None:
+        lock = "lock not asserted when the drop began"
+    else:
+        lock = f"lock lost {found['lost_s'] * 1e6:.2f} us after the drop began"
+    if found["opened_s"] is not None:
+        settled = f"the logic opened the loop {found['opened_s'] * 1e6:.2f} us after the drop began"
+    elif found["settle_s"] is None:
+        settled = f"periods not back within {LOCK_PCT}% by the end"
+    else:
+        settled = f"periods within {LOCK_PCT}% {found['settle_s'] * 1e6:.2f} us after the drop began"
+    parts = [lock, f"lol {'set' if found['lol'] else 'clear'}",
+             f"{found['late']} comparisons with late high, at most {found['late_run']} in a row (lock drops at {LOSS_CYCLES})",
+             f"largest skew {found['phase_s'] * 1e9:.3f} ns", settled]
+    if found["vctrl_before"] is not None:
+        parts.append(f"vctrl {found['vctrl_before']:.4f} V before and {found['vctrl_after']:.4f} V at the end")
+    return f"supply drop of {drop * 1e3:g} mV in {SUPPLY_FALL * 1e9:g} ns at ratio 20: " + ", ".join(parts)
+
+
+def supply_drop(program, folder, pushing, drop=blocks.SUPPLY_DROP):
+    """tb_supply_drop with the given pushing, and its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "supply_drop.txt"
+    run_vvp(program, folder, [f"+pushing={pushing:.9g}", f"+drop_v={drop:.9g}", f"+fall_ns={SUPPLY_FALL * 1e9:.6f}",
+                              f"+settle={SUPPLY_SETTLE_CYCLES}", f"+watch={SUPPLY_WATCH_CYCLES}", f"+log={log}"])
+    return supply_drop_figures(supply_drop_table(log), drop, pushing), log
+
+
 def worst(values):
     """Largest value and its index."""
     if not values:
@@ -471,16 +606,29 @@ def main():
     band_20, vctrl_20 = blocks.preset(fit, RELOCK_RATIO * REFERENCE_HZ)
     drift = ring_drift(corner, folder / "drift", band_20, 1 / blocks.frequency(fit, band_20, fit["vmid"]))
     stages.append(("drift", cpu_seconds(start)))
+    table_hz = blocks.frequency(fit, band_20, vctrl_20)
+    pushed = blocks.supply_pushing(corner, folder / "supply", band_20, vctrl_20, 1 / table_hz)
+    pushing = pushed["pushing_per_v"]
+    if abs(pushed["supply_hz"][0] / table_hz - 1) > PUSHING_TABLE_TOLERANCE:
+        raise waves.MeasureError(f"the pushing run gave {pushed['supply_hz'][0] / 1e9:.4f} GHz at vdd where the "
+                                 f"fitted table gives {table_hz / 1e9:.4f} GHz")
+    stages.append(("pushing", cpu_seconds(start)))
 
     edge = far_edge(fit)
     (folder / "plan.txt").write_text(plan(fit, drift, edge))
-    program = compile_model(folder / "bench", params, "tb_model_bench",
-                            [*sorted((ROOT / "rtl").glob("*.sv")), ROOT / "tb" / "system.sv", ROOT / "model" / "tb_model_bench.sv"])
+    shared = [*sorted((ROOT / "rtl").glob("*.sv")), ROOT / "tb" / "system.sv"]
+    program = compile_model(folder / "bench", params, "tb_model_bench", [*shared, ROOT / "model" / "tb_model_bench.sv"])
+    dropping = compile_model(folder / "supply_drop", params, "tb_supply_drop", [*shared, ROOT / "model" / "tb_supply_drop.sv"])
     stages.append(("compile", cpu_seconds(start)))
     log = folder / "bench" / "events.txt"
-    run_vvp(program, folder / "bench", [f"+plan={folder / 'plan.txt'}", f"+log={log}"])
+    # the scenarios and the supply drop are separate runs of one thread each, so they run side by side
+    with ThreadPoolExecutor(2) as pool:
+        scenarios = pool.submit(run_vvp, program, folder / "bench", [f"+plan={folder / 'plan.txt'}", f"+log={log}"])
+        drop_job = pool.submit(supply_drop, dropping, folder / "supply_drop", pushing)
+    scenarios.result()
+    dropped, drop_log = drop_job.result()
     found, monitors, starts, drifted = cases(log)
-    check_bands(bands_run(log), fit["oscillator_measured"])
+    check_bands(bands_run(log) | bands_run(drop_log), fit["oscillator_measured"])
     stages.append(("icarus", cpu_seconds(start)))
 
     relock_16_20, ok_16_20 = relock_figure(found["relock_16_20"])
@@ -524,6 +672,13 @@ def main():
     waves.report("pfd_reset_ps", fit["pfd_reset_s"] * 1e12)
     waves.report("late_window_ns", fit["late_window_s"] * 1e9)
     waves.report("divider_delay_ps", fit["divider_delay_s"] * 1e12)
+    waves.report("pushing_pct_per_v", pushing * 100)
+    waves.report("supply_drop_failures", dropped["failures"])
+    waves.report("supply_drop_phase_ns", dropped["phase_s"] * 1e9)
+    waves.report("supply_drop_late", dropped["late"])
+    waves.report("supply_drop_late_run", dropped["late_run"])
+    if dropped["settle_s"] is not None:
+        waves.report("supply_drop_settle_us", dropped["settle_s"] * 1e6)
     waves.report("cpu_s", cpu_seconds(start))
 
     notes = [f"least margin at N = {ratio}: {m[0]:.2f} deg, band {m[1]}, vctrl {m[2]:.3f} V, crossover {m[3] / 1e6:.2f} MHz"
@@ -539,6 +694,10 @@ def main():
                  f"scale {edge['scale']:.4f} (search at {edge['search_scale']:.4f}), "
                  f"{'relocked' if ok_far_edge else 'not relocked within its run, or vctrl left the window'}")
     notes.append(f"monitor worst at ratio {monitor_ratio}")
+    notes.append(f"pushing at band {band_20}, vctrl {vctrl_20:.3f} V: "
+                 + ", ".join(f"{hz / 1e9:.5f} GHz at {volts:.3f} V" for volts, hz in zip(pushed["supply_v"], pushed["supply_hz"]))
+                 + f", {pushing * 100:+.2f}% per volt; the fitted table gives {table_hz / 1e9:.5f} GHz at vdd")
+    notes.append(drop_note(dropped))
     notes.append(f"drift {DRIFT_COLD:g} to {DRIFT_HOT:g} C at band {band_20}: x{drift:.5f}; worst drift case {drift_index}")
     notes += [f"{name}: relock {value:.2f} us{'' if relocked else ' (not relocked, or the drift left the pull range)'}, "
               f"lock held with busy low {seconds * 1e6:.2f} us after the write: {'yes' if recovered else 'no'}, "

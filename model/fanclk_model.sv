@@ -34,11 +34,15 @@ module fanclk_model (
     .seg_c1(seg_c1), .seg_k1(seg_k1), .seg_c2(seg_c2), .seg_k2(seg_k2)
   );
 
+  // analog supply in volts, which a testbench may move; only the ring follows it
+  real supply;
+  initial supply = vco.p.vdd;
+
   fanclk_vco vco (
     .en(en), .cal(cal), .band(band),
     .seg_id(seg_id), .seg_t0(seg_t0), .seg_a(seg_a), .seg_b(seg_b),
     .seg_c1(seg_c1), .seg_k1(seg_k1), .seg_c2(seg_c2), .seg_k2(seg_k2),
-    .ring(ring)
+    .supply(supply), .ring(ring)
   );
 
   fanclk_divider divider (.clk(ring), .p(p), .s(s), .div(div));

@@ -3,7 +3,8 @@
 // ring oscillator: edges from the phase accumulated over the filter's segments
 //
 // The frequency is the fitted table at the band and vctrl, or at vmid while cal is high, times
-// scale. A testbench may change scale at any time (fanclk_model.vco.scale) to move the ring.
+// scale and times the supply's pushing. A testbench may change scale and pushing_per_v at any time
+// (fanclk_model.vco.scale, fanclk_model.vco.pushing_per_v) to move the ring.
 module fanclk_vco (
   input  logic       en,
   input  logic       cal,
@@ -16,17 +17,21 @@ module fanclk_vco (
   input  real        seg_k1,
   input  real        seg_c2,
   input  real        seg_k2,
+  input  real        supply,
   output logic       ring
 );
   fanclk_params p ();
 
   real scale = 1.0;
+  // fractional change of frequency per volt of supply away from the fitted vdd
+  real pushing_per_v = 0.0;
 
   // inputs held since the last update
   real t0 = 0.0, a = 0.0, b = 0.0, c1 = 0.0, k1 = 0.0, c2 = 0.0, k2 = 0.0;
   logic held_en = 1'b0, held_cal = 1'b0;
   logic [4:0] held_band = 5'd0;
   real held_scale = 1.0;
+  real held_pushing = 1.0;
 
   // half cycles since the last edge
   real phase = 0.0;
@@ -60,7 +65,7 @@ module fanclk_vco (
 
   function automatic real frequency(input real v);
     real f;
-    f = held_scale * p.osc_hz_at(held_band, held_cal ? p.vmid : v);
+    f = held_scale * held_pushing * p.osc_hz_at(held_band, held_cal ? p.vmid : v);
     return f > 1e6 ? f : 1e6;
   endfunction
 
@@ -86,6 +91,7 @@ module fanclk_vco (
     held_cal = cal;
     held_band = band;
     held_scale = scale;
+    held_pushing = 1.0 + pushing_per_v * (supply - p.vdd);
   endtask
 
   // next edge where the phase reaches one half cycle, by up to four fixed-point steps on the mean
@@ -115,7 +121,7 @@ module fanclk_vco (
     schedule(now_s());
   end
 
-  always @(seg_id or band or cal or en or scale) begin
+  always @(seg_id or band or cal or en or scale or supply or pushing_per_v) begin
     advance(now_s());
     if (!en) begin
       phase = 0.0;

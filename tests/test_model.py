@@ -517,3 +517,145 @@ def test_filter_solution_after_the_first_pulse(tmp_path):
     for moment, value in zip(run["time"][pick], run["vctrl"][pick]):
         expected = (charge + c1 * spread * np.exp(-(moment - end) / tau)) / (c1 + c2)
         assert value == pytest.approx(expected, abs=2e-6)
+
+
+# supply drop
+
+def drop_log(tmp_path, lock=(), lol=0, late=(), skew=0.0, cal=(), supply=(1.2, 1.14), pushing=0.8, watch=300, name="drop.txt"):
+    """A tb_supply_drop log: 20 cycles before a drop at 10 us and watch cycles after it. The divided
+    edges trail the reference by skew (s) over the 50 cycles from the drop, late is high at the
+    listed cycles after the drop, and lock and cal carry (cycle after the drop, level) changes."""
+    start = 10e-6
+    lines = ["corner typ", "band 6", "locked 9.000000 1980", f"lock {(start - 20 * model.PERIOD) * 1e9:.6f} 1"]
+    for cycle in range(-20, watch):
+        moment = start + cycle * model.PERIOD
+        lines.append(f"ref {moment * 1e9:.6f} {int(cycle in late)} {0.585 if cycle < 0 else 0.66:.6f}")
+        lines.append(f"div {(moment - (skew if 0 <= cycle < 50 else 0.0) + 1e-12) * 1e9:.6f}")
+        if cycle == 0:
+            lines.append(f"drop {moment * 1e9:.6f} {supply[0]:.6f} {pushing:.6f}")
+        if cycle == 5:
+            lines.append(f"dropped {(moment + 1e-9) * 1e9:.6f} {supply[1]:.6f}")
+        lines += [f"lock {(moment + 1e-9) * 1e9:.6f} {level}" for when, level in lock if when == cycle]
+        lines += [f"cal {(moment + 1e-9) * 1e9:.6f} {level}" for when, level in cal if when == cycle]
+    end = start + watch * model.PERIOD
+    lines += [f"status {end * 1e9:.6f} {int(not lock or lock[-1][1])} {lol}", f"end {end * 1e9:.6f}"]
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def drop_figures(tmp_path, **settings):
+    return model.supply_drop_figures(model.supply_drop_table(drop_log(tmp_path, **settings)), 0.06, 0.8)
+
+
+def test_supply_drop_held(tmp_path):
+    found = drop_figures(tmp_path, skew=0.6e-9)
+    assert found["failures"] == 0 and found["held"] and not found["lol"]
+    assert found["phase_s"] == pytest.approx(0.6e-9, abs=2e-12)
+    assert found["late"] == 0 and found["late_run"] == 0 and found["lost_s"] is None
+    assert found["vctrl_before"] == pytest.approx(0.585) and found["vctrl_after"] == pytest.approx(0.66)
+
+
+def test_supply_drop_lock_dropped(tmp_path):
+    found = drop_figures(tmp_path, lock=[(12, 0), (40, 1)], late=range(8, 34), skew=2.6e-9)
+    assert found["failures"] == 1 and not found["held"] and not found["lol"]
+    assert found["late"] == 26 and found["late_run"] == 26
+    assert found["lost_s"] == pytest.approx(12 * model.PERIOD + 1e-9)
+    assert found["phase_s"] == pytest.approx(2.6e-9, abs=2e-12)
+
+
+def test_supply_drop_note(tmp_path):
+    assert "lock held, lol clear" in model.drop_note(drop_figures(tmp_path))
+    note = model.drop_note(drop_figures(tmp_path, lock=[(12, 0)], lol=1, cal=[(30, 1)], late=range(8, 300)))
+    assert "lock lost 0.24 us after the drop began, lol set" in note and "opened the loop 0.60 us" in note
+
+
+def test_supply_drop_lol_set(tmp_path):
+    assert drop_figures(tmp_path, lol=1)["failures"] == 1
+
+
+def test_supply_drop_both(tmp_path):
+    found = drop_figures(tmp_path, lock=[(12, 0)], lol=1, late=range(8, 300))
+    assert found["failures"] == 2 and found["lost_s"] is not None
+
+
+def test_supply_drop_lock_low_at_the_drop(tmp_path):
+    path = drop_log(tmp_path)
+    path.write_text(path.read_text().replace(f"lock {(10e-6 - 20 * model.PERIOD) * 1e9:.6f} 1", f"lock {(10e-6 - 20 * model.PERIOD) * 1e9:.6f} 0"))
+    found = model.supply_drop_figures(model.supply_drop_table(path), 0.06, 0.8)
+    assert not found["held"] and found["failures"] == 1 and found["lost_s"] is None
+
+
+@pytest.mark.parametrize("runs, most", [([range(3, 5), range(10, 16)], 6), ([range(3, 9), range(10, 12)], 6)])
+def test_supply_drop_late_run_either_order(tmp_path, runs, most):
+    found = drop_figures(tmp_path, late=[cycle for run in runs for cycle in run])
+    assert found["late"] == sum(len(run) for run in runs) and found["late_run"] == most
+
+
+def test_supply_drop_stops_where_the_loop_opens(tmp_path):
+    # late after cal rises belongs to a search, not to the loop's response
+    found = drop_figures(tmp_path, lock=[(12, 0)], lol=1, cal=[(30, 1)], late=range(8, 300))
+    assert found["late"] == 23
+    assert found["settle_s"] is None
+
+
+def test_supply_drop_settles(tmp_path):
+    path = drop_log(tmp_path)
+    lines = path.read_text().splitlines()
+    # divided periods 0.2% long for the ten after the drop, then exact
+    divs = [index for index, line in enumerate(lines) if line.startswith("div ")]
+    shift = 0.0
+    for cycle, index in enumerate(divs[20:31]):
+        lines[index] = f"div {float(lines[index].split()[1]) + shift:.6f}"
+        shift += 0.04 if cycle < 10 else 0.0
+    for index in divs[31:]:
+        lines[index] = f"div {float(lines[index].split()[1]) + shift:.6f}"
+    path.write_text("\n".join(lines) + "\n")
+    found = model.supply_drop_figures(model.supply_drop_table(path), 0.06, 0.8)
+    # the last long period ends on the tenth divided edge after the one at the drop
+    assert found["settle_s"] == pytest.approx(10 * model.PERIOD + 0.4e-9 + 1e-12, abs=1e-13)
+
+
+@pytest.mark.parametrize("settings, match", [({"supply": (1.2, 1.17)}, "fell"), ({"pushing": 0.4}, "pushing"),
+                                             ({"watch": 200}, "ends")])
+def test_supply_drop_other_run_fails(tmp_path, settings, match):
+    with pytest.raises(waves.MeasureError, match=match):
+        drop_figures(tmp_path, **settings)
+
+
+@pytest.mark.parametrize("kind", ["status", "drop", "end", "dropped"])
+def test_supply_drop_missing_line(tmp_path, kind):
+    path = drop_log(tmp_path)
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith(kind + " ")) + "\n")
+    with pytest.raises(waves.MeasureError):
+        model.supply_drop_table(path)
+
+
+@pytest.mark.parametrize("old, new", [("status", "status 1.0"), ("ref", "ref x"), ("corner", "bogus")])
+def test_supply_drop_garbled_line(tmp_path, old, new):
+    path = drop_log(tmp_path)
+    lines = path.read_text().splitlines()
+    index = next(index for index, line in enumerate(lines) if line.startswith(old + " "))
+    lines[index] = new
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(waves.MeasureError):
+        model.supply_drop_table(path)
+
+
+def test_supply_drop_no_log(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        model.supply_drop_table(tmp_path / "missing.txt")
+
+
+@needs_icarus
+def test_supply_drop_planted_pushing_loses_lock(tmp_path):
+    # the first-cut loop holds lock up to a pushing near 0.2 per volt; 1.0 per volt must lose it
+    params = fit.write_params(fit.nominal(), tmp_path / "params.svh", "first-cut design values")
+    program = model.compile_model(tmp_path, params, "tb_supply_drop", [*sorted((model.ROOT / "rtl").glob("*.sv")),
+                                  model.ROOT / "tb" / "system.sv", model.ROOT / "model" / "tb_supply_drop.sv"])
+    found, _ = model.supply_drop(program, tmp_path / "drop", 1.0)
+    assert found["failures"] == 2 and not found["held"] and found["lol"]
+    assert found["late_run"] >= model.LOSS_CYCLES and found["phase_s"] > 1e-9
+    # the loop stays closed, and the ring 6% slow takes vctrl up by 0.06 / 0.5 V at Kvco/f of 0.5 per volt
+    assert found["opened_s"] is None
+    assert found["vctrl_after"] - found["vctrl_before"] == pytest.approx(0.12, rel=0.1)

@@ -90,6 +90,7 @@ A whole run takes 27 to 32 minutes on 8 cores. Block fits are kept in `build/fit
 | `make layout_plots` | the layout pictures in doc/plots |
 | `make flow` | the logic through the OpenROAD flow into `build/flow/run` |
 | `make loop CORNER=slow` | the closed transistor loop and its model at one corner |
+| `make supply_drop CORNER=typ` | the closed transistor loop locked at N = 20 through a 60 mV drop of its supply in 100 ns, at one corner |
 | `make front_schematic` | the front end's highest input frequency at the slow corner on the schematic |
 | `make crossings` | each block's shortest bench once at the four crossings, outside CI |
 | `make plots` | the plots in doc/plots from the tables of a run (`LOOP_RUNS`, `VCO_RUN`, `NOISE_TABLE` name the run folders) |
