@@ -237,7 +237,7 @@ Loop
 
 The loop at each corner is preset to the band and vctrl that give 1.0 GHz on that corner's own oscillator, with every PFD and pump node preset, and given a 1 ns phase step at N = 20. The duty-cycle monitor is enabled on clk_out through the run.
 
-Settling ends with the last divided period more than 0.1 % from 50 MHz, and the frequency error is the largest error of the periods after it, over at least the last 16 periods. A figure just under 0.1 % therefore means that the loop settled through the limit, not that it holds lock narrowly. The run must end with 16 periods inside the limit, and the skew, late and kick rows judge the same run.
+Settling ends with the last divided period more than 0.1 % from 50 MHz, and the frequency error is the largest error of the periods after it, over at least the last 16 periods. A figure just under 0.1 % therefore means that the loop settled through the limit, not that it holds lock narrowly. The run must end with 16 periods inside the limit, and the settling, skew, late and kick rows judge the same run. The Transistor loop chapter gives the bench's preset, its runs at N = 10 and with two pump faults, and which rows catch each fault.
 
 .. image:: plots/lock_typ.png
 
