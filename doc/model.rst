@@ -261,7 +261,7 @@ Supply
 
 Only the ring follows ``supply`` in the model. A drop of the supply also moves the pump currents, the PFD and divider delays, vmid and the top of the control window. These are left out because each is small beside the ring's own pushing:
 
-- The pump's sources are held by its replica amplifier, so their headroom matters little, and the up source sees a supply drop as a rise of vctrl. In the typical fit the up current at 0.673 V differs from that at 0.585 V by 0.17%. A mismatch of that size moves the static phase offset by about 0.2% of the 214 ps reset width, under 1 ps. A change of the bias current moves the up and dn currents alike, which changes the loop gain but not the frequency step that the drop makes.
+- The pump's sources are held by its replica amplifier, so their headroom matters little, and the up source sees a supply drop as a rise of vctrl. In the typical fit the up current at 0.645 V, 60 mV above the lock point, differs from that at 0.585 V by 0.17%. A mismatch of that size moves the static phase offset by about 0.2% of the 214 ps reset width, under 1 ps. A change of the bias current moves the up and dn currents alike, which changes the loop gain but not the frequency step that the drop makes.
 - The PFD's delay applies to the reference and to the divided edge alike, so its change cancels in the phase error. The divider's delay (506 ps in the typical fit) lengthens once. For a static gate that slows by about 5% for 60 mV this is a single phase step near 25 ps, an estimate, against the 0.85 ns late window.
 - vmid matters only while cal is high, and the loop stays closed through the drop. The top of the window falls with the supply, but the lock point after the drop stays well inside it (0.673 V against 0.79 V in the typical run below).
 
@@ -311,3 +311,91 @@ The far-edge case answers the review's case CR-4, in which a table step starts f
 The supply drop runs with auto_recal clear, so that the loop stays closed after a loss of lock and its whole response is seen. A loss sets lol either way. The script checks that the supply fell by 60 mV, that the testbench used the fitted pushing, and that the case ran at least 5 us after the start of the fall, and it checks the bands that the testbench drove as it does those of the scenarios.
 
 The bench also prints the fitted figures icp_ua (at vmid), kvco_min_per_v and kvco_max_per_v (over every band and the window, as the phase margin takes them), r_kohm, c1_pf, c2_pf, bandwidth_n10_mhz and bandwidth_n20_mhz (crossover at the band and vctrl preset for each ratio), pfd_reset_ps, late_window_ns, divider_delay_ps, drift_pct, pushing_pct_per_v (the pushing in percent per volt) and cpu_s. Its log gives the CPU seconds at the end of each stage and each block fit's simulator seconds.
+
+Transistor supply drop
+----------------------
+
+``make supply_drop CORNER=typ`` runs the same drop on the whole transistor loop, outside CI. ``measure/supply.py`` writes a configuration that holds the corners and cells of ``signoff/fanclk.toml`` and the script itself as its one bench, without rows, and runs it with ``signoff sim``. The loop is preset at N = 20 as the loop bench presets it, with the band and vctrl found on the corner's own oscillator, the running ring, the PFD and pump at rest and the first divided edge. The reference then reaches the PFD on the divided edges from that first one on, so the loop starts without a phase step. ``benches/supply_drop.sp`` is ``benches/loop.sp`` with the loop's supply falling linearly by 60 mV over 100 ns from 0.4 us after the first divided edge and staying down for 1.3 us after the start of the fall. The reference buffer and the control levels stay on vdd.
+
+Skews, late and the divided periods are taken as the loop bench takes them, and the figures are printed with the prefix ``supply_drop_``. The bench fails when late was high in the 16 comparisons before the drop or a divided period there was more than 0.1% from 50 MHz, and when the periods after the drop are not back within 0.1% for at least 16 periods before the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - phase_before_ps, late_before, error_before_pct
+     - largest skew, comparisons with late high and largest period error over the 16 cycles before the drop
+   * - phase_ns, late, late_run
+     - largest skew, comparisons with late high and the most of them in a row, from the start of the fall to the end
+   * - settle_us
+     - from the start of the fall to the end of the last divided period more than 0.1% from 50 MHz
+   * - phase_end_ps
+     - largest skew over the last 10 cycles
+   * - vctrl_before_v, vctrl_end_v, supply_high_v, supply_low_v
+     - vctrl and the supply at the start of the fall and at the end of the run
+
+The transistor loop has no logic, so late_run is set against the four comparisons in a row at which the logic drops lock.
+
+Results
+~~~~~~~
+
+The model figures come from ``signoff sim signoff/fanclk.toml model`` at each corner (model, fitted on the schematic with the extracted front end) on the ring whose pushing is given in the first row. The drop loses lock at every corner, because the ring's pushing is three to five and a half times the 20% per volt that keeps the skew under the late window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - pushing at the preset for 1.0 GHz, vdd - 60 mV to vdd
+     - +87.3% per volt (band 6, 0.585 V)
+     - +110.7% per volt (band 3, 0.607 V)
+     - +61.4% per volt (band 11, 0.614 V)
+   * - supply_drop_failures
+     - 2
+     - 2
+     - 2
+   * - lock lost after the start of the fall
+     - 0.20 us
+     - 0.18 us
+     - 0.20 us
+   * - largest skew
+     - 2.886 ns
+     - 4.277 ns
+     - 1.838 ns
+   * - comparisons with late high, all in a row
+     - 24
+     - 33
+     - 17
+   * - divided periods back within 0.1%
+     - 0.86 us
+     - 1.08 us
+     - 0.68 us
+
+At the typical corner the transistor figures come from ``make supply_drop CORNER=typ`` (schematic with the extracted front end) on the same ring. The model leaves out the pump, PFD and divider changes of the Supply section and comes within 10% of the transistors' skew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at typ
+     - model
+     - transistors
+   * - largest skew after the drop
+     - 2.886 ns
+     - 2.631 ns
+   * - comparisons with late high, most in a row
+     - 24, 24
+     - 24, 24
+   * - divided periods back within 0.1% after the start of the fall
+     - 0.86 us
+     - 0.84 us
+   * - vctrl before the drop, and at the end
+     - 0.5854 V, 0.6727 V (6.1 us later)
+     - 0.5865 V, 0.6652 V (1.3 us later, skew still 117 ps)
+   * - lock
+     - lost, lol set
+     - 24 late comparisons in a row, where the logic drops lock at four
+
+The transistor run took 117,830 accepted steps and 3,041 CPU seconds for 1.73 us, and the whole bench 3,418 CPU seconds with the preset. The model bench's pushing runs took 22 to 36 CPU seconds a corner and the drop case about 8, which runs beside the scenarios. The whole bench took 457, 460 and 574 CPU seconds at typ, slow and fast with every block fitted afresh.
