@@ -2,14 +2,16 @@
 
 * Run in a run folder of measure/loop.py, which writes the two includes:
 * loop_setup.spice holds the corner's models, the cells, the divider, the analog top and the bench drivers,
-* loop_run.spice holds .param lines for the band and ratio bits, step and stop, the reference source vref,
+* loop_run.spice holds .param lines for the band and ratio bits, step, stop and the supply drop, the reference source vref,
 * and the .ic preset of every node of the analog top: the running oscillator, buffer and dividers from
 * benches/loop_oscillator.sp, and the pfd, pump and filter at rest from benches/loop_preset.sp.
 .include loop_setup.spice
 .include loop_run.spice
 
 * supplies, the bench's own apart so that vsup carries the loop's power alone
-vsup vdd 0 {vdd}
+* The loop's supply falls by drop from drop_at in drop_fall and stays down; the loop bench sets no
+* drop, and the bench's own supply and the control levels stay at vdd, as the logic's would.
+vsup vdd 0 pwl(0 {vdd} {drop_at} {vdd} {drop_at+drop_fall} {vdd-drop})
 vbench vbench 0 {vdd}
 
 * control inputs through a logic output resistance
@@ -56,10 +58,10 @@ cduty duty_cmp 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(xtop.div) v(xtop.vctrl) v(late) v(xtop.up) v(xtop.dn) i(vsup)
+save v(ref) v(xtop.div) v(xtop.vctrl) v(late) v(xtop.up) v(xtop.dn) v(vdd) i(vsup)
 tran $&step $&stop
 rusage all
-wrdata loop.txt v(ref) v(xtop.div) v(xtop.vctrl) v(late) v(xtop.up) v(xtop.dn) i(vsup)
+wrdata loop.txt v(ref) v(xtop.div) v(xtop.vctrl) v(late) v(xtop.up) v(xtop.dn) v(vdd) i(vsup)
 .endc
 
 .end

@@ -315,7 +315,7 @@ The bench also prints the fitted figures icp_ua (at vmid), kvco_min_per_v and kv
 Transistor supply drop
 ----------------------
 
-``make supply_drop CORNER=typ`` runs the same drop on the whole transistor loop, outside CI. ``measure/supply.py`` writes a configuration that holds the corners and cells of ``signoff/fanclk.toml`` and the script itself as its one bench, without rows, and runs it with ``signoff sim``. The loop is preset at N = 20 as the loop bench presets it, with the band and vctrl found on the corner's own oscillator, the running ring, the PFD and pump at rest and the first divided edge. The reference then reaches the PFD on the divided edges from that first one on, so the loop starts without a phase step. ``benches/supply_drop.sp`` is ``benches/loop.sp`` with the loop's supply falling linearly by 60 mV over 100 ns from 0.4 us after the first divided edge and staying down for 1.3 us after the start of the fall. The reference buffer and the control levels stay on vdd.
+``make supply_drop CORNER=typ`` runs the same drop on the whole transistor loop, outside CI. ``measure/supply.py`` writes a configuration that holds the corners and cells of ``signoff/fanclk.toml`` and the script itself as its one bench, without rows, and runs it with ``signoff sim``. The loop is preset at N = 20 as the loop bench presets it, with the band and vctrl found on the corner's own oscillator, the running ring, the PFD and pump at rest and the first divided edge. The reference then reaches the PFD on the divided edges from that first one on, so the loop starts without a phase step. It runs ``benches/loop.sp`` with the loop's supply falling linearly by 60 mV over 100 ns from 0.4 us after the first divided edge and staying down for 1.3 us after the start of the fall. The reference buffer and the control levels stay on vdd.
 
 Skews, late and the divided periods are taken as the loop bench takes them, and the figures are printed with the prefix ``supply_drop_``. The bench fails when late was high in the 16 comparisons before the drop or a divided period there was more than 0.1% from 50 MHz, and when the periods after the drop are not back within 0.1% for at least 16 periods before the end.
 

@@ -378,8 +378,10 @@ def held_reference():
 
 # loop runs
 
-def loop_lines(band, vctrl, state, reference, step, stop, ratio=RATIO):
-    values = {**code_params(band, ratio), "step": step, "stop": stop}
+def loop_lines(band, vctrl, state, reference, step, stop, ratio=RATIO, drop=None):
+    """The loop run's file; drop, where given, is the (start, fall time, depth) of a fall of the loop's supply."""
+    start, fall, depth = (stop, EDGE, 0.0) if drop is None else drop
+    values = {**code_params(band, ratio), "step": step, "stop": stop, "drop_at": start, "drop_fall": fall, "drop": depth}
     return param_lines(values) + [f"* preset at vctrl {vctrl:.6f} V"] + ic_lines(state) + [reference]
 
 

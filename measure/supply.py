@@ -1,11 +1,8 @@
 """Supply drop on the whole transistor loop: locked at N = 20 from the loop bench's preset, the loop's
 supply falls by 60 mV in 100 ns and stays down."""
 
-import resource
-import shutil
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +12,7 @@ from measure.fit import SUPPLY_DROP
 
 CONFIG = "signoff/fanclk.toml"
 BENCH = "supply_drop"
+RATIO = 20
 MINUTES = 90
 
 SETTLE = 0.4e-6
@@ -22,7 +20,6 @@ FALL = 100e-9
 AFTER = 1.3e-6
 # comparisons before the drop that must show the loop settled
 BEFORE_CYCLES = 16
-SIDE_RUNS = 2
 SUPPLY_TOLERANCE = 1e-3
 
 
@@ -53,39 +50,9 @@ def configuration(source=CONFIG):
 
 # runs
 
-def side_runs(folder, vdd, calls, workers=SIDE_RUNS):
-    """The preset's frequencies for (band, vctrl, stop) calls, two runs at a time, each in a folder of
-    its own with the run folder's setup; a run that fails gives its MeasureError in place."""
-    folder = Path(folder)
-
-    def one(numbered):
-        index, (band, vctrl, stop) = numbered
-        side = folder / f"side_{index}"
-        side.mkdir(exist_ok=True)
-        shutil.copy(folder / "loop_setup.spice", side / "loop_setup.spice")
-        try:
-            return loop.oscillator_frequency(side, band, vctrl, vdd, stop)
-        except waves.MeasureError as error:
-            print(f"oscillator band {band}, vctrl {vctrl:.4f} V, run ahead: {error}", flush=True)
-            return error
-
-    with ThreadPoolExecutor(min(workers, len(calls))) as pool:
-        return list(pool.map(one, enumerate(calls)))
-
-
-def drop_lines(drop_at, fall=FALL, drop=SUPPLY_DROP):
-    return loop.param_lines({"drop_at": drop_at, "drop_fall": fall, "drop": drop})
-
-
-def run_drop(folder, lines, minutes=MINUTES):
-    """benches/supply_drop.sp in folder with its run file; the table, the log and the CPU seconds."""
-    folder = Path(folder)
-    (folder / f"{BENCH}_run.spice").write_text("* written by measure/supply.py for this run\n" + "\n".join(lines) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = waves.ngspice(str(loop.BENCHES / f"{BENCH}.sp"), folder, minutes=minutes)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    table = waves.read_table(folder / f"{BENCH}.txt")
-    return table, text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+def drop_run(folder, lines, minutes=MINUTES):
+    """benches/loop.sp with the supply drop in its run file; its table, log and run file are kept as supply_drop.*"""
+    return loop.run_deck("loop", folder, lines, minutes, keep=BENCH)
 
 
 # figures
@@ -148,23 +115,23 @@ def main():
     corner = waves.corner()
     folder = Path(corner["dir"])
     vdd = corner["vdd"]
-    loop.write_setup(corner, folder)
+    ring_names, rest_names = loop.write_setup(corner, folder)
 
-    band, vctrl, frequency = loop.preset(folder, vdd, measure_many=lambda calls: side_runs(folder, vdd, calls))
+    band, vctrl, frequency = loop.preset(folder, vdd, ratio=RATIO)
     waves.report("preset_band", band)
     waves.report("preset_vctrl_v", vctrl)
     waves.report("preset_ghz", frequency / 1e9)
     step = 1 / (loop.STEPS_PER_CYCLE * frequency)
-    frequency, ring = loop.ring_state(folder, band, vctrl, vdd)
-    state, delay, first = loop.start_run(folder, band, vctrl, vdd, step, ring)
+    frequency, ring = loop.ring_state(folder, band, vctrl, vdd, RATIO, ring_names)
+    state, delay, first = loop.start_run(folder, band, vctrl, vdd, step, ring, RATIO, rest_names)
     waves.report("first_div_ns", first * 1e9)
 
     # no phase step: the reference's edges reach the pfd on the divided edges from the first one on
     drop_at = first + SETTLE
     stop = drop_at + AFTER
     reference = loop.reference_source(first, delay, stop, vdd)
-    lines = loop.loop_lines(band, vctrl, state, reference, step, stop) + drop_lines(drop_at)
-    table, text, seconds = run_drop(folder, lines)
+    lines = loop.loop_lines(band, vctrl, state, reference, step, stop, RATIO, (drop_at, FALL, SUPPLY_DROP))
+    table, text, seconds = drop_run(folder, lines)
     loop.check_preset(loop.initial_solution(text), state)
     waves.report("drop_steps", loop.rusage(text))
     waves.report("drop_cpu_s", seconds)

@@ -571,7 +571,7 @@ def test_rusage():
 
 def test_loop_include():
     lines = loop.loop_lines(6, 0.6026, {"xtop.up": 0.0, "late": 0.0}, loop.held_reference(), 20e-12, 30e-9)
-    assert lines[0] == ".param bit4=0 bit3=0 bit2=1 bit1=1 bit0=0 pbit3=1 pbit2=0 pbit1=1 pbit0=0 sbit=0 step=2e-11 stop=3e-08"
+    assert lines[0] == ".param bit4=0 bit3=0 bit2=1 bit1=1 bit0=0 pbit3=1 pbit2=0 pbit1=1 pbit0=0 sbit=0 step=2e-11 stop=3e-08 drop_at=3e-08 drop_fall=5e-11 drop=0"
     assert ".ic v(late)=0 v(xtop.up)=0" in lines
     assert lines[-1] == "vref ref_raw 0 0"
 

@@ -3,7 +3,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from measure import supply, waves
+from measure import loop, supply, waves
 
 PERIOD = supply.loop.PERIOD
 VDD = 1.2
@@ -106,7 +106,10 @@ def test_drop_missing_column():
 
 
 def test_drop_lines():
-    assert supply.drop_lines(1.5e-6) == [".param drop_at=1.5e-06 drop_fall=1e-07 drop=0.06"]
+    lines = loop.loop_lines(6, 0.6, {}, "vref ref_raw 0 0", 1e-11, 2e-6, 20, (1.5e-6, supply.FALL, supply.SUPPLY_DROP))
+    assert "drop_at=1.5e-06 drop_fall=1e-07 drop=0.06" in lines[0]
+    held = loop.loop_lines(6, 0.6, {}, "vref ref_raw 0 0", 1e-11, 2e-6, 20)
+    assert "drop_at=2e-06" in held[0] and held[0].endswith("drop=0")
 
 
 def test_configuration_has_one_bench_and_no_rows():
