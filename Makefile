@@ -65,7 +65,7 @@ flow:
 DATASHEET_RUN ?= the run in build/signoff
 datasheet:
 	$(PYTHON) -m measure.datasheet '$(DATASHEET_RUN)' doc/rows.rst build/signoff/fanclk/spec signoff/fanclk.toml=build/signoff/fanclk/spec/values.csv signoff/front.toml=build/signoff/front/spec/values.csv
-	$(PYTHON) -m measure.cost '$(DATASHEET_RUN)' build/signoff/fanclk/spec doc/cost.rst
+	$(PYTHON) -m measure.cost '$(DATASHEET_RUN)' build/signoff/fanclk doc/cost.rst
 
 plots:
 	$(PYTHON) -m measure.plots --loop-runs '$(LOOP_RUNS)' --vco-run $(VCO_RUN)

@@ -193,6 +193,7 @@ def main(arguments):
         waves.report("ratios_ok", passed)
     waves.report("mc_delay_ps", delay * 1e12)
     waves.report("period_ps", 1e12 / frequency)
+    waves.report("cpu_s", waves.cpu_seconds())
 
 
 if __name__ == "__main__":

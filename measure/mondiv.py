@@ -183,6 +183,7 @@ def main():
         return 1
     for name in ("div8_ok", "div8_ok_fhigh", "fhigh_ghz", "power_uw", "stopped_low_ok", "stopped_gate_ok", "stopped_power_uw"):
         waves.report(name, figures[name])
+    waves.report("cpu_s", waves.cpu_seconds())
     return 0
 
 

@@ -42,6 +42,7 @@ def main():
     print(f"copied {len(lines)} wiring capacitors onto the always-powered prescaler")
     for name, value in deck.figures(deck.run(setup, DECK, "run.sp", files={WIRES: path})):
         waves.report(name, value)
+    waves.report("cpu_s", waves.cpu_seconds())
     return 0
 
 

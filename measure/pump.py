@@ -1,7 +1,6 @@
 """Reference spur bench: PFD, pump and filter at both ends of the control window, with the oscillator gain measured in the same run."""
 
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -386,8 +385,8 @@ def main():
     waves.report("power_low_uw", power_low * 1e6)
     waves.report("power_high_uw", power_high * 1e6)
     waves.report("power_uw", worst_end(power_low, power_high)[0] * 1e6)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"worse end {end}; ngspice cpu {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
+    waves.report("cpu_s", waves.cpu_seconds())
+    print(f"worse end {end}", file=sys.stderr)
     return 0
 
 
