@@ -1,6 +1,6 @@
-duty-cycle monitor bench: a window of 17 codes on each polarity after 32 settling cycles, then en low
+duty-cycle monitor bench: one polarity's window of 17 codes, after the filter settles from its preset level
 .include benches/drivers.spice
-* freq, duty and stop, and the pol, code and en sources, for one point
+* freq, duty and stop, the filter's preset level, and the pol, code and en sources, for one point and polarity
 .include benches/dutymon_codes.spice
 
 .param tref=20n
@@ -27,12 +27,13 @@ cwcmp cmp 0 3f
 
 * The sine source has no breakpoints, which halves the time steps of a pulse at the same edge rate.
 * A 1e11 ohm shunt on every node keeps the ladder copy's inner nodes from stopping a run with too
-* small a time step at a comparator decision. reltol 2e-3 and 20 steps a clock period keep four points
-* near 250 CPU seconds. xmu 0.4 damps the trapezoidal ringing of the 1 kohm pin drivers, which at
+* small a time step at a comparator decision. reltol 2e-3 and 20 steps a clock period keep a point
+* near 60 CPU seconds. xmu 0.4 damps the trapezoidal ringing of the 1 kohm pin drivers, which at
 * reltol 2e-3 alone stopped a fast-corner run. Against reltol 1e-4 and 50 steps a period, the error
 * of a point moved by up to 0.3 points.
+.param steps=20
 .option method=trap rshunt=1e11 reltol=2e-3 xmu=0.4
-.tran {0.05/freq} {stop} 0 {0.05/freq}
+.tran {1/(steps*freq)} {stop} 0 {1/(steps*freq)}
 
 .control
 set num_threads=1

@@ -3,7 +3,9 @@
 The argument codes writes the deck's include for the first point, which a run by hand uses.
 """
 
+import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +16,6 @@ REFERENCE_PERIOD = 20e-9
 FIRST_EDGE = 1e-9
 CODE_DELAY = 0.2e-9
 EDGE = 50e-12
-SETTLE_CYCLES = 32
 WINDOW = 17
 BITS = 6
 FIRST_TRIAL = 32
@@ -22,13 +23,26 @@ OFF_CYCLES = 2
 # a decision is read only at a clean logic level
 LEVEL_MARGIN = 0.2
 
+# The filter starts at the level that the set duty cycle gives, within START_CODES of its own, and
+# settles with a time constant of at most FILTER_TAU (95 ns measured at the slow corner, 77 to 85 ns
+# at typ). The wait before the first code leaves SETTLED_CODES of that distance, about what 32 cycles
+# from the operating point left. Once settled, the filter moves by less than 0.08 of a code across a
+# window as the comparator's kick follows the codes, and judge refuses a drift of DRIFT_CODES.
+FILTER_TAU = 100e-9
+START_CODES = 3.0
+SETTLED_CODES = 0.05
+SETTLE_CYCLES = math.ceil(FILTER_TAU * math.log(START_CODES / SETTLED_CODES) / REFERENCE_PERIOD)
+DRIFT_CODES = 0.25
+
 # (clock frequency, duty cycle set by the source); the first one is the deck's default
 # Both ends of the duty range are run at 1.0 GHz, where a skew in the clock path costs the most.
-# A fifth point would take the bench past 300 CPU seconds a corner.
 POINTS = [(1.0e9, 0.40), (1.0e9, 0.60), (0.75e9, 0.55), (0.5e9, 0.45)]
 POWER_HZ = 1.0e9
 # a mismatch sample runs one point, where the clock path's skews weigh most
 MISMATCH_POINTS = [(1.0e9, 0.40)]
+# the high conversion and the low one, with en low after it for the off power
+POLARITIES = (1, 0)
+RETRY_STEPS = 21
 
 DECK = "benches/dutymon.sp"
 CODES = "benches/dutymon_codes.spice"
@@ -39,10 +53,6 @@ CODES = "benches/dutymon_codes.spice"
 def edge(cycle):
     """Rising edge of the reference source at the start of a cycle."""
     return FIRST_EDGE + cycle * REFERENCE_PERIOD
-
-
-def conversion_start(index):
-    return index * (SETTLE_CYCLES + WINDOW)
 
 
 def window(centre):
@@ -60,30 +70,33 @@ def ideal_codes(duty):
     return int(round(2 ** BITS * duty)), int(round(2 ** BITS * (1.0 - duty)))
 
 
-def schedule(duty):
-    """Changes of pol, the code and en as (cycle, pol, code, en), and each decision as (polarity, code, cycle read).
+def filter_start(duty, polarity):
+    """The filter's level as a share of vdd for the set duty cycle: it follows the inverse of the asked polarity."""
+    return 1.0 - duty if polarity else duty
 
-    pol rises at cycle 0 with the first code of the high window, which is held for the 32 settling
-    cycles; the code then steps once a cycle. The low conversion follows in the same way, and en
-    falls after its last decision.
+
+def schedule(duty, polarity):
+    """Changes of the code and en as (cycle, code, en), and each decision as (code, cycle read), for one polarity.
+
+    The window's first code is held from cycle 0 for the settling cycles, and the code then steps
+    once a cycle. After the low conversion en falls, for the off power.
     """
-    changes, decisions = [], []
-    for index, (polarity, centre) in enumerate(zip((1, 0), ideal_codes(duty))):
-        start = conversion_start(index)
-        codes = window(centre)
-        changes.append((start, polarity, codes[0], 1))
-        for step, code in enumerate(codes):
-            cycle = start + SETTLE_CYCLES + step
-            if step:
-                changes.append((cycle, polarity, code, 1))
-            decisions.append((polarity, code, cycle + 1))
-    end = conversion_start(2)
-    changes.append((end, 0, changes[-1][2], 0))
+    if polarity not in POLARITIES:
+        raise waves.MeasureError(f"polarity {polarity} is not 0 or 1")
+    codes = window(ideal_codes(duty)[0 if polarity else 1])
+    changes, decisions = [(0, codes[0], 1)], []
+    for step, code in enumerate(codes):
+        cycle = SETTLE_CYCLES + step
+        if step:
+            changes.append((cycle, code, 1))
+        decisions.append((code, cycle + 1))
+    if not polarity:
+        changes.append((SETTLE_CYCLES + WINDOW, codes[-1], 0))
     return changes, decisions
 
 
-def stop_time():
-    return edge(conversion_start(2) + OFF_CYCLES) + 0.5e-9
+def stop_time(polarity):
+    return edge(SETTLE_CYCLES + WINDOW + (0 if polarity else OFF_CYCLES)) + 0.5e-9
 
 
 def pwl(levels, name):
@@ -97,14 +110,15 @@ def pwl(levels, name):
     return [f"v{name} {name}_src 0 pwl({text})", f"r{name} {name}_src {name} 1k"]
 
 
-def codes(frequency, duty):
-    changes, _ = schedule(duty)
-    # pol is low before the first change, so the high conversion starts with a pol edge
-    pins = {"pol": [(-1, 0)] + [(cycle, pol) for cycle, pol, _, _ in changes], "en": [(-1, 1)] + [(cycle, en) for cycle, _, _, en in changes]}
+def codes(frequency, duty, polarity):
+    changes, _ = schedule(duty, polarity)
+    pins = {"pol": [(0, polarity)], "en": [(cycle, en) for cycle, _, en in changes]}
     for bit in reversed(range(BITS)):
-        pins[f"code{bit}"] = [(-1, (changes[0][2] >> bit) & 1)] + [(cycle, (code >> bit) & 1) for cycle, _, code, _ in changes]
-    lines = [f"* {frequency / 1e9:g} ghz and {100 * duty:g} %, written by measure.dutymon",
-             f".param freq={frequency:.6e} duty={duty:.6g} stop={stop_time():.6e}"]
+        pins[f"code{bit}"] = [(cycle, (code >> bit) & 1) for cycle, code, _ in changes]
+    level = filter_start(duty, polarity)
+    lines = [f"* {frequency / 1e9:g} ghz and {100 * duty:g} %, pol {'high' if polarity else 'low'}, written by measure.dutymon",
+             f".param freq={frequency:.6e} duty={duty:.6g} stop={stop_time(polarity):.6e}",
+             f".ic v(xdut.filter_mid)={{{level:.6g}*vdd}} v(xdut.filter)={{{level:.6g}*vdd}}"]
     for name, levels in pins.items():
         lines += pwl(levels, name)
     return "\n".join(lines) + "\n"
@@ -197,47 +211,86 @@ def mean_power(time, current, clock, vdd, start, stop):
     return -vdd * np.trapezoid(np.interp(grid, time, current), grid) / (rising[-1] - rising[0])
 
 
-def filter_reading_pct(time, level, decisions, vdd):
-    """The reading that the filter's mean level at the decisions gives, before the comparator and the codes.
+def period_mean(time, value, stop):
+    """Mean of value over the reference period that ends at stop."""
+    inside = (time > stop - REFERENCE_PERIOD) & (time < stop)
+    if np.sum(inside) < 2 or time[0] > stop - REFERENCE_PERIOD:
+        raise waves.MeasureError(f"no samples in the reference period before {stop:.4e} s")
+    grid = np.concatenate(([stop - REFERENCE_PERIOD], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / REFERENCE_PERIOD)
 
-    The filter follows the inverse of the asked polarity, so its level is (1 - duty) vdd with pol high
-    and duty vdd with pol low.
+
+def judge(table, duty, polarity, vdd):
+    """The code that one polarity's conversion reaches, the duty cycle measured on clk, and the filter's level.
+
+    The filter's mean over the reference period before the first decision must be within
+    DRIFT_CODES of that before the last one, so that every decision saw a settled filter. The low
+    conversion also gives the enabled power over its window and the power with en low.
     """
-    levels = {polarity: np.mean([np.interp(edge(cycle) - REFERENCE_PERIOD / 2, time, level) for pol, _, cycle in decisions if pol == polarity]) for polarity in (1, 0)}
-    return 100.0 * (1.0 - levels[1] / vdd + levels[0] / vdd) / 2
-
-
-def judge(table, duty, vdd):
-    """Codes, reading and duty cycle measured on clk for one point's table, and its powers."""
     time, clock, compare, current, level = columns(table, "time", "v(clk)", "v(cmp)", "i(vdd)", "v(xdut.filter)")
-    if time[-1] < stop_time() - 1e-9:
-        raise waves.MeasureError(f"the run ends at {time[-1]:.4e} s, before {stop_time():.4e} s")
-    _, decisions = schedule(duty)
-    found = {}
-    for polarity in (1, 0):
-        reads = [(code, logic_level(time, compare, edge(cycle), vdd)) for pol, code, cycle in decisions if pol == polarity]
-        found[polarity] = search([bit for _, bit in reads], [code for code, _ in reads]) + ("".join(str(bit) for _, bit in reads),)
-    measured = duty_cycle(time, clock, vdd / 2, edge(0), edge(decisions[-1][2]))
-    low_window = conversion_start(1) + SETTLE_CYCLES
+    if time[-1] < stop_time(polarity) - 1e-9:
+        raise waves.MeasureError(f"the run ends at {time[-1]:.4e} s, before {stop_time(polarity):.4e} s")
+    _, decisions = schedule(duty, polarity)
+    reads = [(code, logic_level(time, compare, edge(cycle), vdd)) for code, cycle in decisions]
+    found = {"codes": search([bit for _, bit in reads], [code for code, _ in reads]) + ("".join(str(bit) for _, bit in reads),)}
+    found["duty"] = duty_cycle(time, clock, vdd / 2, edge(0), edge(decisions[-1][1]))
+    found["level"] = float(np.mean([np.interp(edge(cycle) - REFERENCE_PERIOD / 2, time, level) for _, cycle in decisions])) / vdd
+    drift = (period_mean(time, level, edge(decisions[-1][1])) - period_mean(time, level, edge(decisions[0][1]))) * 2 ** BITS / vdd
+    if abs(drift) > DRIFT_CODES:
+        raise waves.MeasureError(f"the filter drifts by {drift:+.3f} of a code across the pol {polarity} window, more than {DRIFT_CODES}: "
+                                 f"it had not settled")
+    found["drift_codes"] = drift
+    if not polarity:
+        first = SETTLE_CYCLES
+        found["power_w"] = mean_power(time, current, clock, vdd, edge(first), edge(first + WINDOW))
+        found["off_power_w"] = mean_power(time, current, clock, vdd, edge(first + WINDOW + 1), edge(first + WINDOW + OFF_CYCLES))
+    return found
+
+
+def combine(high, low):
+    """Codes, reading, duty cycle measured on clk and powers of one point from its two conversions.
+
+    The filter reading is the one that the filter's mean levels at the decisions give, before the
+    comparator and the codes.
+    """
     return {
-        "high": found[1], "low": found[0], "measured_pct": 100.0 * measured,
-        "reading_pct": reading_pct(found[1][0], found[0][0]),
-        "filter_pct": filter_reading_pct(time, level, decisions, vdd),
-        "power_w": mean_power(time, current, clock, vdd, edge(low_window), edge(low_window + WINDOW)),
-        "off_power_w": mean_power(time, current, clock, vdd, edge(conversion_start(2) + 1), edge(conversion_start(2) + OFF_CYCLES)),
+        "high": high["codes"], "low": low["codes"],
+        "measured_pct": 50.0 * (high["duty"] + low["duty"]),
+        "reading_pct": reading_pct(high["codes"][0], low["codes"][0]),
+        "filter_pct": 50.0 * (1.0 - high["level"] + low["level"]),
+        "drift_codes": max((high["drift_codes"], low["drift_codes"]), key=abs),
+        "power_w": low["power_w"], "off_power_w": low["off_power_w"],
     }
 
 
 # runs
 
+def run_conversion(setup, name, frequency, duty, polarity):
+    """One polarity's run in a folder of its own."""
+    folder = Path(setup["dir"]).resolve() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "codes.spice").write_text(codes(frequency, duty, polarity))
+    part = dict(setup, dir=str(folder))
+    try:
+        deck.run(part, DECK, f"{name}.sp", files={CODES: folder / "codes.spice"})
+    except waves.MeasureError as error:
+        # At reltol 2e-3 a run now and then stops at a comparator decision with too small a time
+        # step, on no fixed node. One more run with a slightly shorter step gets past it.
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{name}: {error}; run again with {RETRY_STEPS} steps a clock period", file=sys.stderr, flush=True)
+        deck.run(part, DECK, f"{name}_retry.sp", {"steps": RETRY_STEPS}, files={CODES: folder / "codes.spice"})
+    return judge(waves.read_table(folder / "dutymon.txt"), duty, polarity, setup["vdd"])
+
+
 def run_point(setup, frequency, duty):
-    folder = Path(setup["dir"]).resolve()
+    """Both conversions of one point, side by side."""
     name = f"point_{frequency / 1e9:g}ghz_{100 * duty:g}".replace(".", "p")
-    (folder / f"{name}_codes.spice").write_text(codes(frequency, duty))
     start = waves.cpu_seconds()
-    deck.run(setup, DECK, f"{name}.sp", files={CODES: folder / f"{name}_codes.spice"})
-    (folder / "dutymon.txt").replace(folder / f"{name}.txt")
-    result = judge(waves.read_table(folder / f"{name}.txt"), duty, setup["vdd"])
+    with ThreadPoolExecutor(len(POLARITIES)) as pool:
+        runs = [pool.submit(run_conversion, setup, f"{name}_{'high' if polarity else 'low'}", frequency, duty, polarity)
+                for polarity in POLARITIES]
+    result = combine(*(run.result() for run in runs))
     result["cpu_s"] = waves.cpu_seconds() - start
     return result
 
@@ -248,7 +301,8 @@ def measure(setup, points=POINTS):
         result = run_point(setup, frequency, duty)
         error = result["reading_pct"] - result["measured_pct"]
         print(f"{frequency / 1e9:g} GHz, {100 * duty:g} % set: {result['measured_pct']:.3f} % on clk, reading {result['reading_pct']:.3f} %, "
-              f"error {error:+.3f} points, filter {result['filter_pct'] - result['measured_pct']:+.3f}; kH {result['high'][0]} from {result['high'][2]}, kL {result['low'][0]} from {result['low'][2]}; "
+              f"error {error:+.3f} points, filter {result['filter_pct'] - result['measured_pct']:+.3f}, drift {result['drift_codes']:+.3f} codes; "
+              f"kH {result['high'][0]} from {result['high'][2]}, kL {result['low'][0]} from {result['low'][2]}; "
               f"{1e6 * result['power_w']:.2f} uW, off {1e6 * result['off_power_w']:.4f} uW, {result['cpu_s']:.0f} CPU s", file=sys.stderr, flush=True)
         results.append((frequency, error, result))
     power = [result["power_w"] for frequency, _, result in results if frequency == POWER_HZ]
@@ -258,13 +312,13 @@ def measure(setup, points=POINTS):
         "duty_error_pct": abs(worst(error for _, error, _ in results)),
         "power_uw": 1e6 * max(power),
         "off_power_uw": 1e6 * max(result["off_power_w"] for _, _, result in results),
-        "cpu_s": sum(result["cpu_s"] for _, _, result in results),
+        "cpu_s": waves.cpu_seconds(),
     }
 
 
 def main(arguments):
     if arguments == ["codes"]:
-        Path(CODES).write_text(codes(*POINTS[0]))
+        Path(CODES).write_text(codes(*POINTS[0], POLARITIES[0]))
         return 0
     if arguments not in ([], ["mismatch"]):
         raise waves.MeasureError("usage: python3 -m measure.dutymon [codes | mismatch]")

@@ -93,33 +93,48 @@ def pwl_levels(text, name, times):
     return np.interp(times, points, levels)
 
 
-def test_codes_follow_the_schedule():
-    text = dutymon.codes(1e9, 0.45)
-    _, decisions = dutymon.schedule(0.45)
-    assert len(decisions) == 2 * dutymon.WINDOW
+@pytest.mark.parametrize("polarity, first", [(1, 21), (0, 27)])
+def test_codes_follow_the_schedule(polarity, first):
+    text = dutymon.codes(1e9, 0.45, polarity)
+    _, decisions = dutymon.schedule(0.45, polarity)
+    assert len(decisions) == dutymon.WINDOW
     # the code of each decision is on the pins from the rising edge before its falling edge to the next
-    for polarity, code, cycle in decisions:
+    for code, cycle in decisions:
         for at in (dutymon.edge(cycle - 1) + 1e-9, dutymon.edge(cycle) - 1e-9):
             bits = [pwl_levels(text, f"code{bit}", at) for bit in range(6)]
             assert sum(int(round(level)) << bit for bit, level in enumerate(bits)) == code
             assert pwl_levels(text, "pol", at) == polarity
             assert pwl_levels(text, "en", at) == 1
-    assert [code for polarity, code, _ in decisions if polarity == 1] == list(range(21, 38))
-    assert [code for polarity, code, _ in decisions if polarity == 0] == list(range(27, 44))
-    # pol rises at the first edge, and falls 32 + 17 cycles later
-    assert pwl_levels(text, "pol", dutymon.edge(0) - 1e-9) == 0
-    assert pwl_levels(text, "pol", dutymon.edge(0) + 1e-9) == 1
-    assert pwl_levels(text, "pol", dutymon.edge(49) - 1e-9) == 1
-    assert pwl_levels(text, "pol", dutymon.edge(49) + 1e-9) == 0
-    assert pwl_levels(text, "en", dutymon.edge(98) + 1e-9) == 0
+    assert [code for code, _ in decisions] == list(range(first, first + 17))
+    # pol is held for the whole run, and en falls after the low conversion only
+    assert pwl_levels(text, "pol", 0.0) == polarity
+    after = dutymon.edge(dutymon.SETTLE_CYCLES + dutymon.WINDOW) + 1e-9
+    assert pwl_levels(text, "en", after) == polarity
+    assert dutymon.stop_time(polarity) == pytest.approx(dutymon.edge(decisions[-1][1] + (0 if polarity else 2)) + 0.5e-9)
 
 
-def test_first_decision_after_32_settling_cycles():
-    changes, decisions = dutymon.schedule(0.5)
-    # the first code is held from cycle 0 and decided on the falling edge of cycle 32, read at the
-    # rising edge of cycle 33, which also sets the next code
-    assert changes[0][0] == 0 and changes[1][0] == 33
-    assert decisions[0][2] == 33 and decisions[1][2] == 34
+def test_filter_starts_at_the_set_level():
+    # the filter follows the inverse of the asked polarity
+    assert ".ic v(xdut.filter_mid)={0.55*vdd} v(xdut.filter)={0.55*vdd}" in dutymon.codes(1e9, 0.45, 1)
+    assert ".ic v(xdut.filter_mid)={0.45*vdd} v(xdut.filter)={0.45*vdd}" in dutymon.codes(1e9, 0.45, 0)
+
+
+def test_first_decision_after_the_settling_cycles():
+    changes, decisions = dutymon.schedule(0.5, 1)
+    # the first code is held from cycle 0 and decided on the falling edge of the last settling cycle,
+    # read at the next rising edge, which also sets the next code
+    settle = dutymon.SETTLE_CYCLES
+    assert changes[0][0] == 0 and changes[1][0] == settle + 1
+    assert decisions[0][1] == settle + 1 and decisions[1][1] == settle + 2
+    with pytest.raises(waves.MeasureError):
+        dutymon.schedule(0.5, 2)
+
+
+def test_settling_from_the_filter_time_constant():
+    # 100 ns from 3 codes to 0.05 of a code is 409 ns, so 21 reference periods
+    assert dutymon.SETTLE_CYCLES == 21
+    assert 3.0 * np.exp(-dutymon.SETTLE_CYCLES * 20e-9 / 100e-9) <= 0.05
+    assert 3.0 * np.exp(-(dutymon.SETTLE_CYCLES - 1) * 20e-9 / 100e-9) > 0.05
 
 
 # waveforms
@@ -157,14 +172,14 @@ def test_logic_level():
         dutymon.logic_level(time, value, 1e-9, VDD)
 
 
-def synthetic_table(duty, high_code, low_code, frequency=1e9, current=-50e-6, off_current=-1e-7):
-    """A bench table: a clock of the given duty, cmp as a monitor with the given codes gives it, a supply current."""
-    _, decisions = dutymon.schedule(duty)
-    stop = dutymon.stop_time()
+def synthetic_table(duty, polarity, code, frequency=1e9, current=-50e-6, off_current=-1e-7, drift=0.0):
+    """A bench table of one conversion: a clock of the given duty, cmp as a monitor that reaches code
+    gives it, a supply current, and a filter at the level that the code stands for, drifting by drift
+    codes across the run."""
+    _, decisions = dutymon.schedule(duty, polarity)
+    stop = dutymon.stop_time(polarity)
     time, clock = square(duty, 1 / frequency, int(stop * frequency) + 1)
-    reads = {}
-    for polarity, code, cycle in decisions:
-        reads[cycle] = int(code <= (high_code if polarity else low_code))
+    reads = {cycle: int(decided <= code) for decided, cycle in decisions}
     marks = sorted(reads)
     decided = [dutymon.edge(cycle) - dutymon.REFERENCE_PERIOD / 2 + 1e-9 for cycle in marks]
     grid = np.unique(np.concatenate([time, decided, np.array(decided) - 1e-12, [stop]]))
@@ -172,44 +187,57 @@ def synthetic_table(duty, high_code, low_code, frequency=1e9, current=-50e-6, of
     compare = np.zeros_like(grid)
     for cycle, start in zip(marks, decided):
         compare[grid >= start] = VDD * reads[cycle]
-    supply = np.where(grid < dutymon.edge(dutymon.conversion_start(2)) + 1e-9, current, off_current)
-    # a settled filter at the levels that the two codes stand for
-    level = np.where(grid < dutymon.edge(dutymon.conversion_start(1)), VDD * (1 - (high_code + 0.5) / 64), VDD * (1 - (low_code + 0.5) / 64))
+    end = dutymon.edge(dutymon.SETTLE_CYCLES + dutymon.WINDOW) + 1e-9
+    supply = np.where(grid < end, current, off_current)
+    level = VDD * (1 - (code + 0.5) / 64) + drift * VDD / 64 * grid / stop
     return {"time": grid, "v(clk)": clock, "v(cmp)": compare, "i(vdd)": supply, "v(xdut.filter)": level}
 
 
 def test_judge_known_answer():
-    result = dutymon.judge(synthetic_table(0.45, 28, 34), 0.45, VDD)
-    assert result["high"][0] == 28 and result["low"][0] == 34
+    high = dutymon.judge(synthetic_table(0.45, 1, 28), 0.45, 1, VDD)
+    low = dutymon.judge(synthetic_table(0.45, 0, 34), 0.45, 0, VDD)
+    assert high["codes"][0] == 28 and low["codes"][0] == 34
+    assert "power_w" not in high
+    assert low["power_w"] == pytest.approx(60e-6, rel=1e-6)
+    assert low["off_power_w"] == pytest.approx(0.12e-6, rel=1e-6)
+    result = dutymon.combine(high, low)
     assert result["reading_pct"] == pytest.approx(100 * (64 + 28 - 34) / 128)
     assert result["measured_pct"] == pytest.approx(45.0, abs=1e-3)
-    assert result["power_w"] == pytest.approx(60e-6, rel=1e-6)
-    assert result["off_power_w"] == pytest.approx(0.12e-6, rel=1e-6)
     assert result["filter_pct"] == pytest.approx(100 * (64 + 28.5 - 34.5) / 128)
 
 
 def test_judge_swapped_codes_read_the_other_side():
-    result = dutymon.judge(synthetic_table(0.45, 34, 28), 0.45, VDD)
-    assert result["reading_pct"] == pytest.approx(100 * (64 + 34 - 28) / 128)
+    high = dutymon.judge(synthetic_table(0.45, 1, 34), 0.45, 1, VDD)
+    low = dutymon.judge(synthetic_table(0.45, 0, 28), 0.45, 0, VDD)
+    assert dutymon.combine(high, low)["reading_pct"] == pytest.approx(100 * (64 + 34 - 28) / 128)
 
 
 def test_judge_missing_column_fails():
-    table = synthetic_table(0.45, 28, 34)
+    table = synthetic_table(0.45, 1, 28)
     del table["v(cmp)"]
     with pytest.raises(waves.MeasureError):
-        dutymon.judge(table, 0.45, VDD)
+        dutymon.judge(table, 0.45, 1, VDD)
 
 
 def test_judge_short_run_fails():
-    table = synthetic_table(0.45, 28, 34)
-    keep = table["time"] < 1e-6
+    table = synthetic_table(0.45, 0, 34)
+    keep = table["time"] < dutymon.stop_time(0) - 30e-9
     with pytest.raises(waves.MeasureError):
-        dutymon.judge({name: values[keep] for name, values in table.items()}, 0.45, VDD)
+        dutymon.judge({name: values[keep] for name, values in table.items()}, 0.45, 0, VDD)
 
 
 def test_judge_reading_off_the_window_fails():
     with pytest.raises(waves.MeasureError):
-        dutymon.judge(synthetic_table(0.45, 45, 34), 0.45, VDD)
+        dutymon.judge(synthetic_table(0.45, 1, 45), 0.45, 1, VDD)
+
+
+@pytest.mark.parametrize("drift", [1.0, -1.0])
+def test_unsettled_filter_fails(drift):
+    # the window spans 16 of the run's 38 periods, so a drift of one code across the run moves it by 0.42
+    with pytest.raises(waves.MeasureError, match="settled"):
+        dutymon.judge(synthetic_table(0.45, 1, 28, drift=drift), 0.45, 1, VDD)
+    small = dutymon.judge(synthetic_table(0.45, 1, 28, drift=drift / 10), 0.45, 1, VDD)
+    assert abs(small["drift_codes"]) == pytest.approx(abs(drift) / 10 * 16 / (dutymon.stop_time(1) / 20e-9), rel=0.05)
 
 
 def test_garbled_and_missing_tables_fail():
@@ -217,3 +245,35 @@ def test_garbled_and_missing_tables_fail():
         waves.read_table(CASES / "garbled.txt")
     with pytest.raises(waves.MeasureError):
         waves.read_table(CASES / "missing.txt")
+
+
+def test_a_stopped_run_is_run_once_more(tmp_path, monkeypatch):
+    calls = []
+
+    def run(setup, source, name, settings=None, files=None):
+        calls.append(dict(settings or {}))
+        if len(calls) == 1:
+            raise waves.MeasureError(f"{name}: ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 3.7e-07")
+        table = synthetic_table(0.45, 1, 28)
+        lines = ["time v(clk) v(cmp) i(vdd) v(xdut.filter)"]
+        lines += [" ".join(f"{table[column][row]:.9e}" for column in ("time", "v(clk)", "v(cmp)", "i(vdd)", "v(xdut.filter)"))
+                  for row in range(len(table["time"]))]
+        (Path(setup["dir"]) / "dutymon.txt").write_text("\n".join(lines) + "\n")
+
+    monkeypatch.setattr(dutymon.deck, "run", run)
+    found = dutymon.run_conversion({"dir": str(tmp_path), "vdd": VDD}, "high", 1e9, 0.45, 1)
+    assert found["codes"][0] == 28
+    assert calls == [{}, {"steps": dutymon.RETRY_STEPS}]
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    calls = []
+
+    def run(setup, source, name, settings=None, files=None):
+        calls.append(name)
+        raise waves.MeasureError(f"{name}: ngspice failed: exit 1")
+
+    monkeypatch.setattr(dutymon.deck, "run", run)
+    with pytest.raises(waves.MeasureError, match="exit 1"):
+        dutymon.run_conversion({"dir": str(tmp_path), "vdd": VDD}, "high", 1e9, 0.45, 1)
+    assert len(calls) == 1
