@@ -1,7 +1,7 @@
 monitor divider bench, highest frequency: the ring in band 0 with vctrl at vdd, divider enabled after 15 ns
 .include benches/drivers.spice
 
-.param step=6.67p stop=87.7n
+.param step=6.67p stop=72.2n
 
 vdd vdd 0 {vdd}
 xen en_bias 0 bench_level level={vdd}

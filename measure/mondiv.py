@@ -16,6 +16,9 @@ ENABLE_NS = 8.0
 RING_ENABLE_NS = 15.0
 RING_SETTLE_NS = 10.0
 FASTEST_GHZ = 3.0
+# The ring run is as long as the slowest band-0 ring needs, 1.53 GHz at the slow corner in the
+# oscillator bench, with margin. A slower ring is run again for its own length.
+SLOWEST_GHZ = 1.4
 
 
 def output_ratios(clock_edges, output_edges, start):
@@ -140,7 +143,7 @@ def measure(setup):
     vdd = setup["vdd"]
     check_stop = ENABLE_NS * 1e-9 + (LEAST_PERIODS + 2) * RATIO / (CHECK_GHZ * 1e9)
     power_stop = ENABLE_NS * 1e-9 + 5 * RATIO / (POWER_GHZ * 1e9)
-    ring_stop = RING_ENABLE_NS * 1e-9 + (LEAST_PERIODS + 2) * RATIO / (CHECK_GHZ * 1e9)
+    ring_stop = RING_ENABLE_NS * 1e-9 + (LEAST_PERIODS + 2) * RATIO / (SLOWEST_GHZ * 1e9)
     ring = ring_run(setup, ring_stop)
     check = clock_run(setup, "check", CHECK_GHZ * 1e9, check_stop)
     power = clock_run(setup, "power", POWER_GHZ * 1e9, power_stop)
