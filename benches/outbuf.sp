@@ -4,7 +4,11 @@ outbuf bench: power, duty cycle and input capacitance, and clk_out gated by cal
 * ring-like drive through the ring's output resistance
 .param freq=1e9 edge=150p
 vdd vdd 0 {vdd}
-vsrc src 0 pulse(0.3 {vdd-0.3} 0 {edge} {edge} {0.5/freq-edge} {1/freq})
+vsrc src0 0 pulse(0.3 {vdd-0.3} 0 {edge} {edge} {0.5/freq-edge} {1/freq})
+* The input starts from its mean, the coupling cap's charge as it runs, and steps to the pulse's
+* low level in the first picosecond. The buffer then settles within 10 ns, where it took 40 ns from
+* the low level.
+vop src src0 pwl(0 {vdd/2-0.3} 1p 0)
 rsrc src in 1k
 xcaloff caloff 0 bench_level level=0
 xdut vdd 0 in caloff clk_out clk_int outbuf
@@ -13,14 +17,15 @@ cdiv clk_int 0 20f
 
 * cal toggled at ten phases of the ring, 5 ns high each time
 vgate vgate 0 {vdd}
-vgsrc gsrc 0 pulse(0.3 {vdd-0.3} 0 {edge} {edge} {0.5/freq-edge} {1/freq})
+vgsrc gsrc0 0 pulse(0.3 {vdd-0.3} 0 {edge} {edge} {0.5/freq-edge} {1/freq})
+vgop gsrc gsrc0 pwl(0 {vdd/2-0.3} 1p 0)
 rgsrc gsrc gin 1k
 vcal cal_src 0 pwl(0 0
-+ 22.05n 0 22.1n {vdd} 27.05n {vdd} 27.1n 0
-+ 30.25n 0 30.3n {vdd} 35.35n {vdd} 35.4n 0
-+ 38.45n 0 38.5n {vdd} 43.65n {vdd} 43.7n 0
-+ 46.65n 0 46.7n {vdd} 51.95n {vdd} 52.0n 0
-+ 54.85n 0 54.9n {vdd} 60.25n {vdd} 60.3n 0)
++ 7.05n 0 7.1n {vdd} 12.05n {vdd} 12.1n 0
++ 15.25n 0 15.3n {vdd} 20.35n {vdd} 20.4n 0
++ 23.45n 0 23.5n {vdd} 28.65n {vdd} 28.7n 0
++ 31.65n 0 31.7n {vdd} 36.95n {vdd} 37.0n 0
++ 39.85n 0 39.9n {vdd} 45.25n {vdd} 45.3n 0)
 xcalbuf cal_src cal vdd 0 bench_buffer
 xgate vgate 0 gin cal gate_out gate_int outbuf
 cgroot gate_out 0 200f
@@ -34,8 +39,7 @@ cacroot acout 0 200f
 cacdiv acint 0 20f
 
 .option method=trap
-* the coupling cap starts charged for the pulse's low level and settles in about 20 ns
-.tran 2p 64n
+.tran 2p 49n
 
 .control
 set num_threads=1
@@ -44,25 +48,25 @@ let cin_ff = -imag(i(vac))/(2*pi*1e9)*1e15
 echo "cin_ff = $&cin_ff"
 
 * duty and power over whole periods after settling, on a uniform grid
-tran 2p 64n 0 5p
+tran 2p 49n 0 5p
 let level = v(vdd)[0]
 set supply = "$&level"
 let level = level/2
 set half = "$&level"
 
 * clk_int keeps running: 30 periods from the first cal edge
-meas tran int_span trig v(gate_int) val=$half rise=1 td=22n targ v(gate_int) val=$half rise=31 td=22n
+meas tran int_span trig v(gate_int) val=$half rise=1 td=7n targ v(gate_int) val=$half rise=31 td=7n
 let gated_int_period_ps = 1e12*int_span/30
 echo "gated_int_period_ps = $&gated_int_period_ps"
-meas tran first_fall when v(gate_out)=$half fall=1 td=20n
+meas tran first_fall when v(gate_out)=$half fall=1 td=5n
 set first = "$&first_fall"
 
 linearize v(clk_out) v(clk_int) i(vdd) v(gate_out)
 let step = time[1] - time[0]
 
 * clk_out under cal: the highest level from two and a half periods after each cal rise to its fall
-compose starts values 24.55n 32.75n 40.95n 49.15n 57.35n
-compose stops values 27.05n 35.35n 43.65n 51.95n 60.25n
+compose starts values 9.55n 17.75n 25.95n 34.15n 42.35n
+compose stops values 12.05n 20.35n 28.65n 36.95n 45.25n
 let gated_peak = 0
 let index = 0
 repeat 5
@@ -76,7 +80,7 @@ end
 let clk_out_held_low = gated_peak lt 0.2*$half
 let gated_peak_mv = 1e3*gated_peak
 
-* every clk_out pulse from 20 ns, one a period in windows centred on the low phase
+* every clk_out pulse from 5 ns, one a period in windows centred on the low phase
 let high = v(gate_out) gt $half
 let shortest = 1
 let pulses = 0
@@ -95,7 +99,7 @@ repeat 42
 end
 let clk_out_min_pulse_ps = 1e12*shortest
 
-let window = (time ge 40n) and (time lt 60n)
+let window = (time ge 25n) and (time lt 45n)
 let power_uw = -mean(i(vdd)*window)/mean(window)*$supply*1e6
 let duty_out_pct = 100*mean((v(clk_out) gt $half)*window)/mean(window)
 let duty_int_pct = 100*mean((v(clk_int) gt $half)*window)/mean(window)
@@ -110,9 +114,9 @@ echo "clk_out_min_pulse_ps = $&clk_out_min_pulse_ps"
 alterparam freq=2e9
 alterparam edge=100p
 reset
-tran 1p 60n 0 3p
+tran 1p 35n 0 3p
 linearize v(clk_int)
-let window = (time ge 40n) and (time lt 60n)
+let window = (time ge 15n) and (time lt 35n)
 let duty_int_2g_pct = 100*mean((v(clk_int) gt $half)*window)/mean(window)
 echo "duty_int_2g_pct = $&duty_int_2g_pct"
 .endc
