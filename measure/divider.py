@@ -13,8 +13,9 @@ from measure import deck, waves
 TEST_GHZ = 1.1
 LEAST_PERIODS = 2
 # A code that settles this many input periods before a reload is taken whole by it, since the mc
-# flop samples s one count (at most three input periods) before the reload.
-SETTLE_PERIODS = 8
+# flop samples s one count (at most three input periods) before the reload, the counter bits take p
+# at the reload, and the 1 kohm pin drivers settle in under a tenth of an input period.
+SETTLE_PERIODS = 4
 SLACK_PERIODS = 2
 WARMUP_NS = 5.0
 EDGE_PS = 50.0

@@ -45,9 +45,9 @@ def test_one_long_period_fails_first_or_last():
 def test_settling_period_is_not_judged():
     # a wrong period that ends within the settling allowance after the change
     clock = np.arange(1, 120) * 1e-9
-    output = np.array([3.3e-9] + [(5 + 13 * k) * 1e-9 + 0.3e-9 for k in range(8)])
+    output = np.array([1.3e-9, 3.3e-9] + [(5 + 13 * k) * 1e-9 + 0.3e-9 for k in range(8)])
     counts = divider.period_counts(clock, output, 0.0, clock[-1])
-    assert counts == [13] * 6
+    assert counts == [13] * 7
 
 
 def test_period_after_the_allowance_is_judged():
