@@ -83,8 +83,9 @@ cdiv2 div2 0 10f
 .option method=trap
 * The dynamic nodes float at dc, and the operating point failed at typ or at slow and -40 C
 * whatever the solver and shunt. The supplies therefore start at zero and ramp up.
-* the output buffers' coupling caps settle in about 20 ns
-.tran 10p 60n
+* The output buffers' coupling caps settle within 25 ns: at typ the powers over 25 to 45 ns are
+* within 0.01% of those over 40 to 60 ns.
+.tran 10p 45n
 
 .control
 set num_threads=1
@@ -92,14 +93,14 @@ run
 let ppoweroff = -i(vpoweroff)*v(vdd_poweroff)
 let palways = -i(valways)*v(vdd_always)
 let pcounter = -i(vcounter)*v(vdd_counter)
-meas tran power_poweroff_w avg ppoweroff from=40n to=60n
-meas tran power_always_w avg palways from=40n to=60n
-meas tran power_counter_w avg pcounter from=40n to=60n
+meas tran power_poweroff_w avg ppoweroff from=25n to=45n
+meas tran power_always_w avg palways from=25n to=45n
+meas tran power_counter_w avg pcounter from=25n to=45n
 
 * five output periods of each prescaler, which must be ten input periods
 let half = vecmax(v(vdd_poweroff))/2
-meas tran span_poweroff trig v(q1) val=$&half rise=1 td=40n targ v(q1) val=$&half rise=6 td=40n
-meas tran span_always trig v(q2) val=$&half rise=1 td=40n targ v(q2) val=$&half rise=6 td=40n
+meas tran span_poweroff trig v(q1) val=$&half rise=1 td=25n targ v(q1) val=$&half rise=6 td=25n
+meas tran span_always trig v(q2) val=$&half rise=1 td=25n targ v(q2) val=$&half rise=6 td=25n
 
 let saving_pct = 100*(1 - power_poweroff_w/power_always_w)
 let poweroff_uw = 1e6*power_poweroff_w
