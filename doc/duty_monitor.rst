@@ -139,9 +139,8 @@ Over three mismatch samples at the typical corner, 1.0 GHz and 40 %, the reading
 0.89 points and the filter's own error moved by up to 0.6 points. The power budget binds at the
 typical corner only, and the fast corner draws 105 uW.
 
-The bench's run settings (reltol 2e-3, 20 steps a clock period) keep its four points near 250 CPU
-seconds a corner. Against reltol 1e-4 and 50 steps a period, one point's error moved by up to
-0.3 points.
+The bench's run settings (reltol 2e-3, 20 steps a clock period) keep each conversion near 40 CPU
+seconds. Against reltol 1e-4 and 50 steps a period, one point's error moved by up to 0.3 points.
 
 Logic
 -----
@@ -222,3 +221,14 @@ The bench drives pol and the code from sources through the bench drivers with th
 It steps the code one reference cycle at a time across 17 codes centred on the ideal code of the
 input's duty cycle and reads cmp at each, then works out the code that the logic's search would
 reach. A reading outside that window fails the bench, since it is then more than 6 % off.
+
+Each conversion of a point is a run of its own, and the two run side by side. The filter starts
+at the level that the set duty cycle gives, which lies within 1.5 tap steps of its own at typ, and
+the bench waits 21 reference cycles before the first code. That leaves 0.05 of a step from a start
+3 steps away with a time constant of 100 ns, against the filter's 95 ns at the slow corner and 77 to
+85 ns at typ. The logic's 32 settling cycles start from the other polarity's level instead. A
+conversion fails if the filter's mean over the reference cycle before its last decision differs from
+that before its first by more than 0.25 of a step. Once settled it moves by up to 0.08 of a step
+across a window, as the comparator's kick follows the code. A run that stops with too small a time
+step, which happens now and then at a comparator decision, is run once more with 21 steps a clock
+period.
