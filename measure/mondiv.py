@@ -117,6 +117,11 @@ def clock_run(setup, name, frequency, stop):
     return run_deck(setup, CLOCK_DECK, name, {"freq": f"{frequency:.6e}", "stop": f"{stop:.6e}"})
 
 
+def ring_length(frequency):
+    """Stop time of a ring run that holds two periods more than the least judged after the enable."""
+    return RING_ENABLE_NS * 1e-9 + (LEAST_PERIODS + 2) * RATIO / frequency
+
+
 def ring_run(setup, stop, fastest=FASTEST_GHZ * 1e9):
     """Ring run with 50 steps a period of the fastest ring expected."""
     if ".subckt bias " not in Path(setup["netlist"]).read_text().lower():
@@ -143,7 +148,7 @@ def measure(setup):
     vdd = setup["vdd"]
     check_stop = ENABLE_NS * 1e-9 + (LEAST_PERIODS + 2) * RATIO / (CHECK_GHZ * 1e9)
     power_stop = ENABLE_NS * 1e-9 + 5 * RATIO / (POWER_GHZ * 1e9)
-    ring_stop = RING_ENABLE_NS * 1e-9 + (LEAST_PERIODS + 2) * RATIO / (SLOWEST_GHZ * 1e9)
+    ring_stop = ring_length(SLOWEST_GHZ * 1e9)
     ring = ring_run(setup, ring_stop)
     check = clock_run(setup, "check", CHECK_GHZ * 1e9, check_stop)
     power = clock_run(setup, "power", POWER_GHZ * 1e9, power_stop)
@@ -165,7 +170,7 @@ def measure(setup):
     figures["power_uw"] = 1e6 * mean_power(time, current, edges[1], edges[3], vdd)
 
     highest = ring_frequency(ring)
-    needed = RING_ENABLE_NS * 1e-9 + (LEAST_PERIODS + 2) * RATIO / highest
+    needed = ring_length(highest)
     if highest > FASTEST_GHZ * 1e9 or needed > ring_stop:
         # the step or the length was set for another ring: run again for the measured one
         fastest = max(1.1 * highest, FASTEST_GHZ * 1e9)

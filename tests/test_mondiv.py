@@ -171,3 +171,13 @@ def test_stopped_deck_fills():
     root = Path(__file__).parents[1]
     lines = deck.fill(root / mondiv.STOPPED_DECK, "header.spice", "cells.spice", root)
     assert sum(line.split()[-1] == "mondiv" for line in lines if line.startswith("x")) == 2
+
+
+def test_ring_run_holds_the_slowest_ring():
+    # 15 ns to the enable and ten output periods of eight at 1.4 GHz
+    assert mondiv.ring_length(1.4e9) == pytest.approx(72.14e-9, rel=1e-3)
+    assert mondiv.ring_length(2.8e9) == pytest.approx(43.57e-9, rel=1e-3)
+    # the slowest band-0 ring of the oscillator bench, 1.53 GHz, fits the first run
+    assert mondiv.ring_length(1.53e9) < mondiv.ring_length(mondiv.SLOWEST_GHZ * 1e9)
+    root = Path(__file__).parents[1]
+    assert "stop=72.2n" in (root / mondiv.RING_DECK).read_text()
