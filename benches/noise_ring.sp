@@ -3,11 +3,15 @@
 * Run in a run folder of measure/noise.py, which writes the two includes:
 * noise_setup.spice holds the corner's models, the cells and the bench drivers,
 * noise_ring_run.spice holds .param lines for the band bits, vctrl, step and stop, the .save
-* lines for the ring nodes, and the kick sources (none in the runs that find the band).
+* lines for the ring nodes and the two supply currents, and the kick sources (none in the runs
+* that find the band).
 .include noise_setup.spice
 .include noise_ring_run.spice
 
 vsup vdd 0 {vdd}
+* the oscillator's and the bias's supply currents, for the figure of merit
+vring vdd vco_supply 0
+vbias vdd bias_supply 0
 
 * control inputs through a logic output resistance
 xen en 0 bench_level level={vdd}
@@ -24,8 +28,8 @@ rctl vctrl_src vctrl 1k
 cw_vctrl vctrl 0 15f
 
 * the oscillator with its bias and its output buffer
-xbias vdd 0 en ib_cp ib_vco vmid bias
-xvco vdd 0 vctrl vmid cal band4 band3 band2 band1 band0 ib_vco ring vco
+xbias bias_supply 0 en ib_cp ib_vco vmid bias
+xvco vco_supply 0 vctrl vmid cal band4 band3 band2 band1 band0 ib_vco ring vco
 xbuf vdd 0 ring cal clk_out clk_int outbuf
 cw_vmid vmid 0 10f
 

@@ -1,7 +1,7 @@
 fanclk datasheet
 ================
 
-fanclk is an integer-N charge-pump PLL that clocks one tile of a many-core processor. It multiplies a 50 MHz reference by N = 2P + S, from 10 to 20, so that the output steps from 0.5 to 1.0 GHz in 50 MHz steps. A tristate PFD drives a current-steering charge pump into a passive second-order filter of rppd and cap_cmim. The filter voltage tunes a three-stage current-starved ring with a 32-band switched-capacitor bank, and an output buffer squares the ring into the tile clock and the divider clock. The feedback divider is a pulse-swallowing divider whose TSPC 2/3 prescaler powers off its second latch in divide-by-2, with one down counter shared by P and S. A frequency monitor divides the ring by 8, and a duty-cycle monitor reads clk_out's duty cycle. The logic (sequencer, band search and table, lock detector, registers, frequency and duty-cycle monitors) is synthesisable SystemVerilog, routed through the kit's OpenROAD flow.
+fanclk is an integer-N charge-pump PLL that clocks one tile of a many-core processor. It multiplies a 50 MHz reference by N = 2P + S, from 10 to 20, so that the output steps from 0.5 to 1.0 GHz in 50 MHz steps. A tristate PFD drives a current-steering charge pump into a passive second-order filter of rppd and cap_cmim. The filter voltage tunes a three-stage current-fed ring with a 32-band switched-capacitor bank, and an output buffer squares the ring into the tile clock and the divider clock. The feedback divider is a pulse-swallowing divider whose TSPC 2/3 prescaler powers off its second latch in divide-by-2, with one down counter shared by P and S. A frequency monitor divides the ring by 8, and a duty-cycle monitor reads clk_out's duty cycle. The logic (sequencer, band search and table, lock detector, registers, frequency and duty-cycle monitors) is synthesisable SystemVerilog, routed through the kit's OpenROAD flow.
 
 The prescaler and the counter's first stage are drawn, and every bench that uses them simulates their extracted netlist, with its wiring capacitance. Every other transistor figure comes from the schematic, with the kit's junction areas and estimated wire loads. Model figures come from the real-number model fitted to the blocks at the same corner in the same run, and the jitter is an estimate. Every figure in the tables below was made by one run of ``make test`` through ``.ci/run`` in a fresh clone of commit 9edf327, which runs ``signoff run`` on ``signoff/fanclk.toml`` and ``signoff/front.toml``, unless the text names another run.
 
@@ -228,7 +228,7 @@ Monitors. With CTRL mon_en set, MON_COUNT gives the output frequency as a count 
 Oscillator
 ----------
 
-The ring's fixed current comes from a gate-source voltage across rppd, which falls with temperature and cancels the ring's own rise, through a low-pass of about 65 kHz that cal bypasses. The pump's reference is half beta-multiplier current and half that current. The rows of the oscillator bench also run at four crossings of the supply, temperature and passives ranges, listed under other points.
+The ring's three inverters share a top rail, fed by two pmos sources, so its swing and frequency follow the rail current rather than vdd (row pushing). The fixed source takes its gate from a diode on the bias generator's ib_vco through a low-pass of about 20 kHz that cal bypasses, and the control source carries a quarter of the rail current at vmid from a degenerated nmos on vctrl through a diode of its own. ib_vco comes five sixths from a gate-source voltage across rppd, which falls with temperature, and one sixth from the beta multiplier, which rises, so that the ring at a fixed band and vmid moves little from -40 to 125 C. The pump's reference is half beta-multiplier current and half gate-source current. The rows of the oscillator bench also run at four crossings of the supply, temperature and passives ranges, listed under other points.
 
 .. image:: plots/tuning_curves.png
 
@@ -348,7 +348,7 @@ Blocks and area
      - function
      - area
    * - bias
-     - beta multiplier with start-up and a gate-source-over-rppd branch; ib_vco for the ring, ib_cp for the pump, vmid
+     - beta multiplier with a cascoded nmos side, start-up and a gate-source-over-rppd branch; ib_vco for the ring (cascoded), ib_cp for the pump, vmid
      - not drawn
    * - pfd
      - tristate, with a late flag set when a comparison's up or dn pulse outlasts about 1 ns
@@ -360,7 +360,7 @@ Blocks and area
      - 8.4 kohm rppd in series with 38 pF, and 1.2 pF, cap_cmim
      - not drawn
    * - vco
-     - three-stage current-starved ring, 32 binary bands of cap_cmim with a weak pull-up on each off plate, filtered fixed current, degenerated control input (vco_input)
+     - three-stage ring on a current-fed top rail, 32 binary bands of cap_cmim with a weak pull-up on each off plate, filtered fixed rail source, degenerated control input with its own diode (vco_input)
      - not drawn
    * - outbuf
      - AC-coupled self-biased input, clk_out into 200 fF held low under cal, clk_int to the dividers

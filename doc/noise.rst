@@ -43,6 +43,26 @@ The ring's device noise comes from .noise runs with every ring node held by a vo
 
 The two combine as in Hajimiri and Lee's treatment (A general theory of phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits, 1998). For each device the weighted path w(x) = Σ h_k(x) s_k(x) √S_k(x, f) is formed over the ring nodes k, with s the sign of the path and S the noise density that the device injects there. Its frequency noise is the square of the cycle mean of w for the noise at the offset itself, white and flicker apart, plus the variance of w along the cycle taken with the noise near the carrier, for the white noise that folds down from the harmonics. Devices are independent. The phase noise is that frequency noise over (2π f)².
 
+The devices fall in five groups, and the bench prints each group's part of the phase noise at 1 MHz. A device of the oscillator or its bias that falls in no group, or in two, fails the bench, so a new device must be placed in the table ``GROUPS`` of ``measure/noise_ring.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+   * - stage
+     - the ring's inverters (xpi1 to xpi3, xni1 to xni3)
+   * - bank
+     - the band switches and the plates' pull-ups (xs, xw)
+   * - fixed
+     - the fixed rail source xpf with its cascode and the cascode's bias (xpk, xpm, xnk, xnkc, xpkd), its filter (xrf, xbf and the switch's cal inverter) and the diode xpin
+   * - control
+     - the control rail source xpc, the control diode xpcd, the control current (xnct, xrct) and the select
+   * - bias
+     - every device of the bias generator
+
+The quiet run also measures the supply current of the oscillator and of the bias generator, each through its own zero-volt source, averaged over the whole periods after the ring has settled. Their sum times vdd is the power P of the figure of merit, FOM = -L(1 MHz) + 20 log10(f / 1 MHz) - 10 log10(P / 1 mW), with L the ring's free-running phase noise. The output buffer is left out of P.
+
 The slow term carries the flicker and the bias noise, so it is checked against the ring itself. A dc current through the device with the largest part at 1 MHz must move the ring's frequency by the cycle mean of h times that device's path, within 10%, or the bench fails.
 
 Pump
@@ -90,6 +110,12 @@ Figures
      - each source's part of the total phase variance
    * - vco_1mhz_dbc
      - the ring's free-running phase noise at 1 MHz
+   * - ring_power_mw
+     - power of the oscillator and its bias generator in the quiet run
+   * - ring_fom_db
+     - the ring's figure of merit at 1 MHz, held by the goal ring_fom
+   * - share_stage_pct, share_bank_pct, share_fixed_pct, share_control_pct, share_bias_pct
+     - each device group's part of the ring's phase noise at 1 MHz
    * - ring_ghz, band, vctrl_v
      - the ring's operating point
    * - pump_duty_pct
@@ -168,4 +194,4 @@ Assumptions
 Tests
 -----
 
-``tests/test_noise.py`` checks the kick fit on a synthetic ring whose sensitivity is a sine, the white and flicker combination against the rms and mean of a sine, the addition of correlated paths, the integral of a flat -100 dBc/Hz spectrum (11.25 ps by hand) and of power laws, the conversions between dBc/Hz, rad²/Hz and ps, the shares in both orders, the loop transfers with the first-cut values, and the failure of garbled, missing and short inputs.
+``tests/test_noise.py`` checks the kick fit on a synthetic ring whose sensitivity is a sine, the white and flicker combination against the rms and mean of a sine, the addition of correlated paths, the integral of a flat -100 dBc/Hz spectrum (11.25 ps by hand) and of power laws, the conversions between dBc/Hz, rad²/Hz and ps, the shares in both orders, the figure of merit of -90 dBc/Hz at 1.0 GHz with 1 mW (150 dB by hand), the device groups with unequal parts in both orders and a device outside every group, the supply power of a synthetic run, the loop transfers with the first-cut values, and the failure of garbled, missing and short inputs.

@@ -30,6 +30,7 @@ GRID_POINTS = 400
 BOLTZMANN = 1.380649e-23
 # a typical crystal oscillator's phase noise floor at the reference, an assumption
 REFERENCE_FLOOR_DBC = -150.0
+RING_OFFSET_HZ = 1e6
 SOURCES = ("vco", "pump", "filter", "divider", "reference")
 
 
@@ -88,6 +89,13 @@ def jitter_ps(variance, carrier=TARGET_HZ):
     if not variance >= 0 or not math.isfinite(variance):
         raise waves.MeasureError(f"phase variance {variance!r} is not a finite non-negative number")
     return math.sqrt(variance) / (2 * math.pi * carrier) * 1e12
+
+
+def fom_db(level_dbc, carrier, power_w, offset=RING_OFFSET_HZ):
+    """Oscillator figure of merit in dB from its phase noise at offset, its frequency and its power."""
+    if not power_w > 0 or not carrier > 0 or not offset > 0 or not math.isfinite(level_dbc):
+        raise waves.MeasureError(f"no figure of merit for {level_dbc!r} dBc/Hz at {carrier!r} Hz and {power_w!r} W")
+    return -level_dbc + 20 * math.log10(carrier / offset) - 10 * math.log10(power_w / 1e-3)
 
 
 def shares(variances):
@@ -237,7 +245,12 @@ def main():
     waves.report("jitter_ps", jitter_ps(total))
     for name, value in shares(variances).items():
         waves.report(f"share_{name}_pct", value)
-    waves.report("vco_1mhz_dbc", float(density_to_dbc(log_interp(ring["offsets"], ring["phase_noise"], [1e6])[0])))
+    level = float(density_to_dbc(log_interp(ring["offsets"], ring["phase_noise"], [RING_OFFSET_HZ])[0]))
+    waves.report("vco_1mhz_dbc", level)
+    waves.report("ring_power_mw", ring["power_w"] * 1e3)
+    waves.report("ring_fom_db", fom_db(level, ring["frequency"], ring["power_w"]))
+    for name, value in ring["groups"].items():
+        waves.report(f"share_{name}_pct", value)
     waves.report("ring_ghz", ring["frequency"] / 1e9)
     waves.report("band", band)
     waves.report("vctrl_v", vctrl)

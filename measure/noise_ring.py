@@ -59,6 +59,16 @@ BIAS_PORTS_AT = ["vdd", "0", "en", "ib_cp", "ib_vco", "vmid"]
 NOISY = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3}
 SUPPLIES = ("vdd", "vss")
 FLICKER = re.compile(r"flicker|1/f")
+METERS = ("vring", "vbias")
+
+# device groups of the ring's phase noise, by the device's path in the bench
+GROUPS = (
+    ("stage", r"xvco\.x[pn]i\d+"),
+    ("bank", r"xvco\.x[sw]\d+"),
+    ("fixed", r"xvco\.(xpf|xpk|xpm|xnkc?|xpkd|xrf|xbf|xcal[pn]|xinput\.xpin)"),
+    ("control", r"xvco\.(xpc|xinput\.(xnct|xrct|xpcd|xt[vm][np]|xcal[pn]))"),
+    ("bias", r"xbias\.\w+"),
+)
 
 
 class Ring:
@@ -160,7 +170,7 @@ def band_params(band, vctrl):
 
 def ring_run(folder, ring, band, vctrl, step, stop, kicks=()):
     lines = band_params(band, vctrl) + [f".param step={step:.6g}", f".param stop={stop:.6g}"]
-    lines += [".save " + " ".join(f"v({name})" for name in ring.names)]
+    lines += [".save " + " ".join(f"v({name})" for name in ring.names) + " " + " ".join(f"i({meter})" for meter in METERS)]
     lines += [kick_source(index, ring.names[node], time, charge) for index, (node, time, charge) in enumerate(kicks)]
     run_deck(RING_DECK, folder, "noise_ring_run.spice", lines, minutes=10)
     table = waves.read_table(folder / "noise_ring.txt")
@@ -169,6 +179,41 @@ def ring_run(folder, ring, band, vctrl, step, stop, kicks=()):
             raise waves.MeasureError(f"the ring run wrote no v({name})")
         table[f"v({name})"] = table.pop(name)
     return table
+
+
+def supply_power(table, name, vdd, since):
+    """Mean power from vdd into the oscillator and its bias over the whole periods after since, in W."""
+    edges = waves.crossings(table["time"], table[f"v({name})"], vdd / 2, "rise")
+    edges = edges[edges >= since]
+    if len(edges) < 4:
+        raise waves.MeasureError(f"{len(edges)} ring edges after {since * 1e9:.1f} ns, too few for the power")
+    total = 0.0
+    for meter in METERS:
+        column = next((key for key in (f"i({meter})", f"{meter}#branch") if key in table), None)
+        if column is None:
+            raise waves.MeasureError(f"the ring run wrote no current of {meter}")
+        inside = (table["time"] >= edges[0]) & (table["time"] <= edges[-1])
+        time, current = table["time"][inside], table[column][inside]
+        total += np.trapezoid(current, time) / (time[-1] - time[0])
+    if not total > 0:
+        raise waves.MeasureError(f"the oscillator and bias draw {total!r} A")
+    return total * vdd
+
+
+def group_shares(devices, parts, groups=GROUPS):
+    """Each group's part of the phase noise, in percent, from every device's part; a device in no group or in two fails."""
+    parts = np.asarray(parts, float)
+    if len(devices) != len(parts) or not len(parts):
+        raise waves.MeasureError(f"{len(parts)} noise parts for {len(devices)} devices")
+    if not np.all(np.isfinite(parts)) or np.any(parts < 0) or not np.sum(parts) > 0:
+        raise waves.MeasureError("the devices' noise parts are not finite and positive")
+    found = {name: 0.0 for name, _ in groups}
+    for device, part in zip(devices, parts):
+        names = [name for name, pattern in groups if re.fullmatch(pattern, device)]
+        if len(names) != 1:
+            raise waves.MeasureError(f"device {device} falls in {len(names)} noise groups, not one")
+        found[names[0]] += part
+    return {name: value / np.sum(parts) * 100 for name, value in found.items()}
 
 
 def kick_source(index, node, time, charge):
@@ -603,6 +648,9 @@ def vco_phase_noise(corner, folder, log):
     total, per_device = phase_noise(sensitivity, white, flicker, paths, frequency, top)
     at_1mhz = int(np.argmin(np.abs(np.log(frequency / 1e6))))
     ranked = np.argsort(-per_device[:, at_1mhz])
+    groups = group_shares([device for device, _, _ in devices], per_device[:, at_1mhz])
+    power = supply_power(quiet, ring.names[-1], corner["vdd"], settled)
+    log("groups at 1 MHz: " + ", ".join(f"{name} {value:.0f}%" for name, value in groups.items()))
     log("largest parts at 1 MHz: " + ", ".join(f"{devices[index][0]} {per_device[index, at_1mhz] / total[at_1mhz] * 100:.0f}%"
                                                for index in ranked[:6]))
 
@@ -622,4 +670,5 @@ def vco_phase_noise(corner, folder, log):
         "isf": per_node, "isf_stats": stats, "names": ring.names, "levels": levels,
         "devices": [device for device, _, _ in devices], "per_device": per_device,
         "slope": (devices[chosen][0], predicted, measured), "local": local_devices(paths),
+        "groups": groups, "power_w": power,
     }

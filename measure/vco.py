@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SWEEP_DECK = ROOT / "benches/vco.sp"
 DRIFT_DECK = ROOT / "benches/vco_drift.sp"
 START_DECK = ROOT / "benches/vco_start.sp"
+PUSH_DECK = ROOT / "benches/vco_push.sp"
 DRIVERS = ROOT / "benches/drivers.spice"
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 WORKERS = 2
@@ -67,6 +68,10 @@ HOLD_PERIODS = 1.5
 PERIOD_MARGIN = 1.2
 GUARD = 0.3e-9
 SWEEP_TRIES = 2
+
+SUPPLY_LOW = 1.14
+SUPPLY_HIGH = 1.26
+PUSH_TRIES = 2
 
 COLD = -40.0
 HOT = 125.0
@@ -685,6 +690,53 @@ def drift_run(setup, folder, code, cycle, start):
     raise MeasureError(f"no settled drift runs in {DRIFT_TRIES} tries")
 
 
+def pushing_pct(low, high, own, low_v=SUPPLY_LOW, high_v=SUPPLY_HIGH):
+    """Frequency change from the low to the high supply as a share of the frequency at the corner's own supply, in percent per volt."""
+    if not all(np.isfinite(value) and value > 0 for value in (low, high, own)):
+        raise MeasureError(f"a pushing run has no frequency ({low!r}, {high!r}, {own!r})")
+    if not high_v > low_v:
+        raise MeasureError(f"the supply steps from {low_v} to {high_v} V")
+    return (high - low) / own / (high_v - low_v) * 100
+
+
+def push_frequencies(folder, levels=(SUPPLY_LOW, SUPPLY_HIGH)):
+    """Settled frequency and least time steps a cycle of the low and the high supply run."""
+    found, fewest = [], np.inf
+    for name, level in zip(("low", "high"), levels, strict=True):
+        time, out = columns(waves.read_table(Path(folder) / f"vco_push_{name}.txt"), "time", "v(out)")
+        value, _, steps = settled(time, out, level, 0.0, time[-1])
+        found.append(value)
+        fewest = min(fewest, steps)
+    return found[0], found[1], fewest
+
+
+def push_run(setup, folder, code, cycle, start):
+    """Frequencies of one band at vctrl = vdd / 2 with the ring, bias and buffer at 1.14 and at 1.26 V."""
+    vdd = setup["vdd"]
+    ties = [f"vbit{bit} bit{bit} {'sup' if code >> bit & 1 else '0'} 0" for bit in range(5)]
+    stop = 2 * (SETTLE_MARGIN * start + DRIFT_PERIODS * PERIOD_MARGIN * cycle)
+    tmax = cycle / (LEAST_STEPS * STEP_MARGIN)
+    for attempt in range(PUSH_TRIES):
+        text = "\n".join([
+            "* pushing run setup",
+            *ties,
+            f".param low={SUPPLY_LOW:g} high={SUPPLY_HIGH:g} vcontrol={vdd / 2:.6g}",
+            f".param tstep={tmax:.4e} tstop={stop:.5e} tmax={tmax:.4e}",
+            *[f".csparam {name}={{{name}}}" for name in ("high", "tstep", "tstop", "tmax")],
+        ]) + "\n"
+        run(setup, folder, PUSH_DECK, "vco_push.sp", "vco_push_setup.spice", text)
+        try:
+            low, high, fewest = push_frequencies(folder)
+            if fewest < LEAST_STEPS:
+                raise MeasureError(f"{fewest:.0f} time steps a cycle in a pushing run")
+            return low, high
+        except MeasureError as error:
+            print(f"vco pushing: {error}; running twice as long", flush=True)
+            stop *= 2
+            tmax /= 1.5
+    raise MeasureError(f"no settled pushing runs in {PUSH_TRIES} tries")
+
+
 def start_run(setup, folder):
     text = "\n".join([
         "* start-up setup",
@@ -736,6 +788,13 @@ def main():
           f"{hot / 1e9:.4f} GHz at {HOT:g} C", flush=True)
     results["drift_pct"] = drift_pct(cold, own, hot)
     results["drift_headroom_pct"] = results["pull_margin_pct"] - results["drift_pct"]
+    low, high = push_run(setup, folder, code, 1 / middle, found["start"])
+    # the corner's own frequency, read off the line through the two runs, must be the sweep's
+    between = low + (high - low) * (vdd - SUPPLY_LOW) / (SUPPLY_HIGH - SUPPLY_LOW)
+    if abs(between / middle - 1) > CAL_TOLERANCE:
+        raise MeasureError(f"pushing runs give {between / 1e9:.4f} GHz at {vdd:g} V, the sweep {middle / 1e9:.4f} GHz in band {code}")
+    print(f"vco pushing: band {code} at {vdd / 2:.3f} V, {low / 1e9:.4f} GHz at {SUPPLY_LOW:g} V, {high / 1e9:.4f} GHz at {SUPPLY_HIGH:g} V", flush=True)
+    results["pushing_pct_per_v"] = pushing_pct(low, high, middle)
     results["power_mw"] = power
     results["bias_uw"] = bias * 1e3
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -423,3 +423,50 @@ def test_find_ring_searches_coarse_and_runs_quiet_fine(monkeypatch, tmp_path):
     assert searched and all(entry[1] == pytest.approx(coarse) for entry in searched)
     assert quiet and all(entry[1] < coarse / 3 for entry in quiet)
     assert step == pytest.approx(quiet[-1][1])
+
+
+# figure of merit and noise groups
+
+def test_figure_of_merit_by_hand():
+    # -90 dBc/Hz at 1 MHz from 1.0 GHz with 1 mW is 90 + 60 - 0 dB
+    assert noise.fom_db(-90.0, 1e9, 1e-3) == pytest.approx(150.0)
+    assert noise.fom_db(-90.0, 1e9, 2e-3) == pytest.approx(146.990, abs=1e-3)
+    assert noise.fom_db(-90.0, 0.5e9, 1e-3) == pytest.approx(143.979, abs=1e-3)
+    with pytest.raises(MeasureError):
+        noise.fom_db(-90.0, 1e9, 0.0)
+    with pytest.raises(MeasureError):
+        noise.fom_db(float("nan"), 1e9, 1e-3)
+
+
+GROUPED = ["xvco.xpi1", "xvco.xni3", "xvco.xpf", "xvco.xinput.xpin", "xvco.xpc", "xvco.xinput.xpcd", "xvco.xs10", "xbias.xn1"]
+
+
+def test_group_shares_in_both_orders():
+    parts = [1.0, 1.0, 3.0, 1.0, 0.5, 1.5, 0.0, 2.0]
+    found = noise_ring.group_shares(GROUPED, parts)
+    assert found == pytest.approx({"stage": 20.0, "bank": 0.0, "fixed": 40.0, "control": 20.0, "bias": 20.0})
+    assert noise_ring.group_shares(GROUPED[::-1], parts[::-1]) == pytest.approx(found)
+    swapped = noise_ring.group_shares(GROUPED, [3.0, 1.0, 1.0, 1.0, 0.5, 1.5, 0.0, 2.0])
+    assert swapped["stage"] == pytest.approx(40.0) and swapped["fixed"] == pytest.approx(20.0)
+
+
+def test_group_shares_refuse_a_device_outside_or_in_two_groups():
+    with pytest.raises(MeasureError):
+        noise_ring.group_shares(GROUPED + ["xvco.xnew"], [1.0] * 9)
+    twice = noise_ring.GROUPS + (("sources", r"xvco\.xp[fc]"),)
+    with pytest.raises(MeasureError):
+        noise_ring.group_shares(GROUPED, [1.0] * 8, twice)
+    with pytest.raises(MeasureError):
+        noise_ring.group_shares(GROUPED, [1.0] * 7)
+    with pytest.raises(MeasureError):
+        noise_ring.group_shares(GROUPED, [0.0] * 8)
+
+
+def test_supply_power_of_the_free_ring():
+    time = np.arange(0, 40e-9, 5e-12)
+    table = {"time": time, "v(ring)": 0.6 + 0.5 * np.sin(2 * np.pi * 1e9 * time),
+             "i(vring)": np.full(len(time), 600e-6) + 200e-6 * np.sin(2 * np.pi * 3e9 * time), "vbias#branch": np.full(len(time), 50e-6)}
+    assert noise_ring.supply_power(table, "ring", 1.2, 10e-9) == pytest.approx(0.65e-3 * 1.2, rel=1e-3)
+    del table["vbias#branch"]
+    with pytest.raises(MeasureError):
+        noise_ring.supply_power(table, "ring", 1.2, 10e-9)

@@ -257,7 +257,7 @@ def test_vco_input_is_whole_in_the_ring():
     _, ring = pump.subcircuit(text, "vco")
     names = {line.split()[0] for line in ring}
     assert {"xinput." + line.split()[0] for line in inner} <= names
-    assert {"xinput.xnct", "xinput.xpbd", "xinput.xtvn", "xinput.xpin"} <= names
+    assert {"xinput.xnct", "xinput.xpcd", "xinput.xtvn", "xinput.xpin"} <= names
     assert not any(line.split()[-1] == "vco_input" for line in ring)
 
 

@@ -630,3 +630,58 @@ def test_missing_kit_fails(tmp_path):
     done = subprocess.run([sys.executable, "-m", "measure.vco"], cwd=Path(__file__).parent.parent, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert "PDK_ROOT" in done.stderr
+
+
+# pushing
+
+def push_table(path, frequency, level, stop=40e-9, step=5e-12):
+    time = np.arange(0, stop, step)
+    out = level / 2 + 0.4 * np.sin(2 * np.pi * frequency * time)
+    np.savetxt(path, np.column_stack([time, out]), header="time v(out)", comments="")
+
+
+def test_pushing_by_hand():
+    # 0.95 to 1.05 GHz over 0.12 V at 1.0 GHz is 0.1 / 0.12 V, 83.3 %/V
+    assert vco.pushing_pct(0.95e9, 1.05e9, 1.0e9) == pytest.approx(83.333, rel=1e-4)
+    assert vco.pushing_pct(0.95e9, 1.05e9, 0.5e9) == pytest.approx(166.667, rel=1e-4)
+    assert vco.pushing_pct(0.999e9, 1.011e9, 1.0e9, 1.2, 1.26) == pytest.approx(20.0, rel=1e-4)
+
+
+def test_pushing_keeps_its_sign():
+    assert vco.pushing_pct(1.05e9, 0.95e9, 1.0e9) == pytest.approx(-83.333, rel=1e-4)
+    assert vco.pushing_pct(1.0e9, 1.0e9, 1.0e9) == 0.0
+
+
+@pytest.mark.parametrize("low, high, own, low_v, high_v", [
+    (0.0, 1e9, 1e9, 1.14, 1.26), (1e9, -1e9, 1e9, 1.14, 1.26), (1e9, 1e9, float("nan"), 1.14, 1.26), (1e9, 1e9, 1e9, 1.26, 1.14)])
+def test_pushing_refuses_bad_runs(low, high, own, low_v, high_v):
+    with pytest.raises(MeasureError):
+        vco.pushing_pct(low, high, own, low_v, high_v)
+
+
+def test_push_run_ties_the_band_and_reads_both_levels(monkeypatch, tmp_path):
+    texts = []
+
+    def ring(setup, folder, source, name, include, text, minutes=20):
+        texts.append(text)
+        push_table(folder / "vco_push_low.txt", 0.98e9, vco.SUPPLY_LOW)
+        push_table(folder / "vco_push_high.txt", 1.01e9, vco.SUPPLY_HIGH)
+
+    monkeypatch.setattr(vco, "run", ring)
+    low, high = vco.push_run({"vdd": VDD}, tmp_path, 5, 1e-9, 2e-9)
+    assert (low, high) == (pytest.approx(0.98e9, rel=1e-4), pytest.approx(1.01e9, rel=1e-4))
+    lines = texts[0].splitlines()
+    assert {"vbit0 bit0 sup 0", "vbit1 bit1 0 0", "vbit2 bit2 sup 0", "vbit3 bit3 0 0", "vbit4 bit4 0 0"} <= set(lines)
+    assert any(line.startswith(".param low=1.14 high=1.26 vcontrol=0.6") for line in lines)
+
+
+def test_push_frequencies_fail_on_a_garbled_or_missing_run(tmp_path):
+    push_table(tmp_path / "vco_push_low.txt", 0.98e9, vco.SUPPLY_LOW)
+    with pytest.raises(MeasureError):
+        vco.push_frequencies(tmp_path)
+    (tmp_path / "vco_push_high.txt").write_text((CASES / "vco_garbled.txt").read_text())
+    with pytest.raises(MeasureError):
+        vco.push_frequencies(tmp_path)
+    push_table(tmp_path / "vco_push_high.txt", 1.01e9, vco.SUPPLY_HIGH, stop=2e-9)
+    with pytest.raises(MeasureError):
+        vco.push_frequencies(tmp_path)
