@@ -488,9 +488,9 @@ JUDGED_PERIODS = 2
 HOLD_MARGIN = 1.2
 STEPS_A_CYCLE = 60
 START = 8e-9
-# settling after a change of level: the control input's own nodes settle with a time constant
-# near 0.6 ns, so even the smallest step waits some 2 ns
-SETTLE = 2e-9
+# settling after a change of level: the control diode's node settles with a time constant near
+# 1.2 ns at the slow corner, so even the smallest step waits some 5.5 ns
+SETTLE = 5.5e-9
 SETTLE_PER_VOLT = 4e-9
 # An off plate is pulled up by a weak device, so after a band change the ring settles for longer the
 # more plate units it releases, and a fresh start counts every off plate as released. These waits
@@ -529,7 +529,8 @@ def release_settle(previous, band):
 def level_frequency(time, ring, clock, vdd, start, stop, judged=False):
     """Ring frequency over the last PERIODS inside [start, stop].
 
-    clk_int must give as many rising edges as the ring over the same span. A judged level is
+    clk_int must give as many rising edges as the ring over the same span, each within half a period
+    of a ring edge. A judged level is
     measured over its last JUDGED_PERIODS, which must agree with the JUDGED_PERIODS before them
     within CONVERGED."""
     periods = JUDGED_PERIODS if judged else PERIODS
@@ -545,7 +546,9 @@ def level_frequency(time, ring, clock, vdd, start, stop, judged=False):
         if abs(last / before - 1) > CONVERGED:
             raise waves.MeasureError(f"the ring is not settled between {start * 1e9:.2f} and {stop * 1e9:.2f} ns "
                                      f"(last periods {(last / before - 1) * 100:+.3f}% from those before)")
-    clocked = waves.crossings(time, clock, vdd / 2, "rise")
+    # clk_int's edge may come a little before or after the ring's, whose swing ends well under vdd,
+    # so each clock edge is counted in the half period either side of its ring edge
+    clocked = waves.crossings(time, clock, vdd / 2, "rise") + last / periods / 2
     count = int(np.sum((clocked > edges[-(periods + 1)]) & (clocked <= edges[-1])))
     if count != periods:
         raise waves.MeasureError(f"clk_int gave {count} rising edges for {periods} ring periods "

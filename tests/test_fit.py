@@ -209,6 +209,25 @@ def test_level_frequency_missing_clock_edge():
         fit.level_frequency(time, ring, clock, 1.2, 0.0, 20e-9)
 
 
+def test_level_frequency_clock_level_with_ring():
+    # buffer edges 5 ps after and before the ring's in turn are one edge a period, not two
+    time, ring = square_wave(1.0e-9, delay=0.1e-9)
+    clock = np.zeros_like(time)
+    for cycle in range(-1, 21):
+        rise = cycle * 1.0e-9 + (0.105e-9 if cycle % 2 == 0 else 0.095e-9)
+        clock[(time >= rise) & (time < rise + 0.5e-9)] = 1.2
+    assert fit.level_frequency(time, ring, clock, 1.2, 0.0, 20e-9) == pytest.approx(1.0e9, rel=1e-3)
+
+
+def test_level_frequency_clock_glitch():
+    time, ring = square_wave(1.0e-9)
+    _, clock = square_wave(1.0e-9, delay=0.3e-9)
+    for start in (17.35e-9, 18.35e-9, 19.35e-9):
+        clock[(time > start) & (time < start + 0.1e-9)] = 0.0
+    with pytest.raises(waves.MeasureError, match="2 rising edges"):
+        fit.level_frequency(time, ring, clock, 1.2, 0.0, 20e-9)
+
+
 def test_level_frequency_too_few_edges():
     time, ring = square_wave(25e-9)
     with pytest.raises(waves.MeasureError):
