@@ -18,7 +18,7 @@ xnct pctl vc ns vss sg13_lv_nmos w=96u l=0.26u ng=48            $ wide, so its s
 xrct ns vss vss rppd w=3u l=34u b=0                             $ about 3 kohm, linear in vctrl over the whole window
 
 * control diode
-xpcd pctl pctl vdd vdd sg13_lv_pmos w=40u l=1u ng=8             $ 1 um for flicker, short enough that its pole stays near 150 mhz
+xpcd pctl pctl vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4           $ 0.5 um, so pctl settles within about 5 ns of a control step
 
 * wire load estimate
 cw1 vc vss 2f
@@ -48,15 +48,15 @@ xbf ib_vco calb pfx vdd sg13_lv_pmos w=8u l=0.13u ng=2          $ a few kohm at 
 * the filtered gate, which takes microseconds to recover through the filter resistor.
 xpf vf pfx vdd vdd sg13_lv_pmos w=360u l=2u ng=72               $ 400 ua, long for flicker and output resistance
 xpk vr pcas vf vdd sg13_lv_pmos w=240u l=0.35u ng=48            $ cascode, short so that the rail couples little into pcas
-xpc vr pctl vdd vdd sg13_lv_pmos w=60u l=1u ng=12               $ one and a half times xpcd, a quarter of the rail current at vmid
+xpc vr pctl vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6              $ one and a half times xpcd, a quarter of the rail current at vmid
 
 * cascode bias
 * pcas sits about 0.2 v under the fixed source's gate, which leaves about 0.2 v across xpf and 0.12 v
 * across xpk at the slow corner.
-xpm nk ib_vco vdd vdd sg13_lv_pmos w=15u l=2u ng=4              $ 20 ua, two thirds of xpin, stiff enough that pcas recovers in a few ns
+xpm nk ib_vco vdd vdd sg13_lv_pmos w=15u l=2u ng=4              $ 20 ua, two thirds of xpin
 xnk nk nk vss vss sg13_lv_nmos w=4u l=2u ng=4
-xnkc pcas nk vss vss sg13_lv_nmos w=4u l=2u ng=4
-xpkd pcas pcas vdd vdd sg13_lv_pmos w=4u l=1.3u ng=4            $ narrow, so its gate-source voltage is about 0.2 v above xpk's
+xnkc pcas nk vss vss sg13_lv_nmos w=16u l=2u ng=16              $ 80 ua, so pcas recovers from the rail's coupling within a few ns
+xpkd pcas pcas vdd vdd sg13_lv_pmos w=16u l=1.3u ng=16          $ narrow for its current, so its gate-source voltage is about 0.2 v above xpk's
 
 * ring stage 1
 xpi1 r1 out vr vdd sg13_lv_pmos w=24u l=0.13u ng=12             $ minimum length for speed; sets the rail near 0.8 v at 1 ghz
