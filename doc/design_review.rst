@@ -113,7 +113,7 @@ Review of the first transistor loop
    * - RV-1
      - The loop was preset to 1.00005 GHz and judged on frequency alone, so a loop whose pump never fires passed. Only vctrl and the ring were preset, so a PFD output left high by the operating point could turn the 1 ns step into a 2% frequency step.
      - serious
-     - Every PFD and pump node is preset with the band and vctrl. Lock needs every period after settling within 0.1%, the skew at most 100 ps over the last 10 cycles, late low over the last 16 comparisons and a vctrl kick of at least 1 mV the correcting way. reltol is 1e-4.
+     - Every PFD and pump node is preset with the band and vctrl. Lock needs every period after settling within 0.1%, the skew at most 100 ps over the last 10 cycles, late low over the last 16 comparisons and a vctrl kick of at least 10 mV the correcting way. reltol is 1e-4.
      - Loop bench rows ``lock_corners``, ``lock_phase``, ``lock_late`` and ``lock_kick`` at every corner. ``tests/test_loop.py``: ``test_dead_loop_fails``, ``test_swapped_pump_fails``, ``test_residual_skew_fails``, ``test_initial_solution_and_preset``.
    * - RV-2
      - At ff, 1.14 V, 125 C the slowest band ran at 0.61 GHz at 0.35 V, and at ss, 1.14 V, -40 C the fastest band reached only about 1.17 GHz. The bias current ran from 6.5 uA cold to 16.6 uA hot, and the oscillator bench failed at both crossings.

@@ -37,7 +37,7 @@ Settling ends with the last divided period more than 0.1 % from 50 MHz, and the 
      - at most 0
    * - vctrl_kick_mv
      - lock_kick
-     - at least 1 mV
+     - at least 10 mV
    * - agreement_pct
      - model_agreement
      - at most 20 %
@@ -89,11 +89,11 @@ Each run below is one ``make loop`` at the typical corner, on the schematic with
      - 0
      - 3.283
      - 105.4
-     - lock_phase, model_agreement
+     - lock_phase, model_agreement (and lock_kick at its 10 mV floor)
 
 At N = 20 the preset is band 6 at 0.5863 V, as in the CI run of 9edf327, and the rest state from the top's own lines equals that of the former hand-written deck within 0.2 nV at every node (loop_preset.sp of commit 05a328f and of this run, run by hand on this run's files). At N = 10 the preset is band 20 at 0.5968 V (0.50001 GHz), and the loop's power is 1.560 mW against 1.952 mW at N = 20.
 
-With the bias cut, the pump starts cut: its bias line rests at 1.143 V, near vdd, and vctrl moves by only 3.3 mV over the run. The phase error falls from the 1 ns step to 646 ps by the end of the run, 41 cycles later, so the frequency stays within 0.1 % throughout and the settling time is zero. Only lock_phase and model_agreement catch this fault. The kick row's 1 mV floor does not, since the pump's leakage still moves vctrl by a few millivolts, against about 46 mV in a working loop.
+With the bias cut, the pump starts cut: its bias line rests at 1.143 V, near vdd, and vctrl moves by only 3.3 mV over the run. The phase error falls from the 1 ns step to 646 ps by the end of the run, 41 cycles later, so the frequency stays within 0.1 % throughout and the settling time is zero. The pump's leakage still moves vctrl by a few millivolts, against about 46 mV in a working loop, so the kick row's floor was raised from 1 mV, which this run passes, to 10 mV, which it fails. With that floor, lock_kick, lock_phase and model_agreement catch the fault.
 
 .. list-table::
    :header-rows: 1

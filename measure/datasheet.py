@@ -155,9 +155,8 @@ FIGURES = (
         ("vco", "ib_cp_ua", "pump reference current ib_cp, uA"),
     ]),
     ("Loop figures", [
-        ("loop", "preset_band", "preset band for 1.0 GHz"),
-        ("loop", "preset_vctrl_v", "preset vctrl, V"),
-        ("loop", "settle_us", "settling after the 1 ns step, us"),
+        ("loop", "preset_band", "preset band at the run's ratio"),
+        ("loop", "preset_vctrl_v", "preset vctrl at the run's ratio, V"),
         ("loop", "loop_steps", "accepted time steps of the transistor run"),
         ("model", "icp_ua", "pump current at vmid, uA (fit)"),
         ("model", "r_kohm", "R, kohm (fit)"),
