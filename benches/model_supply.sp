@@ -1,13 +1,16 @@
 * model fit: ring frequency at one band and vctrl on a supply of its own, for the pushing
 * model_corner.spice holds the corner's models and netlists; model_supply_values.spice holds the
-* supply, the band sources (vband4..vband0), vctl, and the step and stop time as vectors
+* supply, cal_hold, the band sources (vband4..vband0), vctl, and the step and stop time as vectors
 .include model_corner.spice
 .include model_supply_values.spice
 
 * only the ring's bias, oscillator and buffer see the supply under test; the control levels keep vdd
 vsup vdd 0 {supply}
 xen en 0 bench_level level={vdd}
-xcal cal 0 bench_level level=0
+* cal starts high, as the logic holds it through start-up, so the fixed source's filtered gate
+* settles through its bypass rather than over microseconds
+vcal cal_src 0 pwl(0 {vdd} {cal_hold} {vdd} {cal_hold + 50p} 0)
+rcal cal_src cal 1k
 xbias vdd 0 en ib_cp ib_vco vmid bias
 * stands for the pump's input diode on ib_cp
 xpcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=24u l=2u ng=12

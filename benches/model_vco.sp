@@ -1,12 +1,15 @@
 * model fit: ring frequency against band and vctrl, with the bias and the output buffer
 * model_corner.spice holds the corner's models and netlists; model_vco_values.spice holds the
-* band and vctrl schedule (vband4..vband0, vctl), cal_level, and the step and stop time as vectors
+* band and vctrl schedule (vband4..vband0, vctl), cal_level, cal_hold, and the step and stop time as vectors
 .include model_corner.spice
 .include model_vco_values.spice
 
 vsup vdd 0 {vdd}
 xen en 0 bench_level level={vdd}
-xcal cal 0 bench_level level={cal_level}
+* cal starts high, as the logic holds it through start-up, so the fixed source's filtered gate
+* settles through its bypass rather than over microseconds
+vcal cal_src 0 pwl(0 {vdd} {cal_hold} {vdd} {cal_hold + 50p} {cal_level})
+rcal cal_src cal 1k
 xbias vdd 0 en ib_cp ib_vco vmid bias
 * stands for the pump's input diode on ib_cp
 xpcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=24u l=2u ng=12

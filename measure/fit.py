@@ -487,11 +487,19 @@ PERIODS = 1
 JUDGED_PERIODS = 2
 HOLD_MARGIN = 1.2
 STEPS_A_CYCLE = 60
-START = 8e-9
+# A fresh start holds cal high for CAL_HOLD, so the fixed source's filtered gate settles through its
+# bypass (within 0.03 mV at the slow corner), and then waits 8 ns more for the control input's switch
+# to vctrl.
+CAL_HOLD = 150e-9
+START = CAL_HOLD + 8e-9
 # settling after a change of level: the control diode's node settles with a time constant near
 # 1.2 ns at the slow corner, so even the smallest step waits some 5.5 ns
 SETTLE = 5.5e-9
 SETTLE_PER_VOLT = 4e-9
+# The walk's excursions to the window's ends move the fixed source's filtered gate through its
+# drain, and the ring comes back within 0.02% of its first vmid some 30 ns after the return at the
+# slow corner, so the return to vmid waits that long.
+RETURN_SETTLE = 30e-9
 # An off plate is pulled up by a weak device, so after a band change the ring settles for longer the
 # more plate units it releases, and a fresh start counts every off plate as released. These waits
 # take the ring node to 0.03% at the slow corner, where the pull-up is weakest.
@@ -512,7 +520,7 @@ def band_bits(band):
 
 def oscillator_values(schedule, vdd, step, cal=False):
     """Band and vctrl PWL sources for a schedule of (band, vctrl, start, stop)."""
-    lines = [f".param cal_level={vdd if cal else 0:g}"]
+    lines = [f".param cal_level={vdd if cal else 0:g}", f".param cal_hold={CAL_HOLD:.6g}"]
     for position, bit in enumerate((4, 3, 2, 1, 0)):
         levels = [(start, vdd * band_bits(band)[position]) for band, _, start, _ in schedule]
         lines.append(f"vband{bit} band{bit}_src 0 pwl({pwl(levels)})")
@@ -630,6 +638,8 @@ def band_schedule(members, full, levels, guess):
                 wait = SETTLE + SETTLE_PER_VOLT * abs(level - previous[1])
                 if band != previous[0]:
                     wait = max(wait, release_settle(previous[0], band))
+            if position > 0 and index == OSC_POINTS // 2:
+                wait = max(wait, RETURN_SETTLE)
             periods = PERIODS
             if position == 0:
                 judged.append(len(schedule))
@@ -905,7 +915,7 @@ SUPPLY_DROP = 0.06
 
 def supply_values(supply, band, vctrl, vdd, step, stop):
     """The ring's supply, the band levels on the corner's vdd and vctrl for benches/model_supply.sp."""
-    lines = [f".param supply={supply:.6f}"]
+    lines = [f".param supply={supply:.6f}", f".param cal_hold={CAL_HOLD:.6g}"]
     lines += [f"vband{bit} band{bit}_src 0 {vdd * value:g}" for bit, value in zip((4, 3, 2, 1, 0), band_bits(band))]
     lines.append(f"vctl vctl_src 0 {vctrl:.6f}")
     return lines + vectors(step=step, stop=stop)

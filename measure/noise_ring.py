@@ -65,7 +65,7 @@ METERS = ("vring", "vbias")
 GROUPS = (
     ("stage", r"xvco\.x[pn]i\d+"),
     ("bank", r"xvco\.x[sw]\d+"),
-    ("fixed", r"xvco\.(xpf|xpk|xpm|xnkc?|xpkd|xrf|xbf|xcal[pn]|xinput\.xpin)"),
+    ("fixed", r"xvco\.(xpf|xpk|xpm|xnkc?|xpkd|xrf|xbfn?|xcal[pn]|xinput\.xpin)"),
     ("control", r"xvco\.(xpc|xinput\.(xnct|xrct|xpcd|xt[vm][np]|xcal[pn]))"),
     ("bias", r"xbias\.\w+"),
 )

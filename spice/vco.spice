@@ -34,14 +34,16 @@ cw2 ns vss 2f
 xinput vdd vss vctrl vmid cal ib_vco pctl vco_input
 
 * fixed-current filter
-* The fixed source's gate is filtered at about 20 khz, far below the loop bandwidth, so the noise of
-* the bias and of xpin stays out of the ring. cal shorts the resistor so the gate settles within the
-* start-up wait and every band search.
+* The fixed source's gate is filtered at about 50 khz by the resistor and the gate capacitance of
+* xpf and xpm, far below the loop bandwidth, so the noise of the bias and of xpin stays out of the
+* ring. That capacitance is mostly to vdd, so the gate follows a supply step. cal shorts the
+* resistor, so the gate settles during start-up and every band search, which takes some 150 ns at
+* the slow corner after the ring starts and couples its drain's fall into the gate.
 xcalp calb cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xcaln calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrf ib_vco pfx vss rppd w=0.5u l=760u b=0                       $ about 400 kohm
-xcf vdd pfx vdd vdd sg13_lv_pmos w=50u l=25u                    $ gate capacitance to vdd, so the gate follows a supply step
-xbf ib_vco calb pfx vdd sg13_lv_pmos w=8u l=0.13u ng=2          $ a few kohm at a 0.6 v gate, so the gate settles within the start-up wait
+xbf ib_vco calb pfx vdd sg13_lv_pmos w=32u l=0.13u ng=8         $ with xbfn about 1 kohm even at ss and -40 c, where either alone is weak at 0.55 v
+xbfn ib_vco cal pfx vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 * rail sources
 * The fixed source is cascoded, because its drain would otherwise couple every step of the rail into
@@ -53,7 +55,7 @@ xpc vr pctl vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6              $ one and a half
 * cascode bias
 * pcas sits about 0.2 v under the fixed source's gate, which leaves about 0.2 v across xpf and 0.12 v
 * across xpk at the slow corner.
-xpm nk ib_vco vdd vdd sg13_lv_pmos w=15u l=2u ng=4              $ 20 ua, two thirds of xpin
+xpm nk pfx vdd vdd sg13_lv_pmos w=15u l=2u ng=4                 $ 20 ua from the filtered gate, so the bias's noise reaches pcas filtered too
 xnk nk nk vss vss sg13_lv_nmos w=4u l=2u ng=4
 xnkc pcas nk vss vss sg13_lv_nmos w=16u l=2u ng=16              $ 80 ua, so pcas recovers from the rail's coupling within a few ns
 xpkd pcas pcas vdd vdd sg13_lv_pmos w=16u l=1.3u ng=16          $ narrow for its current, so its gate-source voltage is about 0.2 v above xpk's

@@ -284,9 +284,12 @@ def test_band_schedule_waits_for_each_change():
     assert holds[1] == pytest.approx(fit.release_settle(6, 7) + periods * (2 * fit.JUDGED_PERIODS + 1))
     assert holds[2] == pytest.approx(fit.release_settle(7, 8) + periods * (2 * fit.JUDGED_PERIODS + 1))
     assert fit.release_settle(7, 8) > fit.release_settle(6, 7)
-    # the walk then waits only for vctrl, most for the jump from the top level to the bottom one
+    # the walk then waits only for vctrl, most for the jump from the top level to the bottom one,
+    # and the return to vmid waits for the filtered gate
     jump = fit.SETTLE + fit.SETTLE_PER_VOLT * (levels[-1] - levels[0])
-    assert max(holds[3:]) == pytest.approx(jump + periods * (fit.PERIODS + 1))
+    assert max(holds[3:-1]) == pytest.approx(jump + periods * (fit.PERIODS + 1))
+    assert holds[-1] == pytest.approx(fit.RETURN_SETTLE + periods * (fit.PERIODS + 1))
+    assert fit.RETURN_SETTLE > jump
     assert all(b[2] == a[3] for a, b in zip(schedule, schedule[1:]))
     assert schedule[0][2] == 0.0
     # each point is measured only after its wait

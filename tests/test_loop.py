@@ -129,7 +129,8 @@ def test_slow_loop_fails_on_settling():
     table, stop = synthetic_run(cycles=80, current=10e-6)
     figures, _, _ = loop.lock_figures(table, VDD, stop)
     assert figures["settle_us"] == pytest.approx(28 * PERIOD * 1e6, abs=0.01)
-    assert failed(figures) == ["settle_us"]
+    # a third of the pump current also kicks vctrl by less than the kick row's 10 mV
+    assert failed(figures) == ["settle_us", "vctrl_kick_mv"]
     table, stop = synthetic_run(cycles=80, current=30e-6)
     assert failed(loop.lock_figures(table, VDD, stop)[0]) == []
 
