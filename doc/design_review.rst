@@ -264,6 +264,113 @@ The oscillator and bias changes (a falling gate-source current for the ring, a f
      - None needed: the sequencer holds cal high whenever the loop is open, from reset through the bias wait and every search.
      - Logic bench case ``cold_start``.
 
+Review of the complete design
+-----------------------------
+
+The complete design and its new section on margin were reviewed against the specification. The findings on the drawn ring (RV3-4) and on the modes (PX-1, PX-2, PX-3 and PX-6) belong to blocks not built yet and are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RV3-1
+     - Benches shared block fits through a store, so a figure and a caught fault rested on simulations that their own bench did not make.
+     - serious
+     - The store is gone. Every bench runs the fits that its figures need in its own run, and a planted fault reruns its bench whole.
+     - The CI run in a clean clone (no ``build/fit_store``); the cost table of the datasheet, with the faults' reruns counted; ``tests/test_cost.py``.
+   * - RV3-2
+     - Jitter of 11.59 ps at slow against 12 ps, with 73% of the ring's noise from the bias diodes that every stage copied.
+     - serious
+     - A current-fed ring: a fixed source whose gate is filtered near 50 kHz, cascoded, and a control source a quarter of the rail current with devices of its own. The noise bench prints ``ring_fom_db`` and the share of each device group.
+     - Row ``jitter`` (at most 12 ps) and the goals ``ring_fom`` (at least 150 dB) and ``jitter_target`` (at most 6 ps) at every corner, noise bench; ``tests/test_noise.py`` (figure of merit and group shares).
+   * - RV3-3
+     - The ring moved 797 MHz/V with its supply, and a 60 mV drop in 100 ns while locked dropped lock.
+     - serious
+     - The stages share a rail fed by current sources, so the ring follows their current rather than vdd.
+     - Row ``pushing`` (at most 20%/V) at every corner, oscillator bench (``benches/vco_push.sp``); model row ``supply_drop_lock`` at every corner; ``make supply_drop CORNER=typ`` on the transistor loop, recorded in the model chapter; ``tests/test_vco.py`` and ``tests/test_supply.py``.
+   * - RV3-5
+     - The least phase margin was 52.4 degrees at slow, where Kvco/f peaked at 0.84 per volt.
+     - moderate
+     - The current-fed ring spans 0.38 to 0.57 per volt at slow, so the crossover moves less. The bandwidth is printed and held near 2 MHz.
+     - Rows ``phase_margin_10`` and ``phase_margin_20`` and the goals ``phase_margin_10_target`` and ``phase_margin_20_target`` (at least 55 degrees), ``bandwidth_10`` and ``bandwidth_20`` (1.5 to 2.5 MHz), model bench at every corner.
+   * - RV3-6
+     - The loop bench ran only N = 20, and at N = 10 it failed before simulating.
+     - moderate
+     - The ratio is a parameter of the bench (``--ratio``, default 20) and of ``make loop RATIO=N``, and the divider fit takes the run's ratio and frequency.
+     - ``make loop RATIO=10`` at each corner, recorded in the loop chapter; ``tests/test_loop.py::test_preset_at_the_ratio`` and ``test_model_step_at_another_ratio``.
+   * - RV3-7
+     - The pump state came from a deck of the bench's own, so a pump with its bias cut in the top started at full current and passed the kick row. Settling was held by nothing.
+     - moderate
+     - The preset takes the PFD, pump and filter from the analog top's own cells, and ``settle_us`` has a row. The kick row's floor is 10 mV.
+     - Row ``lock_settle`` (at most 0.5 us) at every corner; runs by hand of ``tests/faults/loop_swapped_pump.patch`` and ``tests/faults/loop_cut_pump_bias.patch`` at typ, recorded in the loop chapter; ``tests/test_loop.py::test_initial_solution_and_preset`` and ``test_slow_loop_fails_on_settling``.
+   * - RV3-8
+     - The loop bench raised its own priority, and the front end's configuration ran at a lower one.
+     - moderate
+     - No bench or rule changes a priority. ``make signoff`` splits the cores between the two configurations with signoff's -j, and every simulator runs one thread in its own folder.
+     - The Makefile's signoff rule; the cost table of each CI run.
+   * - PX-4
+     - Removing all of the bias diodes' noise leaves the stages' own share, so 155 dB and 6 ps at every corner were out of reach of the split alone.
+     - moderate
+     - Targets of 150 dB and 6 ps, with loop power at most 3 mW at typ.
+     - Goals ``ring_fom``, ``jitter_target`` and ``loop_power_target``; a target still missed is listed in ``signoff/pending`` with its attempts in ``runs/attempts/``.
+   * - PX-5
+     - The benches summed to about 10,300 CPU s with the crossings and faults.
+     - moderate
+     - The budget is the measured sum, at most 10,000 CPU s, and checks beyond the rows are recorded make targets.
+     - The cost table's total, printed by CI; ``tests/test_cost.py``.
+
+Review of the current-fed ring
+------------------------------
+
+The current-fed ring, its cascoded fixed source with the filtered gate, the control source and the cascoded bias were reviewed by one reviewer with only the specification, the plan and a note of the changes, by hand calculation, a linear loop model of the reviewer's own and about 14 ngspice runs of copies of the cells. The reviewer read an earlier state of the ring (a 400 kohm filter with a thin-oxide capacitor, an 8 um bypass, the cascode bias fed from ib_vco). Where a fix came after the review, the last column says which run holds it. The reviewer did not check the extracted ring, the noise figures, mismatch, the pump's compliance or the logic, and ran the wake cases with a source in place of the ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RR-1
+     - The filter's bypass, an 8 um pmos with its body at vdd, measured 669 kohm at ss, 1.14 V and -40 C, so on a wake the fixed current was still 36% short at the first search and took 12.8 us to come within 1%.
+     - serious
+     - The bypass is a pass gate, a 32 um pmos beside a 16 um nmos, about 0.8 kohm at ss and -40 C by a dc run. The oscillator fits hold cal high for 150 ns from a start, which brings the gate within 0.03 mV at the slow corner.
+     - Rows ``cal_offset_ss_cold`` and ``pull_margin_ss_cold``, oscillator bench; the model and noise benches' fits at every corner. The wake itself belongs to the modes and is listed in ``signoff/pending`` (``review_wake_bypass``).
+   * - RR-2
+     - In standby the control part stays on: with cal high, vc follows vmid, which floats near 0.5 to 0.7 V, and draws 158 to 333 uA against the 5 uA budget.
+     - serious
+     - Not built: standby belongs to the modes. The control part is to be gated by en and vmid clamped low while disabled.
+     - Listed in ``signoff/pending`` (``review_standby_control``).
+   * - RR-3
+     - At the slow corner the cascode has 0.08 to 0.1 V across it and works as a resistor, so the fixed stack's output conductance is 0.4 to 0.6 of its current a volt and the ring pushes 25.6%/V from 1.20 to 1.14 V, against 19.2%/V over 1.14 to 1.26 V.
+     - serious
+     - Not met at slow: the model's 60 mV drop from 1.14 V holds late high for 13 comparisons (1.39 ns). Wider fixed devices or a lower rail are the fixes; the attempts are in ``runs/attempts/supply_drop_lock.md``.
+     - Row ``pushing`` (1.14 to 1.26 V) at every corner; model row ``supply_drop_lock``, listed in ``signoff/pending`` at slow.
+   * - RR-4
+     - Gate current across the 400 kohm filter offsets the filtered gate by 1.0 to 4.2 mV over the corners, so after each band search the ring drifts by 0.2 to 1.9% over several microseconds, and the band kept was chosen with the bypass in.
+     - moderate
+     - The thin-oxide filter capacitor is gone, which leaves xpf's own gate current. The loop tracks the drift (about 34 ps of phase error in the reviewer's model).
+     - Not covered by a row: the oscillator bench reads the cal offset before the gate has drifted. Listed in ``signoff/pending`` (``review_cal_release_drift``).
+   * - RR-5
+     - At ss and -40 C the control current's slope halves at the bottom of the window (Kvco/f about 0.27 per volt), which gives 58 degrees, or 53 degrees with rppd and cmim both 10% low.
+     - moderate
+     - None yet: the margin rows run at the corners, and the crossing with best-case passives is not run by the model bench.
+     - Listed in ``signoff/pending`` (``review_margin_crossing``).
+   * - RR-6
+     - The cascode bias was fed from ib_vco outside the filter, so the bias's noise reached the rail through pcas.
+     - note
+     - The cascode bias mirror takes its gate from the filtered node. The bias group's share at 1 MHz fell from 43% to 5% at the fast corner.
+     - Noise bench group shares at every corner.
+
+The reviewer also found that a vctrl excursion to the top of the window and back left 0.01% or less, that the charge the bypass injects at release is under 0.5 mV, that the ring's highest frequency at the fast corner is 2.10 GHz (the divider and monitor rows run at the measured figure), and that the plan's block budgets without the ring already sum to 4.4 mW against the 3 mW target, which the loop bench's measured power answers.
+
 Drawn front end
 ---------------
 

@@ -117,6 +117,30 @@ Always-on nmos pulls on the plates
 Drift beyond the pull margin with ff devices and wcs passives
    The first mix of the bias branch (a 20 um device and 44 um of rppd) gave a drift of 6.3% against a 5.9% pull margin there. An 18 um device and 45.5 um of rppd give 5.3%, balanced against the ss devices with bcs passives.
 
+Current-fed ring
+----------------
+
+Starved ring that followed its supply
+   The starved ring ran its stages from vdd, so at typ it moved 797 MHz/V with its supply at band 6, more than with vctrl, and the model's 60 mV drop in 100 ns lost lock at every corner (2.63 ns of phase error and 24 late comparisons in a row on the transistor loop at typ). The stages now share a rail fed by two current sources, and the oscillator bench reads 8 to 13%/V at the three corners.
+
+Rail steps coupled into the filtered gate
+   Without a cascode, every step of the rail reached the fixed source's filtered gate through its drain capacitance and took microseconds to leave, so the noise bench's oscillator fit found band 4 0.8% apart before and after its walk at the slow corner. The fixed source is cascoded and its cascode bias runs at 80 uA.
+
+clk_int counted twice in one ring period
+   The ring's rail ends near 0.8 V, so its node crosses vdd/2 late in its rise, at nearly the same moment as clk_int. The oscillator fit counted clk_int's edges between two ring edges and found two at the slow corner. It now counts each clock edge within half a period of its ring edge.
+
+Control node slower than the fit's waits
+   With 1 um control devices the control diode's node settled with a time constant near 2 ns, and the fit's waits, set for the starved ring's 0.6 ns, left band 6 0.5% apart before and after its walk at typ. The control diode and source are 0.5 um long, and the fit waits 5.5 ns and 4 ns a volt.
+
+Filtered gate left behind at the end of the bypass
+   When the ring starts, its fixed source's drain falls by about 0.12 V and pulls the filtered gate down through the drain capacitance. Through the bypass the gate recovers with a time constant of some 50 ns at the slow corner, and a fit run that released cal 30 ns after the start left the gate 4 mV short, which then crept back over microseconds and moved the ring by 0.04% during the walk. The oscillator fits hold cal high for 150 ns. The bypass alone had 13.5 kohm at ss and -40 C and is now a pass gate of about 1 kohm at every corner.
+
+Thick-oxide filter capacitor and a 50 kohm filter
+   A thin-oxide gate capacitor carried about 2 nA of gate current at 125 C, which offsets the filtered gate by a millivolt across 400 kohm. A thick-oxide capacitor removed that current but not the creep above, and a 50 kohm filter made the creep faster (0.22% over the walk at the slow corner). The filter now uses only the fixed source's own gate capacitance with 400 kohm, near 50 kHz.
+
+Fixed source at 1 um
+   A fixed source and diode of 1 um, tried for more headroom at the slow corner, failed the fit's walk check at band 16 by 0.03%, and the 2 um source was kept.
+
 Divider
 -------
 

@@ -6,8 +6,7 @@ RUN_FOLDER is the main configuration's run folder (build/signoff/fanclk). Its be
 spec/BENCH/POINT/command.log, and each planted fault that reruns a row keeps its own run in
 faults/FAULT/run/spec/BENCH/POINT. RUN names the run in the page's opening line, and OUT is the page
 written (doc/cost.rst). A point's figure is the CPU time that its bench prints, bench_cpu_s where it
-prints one, else cpu_s. A point of a bench in WALL_TIMED, which prints no CPU time yet, is given the
-wall time from its header to its log and is marked so; any other point without a CPU figure fails.
+prints one, else cpu_s. A point without a CPU figure fails.
 """
 
 import sys
@@ -18,71 +17,57 @@ from measure import datasheet, waves
 CORNERS = datasheet.CORNERS
 AIM_CPU_S = 10000
 CPU_FIGURES = ("bench_cpu_s", "cpu_s")
-# these benches print no CPU time yet, so their points are timed by the wall clock
-WALL_TIMED = ("noise",)
 
 
-def point_seconds(folder, wall_timed=False):
-    """(seconds, whether they are CPU seconds) of one run folder."""
+def point_seconds(folder):
+    """CPU seconds of one run folder."""
     folder = Path(folder)
-    header = folder / "header.spice"
     found = datasheet.bench_figures(folder)
-    if found is None or not header.is_file():
+    if found is None or not (folder / "header.spice").is_file():
         raise waves.MeasureError(f"{folder}: no command.log and header.spice")
     for name in CPU_FIGURES:
         if name in found:
             if not found[name] >= 0:
                 raise waves.MeasureError(f"{folder / 'command.log'}: {name} is {found[name]}")
-            return found[name], True
-    if not wall_timed:
-        raise waves.MeasureError(f"{folder / 'command.log'}: no CPU figure ({' or '.join(CPU_FIGURES)})")
-    wall = (folder / "command.log").stat().st_mtime - header.stat().st_mtime
-    if wall < 0:
-        raise waves.MeasureError(f"{folder}: the log is older than the header")
-    return wall, False
+            return found[name]
+    raise waves.MeasureError(f"{folder / 'command.log'}: no CPU figure ({' or '.join(CPU_FIGURES)})")
 
 
-def bench_costs(spec_folder, wall_timed=WALL_TIMED):
-    """{bench: {point: (seconds, cpu)}} for every run folder under spec_folder."""
+def bench_costs(spec_folder):
+    """{bench: {point: seconds}} for every run folder under spec_folder."""
     spec_folder = Path(spec_folder)
     if not spec_folder.is_dir():
         raise waves.MeasureError(f"{spec_folder}: no such folder")
     costs = {}
     for log in sorted(spec_folder.glob("*/*/command.log")):
-        bench = log.parent.parent.name
-        costs.setdefault(bench, {})[log.parent.name] = point_seconds(log.parent, bench in wall_timed)
+        costs.setdefault(log.parent.parent.name, {})[log.parent.name] = point_seconds(log.parent)
     if not costs:
         raise waves.MeasureError(f"{spec_folder}: no bench run folder")
     return costs
 
 
-def fault_costs(run_folder, wall_timed=WALL_TIMED):
-    """{fault: {bench: {point: (seconds, cpu)}}} for the faults whose run reran benches."""
+def fault_costs(run_folder):
+    """{fault: {bench: {point: seconds}}} for the faults whose run reran benches."""
     faults = {}
     for spec_folder in sorted(Path(run_folder).glob("faults/*/run/spec")):
         if any(spec_folder.glob("*/*/command.log")):
-            faults[spec_folder.parents[1].name] = bench_costs(spec_folder, wall_timed)
+            faults[spec_folder.parents[1].name] = bench_costs(spec_folder)
     return faults
 
 
-def shown(seconds, cpu):
-    return f"{seconds:,.0f}" + ("" if cpu else " (wall)")
+def shown(seconds):
+    return f"{seconds:,.0f}"
 
 
 def others(points):
     if not points:
         return ""
-    values = sorted(seconds for seconds, _ in points.values())
-    mark = "" if all(cpu for _, cpu in points.values()) else " (wall)"
-    return f"{len(values)} more, {values[0]:,.0f} to {values[-1]:,.0f}{mark}"
+    values = sorted(points.values())
+    return f"{len(values)} more, {values[0]:,.0f} to {values[-1]:,.0f}"
 
 
 def total(points):
-    return sum(seconds for seconds, _ in points.values())
-
-
-def timed_by_wall(costs):
-    return [f"{bench} at {point}" for bench, points in sorted(costs.items()) for point, (_, cpu) in points.items() if not cpu]
+    return sum(points.values())
 
 
 def page(run, costs, faults=None):
@@ -92,29 +77,25 @@ def page(run, costs, faults=None):
              *datasheet.list_table(["bench", *CORNERS, "other points", "all points"])]
     for bench in sorted(costs):
         points = costs[bench]
-        cells = [shown(*points[corner]) if corner in points else "" for corner in CORNERS]
+        cells = [shown(points[corner]) if corner in points else "" for corner in CORNERS]
         rest = {name: value for name, value in points.items() if name not in CORNERS}
-        cells += [others(rest), shown(total(points), all(cpu for _, cpu in points.values()))]
+        cells += [others(rest), shown(total(points))]
         lines += [f"   * - {bench}"] + [f"     - {cell}".rstrip() for cell in cells]
     rows = sum(total(points) for points in costs.values())
     spent = rows
-    wall = timed_by_wall(costs)
 
     if faults:
         lines += ["", "Each planted fault reruns the row that it must fail, in a copy of the project.", "",
                   *datasheet.list_table(["fault", "bench", "points", "all points"])]
         for fault in sorted(faults):
             for bench, points in sorted(faults[fault].items()):
-                cells = [bench, ", ".join(points), shown(total(points), all(cpu for _, cpu in points.values()))]
+                cells = [bench, ", ".join(points), shown(total(points))]
                 lines += [f"   * - {fault}"] + [f"     - {cell}" for cell in cells]
-                wall += [f"{bench} of the fault {fault} at {point}" for point, (_, cpu) in points.items() if not cpu]
         spent += sum(total(points) for benches in faults.values() for points in benches.values())
 
     side = "under" if spent <= AIM_CPU_S else "over"
     lines += ["", f"The benches took {spent:,.0f} CPU seconds together, {rows:,.0f} in the rows and {spent - rows:,.0f} "
                   f"in the faults, {abs(AIM_CPU_S - spent):,.0f} {side} the aim of at most {AIM_CPU_S:,}."]
-    if wall:
-        lines += ["", f"Points that print no CPU figure are counted in wall seconds and marked (wall): {', '.join(wall)}."]
     return "\n".join(lines) + "\n"
 
 

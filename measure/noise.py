@@ -259,6 +259,7 @@ def main():
     _, predicted, measured = ring["slope"]
     waves.report("slope_check_pct", (measured / predicted - 1) * 100)
     spent.append(("budget", seconds()))
+    waves.report("cpu_s", seconds())
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu {used.ru_utime + used.ru_stime:.1f} s")
     log("cpu seconds at the end of " + ", ".join(f"{name} {value:.1f}" for name, value in spent))

@@ -1,52 +1,39 @@
 """The simulation cost table: which figure a point gives, the totals, and inputs that must fail."""
 
-import os
-
 import pytest
 
 from measure import cost, waves
 
 
-def point(folder, log, wall=None):
+def point(folder, log):
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text("* typ\n")
     (folder / "command.log").write_text(log)
-    if wall is not None:
-        os.utime(folder / "header.spice", (1000.0, 1000.0))
-        os.utime(folder / "command.log", (1000.0 + wall, 1000.0 + wall))
 
 
 def test_bench_cpu_wins_over_cpu(tmp_path):
-    point(tmp_path / "loop" / "typ", "cpu_s = 12\nloop_cpu_s = 800\nbench_cpu_s = 1087.6\n", wall=50)
-    assert cost.point_seconds(tmp_path / "loop" / "typ") == (1087.6, True)
+    point(tmp_path / "loop" / "typ", "cpu_s = 12\nloop_cpu_s = 800\nbench_cpu_s = 1087.6\n")
+    assert cost.point_seconds(tmp_path / "loop" / "typ") == 1087.6
 
 
 def test_last_cpu_line(tmp_path):
-    point(tmp_path / "vco" / "typ", "cpu_s = 100\nother = 3\ncpu_s = 215.5\n", wall=50)
-    assert cost.point_seconds(tmp_path / "vco" / "typ") == (215.5, True)
+    point(tmp_path / "vco" / "typ", "cpu_s = 100\nother = 3\ncpu_s = 215.5\n")
+    assert cost.point_seconds(tmp_path / "vco" / "typ") == 215.5
 
 
 def test_missing_cpu_figure_fails(tmp_path):
-    point(tmp_path / "pump" / "typ", "spur_dbc = -60\nmodel_cpu_s = 3\n", wall=100.0)
+    point(tmp_path / "pump" / "typ", "spur_dbc = -60\nmodel_cpu_s = 3\n")
     with pytest.raises(waves.MeasureError, match="no CPU figure"):
         cost.point_seconds(tmp_path / "pump" / "typ")
     with pytest.raises(waves.MeasureError, match="no CPU figure"):
         cost.bench_costs(tmp_path)
 
 
-def test_wall_only_for_a_bench_so_listed(tmp_path):
-    point(tmp_path / "noise" / "typ", "jitter_ps = 11\n", wall=100.0)
-    assert cost.point_seconds(tmp_path / "noise" / "typ", wall_timed=True) == (pytest.approx(100.0, abs=1e-6), False)
-    assert cost.bench_costs(tmp_path, wall_timed=("noise",))["noise"]["typ"][1] is False
-    with pytest.raises(waves.MeasureError):
-        cost.bench_costs(tmp_path, wall_timed=())
-
-
 @pytest.mark.parametrize("log", ["cpu_s = lots\n", "cpu_s = \n", "cpu_s = -3\n", "cpu_s = nan\n", "bench_cpu_s = 12 s\n"])
 def test_garbled_cpu_line_fails(tmp_path, log):
-    point(tmp_path / "vco" / "typ", log, wall=5)
+    point(tmp_path / "vco" / "typ", log)
     with pytest.raises(waves.MeasureError):
-        cost.point_seconds(tmp_path / "vco" / "typ", wall_timed=True)
+        cost.point_seconds(tmp_path / "vco" / "typ")
 
 
 def test_missing_log_fails(tmp_path):
@@ -54,12 +41,6 @@ def test_missing_log_fails(tmp_path):
     (tmp_path / "vco" / "typ" / "header.spice").write_text("* typ\n")
     with pytest.raises(waves.MeasureError):
         cost.point_seconds(tmp_path / "vco" / "typ")
-
-
-def test_log_older_than_header_fails(tmp_path):
-    point(tmp_path / "noise" / "typ", "jitter_ps = 11\n", wall=-10)
-    with pytest.raises(waves.MeasureError):
-        cost.point_seconds(tmp_path / "noise" / "typ", wall_timed=True)
 
 
 def test_empty_run_fails(tmp_path):
@@ -77,7 +58,7 @@ def rows(run):
     point(spec / "vco" / "slow_temp_-40.0", "cpu_s = 300\n")
     point(spec / "vco" / "fast_passives_wcs", "cpu_s = 250\n")
     point(spec / "pump" / "typ_sample_1", "cpu_s = 80\n")
-    point(spec / "noise" / "typ", "jitter_ps = 11\n", wall=400)
+    point(spec / "noise" / "typ", "jitter_ps = 11\ncpu_s = 400\n")
 
 
 def test_table_places_corners_and_other_points(tmp_path):
@@ -89,9 +70,8 @@ def test_table_places_corners_and_other_points(tmp_path):
     pump = lines.index("   * - pump")
     assert lines[pump + 1:pump + 6] == ["     -", "     -", "     -", "     - 1 more, 80 to 80", "     - 80"]
     noise = lines.index("   * - noise")
-    assert lines[noise + 1:noise + 6] == ["     - 400 (wall)", "     -", "     -", "     -", "     - 400 (wall)"]
+    assert lines[noise + 1:noise + 6] == ["     - 400", "     -", "     -", "     -", "     - 400"]
     assert "took 1,660 CPU seconds together, 1,660 in the rows and 0 in the faults, 8,340 under the aim" in text
-    assert "marked (wall): noise at typ." in text
 
 
 def test_fault_folders_counted(tmp_path):
@@ -103,7 +83,7 @@ def test_fault_folders_counted(tmp_path):
     (tmp_path / "faults" / "missing_contact" / "run").mkdir(parents=True)
     faults = cost.fault_costs(tmp_path)
     assert sorted(faults) == ["mc_keeper_missing", "search_wrong_way"]
-    assert faults["mc_keeper_missing"]["divider_start"]["fast"] == (46, True)
+    assert faults["mc_keeper_missing"]["divider_start"]["fast"] == 46
 
     text = cost.page("the run of test", cost.bench_costs(tmp_path / "spec"), faults)
     lines = text.splitlines()
@@ -114,7 +94,7 @@ def test_fault_folders_counted(tmp_path):
 
 def test_fault_point_without_cpu_fails(tmp_path):
     rows(tmp_path)
-    point(tmp_path / "faults" / "half_loop_resistor" / "run" / "spec" / "model" / "typ", "pm_n20_deg = 41\n", wall=60)
+    point(tmp_path / "faults" / "half_loop_resistor" / "run" / "spec" / "model" / "typ", "pm_n20_deg = 41\n")
     with pytest.raises(waves.MeasureError, match="no CPU figure"):
         cost.fault_costs(tmp_path)
 
