@@ -2,7 +2,7 @@
 
 * Run in a run folder of measure/loop.py, which writes the three includes:
 * loop_setup.spice holds the corner's models, the cells, the divider, the analog top and the bench drivers,
-* loop_oscillator_run.spice holds .param lines for the band, ratio and vctrl bits, step and stop,
+* loop_oscillator_run.spice holds .param lines for the band, ratio and vctrl bits, step, stop and cal_hold,
 * loop_oscillator_blocks.spice holds the analog top's bias, oscillator, buffer and dividers with their
 * wire loads, copied from subcircuit fanclk with the top's instance and node names, so that the final
 * node voltages can be preset in the closed loop under xtop.
@@ -14,7 +14,10 @@ vsup vdd 0 {vdd}
 
 * control inputs through a logic output resistance
 xen en 0 bench_level level={vdd}
-xcal cal 0 bench_level level=0
+* cal starts high for cal_hold, as the logic holds it through start-up, so the fixed source's
+* filtered gate settles through its bypass; stop counts from cal's fall
+vcal cal_src 0 pwl(0 {vdd} {cal_hold} {vdd} {cal_hold + 50p} 0)
+rcal cal_src cal 1k
 xmonen mon_en 0 bench_level level=0
 xb4 band4 0 bench_level level={vdd*bit4}
 xb3 band3 0 bench_level level={vdd*bit3}
@@ -43,8 +46,8 @@ cpfd div 0 2f
 * point. A 1e11 ohm shunt on every node, as in the divider decks, gives them one.
 .option method=trap reltol=1e-4 rshunt=1e11
 .csparam step={step}
-.csparam stop={stop}
-.csparam sample={stop/8}
+.csparam stop={cal_hold + stop}
+.csparam sample={(cal_hold + stop)/8}
 
 .control
 set num_threads=1

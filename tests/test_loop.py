@@ -522,7 +522,7 @@ def test_preset_outside_the_window():
 
 def oscillator_files(folder, band, vctrl, frequency=1e9):
     """The tables and run file that a loop_oscillator run at band and vctrl leaves in folder."""
-    time = np.linspace(0, loop.oscillator_run(20), 4001)
+    time = np.linspace(0, loop.CAL_HOLD + loop.oscillator_run(20), 19001)
     clock = np.where((time * frequency) % 1 < 0.5, VDD, 0.0)
     loop.write_table(folder / "loop_oscillator.txt", ["time", "v(clk_int)"], [time, clock])
     (folder / "loop_oscillator_run.spice").write_text(loop.run_text(loop.oscillator_values(band, vctrl)))
