@@ -47,9 +47,12 @@ set wr_vecnames
 option temp=$&cold
 tran $&tstep $&tstop 0 $&tmax
 wrdata vco_drift_cold.txt v(out) i(vring) i(vbias)
+* a corner at one end of the range reads its own temperature from that end's run
+if ownrun
 option temp=$&own
 tran $&tstep $&tstop 0 $&tmax
 wrdata vco_drift_own.txt v(out) i(vring) i(vbias)
+end
 option temp=$&hot
 tran $&tstep $&tstop 0 $&tmax
 wrdata vco_drift_hot.txt v(out) i(vring) i(vbias)

@@ -656,11 +656,20 @@ def write_points(path, points):
     path.write_text("\n".join(lines) + "\n")
 
 
+def own_run(temperature):
+    """The drift run that reads the corner's own temperature: a run of its own, or the end of the range that it is at."""
+    for name, end in (("cold", COLD), ("hot", HOT)):
+        if abs(temperature - end) < 1e-6:
+            return name
+    return "own"
+
+
 def drift_run(setup, folder, code, cycle, start):
     """Frequencies of one band with cal high at -40 C, the corner's temperature and 125 C, and the power of the ring and bias together and
     of the bias alone at the corner's temperature."""
     vdd = setup["vdd"]
     bits = " ".join(f"bit{bit}={code >> bit & 1}" for bit in range(5))
+    own = own_run(setup["temp"])
     stop = 2 * (SETTLE_MARGIN * start + DRIFT_PERIODS * PERIOD_MARGIN * cycle)
     tmax = cycle / (LEAST_STEPS * STEP_MARGIN)
     for attempt in range(DRIFT_TRIES):
@@ -668,21 +677,22 @@ def drift_run(setup, folder, code, cycle, start):
             "* drift run setup",
             f".param {bits}",
             f".param tstep={tmax:.4e} tstop={stop:.5e} tmax={tmax:.4e} cold={COLD:g} own={setup['temp']:g} hot={HOT:g}",
-            *[f".csparam {name}={{{name}}}" for name in ("tstep", "tstop", "tmax", "cold", "own", "hot")],
+            f".param ownrun={int(own == 'own')}",
+            *[f".csparam {name}={{{name}}}" for name in ("tstep", "tstop", "tmax", "cold", "own", "hot", "ownrun")],
         ]) + "\n"
         run(setup, folder, DRIFT_DECK, "vco_drift.sp", "vco_drift_setup.spice", text)
         try:
-            found = []
-            for name in ("cold", "own", "hot"):
+            found = {}
+            for name in dict.fromkeys(("cold", own, "hot")):
                 table = waves.read_table(folder / f"vco_drift_{name}.txt")
                 time, out, ring, bias = columns(table, "time", "v(out)", "i(vring)", "i(vbias)")
                 value, _, steps = settled(time, out, vdd, 0.0, time[-1])
                 if steps < LEAST_STEPS:
                     raise MeasureError(f"{steps:.0f} time steps a cycle in the {name} drift run")
-                found.append(value)
-                if name == "own":
+                found[name] = value
+                if name == own:
                     power = power_mw(time, out, ring + bias, vdd), power_mw(time, out, bias, vdd)
-            return found, power
+            return (found["cold"], found[own], found["hot"]), power
         except MeasureError as error:
             print(f"vco drift: {error}; running twice as long", flush=True)
             stop *= 2
@@ -751,12 +761,19 @@ def start_run(setup, folder):
     return found
 
 
+def simulator_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     setup = deck.corner()
     folder = prepare(Path(setup["dir"]).resolve())
     vdd = setup["vdd"]
     results = start_run(setup, folder)
+    stages = [("bias start", simulator_seconds())]
     found = probe(setup, folder)
+    stages.append(("probe", simulator_seconds()))
 
     # the return pass holds each band it enters for the band search's own settling time before it counts
     runs = [(visits, f"sweep {index}", 0.0) for index, visits in enumerate(chains(vdd))] + [(return_pass(vdd), "return pass", SEARCH_SETTLE)]
@@ -768,6 +785,7 @@ def main():
             for job in jobs:
                 job.cancel()
             raise
+    stages.append(("sweep", simulator_seconds()))
     points = [point for part in done[:-1] for point in part]
     write_points(folder / "vco_points.txt", points)
     write_points(folder / "vco_return.txt", done[-1])
@@ -786,6 +804,7 @@ def main():
         raise MeasureError(f"drift run at the corner's temperature gives {own / 1e9:.4f} GHz, the sweep {middle / 1e9:.4f} GHz in band {code}")
     print(f"vco drift: band {code}, {cold / 1e9:.4f} GHz at {COLD:g} C, {own / 1e9:.4f} GHz at {setup['temp']:g} C, "
           f"{hot / 1e9:.4f} GHz at {HOT:g} C", flush=True)
+    stages.append(("drift", simulator_seconds()))
     results["drift_pct"] = drift_pct(cold, own, hot)
     results["drift_headroom_pct"] = results["pull_margin_pct"] - results["drift_pct"]
     low, high = push_run(setup, folder, code, 1 / middle, found["start"])
@@ -794,11 +813,12 @@ def main():
     if abs(between / middle - 1) > CAL_TOLERANCE:
         raise MeasureError(f"pushing runs give {between / 1e9:.4f} GHz at {vdd:g} V, the sweep {middle / 1e9:.4f} GHz in band {code}")
     print(f"vco pushing: band {code} at {vdd / 2:.3f} V, {low / 1e9:.4f} GHz at {SUPPLY_LOW:g} V, {high / 1e9:.4f} GHz at {SUPPLY_HIGH:g} V", flush=True)
+    stages.append(("pushing", simulator_seconds()))
     results["pushing_pct_per_v"] = pushing_pct(low, high, middle)
     results["power_mw"] = power
     results["bias_uw"] = bias * 1e3
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results["cpu_s"] = usage.ru_utime + usage.ru_stime
+    print("vco cpu: " + ", ".join(f"{name} {now - before:.1f} s" for (_, before), (name, now) in zip([("", 0.0)] + stages[:-1], stages)), flush=True)
+    results["cpu_s"] = stages[-1][1]
     for name, value in results.items():
         waves.report(name, value)
 

@@ -557,6 +557,46 @@ def test_drift_known_answer(cold, hot):
         vco.drift_pct(cold, 0.0, hot)
 
 
+@pytest.mark.parametrize("temperature, name", [(27.0, "own"), (125.0, "hot"), (-40.0, "cold"), (-39.0, "own")])
+def test_drift_runs_each_temperature_once(temperature, name):
+    assert vco.own_run(temperature) == name
+
+
+def drift_table(path, frequency, stop=40e-9, step=5e-12):
+    time = np.arange(0, stop, step)
+    out = VDD / 2 + 0.5 * np.sin(2 * np.pi * frequency * time)
+    np.savetxt(path, np.column_stack([time, out, np.full_like(time, -1e-3), np.full_like(time, -50e-6)]),
+               header="time v(out) i(vring) i(vbias)", comments="")
+
+
+@pytest.mark.parametrize("temperature, written", [(125.0, ("cold", "hot")), (27.0, ("cold", "own", "hot"))])
+def test_drift_run_reads_the_corner_temperature_from_its_own_run(monkeypatch, tmp_path, temperature, written):
+    texts = []
+    frequencies = {"cold": 0.97e9, "own": 1.0e9, "hot": 1.02e9}
+
+    def ring(setup, folder, source, name, include, text, minutes=20):
+        texts.append(text)
+        for run in written:
+            drift_table(folder / f"vco_drift_{run}.txt", frequencies[run])
+
+    monkeypatch.setattr(vco, "run", ring)
+    (cold, own, hot), (power, bias) = vco.drift_run({"vdd": VDD, "temp": temperature}, tmp_path, 6, 1e-9, 2e-9)
+    assert (cold, hot) == (pytest.approx(0.97e9, rel=1e-4), pytest.approx(1.02e9, rel=1e-4))
+    assert own == pytest.approx(frequencies[written[1]], rel=1e-4)
+    assert (power, bias) == (pytest.approx(1.26, rel=1e-3), pytest.approx(0.06, rel=1e-3))
+    assert f".param ownrun={int(len(written) == 3)}" in texts[0].splitlines()
+
+
+def test_drift_run_without_the_own_run_fails(monkeypatch, tmp_path):
+    def ring(setup, folder, *_, **__):
+        for run in ("cold", "hot"):
+            drift_table(folder / f"vco_drift_{run}.txt", 1e9)
+
+    monkeypatch.setattr(vco, "run", ring)
+    with pytest.raises(MeasureError):
+        vco.drift_run({"vdd": VDD, "temp": 27.0}, tmp_path, 6, 1e-9, 2e-9)
+
+
 @pytest.mark.parametrize("first, second", [(1.01, 0.97), (0.97, 1.01)])
 def test_history_takes_the_largest_difference(first, second):
     bands, _ = band_curves()
