@@ -340,7 +340,7 @@ The transistor loop has no logic, so late_run is set against the four comparison
 Results
 ~~~~~~~
 
-The model figures come from ``signoff sim signoff/fanclk.toml model`` at each corner (model, fitted on the schematic with the extracted front end) on the ring whose pushing is given in the first row. The drop loses lock at every corner, because the ring's pushing is three to five and a half times the 20% per volt that keeps the skew under the late window.
+The model figures come from the model bench at each corner in a signoff run of e075287 (model, fitted on the schematic with the extracted front end), on the current-fed ring. The drop holds lock at typ and fast and loses it at slow, where the fixed source and its cascode have under 0.3 V below 1.14 V and the pushing from 1.14 to 1.08 V is three and a half times that over the supply range (16.6%/V in the oscillator bench's row). The row supply_drop_lock is on the pending list at slow, with its attempts in runs/attempts/supply_drop_lock.md.
 
 .. list-table::
    :header-rows: 1
@@ -350,31 +350,29 @@ The model figures come from ``signoff sim signoff/fanclk.toml model`` at each co
      - slow
      - fast
    * - pushing at the preset for 1.0 GHz, vdd - 60 mV to vdd
-     - +87.3% per volt (band 6, 0.585 V)
-     - +110.7% per volt (band 3, 0.607 V)
-     - +61.4% per volt (band 11, 0.614 V)
+     - +9.82% per volt (band 6)
+     - +35.43% per volt (band 4)
+     - +5.95% per volt (band 9)
    * - supply_drop_failures
+     - 0
      - 2
-     - 2
-     - 2
-   * - lock lost after the start of the fall
-     - 0.20 us
-     - 0.18 us
-     - 0.20 us
+     - 0
    * - largest skew
-     - 2.886 ns
-     - 4.277 ns
-     - 1.838 ns
-   * - comparisons with late high, all in a row
-     - 24
-     - 33
-     - 17
+     - 0.353 ns
+     - 1.388 ns
+     - 0.204 ns
+   * - comparisons with late high, most in a row
+     - 0, 0
+     - 13, 13
+     - 0, 0
    * - divided periods back within 0.1%
-     - 0.86 us
-     - 1.08 us
-     - 0.68 us
+     - 0.16 us
+     - 0.76 us
+     - 0.14 us
 
-At the typical corner the transistor figures come from ``make supply_drop CORNER=typ`` (schematic with the extracted front end) on the same ring. The model leaves out the pump, PFD and divider changes of the Supply section and comes within 10% of the transistors' skew.
+On the starved ring that came before, whose stages ran from vdd, the same cases pushed +87.3, +110.7 and +61.4% per volt and lost lock at every corner, with 2.886, 4.277 and 1.838 ns of skew and 24, 33 and 17 late comparisons in a row.
+
+At the typical corner the transistor figures come from ``make supply_drop CORNER=typ`` (schematic with the extracted front end) on the ring of e075287, whose loop preset did not yet hold cal high in its oscillator runs, so its ring started with the filtered gate some millivolts from where the bypass settles it and was still drifting back through the run. The transistors hold lock through the drop.
 
 .. list-table::
    :header-rows: 1
@@ -383,19 +381,19 @@ At the typical corner the transistor figures come from ``make supply_drop CORNER
      - model
      - transistors
    * - largest skew after the drop
-     - 2.886 ns
-     - 2.631 ns
+     - 0.353 ns
+     - 0.669 ns
    * - comparisons with late high, most in a row
-     - 24, 24
-     - 24, 24
+     - 0, 0
+     - 0, 0
    * - divided periods back within 0.1% after the start of the fall
-     - 0.86 us
-     - 0.84 us
+     - 0.16 us
+     - 0.54 us
    * - vctrl before the drop, and at the end
-     - 0.5854 V, 0.6727 V (6.1 us later)
-     - 0.5865 V, 0.6652 V (1.3 us later, skew still 117 ps)
+     - not printed by the model bench
+     - 0.6087 V, 0.6248 V (1.3 us later, skew 10.9 ps)
    * - lock
-     - lost, lol set
-     - 24 late comparisons in a row, where the logic drops lock at four
+     - held, lol clear
+     - no late comparison
 
-The transistor run took 117,830 accepted steps and 3,041 CPU seconds for 1.73 us, and the whole bench 3,418 CPU seconds with the preset. The model bench's pushing runs took 22 to 36 CPU seconds a corner and the drop case about 8, which runs beside the scenarios. The whole bench took 457, 460 and 574 CPU seconds at typ, slow and fast with every block fitted afresh.
+The transistor run took 117,260 accepted steps and 2,283 CPU seconds, and the whole bench 2,589 CPU seconds with the preset.

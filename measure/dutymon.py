@@ -4,6 +4,7 @@ The argument codes writes the deck's include for the first point, which a run by
 """
 
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -278,7 +279,10 @@ def run_conversion(setup, name, frequency, duty, polarity):
         # step, on no fixed node. One more run with a slightly shorter step gets past it.
         if "timestep too small" not in str(error).lower():
             raise
-        print(f"{name}: {error}; run again with {RETRY_STEPS} steps a clock period", file=sys.stderr, flush=True)
+        # the first run's results are dropped, and only the retry's are judged
+        stopped = re.search(r"time = (\S+)", str(error))
+        print(f"{name}: the run stopped on too small a time step at {stopped[1] if stopped else 'an unknown time'} s; "
+              f"run again with {RETRY_STEPS} steps a clock period", file=sys.stderr, flush=True)
         deck.run(part, DECK, f"{name}_retry.sp", {"steps": RETRY_STEPS}, files={CODES: folder / "codes.spice"})
     return judge(waves.read_table(folder / "dutymon.txt"), duty, polarity, setup["vdd"])
 

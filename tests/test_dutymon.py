@@ -247,7 +247,7 @@ def test_garbled_and_missing_tables_fail():
         waves.read_table(CASES / "missing.txt")
 
 
-def test_a_stopped_run_is_run_once_more(tmp_path, monkeypatch):
+def test_a_stopped_run_is_run_once_more(tmp_path, monkeypatch, capsys):
     calls = []
 
     def run(setup, source, name, settings=None, files=None):
@@ -264,6 +264,9 @@ def test_a_stopped_run_is_run_once_more(tmp_path, monkeypatch):
     found = dutymon.run_conversion({"dir": str(tmp_path), "vdd": VDD}, "high", 1e9, 0.45, 1)
     assert found["codes"][0] == 28
     assert calls == [{}, {"steps": dutymon.RETRY_STEPS}]
+    # the note names the stop without ngspice's own words, which mark a log as failed
+    note = capsys.readouterr().err
+    assert "3.7e-07 s" in note and "Timestep too small" not in note and "failed" not in note
 
 
 def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
