@@ -141,6 +141,12 @@ Thick-oxide filter capacitor and a 50 kohm filter
 Fixed source at 1 um
    A fixed source and diode of 1 um, tried for more headroom at the slow corner, failed the fit's walk check at band 16 by 0.03%, and the 2 um source was kept.
 
+Transistor loop apart from the model at slow
+   The loop bench's oscillator runs started with cal low, so the transistor ring began with its filtered gate some millivolts from where the fits' bypass leaves it, and needed vctrl at 0.6156 V for 1.0 GHz where the model's fitted ring needed about 0.599 V. The phase-step responses then differed by 57.6% at the slow corner against the 20% row. The oscillator runs now hold cal high for 150 ns as the fits do, which gives 0.6034 V and 18.4% at slow (``make loop RATIO=20 CORNER=slow`` on 2f93c1f).
+
+Oscillator run past its time-out at N = 10
+   With the 150 ns hold, ``make loop RATIO=10 CORNER=fast`` stopped on the oscillator run's 5 minute time-out while CI and two other loop runs shared the 8 cores; the same runs at N = 20 took about 110 s each under that load. The time-out was not changed, and the run is recorded in the loop chapter as failed.
+
 Divider
 -------
 

@@ -45,7 +45,7 @@ Settling ends with the last divided period more than 0.1 % from 50 MHz, and the 
 Runs by hand
 ------------
 
-Each run below is one ``make loop`` at the typical corner, on the schematic with the extracted front end. The runs at N = 20 and N = 10 were made on commit 750103f, and the two faults on commit 09feb58 in copies of the tree with the patch applied. ``tests/faults/loop_swapped_pump.patch`` swaps up and dn at the pump in the analog top, and ``tests/faults/loop_cut_pump_bias.patch`` cuts the pump's bias input from the bias generator. Neither has a fault entry, because a planted fault reruns at every corner and the loop bench is long.
+Each run below is one ``make loop`` at the typical corner, on the schematic with the extracted front end, on the starved ring that the current-fed ring replaced. The runs at N = 20 and N = 10 were made on commit 750103f, and the two faults on commit 09feb58 in copies of the tree with the patch applied. ``tests/faults/loop_swapped_pump.patch`` swaps up and dn at the pump in the analog top, and ``tests/faults/loop_cut_pump_bias.patch`` cuts the pump's bias input from the bias generator. Neither has a fault entry, because a planted fault reruns at every corner and the loop bench is long.
 
 .. list-table::
    :header-rows: 1
@@ -125,3 +125,55 @@ With the bias cut, the pump starts cut: its bias line rests at 1.143 V, near vdd
      - 33.3 min
 
 These runs shared two cores, two at a time, on a host that also ran other work, so their CPU seconds are well above a CI run's: the closed loop at N = 20 took 60,060 steps here against about 60,040 in the CI run of 9edf327, whose whole loop bench at typ took 1,146 CPU s.
+
+Runs by hand on the current-fed ring
+------------------------------------
+
+These runs were made on commit 2f93c1f, whose loop bench holds cal high for 150 ns in its oscillator runs, while a CI run and other loop runs shared the host's 8 cores. The CI run's own loop figures at N = 20 are in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - freq_error_pct
+     - settle_us
+     - phase_error_ps
+     - late_count
+     - vctrl_kick_mv
+     - agreement_pct
+     - result
+   * - N = 20, slow
+     - 0.05543
+     - 0.1811
+     - 61.91
+     - 0
+     - 48.55
+     - 18.44
+     - every lock row met; preset band 4 at 0.6034 V, 1.668 mW, 2,140 CPU s for the bench
+   * - N = 10, slow
+     - 0.07892
+     - 0.1611
+     - 64.71
+     - 0
+     - 47.59
+     - 18.21
+     - every lock row met; preset band 15 at 0.5383 V, 1.287 mW, 1,908 CPU s for the bench
+   * - N = 10, fast
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed before the closed loop: an oscillator run of the preset passed its 5 minute time-out under the shared load
+   * - N = 10, typ
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - not run on the current-fed ring; the run at typ above is on the starved ring
+
+The same N = 20 run at slow before the 150 ns hold, in a signoff run of e075287, met every lock row but gave 57.59% of model agreement, since its ring started with the filtered gate some millivolts from where the fits' bypass leaves it (the failure notes have it).
+

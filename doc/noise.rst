@@ -55,7 +55,7 @@ The devices fall in five groups, and the bench prints each group's part of the p
    * - bank
      - the band switches and the plates' pull-ups (xs, xw)
    * - fixed
-     - the fixed rail source xpf with its cascode and the cascode's bias (xpk, xpm, xnk, xnkc, xpkd), its filter (xrf, xbf and the switch's cal inverter) and the diode xpin
+     - the fixed rail source xpf with its cascode and the cascode's bias (xpk, xpm, xnk, xnkc, xpkd), its filter (xrf, the pass gate xbf and xbfn and the switch's cal inverter) and the diode xpin
    * - control
      - the control rail source xpc, the control diode xpcd, the control current (xnct, xrct) and the select
    * - bias
@@ -130,7 +130,7 @@ Figures
 Results
 -------
 
-The figures below are estimates on the schematic with the extracted front end, from the noise bench of the CI run of commit 622c0e5, one run a corner, with the loop fitted in the same run. They meet the specification's 12 ps at every corner.
+The figures below are estimates on the schematic with the extracted front end, from the noise bench of a signoff run of e075287, one run a corner, with the loop fitted in the same run, on the current-fed ring. They meet the specification's 12 ps at every corner. The goals of 6 ps and of a ring figure of merit of 150 dB are missed by 0.6 to 1.7 ps and by up to 0.6 dB, and are on the pending list with their attempts in ``runs/attempts/ring_fom.md``.
 
 .. list-table::
    :header-rows: 1
@@ -143,42 +143,76 @@ The figures below are estimates on the schematic with the extracted front end, f
      - share_filter_pct
      - share_divider_pct
      - share_reference_pct
-     - vco_1mhz_dbc
      - slope_check_pct
    * - typ
-     - 6, 0.584 V
-     - 10.23
-     - 96.2
-     - 2.47
-     - 1.11
-     - 0.103
-     - 0.115
-     - -84.4
-     - -4.2
+     - 6, 0.612 V
+     - 7.47
+     - 94.3
+     - 3.89
+     - 1.65
+     - 0.008
+     - 0.177
+     - 3.1
    * - slow
-     - 3, 0.600 V
-     - 11.57
-     - 95.9
-     - 2.93
-     - 0.98
-     - 0.139
-     - 0.080
-     - -84.3
-     - -7.2
+     - 4, 0.623 V
+     - 7.66
+     - 92.4
+     - 5.71
+     - 1.75
+     - 0.015
+     - 0.158
+     - 2.9
    * - fast
-     - 11, 0.613 V
-     - 8.75
-     - 96.6
-     - 1.97
-     - 1.14
-     - 0.070
-     - 0.165
-     - -85.3
-     - -1.8
+     - 9, 0.664 V
+     - 6.58
+     - 95.1
+     - 3.01
+     - 1.69
+     - 0.005
+     - 0.239
+     - 2.8
 
-The ring still sets the figure. Its fixed current passes a low-pass of about 65 kHz before the ring's mirror, so the bias generator's noise no longer reaches it inside the band, and what is left at 1 MHz comes mostly from the ring's own starving mirrors (xpbd, xpbn and xnbd). Their flicker, up-converted by the ring, makes the free-running phase noise fall by about 25 dB a decade from 1 to 10 MHz rather than 20, which is why a 1/f² extrapolation from the 1 MHz figure overstates the jitter. The first-cut ring, whose fixed current came straight from the beta multiplier, gave 34 to 37 ps (the first attempt in ``runs/attempts/jitter.md``).
+The ring's own figures, with its groups' parts of its phase noise at 1 MHz (the bank's part is under 1%):
 
-The plot ``doc/plots/phase_noise.png`` was drawn by ``make plots`` from the typical corner's run above.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vco_1mhz_dbc
+     - ring_power_mw
+     - ring_fom_db
+     - share_fixed_pct
+     - share_control_pct
+     - share_bias_pct
+     - share_stage_pct
+   * - typ
+     - -89.2
+     - 0.921
+     - 149.6
+     - 70.2
+     - 20.0
+     - 5.2
+     - 4.1
+   * - slow
+     - -89.6
+     - 0.794
+     - 150.7
+     - 61.4
+     - 24.4
+     - 4.4
+     - 9.0
+   * - fast
+     - -89.8
+     - 1.106
+     - 149.4
+     - 68.8
+     - 22.5
+     - 5.2
+     - 3.1
+
+The ring still sets the figure, now at -89.2 to -89.8 dBc/Hz at 1 MHz against -84.3 to -85.3 for the starved ring of the CI run of 622c0e5 (10.2, 11.6 and 8.8 ps). With the bias generator's noise filtered on both the fixed source's gate and the cascode's bias, what is left is the fixed source itself (xpf, 360 um by 2 um) and the control source, whose 0.5 um devices were chosen for the control node's settling.
+
+The plot ``doc/plots/phase_noise.png`` was drawn by ``make plots`` from the typical corner's run above (its noise_budget.txt).
 
 Assumptions
 -----------

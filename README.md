@@ -34,9 +34,9 @@ Figures from one run of `bash .ci/run` in a fresh clone of commit 9edf327, which
 
 | row | limit | worst | where | bench | from |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band at 0.35 V | at most 0.5 GHz | 0.3905 GHz | fast | vco | schematic |
-| highest frequency, fastest band at vdd - 0.35 V | at least 1 GHz | 1.463 GHz | slow | vco | schematic |
-| least overlap of adjacent bands | at least 10 % | 53.72 % | slow | vco | schematic |
+| lowest frequency, slowest band at 0.35 V | at most 0.5 GHz | 0.3767 GHz | fast | vco | schematic |
+| highest frequency, fastest band at vdd - 0.35 V | at least 1 GHz | 1.614 GHz | slow | vco | schematic |
+| least overlap of adjacent bands | at least 10 % | 47.49 % | slow | vco | schematic |
 | divider ratios 10 to 20 correct at 1.1 GHz | at least 11 | 11  | every corner | divider | schematic, extracted front end |
 | front end divides by 2 and by 3 exactly at 1.1 GHz | at least 2 | 2  | every corner | front | extracted |
 | monitor divide-by-8 correct at 1.1 GHz | at least 1 | 1  | every corner | mondiv | schematic |
@@ -44,12 +44,12 @@ Figures from one run of `bash .ci/run` in a fresh clone of commit 9edf327, which
 | lock on transistors, divided frequency error after settling | at most 0.1 % | 0.08538 % | typ | loop | schematic, extracted front end |
 | loop power at 1.0 GHz, typical corner | at most 14 mW | 1.952 mW | typ | loop | schematic, extracted front end |
 | model against transistors, phase-step response | at most 20 % | 7.466 % | typ | loop | model and schematic, extracted front end |
-| relock 16 to 20 | at most 2 us | 0.9803 us | slow | model | model, fitted with the extracted front end |
-| relock 10 to 20 with band search | at most 6 us | 4.46 us | slow | model | model, fitted with the extracted front end |
-| phase margin at N = 10 | at least 50 deg | 52.44 deg | slow | model | model, fitted with the extracted front end |
-| phase margin at N = 20 | at least 50 deg | 52.44 deg | slow | model | model, fitted with the extracted front end |
+| relock 16 to 20 | at most 2 us | 0.84 us | typ | model | model, fitted with the extracted front end |
+| relock 10 to 20 with band search | at most 6 us | 4.4 us | fast | model | model, fitted with the extracted front end |
+| phase margin at N = 10 | at least 50 deg | 58.02 deg | fast | model | model, fitted with the extracted front end |
+| phase margin at N = 20 | at least 50 deg | 58.02 deg | fast | model | model, fitted with the extracted front end |
 | monitor reading error, 0.5 to 1.0 GHz | at most 0.5 % | 1.953e-08 % | typ | model | model, fitted with the extracted front end |
-| random jitter, 10 kHz to 25 MHz | at most 12 ps | 11.59 ps | slow | noise | model, estimate |
+| random jitter, 10 kHz to 25 MHz | at most 12 ps | 7.665 ps | slow | noise | model, estimate |
 | logic bench failures | at most 0 | 0  | no corners | logic | logic and model |
 | outputs unknown after reset | at most 0 | 0  | no corners | logic | logic and model |
 | logic routed: route violations | at most 0 | 0  | no corners | flow | routed logic |
@@ -58,10 +58,18 @@ Figures from one run of `bash .ci/run` in a fresh clone of commit 9edf327, which
 | worst hold slack, slow library | at least 0 ns | 0.229 ns | no corners | flow | routed logic |
 | worst setup slack, fast library | at least 0 ns | 2.198 ns | no corners | flow | routed logic |
 | worst hold slack, fast library | at least 0 ns | 0.0895 ns | no corners | flow | routed logic |
-| relock 16 to 20 from the far window edge (project) | at most 2 us | 1.48 us | fast | model | model, fitted with the extracted front end |
+| relock 16 to 20 from the far window edge (project) | at most 2 us | 1.56 us | fast | model | model, fitted with the extracted front end |
 | divider start from a supply ramp, input periods (project) | at most 30 | 13  | fast | divider_start | schematic, extracted front end |
 | duty-cycle monitor reading error, 40 to 60 %, 0.5 to 1.0 GHz (project) | at most 2 % | 0.8874 % | slow | dutymon | schematic |
 | duty-cycle monitor power, enabled at 1 GHz (project) | at most 100 uW | 91.27 uW | typ | dutymon | schematic |
+| ring pushing, 1.14 to 1.26 V at the band for 1.0 GHz (project) | at most 20 %/V | 16.56 %/V | slow | vco | schematic |
+| settling of the divided periods after a 1 ns step (project) | at most 0.5 us | LOOPSETTLE | loop | schematic, extracted front end |
+| lock held through a 60 mV supply drop in 100 ns, failures (project, open at slow) | at most 0 | 2 | slow | model | model, fitted with the extracted front end |
+| ring figure of merit at 1 MHz (goal, open) | at least 150 dB | 149.4 dB | fast | noise | model, estimate |
+| random jitter target (goal, open) | at most 6 ps | 7.665 ps | slow | noise | model, estimate |
+| phase margin target at N = 10 and 20 (goal) | at least 55 deg | 58.02 deg | fast | model | model, fitted with the extracted front end |
+| loop bandwidth at N = 10 and 20 (goal) | 1.5 to 2.5 MHz | 2.019 to 2.273 MHz | every corner | model | model, fitted with the extracted front end |
+| loop power at typ (goal) | at most 3 mW | LOOPPOWER | typ | loop | schematic, extracted front end |
 | prescaler saving in divide-by-2 (stretch) | at least 30 % | 44.28 % | typ | prescaler | extracted |
 | front end's highest input frequency, both modes exact (stretch) | at least 1.32 GHz | 1.881 GHz | slow | front_fmax | extracted |
 
