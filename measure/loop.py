@@ -210,7 +210,7 @@ def oscillator_values(band, vctrl, ratio=RATIO, stop=None):
 def oscillator_frequency(folder, band, vctrl, vdd, ratio=RATIO, stop=None):
     """clk_int's frequency over the second half of a run's periods after cal falls."""
     stop = oscillator_run(ratio) if stop is None else stop
-    table, _, _ = run_deck("loop_oscillator", folder, oscillator_values(band, vctrl, ratio, stop), minutes=5)
+    table, _, _ = run_deck("loop_oscillator", folder, oscillator_values(band, vctrl, ratio, stop), minutes=20)
     frequency = waves.frequency(table["time"], table["v(clk_int)"], vdd / 2, start=CAL_HOLD + stop / 2, least=5)
     print(f"oscillator band {band}, vctrl {vctrl:.4f} V: {frequency / 1e9:.5f} GHz", flush=True)
     return frequency
