@@ -30,7 +30,7 @@ Beside the frequency monitor, a duty-cycle monitor reads clk_out's duty cycle in
 
 ## Results
 
-Figures from one run of `bash .ci/run` in a fresh clone of commit 9edf327, which ran `signoff run` on `signoff/fanclk.toml` (SIGNOFF PASS) and on `signoff/front.toml` (SIGNOFF PASS) in 1,626 s (27.1 minutes) on 8 cores. The worst column is the worst of the typical, slow and fast corners. The last column says whether a figure comes from the schematic, from the extracted front end alone, from the schematic with the extracted front end, from the routed logic, or from the model.
+Figures from one run of `bash .ci/run` in a fresh clone of commit 36971c5. That run did not sign off: its `signoff/front.toml` ended SIGNOFF PASS, but in `signoff/fanclk.toml` the loop bench at the fast corner stopped when an oscillator run of its preset passed its 5 minute time-out under CI's load, so the loop rows have no figure at fast there, and the rows listed as open below failed as listed. Commit 80bc79e gives those runs 20 minutes and was not run through CI. The loop figures below are the worst of typ and slow. The oscillator, model and noise benches of that run gave the same figures as a `make signoff` run of e075287, whose loop bench at fast did run. The worst column is the worst of the typical, slow and fast corners. The last column says whether a figure comes from the schematic, from the extracted front end alone, from the schematic with the extracted front end, from the routed logic, or from the model.
 
 | row | limit | worst | where | bench | from |
 |---|---|---|---|---|---|
@@ -41,9 +41,9 @@ Figures from one run of `bash .ci/run` in a fresh clone of commit 9edf327, which
 | front end divides by 2 and by 3 exactly at 1.1 GHz | at least 2 | 2  | every corner | front | extracted |
 | monitor divide-by-8 correct at 1.1 GHz | at least 1 | 1  | every corner | mondiv | schematic |
 | reference spur | at most -35 dBc | -68.91 dBc | fast | pump | schematic |
-| lock on transistors, divided frequency error after settling | at most 0.1 % | 0.08538 % | typ | loop | schematic, extracted front end |
-| loop power at 1.0 GHz, typical corner | at most 14 mW | 1.952 mW | typ | loop | schematic, extracted front end |
-| model against transistors, phase-step response | at most 20 % | 7.466 % | typ | loop | model and schematic, extracted front end |
+| lock on transistors, divided frequency error after settling | at most 0.1 % | 0.06322 % | typ | loop | schematic, extracted front end |
+| loop power at 1.0 GHz, typical corner | at most 14 mW | 1.903 mW | typ | loop | schematic, extracted front end |
+| model against transistors, phase-step response | at most 20 % | 18.44 % | slow | loop | model and schematic, extracted front end |
 | relock 16 to 20 | at most 2 us | 0.84 us | typ | model | model, fitted with the extracted front end |
 | relock 10 to 20 with band search | at most 6 us | 4.4 us | fast | model | model, fitted with the extracted front end |
 | phase margin at N = 10 | at least 50 deg | 58.02 deg | fast | model | model, fitted with the extracted front end |
@@ -63,19 +63,19 @@ Figures from one run of `bash .ci/run` in a fresh clone of commit 9edf327, which
 | duty-cycle monitor reading error, 40 to 60 %, 0.5 to 1.0 GHz (project) | at most 2 % | 0.8874 % | slow | dutymon | schematic |
 | duty-cycle monitor power, enabled at 1 GHz (project) | at most 100 uW | 91.27 uW | typ | dutymon | schematic |
 | ring pushing, 1.14 to 1.26 V at the band for 1.0 GHz (project) | at most 20 %/V | 16.56 %/V | slow | vco | schematic |
-| settling of the divided periods after a 1 ns step (project) | at most 0.5 us | LOOPSETTLE | loop | schematic, extracted front end |
+| settling of the divided periods after a 1 ns step (project) | at most 0.5 us | 0.1811 us | typ | loop | schematic, extracted front end |
 | lock held through a 60 mV supply drop in 100 ns, failures (project, open at slow) | at most 0 | 2 | slow | model | model, fitted with the extracted front end |
 | ring figure of merit at 1 MHz (goal, open) | at least 150 dB | 149.4 dB | fast | noise | model, estimate |
 | random jitter target (goal, open) | at most 6 ps | 7.665 ps | slow | noise | model, estimate |
 | phase margin target at N = 10 and 20 (goal) | at least 55 deg | 58.02 deg | fast | model | model, fitted with the extracted front end |
 | loop bandwidth at N = 10 and 20 (goal) | 1.5 to 2.5 MHz | 2.019 to 2.273 MHz | every corner | model | model, fitted with the extracted front end |
-| loop power at typ (goal) | at most 3 mW | LOOPPOWER | typ | loop | schematic, extracted front end |
+| loop power at typ (goal) | at most 3 mW | 1.903 mW | typ | loop | schematic, extracted front end |
 | prescaler saving in divide-by-2 (stretch) | at least 30 % | 44.28 % | typ | prescaler | extracted |
 | front end's highest input frequency, both modes exact (stretch) | at least 1.32 GHz | 1.881 GHz | slow | front_fmax | extracted |
 
 Every row of the specification and of the project, at every corner, crossing and mismatch sample, is in the datasheet (doc/datasheet.rst and its generated tables in doc/rows.rst), with the bench that made it. The design review (doc/design_review.rst) names the test or run that covers each review finding, and doc/failures.rst keeps each design failure with its cause and fix.
 
-Open items are listed, with their best figures and reasons, in `signoff/pending`: CI took 27.1 minutes against the 30 that it aims at, but 32.2 minutes in a run of the same simulations on a slower host (runs/attempts/ci_time.md), the duty-cycle monitor's accuracy is held from 40 to 60 % only, and the oscillator bench costs more than its planned 3 minutes a point. No row of the specification or of the project is open.
+Open items are listed, with their best figures and reasons, in `signoff/pending`. At the slow corner the model's 60 mV supply drop from 1.14 V still loses lock (row supply_drop_lock). The goals on the ring's figure of merit (149.4 dB against 150), on the 6 ps jitter target (7.66 ps) and on the divider at the ring's highest frequency at ss with best-case passives (10 of 11 ratios at 1.94 GHz) are missed. The benches take more CPU than the 10,000 s aimed at and CI more than its 30 minutes. The duty-cycle monitor's accuracy is held from 40 to 60 % only, the oscillator bench costs more than its planned 3 minutes a point, the ring is not drawn, the modes are not built, and four findings of the review of the current-fed ring are not benched yet.
 
 ## Sign-off
 
@@ -90,7 +90,7 @@ On a fresh machine with the tools above, two commands build and judge everything
 | `bash .ci/run` | installs the apt and pip packages that the project uses, then runs `make test`; this is what CI runs |
 | `make test` | the tests of the measurement scripts, the layout, then `signoff run` on both configurations in `signoff/` side by side, the front end's with `-j 2` (`FRONT_CORES`) and the main one with the rest of the cores, each with its log in `build/`, then the pending list |
 
-The run of 9edf327 took 27.1 minutes on 8 cores, while benches still shared their block fits. Benches now share no results: the model, noise and loop benches each run the block fits that their own figures need, and a planted fault reruns its bench whole. While working, one bench at one corner is enough: `signoff sim signoff/fanclk.toml BENCH --corner C --out build/NAME`. A bench whose rows carry `at` settings then runs at every one of them, unless `--at` names the point.
+Benches share no results: the model, noise and loop benches each run the block fits that their own figures need, and a planted fault reruns its bench whole. While working, one bench at one corner is enough: `signoff sim signoff/fanclk.toml BENCH --corner C --out build/NAME`. A bench whose rows carry `at` settings then runs at every one of them, unless `--at` names the point.
 
 | further target | what it does |
 |---|---|

@@ -31,3 +31,11 @@ Why it missed: the longest path is the loop bench at the fast corner, about 300 
 The CI run of 9edf327, which adds to 7319684 only the netlist parsing shared by the pump bench and the fit store and the store's refusal of a fit deck with another include, took 1,626 s (27.1 min): 1,482 s of rows and 134 s of faults, SIGNOFF PASS for both configurations, with a values.csv equal line for line to that of 7319684. Its benches took 12,180 s together against 14,503 s, and the loop's transistor run at the fast corner 998 CPU s against 1,228 for the same 69,572 time steps, so the host ran about a sixth faster. The loop bench at the fast corner started at 256 s and ended at 1,459 s, and the last of the other rows at 1,481 s.
 
 The aim is met in that run with about 3 minutes to spare, and missed by 2 minutes in a run of the same simulations on a slower host, so the margin stays on the pending list. More margin needs both a cheaper duty-cycle monitor in the loop deck (fewer devices, such as a ladder copy without switches) and less CPU in the other benches, the oscillator bench's 7 points of 210 to 290 CPU s first.
+
+## Attempt 4: current-fed ring, no store, no priority changes
+
+What was run: the CI run of 36971c5 in a fresh clone with an empty HOME, with two or three loop runs by hand on the same host for part of it.
+
+Figure: 3,073 s (51.2 minutes), exit 2: the loop bench at the fast corner stopped when an oscillator run of its preset passed its 5 minute time-out, and the faults took 566 s.
+
+Why it failed: the store is gone, every fit of the current-fed ring holds cal for 150 ns after its start and waits longer for its control steps, and the loop's oscillator runs hold cal too. The time-out is 20 minutes from 80bc79e, which has had no CI run.
