@@ -41,7 +41,7 @@ xpfdin2 divb div 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * the tspc stages float in dc; a 100 gohm shunt on every node settles the operating point
 .option rshunt=1e11
-.ic v(xvco.r1)=0 v(xvco.r2)={vdd}
+.ic v(xvco.xring.r1)=0 v(xvco.xring.r2)={vdd}
 .options method=trap
 
 .control

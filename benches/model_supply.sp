@@ -33,7 +33,7 @@ cout clk_out 0 200f
 cint clk_int 0 30f
 
 * start the ring off its metastable point
-.ic v(xvco.r1)=0 v(xvco.r2)={supply}
+.ic v(xvco.xring.r1)=0 v(xvco.xring.r2)={supply}
 .options method=trap
 
 .control

@@ -32,7 +32,7 @@ cout clk_out 0 200f
 cint clk_int 0 30f
 
 * start the ring off its metastable point
-.ic v(xvco.r1)=0 v(xvco.r2)={vdd}
+.ic v(xvco.xring.r1)=0 v(xvco.xring.r2)={vdd}
 .options method=trap
 
 * The frequency is read on the ring node. The buffer's input biases itself through its coupling

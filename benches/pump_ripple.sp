@@ -15,7 +15,7 @@ xfilter vctrl 0 filter
 xvcocal vcocal 0 bench_level level=0
 
 * the oscillator's control input and bias diodes as the load on vctrl and ib_vco
-xload vdd 0 vctrl vmid vcocal ib_vco load_pbias vco_input
+xload vdd 0 vctrl vmid vcocal ib_vco load_pfx load_pcas load_pctl vco_bias
 
 * late drives one logic input
 xlatep lateb late vdd vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -15,7 +15,7 @@ xdnb dnb 0 bench_level level={up_on*vdd}
 xvcocal vcocal 0 bench_level level=0
 
 * the oscillator's control input and bias diodes as the load on vctrl and ib_vco
-xload vdd 0 vctrl vmid vcocal ib_vco load_pbias vco_input
+xload vdd 0 vctrl vmid vcocal ib_vco load_pfx load_pcas load_pctl vco_bias
 
 vforce vctrl 0 0.6
 

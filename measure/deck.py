@@ -24,6 +24,9 @@ MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 HAND_OUT = Path("build/hand")
+ROOT = Path(__file__).resolve().parent.parent
+# parent cells that the leaf cells need in every deck: the oscillator is its drawn ring and its bias
+PARENT_CELLS = ("spice/vco.spice",)
 
 
 def hand_corner(name, root=Path("."), out=HAND_OUT):
@@ -111,7 +114,8 @@ def fill(deck, header, netlist, root, settings=None, files=None):
         body.append(line)
     if settings or files:
         raise waves.MeasureError(f"{deck}: no .param or include for {', '.join([*settings, *files])}")
-    return [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", *body]
+    parents = [f".include {ROOT / path}" for path in PARENT_CELLS]
+    return [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", *parents, *body]
 
 
 def run(setup, source, name, settings=None, files=None, minutes=30):

@@ -53,7 +53,7 @@ LONGEST_CYCLES = 80
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-PARENTS = ("spice/divider.spice", "spice/fanclk.spice", "benches/drivers.spice")
+PARENTS = ("spice/vco.spice", "spice/divider.spice", "spice/fanclk.spice", "benches/drivers.spice")
 TOP = "fanclk"
 
 # the analog top's instances that each state run holds, copied from the top

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import waves
+from measure import deck, waves
 from measure.pump import subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -147,7 +147,7 @@ def setup(corner, folder):
     kit = Path(root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}.osdi" for name in OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    includes = [corner["header"], corner["netlist"], DRIVERS]
+    includes = [corner["header"], corner["netlist"], *(deck.ROOT / path for path in deck.PARENT_CELLS), DRIVERS]
     (folder / "noise_setup.spice").write_text("".join(f".include {path}\n" for path in includes))
 
 

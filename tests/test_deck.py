@@ -30,8 +30,9 @@ def test_fill_places_models_and_cells_after_the_title(tmp_path):
     assert lines[0] == "pfd bench"
     assert lines[1] == f".include {Path('header.spice').resolve()}"
     assert lines[2] == f".include {Path('cells.spice').resolve()}"
-    assert lines[3] == f".include {(tmp_path / 'drivers.spice').resolve()}"
-    assert lines[4:] == ["vsup vdd 0 {vdd}", ".end"]
+    assert lines[3] == f".include {deck.ROOT / 'spice/vco.spice'}"
+    assert lines[4] == f".include {(tmp_path / 'drivers.spice').resolve()}"
+    assert lines[5:] == ["vsup vdd 0 {vdd}", ".end"]
 
 
 def test_fill_refuses_models_and_missing_includes(tmp_path):
@@ -140,9 +141,9 @@ def test_fill_sets_parameters_and_run_files(tmp_path):
     bench = write(tmp_path, "bench.sp", "bench\n.include codes.spice\n.param freq=1.1g stop=1u\n.param vstart=0.35\n.end\n")
     made = write(tmp_path, "made.spice", "* made\n")
     lines = deck.fill(bench, "header.spice", "cells.spice", tmp_path, {"vstart": "0.85"}, {"codes.spice": made})
-    assert lines[3] == f".include {made.resolve()}"
-    assert lines[4] == ".param freq=1.1g stop=1u"
-    assert lines[5] == ".param vstart=0.85"
+    assert lines[4] == f".include {made.resolve()}"
+    assert lines[5] == ".param freq=1.1g stop=1u"
+    assert lines[6] == ".param vstart=0.85"
 
 
 def test_fill_refuses_unknown_settings(tmp_path):

@@ -251,14 +251,13 @@ def test_subcircuit_refuses():
         pump.subcircuit(text.replace(".ends vco\n", ""), "vco")
 
 
-def test_vco_input_is_whole_in_the_ring():
-    text = (ROOT / "spice/vco.spice").read_text()
-    _, inner = pump.subcircuit(text, "vco_input")
-    _, ring = pump.subcircuit(text, "vco")
-    names = {line.split()[0] for line in ring}
-    assert {"xinput." + line.split()[0] for line in inner} <= names
-    assert {"xinput.xnct", "xinput.xpcd", "xinput.xtvn", "xinput.xpin"} <= names
-    assert not any(line.split()[-1] == "vco_input" for line in ring)
+def test_vco_bias_is_whole_in_the_oscillator():
+    parent = (ROOT / "spice/vco.spice").read_text()
+    _, inner = pump.subcircuit((ROOT / "spice/vco_bias.spice").read_text(), "vco_bias")
+    _, oscillator = pump.subcircuit(parent, "vco")
+    names = {line.split()[0] for line in inner}
+    assert {"xnct", "xpcd", "xtvn", "xpin", "xrf", "xpkd"} <= names
+    assert [line.split()[-1] for line in oscillator if line.split()[0].startswith("x")] == ["vco_bias", "ring"]
 
 
 def test_skew_before_the_run_refused(tmp_path):
@@ -286,8 +285,8 @@ def test_decks_fill(name):
 
 @pytest.mark.parametrize("name", [pump.SWEEP_DECK, pump.RIPPLE_DECK])
 def test_decks_load_with_the_whole_input(name):
-    ports, _ = pump.subcircuit((ROOT / "spice/vco.spice").read_text(), "vco_input")
-    loads = [line.split() for line in (ROOT / name).read_text().splitlines() if line.lower().endswith(" vco_input")]
+    ports, _ = pump.subcircuit((ROOT / "spice/vco_bias.spice").read_text(), "vco_bias")
+    loads = [line.split() for line in (ROOT / name).read_text().splitlines() if line.lower().endswith(" vco_bias")]
     assert len(loads) == 1 and len(loads[0]) == len(ports) + 2
 
 
