@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import waves
+from measure.fit import CAL_HOLD
 
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
@@ -35,10 +36,6 @@ AGREEMENT_CYCLES = 40
 STEPS_PER_CYCLE = 50
 SEARCH_PERIODS = 20
 OSCILLATOR_PERIODS = 40
-# Each oscillator run holds cal high for this long before its periods, as the oscillator fits do, so
-# that the fixed source's filtered gate settles through its bypass after the ring starts; the closed
-# loop then starts from the settled gate that the fits saw.
-CAL_HOLD = 150e-9
 PRESET_TOLERANCE = 2e-4
 PRESET_REFINEMENTS = 2
 REST_RUN = 20e-9
@@ -207,11 +204,16 @@ def oscillator_values(band, vctrl, ratio=RATIO, stop=None):
                         "cal_hold": CAL_HOLD})
 
 
+def oscillator_measured(table, vdd, stop):
+    """clk_int's frequency over the second half of an oscillator run's periods after cal falls."""
+    return waves.frequency(table["time"], table["v(clk_int)"], vdd / 2, start=CAL_HOLD + stop / 2, least=5)
+
+
 def oscillator_frequency(folder, band, vctrl, vdd, ratio=RATIO, stop=None):
     """clk_int's frequency over the second half of a run's periods after cal falls."""
     stop = oscillator_run(ratio) if stop is None else stop
     table, _, _ = run_deck("loop_oscillator", folder, oscillator_values(band, vctrl, ratio, stop), minutes=20)
-    frequency = waves.frequency(table["time"], table["v(clk_int)"], vdd / 2, start=CAL_HOLD + stop / 2, least=5)
+    frequency = oscillator_measured(table, vdd, stop)
     print(f"oscillator band {band}, vctrl {vctrl:.4f} V: {frequency / 1e9:.5f} GHz", flush=True)
     return frequency
 
@@ -225,7 +227,7 @@ def ring_state(folder, band, vctrl, vdd, ratio=RATIO, names=RING_STATE):
     written = folder / "loop_oscillator_run.spice"
     if written.is_file() and written.read_text() == run_text(oscillator_values(band, vctrl, ratio)) and (folder / "loop_oscillator_state.txt").is_file():
         table = waves.read_table(folder / "loop_oscillator.txt")
-        frequency = waves.frequency(table["time"], table["v(clk_int)"], vdd / 2, start=CAL_HOLD + oscillator_run(ratio) / 2, least=5)
+        frequency = oscillator_measured(table, vdd, oscillator_run(ratio))
     else:
         frequency = oscillator_frequency(folder, band, vctrl, vdd, ratio)
     return frequency, top_state(waves.read_table(folder / "loop_oscillator_state.txt"), *names)
