@@ -6,7 +6,7 @@ VCO_RUN ?= build/signoff/fanclk/spec/vco/typ
 NOISE_TABLE ?= build/signoff/fanclk/spec/noise/typ/noise_budget.txt
 LAYOUTS := build/layout/prescaler.gds build/layout/counter_first.gds
 
-.PHONY: all test pytest layout layout_plots signoff loop front_schematic plots clean crossings nominal flow datasheet
+.PHONY: all test pytest layout layout_plots signoff loop front_schematic ring_schematic plots clean crossings nominal flow datasheet
 
 all: test
 
@@ -29,21 +29,22 @@ layout_plots: layout
 		$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
 	done
 
-# The two configurations share the cores by signoff's -j: the front end's short one gets FRONT_CORES
-# and the main one the rest. With no more cores than that they run one after the other. Each keeps
-# its own log, and the front end's is printed first, so that the last verdict is the main one's.
-FRONT_CORES ?= 2
+# The configurations share the cores by signoff's -j: the front end's and the ring's short ones run
+# one after the other on SMALL_CORES and the main one gets the rest. With no more cores than that
+# they all run one after the other. Each keeps its own log, and the main one's is printed last, so
+# that the last verdict is the main one's.
+SMALL_CORES ?= 2
+SMALL := front ring
 signoff: layout
 	@cores=$$(nproc); status=0; \
-	if [ $$cores -gt $(FRONT_CORES) ]; then \
-		signoff run -j $(FRONT_CORES) signoff/front.toml > build/front.signoff.log 2>&1 & front=$$!; \
-		signoff run -j $$((cores - $(FRONT_CORES))) signoff/fanclk.toml > build/fanclk.signoff.log 2>&1 & main=$$!; \
-		wait $$front || status=1; wait $$main || status=1; \
+	if [ $$cores -gt $(SMALL_CORES) ]; then \
+		( small=0; for name in $(SMALL); do signoff run -j $(SMALL_CORES) signoff/$$name.toml > build/$$name.signoff.log 2>&1 || small=1; done; exit $$small ) & first=$$!; \
+		signoff run -j $$((cores - $(SMALL_CORES))) signoff/fanclk.toml > build/fanclk.signoff.log 2>&1 & main=$$!; \
+		wait $$first || status=1; wait $$main || status=1; \
 	else \
-		signoff run -j $$cores signoff/front.toml > build/front.signoff.log 2>&1 || status=1; \
-		signoff run -j $$cores signoff/fanclk.toml > build/fanclk.signoff.log 2>&1 || status=1; \
+		for name in $(SMALL) fanclk; do signoff run -j $$cores signoff/$$name.toml > build/$$name.signoff.log 2>&1 || status=1; done; \
 	fi; \
-	for name in front fanclk; do echo "signoff run signoff/$$name.toml"; cat build/$$name.signoff.log; done; \
+	for name in $(SMALL) fanclk; do echo "signoff run signoff/$$name.toml"; cat build/$$name.signoff.log; done; \
 	exit $$status
 
 # the closed transistor loop and its model at one corner and ratio
@@ -53,6 +54,10 @@ loop:
 # the front end's highest input frequency on the schematic, against the extracted figure that CI gives
 front_schematic:
 	signoff sim signoff/front.toml front_fmax --corner slow --schematic --out build/front_schematic
+
+# the ring's fastest band on the schematic, against the extracted figure that CI gives
+ring_schematic:
+	signoff sim signoff/ring.toml ring --corner $(CORNER) --schematic --out build/ring_schematic/$(CORNER)
 
 crossings:
 	$(PYTHON) -m measure.crossings

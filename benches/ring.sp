@@ -8,6 +8,9 @@ ring bench: the fastest band at the top of the control window, the ring loaded b
 * cal holds the fixed source's filter shorted while the ring starts, as every band search does
 .param hold=150n settle=30n periods=10
 .param stop={hold+settle+12n}
+.csparam start={hold+settle}
+.csparam periods={periods}
+.csparam half={vdd/2}
 
 vdd vdd 0 {vdd}
 xen en 0 bench_level level={vdd}
@@ -33,8 +36,9 @@ cclk clk 0 10f
 .control
 set num_threads=1
 run
-meas tran first when v(clk)={vdd/2} rise=1 td={hold+settle}
-meas tran last when v(clk)={vdd/2} rise={1+periods} td={hold+settle}
+let last_edge = 1 + periods
+meas tran first when v(clk)=$&half rise=1 td=$&start
+meas tran last when v(clk)=$&half rise=$&last_edge td=$&start
 let fmax = periods / (last - first) / 1e9
 echo "fmax_ghz = $&fmax"
 .endc
