@@ -4,7 +4,8 @@ RATIO ?= 20
 LOOP_RUNS ?= build/loop/n20/{corner}/spec/loop/{corner}
 VCO_RUN ?= build/signoff/fanclk/spec/vco/typ
 NOISE_TABLE ?= build/signoff/fanclk/spec/noise/typ/noise_budget.txt
-LAYOUTS := build/layout/prescaler.gds build/layout/counter_first.gds
+DRAWN := prescaler counter_first ring
+LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell).lef)
 
 .PHONY: all test pytest layout layout_plots signoff loop front_schematic plots clean crossings nominal flow datasheet
 
@@ -21,11 +22,14 @@ layout:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	rm -f $(LAYOUTS)
 	mkdir -p build
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/front.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
-	@for gds in $(LAYOUTS); do test -s $$gds || { cat build/layout.log; echo "$$gds was not written"; exit 1; }; done
+	@for script in front ring; do \
+		echo "magic layout/$$script.tcl"; \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$$script.tcl < /dev/null > build/layout.$$script.log 2>&1 || { cat build/layout.$$script.log; exit 1; }; \
+	done
+	@for file in $(LAYOUTS); do test -s $$file || { echo "$$file was not written; see build/layout.*.log"; exit 1; }; done
 
 layout_plots: layout
-	@for cell in prescaler counter_first; do \
+	@for cell in $(DRAWN); do \
 		$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
 	done
 

@@ -1,4 +1,5 @@
 # run by make layout, which writes build/layout/prescaler.gds and build/layout/counter_first.gds
+# and their LEF abstracts beside them
 
 # Pmos and nmos rows face each other across a channel. Every gate, drain or source that leaves
 # its device drops into the channel on metal2 and meets its net's metal3 track there. Where a pmos
@@ -194,6 +195,7 @@ proc front_cell {cell devices tracks ports} {
     foreach {why boxes} [drc listall why] {puts "  $why: [llength $boxes] [lindex $boxes 0]"}
     file mkdir build/layout
     gds write build/layout/$cell.gds
+    lef write build/layout/$cell.lef
 }
 
 # tspc prescaler, flop 1 on the left, the output inverters, then flop 2

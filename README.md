@@ -94,7 +94,7 @@ Benches share no results: the model, noise and loop benches each run the block f
 
 | further target | what it does |
 |---|---|
-| `make layout` | the drawn front end, `build/layout/prescaler.gds` and `build/layout/counter_first.gds` |
+| `make layout` | the drawn cells, `build/layout/prescaler.gds`, `build/layout/counter_first.gds` and `build/layout/ring.gds`, each with its LEF abstract beside it |
 | `make layout_plots` | the layout pictures in doc/plots |
 | `make flow` | the logic through the OpenROAD flow into `build/flow/run` |
 | `make loop CORNER=slow RATIO=10` | the closed transistor loop and its model at one corner and one ratio (20 unless given), in `build/loop/nRATIO/CORNER` |
