@@ -239,10 +239,11 @@ foreach node $nodes input {out r1 r2} stage {1 2 3} column {0 1 2} {
     square via2 $drain_x $track($node) 0.1
     square via2 $gate_x $track($input) 0.1
 
-    # the node rises to top metal here and runs down over its bank
+    # The node rises to top metal here and runs down over its bank. Every bus ends level with
+    # the highest track, so that the three nodes carry the same length of top metal.
     via_stack $xc $track($node) 3 5
     square via5 $xc $track($node) 0.31
-    rect metal6 [expr {$xc - 1.0}] $first_cap [expr {$xc + 1.0}] [expr {$track($node) + 1.0}]
+    rect metal6 [expr {$xc - 1.0}] $first_cap [expr {$xc + 1.0}] [expr {$track(out) + 1.0}]
 }
 foreach node $nodes {
     rect metal3 -0.8 [expr {$track($node) - 0.1}] [expr {2 * $column_pitch + 1.83}] [expr {$track($node) + 0.1}]
