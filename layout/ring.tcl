@@ -41,12 +41,13 @@ proc terminal {name pin} {
 
 # one transistor from the kit's generator with its diffusion centred on (x, y) and its gate
 # contacts above (up) or below (down); "bar" is the parity of the strips that get a via1 for
-# a metal2 bar, the others being left for metal1 straps to a rail
-proc transistor {name type w l nf x y gates bar} {
+# a metal2 bar, over "coverage" percent of their length, the others being left for metal1
+# straps to a rail
+proc transistor {name type w l nf x y gates bar {coverage 100}} {
     global strips diffusion gate
     box 0 0 0 0
     if {$gates eq "up"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
-    if {$bar eq "even"} {set vias {viadrn 100 viasrc 0}} else {set vias {viadrn 0 viasrc 100}}
+    if {$bar eq "even"} {set vias [list viadrn $coverage viasrc 0]} else {set vias [list viadrn 0 viasrc $coverage]}
     magic::gencell sg13g2::sg13_lv_${type}mos $name w $w l $l nf $nf conn_gates 1 viagate 0 {*}$contacts {*}$vias
     if {$nf == 1} {set pins {D S}} else {set pins {D0 S1}}
     lassign [terminal $name [lindex $pins 0]] x0 y0
@@ -215,12 +216,13 @@ set vr_y [expr {$pmos_y + 1.45}]
 rail $left $right $vr_y {}
 set well_bottom [expr {$pmos_y - 1.5}]
 
+# A short via1 on each drain strip keeps its metal2 off the source strips beside it.
 foreach node $nodes input {out r1 r2} stage {1 2 3} column {0 1 2} {
     set xc [expr {$column * $column_pitch}]
-    transistor xpi$stage p 2 0.13 12 $xc $pmos_y down odd
+    transistor xpi$stage p 2 0.13 12 $xc $pmos_y down odd 30
     strap xpi$stage even [expr {$vr_y + 0.3}]
     bar xpi$stage odd
-    transistor xni$stage n 2 0.13 6 $xc $nmos_y up odd
+    transistor xni$stage n 2 0.13 6 $xc $nmos_y up odd 30
     strap xni$stage even [expr {$core_y + 0.3}]
     bar xni$stage odd {} [expr {$xc + 1.53}]
 
