@@ -27,6 +27,8 @@ layout:
 		magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$$script.tcl < /dev/null > build/layout.$$script.log 2>&1 || { cat build/layout.$$script.log; exit 1; }; \
 	done
 	@for file in $(LAYOUTS); do test -s $$file || { echo "$$file was not written; see build/layout.*.log"; exit 1; }; done
+	signoff extract layout/extract.toml ring > build/layout.extract.log 2>&1 || { cat build/layout.extract.log; exit 1; }
+	$(PYTHON) -m measure.fingers build/extracted/ring.spice build/layout/ring.spice
 
 layout_plots: layout
 	@for cell in $(DRAWN); do \
