@@ -4,7 +4,8 @@
 * noise_setup.spice holds the corner's models, the cells and the bench drivers,
 * noise_held_run.spice holds .param lines for the band bits and vctrl, the sources vh1 to vh3 that
 * hold the ring nodes through vs1 to vs3 (hs1 to hs3 copy each held current onto s1 to s3 at 1 V/A),
-* and the test current sources it1 to itN, one across each device's channel, with .csparam tests = N.
+* and the test current sources it1 to itN, one for each pair of nets that a device's channel joins,
+* with .csparam tests = N.
 .include noise_setup.spice
 .include noise_held_run.spice
 

@@ -43,7 +43,7 @@ The ring's device noise comes from .noise runs with every ring node held by a vo
 
 The two combine as in Hajimiri and Lee's treatment (A general theory of phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits, 1998). For each device the weighted path w(x) = Σ h_k(x) s_k(x) √S_k(x, f) is formed over the ring nodes k, with s the sign of the path and S the noise density that the device injects there. Its frequency noise is the square of the cycle mean of w for the noise at the offset itself, white and flicker apart, plus the variance of w along the cycle taken with the noise near the carrier, for the white noise that folds down from the harmonics. Devices are independent. The phase noise is that frequency noise over (2π f)².
 
-The devices fall in five groups, and the bench prints each group's part of the phase noise at 1 MHz. A device of the oscillator or its bias that falls in no group, or in two, fails the bench, so a new device must be placed in the table ``GROUPS`` of ``measure/noise_ring.py``.
+The devices fall in five groups, and the bench prints each group's part of the phase noise at 1 MHz. The script reads the oscillator vco from its parent file and its cells vco_bias and ring from the netlist. The ring's devices are grouped by their connections, so the schematic ring and the extracted one, whose devices are renumbered and whose fingers may be listed one by one, give the same groups. vco_bias is grouped by device name. A device that falls in no group, or in two, fails the bench. Parasitic capacitors and transistors with a shorted channel carry no channel noise and are left out.
 
 .. list-table::
    :header-rows: 1
@@ -51,15 +51,17 @@ The devices fall in five groups, and the bench prints each group's part of the p
    * - group
      - devices
    * - stage
-     - the ring's inverters (xpi1 to xpi3, xni1 to xni3)
+     - the ring's transistors whose gate and one side of the channel are both on ring nodes (the inverters)
    * - bank
-     - the band switches and the plates' pull-ups (xs, xw)
+     - the band capacitors, and the ring's transistors whose channel reaches a capacitor's plate (the switches and the plates' pull-ups)
    * - fixed
-     - the fixed rail source xpf with its cascode and the cascode's bias (xpk, xpm, xnk, xnkc, xpkd), its filter (xrf, the pass gate xbf and xbfn and the switch's cal inverter) and the diode xpin
+     - the ring's transistors gated by pfx or pcas (the fixed source and its cascode), and in vco_bias the filter (xrf, the pass gate xbf and xbfn and the cal inverter xcalp and xcaln), the diode xpin and the cascode's bias (xpm, xnk, xnkc, xpkd)
    * - control
-     - the control rail source xpc, the control diode xpcd, the control current (xnct, xrct) and the select
+     - the ring's transistors gated by pctl (the control source), and in vco_bias the control diode xpcd, the control current (xnct, xrct) and the select (xcsp, xcsn, xtvn, xtvp, xtmn, xtmp)
    * - bias
      - every device of the bias generator
+
+The ac runs that give the paths use one test source for each pair of nets that a device's channel joins, since its transfer depends on the nets alone. Parallel devices and an extracted ring's fingers share it, with the sign of each device's orientation.
 
 The quiet run also measures the supply current of the oscillator and of the bias generator, each through its own zero-volt source, averaged over the whole periods after the ring has settled. Their sum times vdd is the power P of the figure of merit, FOM = -L(1 MHz) + 20 log10(f / 1 MHz) - 10 log10(P / 1 mW), with L the ring's free-running phase noise. The output buffer is left out of P.
 
@@ -228,4 +230,4 @@ Assumptions
 Tests
 -----
 
-``tests/test_noise.py`` checks the kick fit on a synthetic ring whose sensitivity is a sine, the white and flicker combination against the rms and mean of a sine, the addition of correlated paths, the integral of a flat -100 dBc/Hz spectrum (11.25 ps by hand) and of power laws, the conversions between dBc/Hz, rad²/Hz and ps, the shares in both orders, the figure of merit of -90 dBc/Hz at 1.0 GHz with 1 mW (150 dB by hand), the device groups with unequal parts in both orders and a device outside every group, the supply power of a synthetic run, the loop transfers with the first-cut values, and the failure of garbled, missing and short inputs.
+``tests/test_noise.py`` checks the kick fit on a synthetic ring whose sensitivity is a sine, the white and flicker combination against the rms and mean of a sine, the addition of correlated paths, the integral of a flat -100 dBc/Hz spectrum (11.25 ps by hand) and of power laws, the conversions between dBc/Hz, rad²/Hz and ps, the shares in both orders, the figure of merit of -90 dBc/Hz at 1.0 GHz with 1 mW (150 dB by hand), the device groups with unequal parts in both orders, the grouping of a small schematic ring and of the same ring extracted (renumbered devices, split fingers, parasitic capacitors) to the same shares, a device outside every group or in two, a missing ring, the supply power of a synthetic run, the loop transfers with the first-cut values, and the failure of garbled, missing and short inputs.

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import deck, waves
-from measure.pump import subcircuit
+from measure.pump import definitions, flattened
 
 ROOT = Path(__file__).resolve().parent.parent
 RING_DECK = ROOT / "benches/noise_ring.sp"
@@ -56,32 +56,66 @@ LOCAL_SHARE = 0.9
 
 VCO_PORTS_AT = ["vdd", "0", "vctrl", "vmid", "cal", "band4", "band3", "band2", "band1", "band0", "ib_vco", "ring"]
 BIAS_PORTS_AT = ["vdd", "0", "en", "ib_cp", "ib_vco", "vmid"]
+RING_PORTS = ["vdd", "vss", "pfx", "pcas", "pctl", "band4", "band3", "band2", "band1", "band0", "out"]
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CAPACITORS = ("cap_cmim",)
 NOISY = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3}
 SUPPLIES = ("vdd", "vss")
 FLICKER = re.compile(r"flicker|1/f")
 METERS = ("vring", "vbias")
 
-# device groups of the ring's phase noise, by the device's path in the bench
-GROUPS = (
-    ("stage", r"xvco\.x[pn]i\d+"),
-    ("bank", r"xvco\.x[sw]\d+"),
-    ("fixed", r"xvco\.(xpf|xpk|xpm|xnkc?|xpkd|xrf|xbfn?|xcal[pn]|xinput\.xpin)"),
-    ("control", r"xvco\.(xpc|xinput\.(xnct|xrct|xpcd|xt[vm][np]|xcal[pn]))"),
-    ("bias", r"xbias\.\w+"),
+# device groups of the ring's phase noise
+GROUPS = ("stage", "bank", "fixed", "control", "bias")
+FIXED_GATES = ("pfx", "pcas")
+CONTROL_GATES = ("pctl",)
+# vco_bias stays a schematic cell, so its devices are grouped by name
+BIAS_CELL_GROUPS = (
+    ("fixed", r"xpin|xcal[pn]|xrf|xbfn?|xpm|xnkc?|xpkd"),
+    ("control", r"xcs[pn]|xt[vm][np]|xnct|xrct|xpcd"),
 )
 
 
 class Ring:
-    """The ring's nodes in the bench, from the vco subcircuit of the netlist."""
+    """The ring's nodes and the noisy devices of the oscillator and its bias, named as in the bench.
 
-    def __init__(self, netlist):
-        text = Path(netlist).read_text()
-        self.vco_ports, self.vco_body = subcircuit(text, "vco")
-        self.bias_ports, self.bias_body = subcircuit(text, "bias")
+    The oscillator vco comes from the parent files and its cells vco_bias and ring from the netlist,
+    whose ring may be the schematic or the extracted layout.
+    """
+
+    def __init__(self, netlist, parents=deck.PARENT_CELLS):
+        texts = [Path(netlist).read_text()] + [(deck.ROOT / path).read_text() for path in parents]
+        found = definitions("\n".join(texts).lower())
+        missing = [name for name in ("vco", "vco_bias", "ring", "bias") if name not in found]
+        if missing:
+            raise waves.MeasureError(f"no subcircuit {', '.join(missing)} in the netlist and its parents")
+        self.vco_ports, vco_cells = found["vco"][0], found["vco"][1]
+        self.bias_ports = found["bias"][0]
         if len(self.vco_ports) != len(VCO_PORTS_AT) or len(self.bias_ports) != len(BIAS_PORTS_AT):
             raise waves.MeasureError("the vco or bias subcircuit does not have the ports that the noise benches drive")
-        self.nodes = ring_nodes(self.vco_ports, self.vco_body, "out")
-        self.names = [self.net("xvco", self.vco_ports, VCO_PORTS_AT, node) for node in self.nodes]
+        if found["ring"][0] != RING_PORTS:
+            raise waves.MeasureError(f"the ring's ports are {' '.join(found['ring'][0])}, not {' '.join(RING_PORTS)}")
+
+        ring_name, ring_nets = instance_of(vco_cells, "ring")
+        cell_name, _ = instance_of(vco_cells, "vco_bias")
+        ring_body = flattened(found, "ring")
+        nodes = ring_nodes(ring_body, "out")
+        inside = [dict(zip(RING_PORTS, ring_nets)).get(node, f"{ring_name}.{node}") for node in nodes]
+        self.names = [self.net("xvco", self.vco_ports, VCO_PORTS_AT, node) for node in inside]
+
+        groups = {f"{ring_name}.{name}": group for name, group in ring_groups(ring_body, nodes).items()}
+        groups.update({f"{cell_name}.{name}": group for name, group in bias_cell_groups(flattened(found, "vco_bias")).items()})
+        self.devices, self.groups = [], {}
+        for instance, ports, nets, body in (("xvco", self.vco_ports, VCO_PORTS_AT, flattened(found, "vco")),
+                                            ("xbias", self.bias_ports, BIAS_PORTS_AT, flattened(found, "bias"))):
+            for name, first, second in channels(body):
+                path = f"{instance}.{name}"
+                group = "bias" if instance == "xbias" else groups.get(name)
+                if group is None:
+                    raise waves.MeasureError(f"device {path} falls in no noise group")
+                self.devices.append((path, self.net(instance, ports, nets, first), self.net(instance, ports, nets, second)))
+                self.groups[path] = group
+        if not self.devices:
+            raise waves.MeasureError("the oscillator and bias have no noisy device")
 
     @staticmethod
     def net(instance, ports, nets, node):
@@ -90,39 +124,116 @@ class Ring:
             return nets[ports.index(node)]
         return f"{instance}.{node}"
 
-    def devices(self):
-        """Noisy devices of the oscillator and its bias, as (path, drain-side net, source-side net)."""
-        found = []
-        for instance, ports, nets, body in (("xvco", self.vco_ports, VCO_PORTS_AT, self.vco_body),
-                                            ("xbias", self.bias_ports, BIAS_PORTS_AT, self.bias_body)):
-            for line in body:
-                words = line.lower().split()
-                model = next((word for word in words[1:] if word in NOISY), None)
-                if model is None:
-                    continue
-                terminals = words[1:words.index(model)]
-                if len(terminals) != NOISY[model]:
-                    raise waves.MeasureError(f"{instance}.{words[0]} has {len(terminals)} terminals, not {NOISY[model]}")
-                first, second = terminals[0], terminals[2] if model != "rppd" else terminals[1]
-                if first == second:
-                    continue
-                found.append((f"{instance}.{words[0]}", self.net(instance, ports, nets, first), self.net(instance, ports, nets, second)))
-        if not found:
-            raise waves.MeasureError("the oscillator and bias have no noisy device")
-        return found
+
+def instance_of(body, cell):
+    """Name and nets of the one instance of cell among a subcircuit's lines."""
+    found = []
+    for line in body:
+        words = line.split()
+        plain = [word for word in words if "=" not in word]
+        if words[0][0] == "x" and plain[-1] == cell:
+            found.append((words[0], plain[1:-1]))
+    if len(found) != 1:
+        raise waves.MeasureError(f"{len(found)} instances of {cell} in the oscillator, not one")
+    return found[0]
 
 
-def ring_nodes(ports, body, output):
-    """Nodes of the inverter ring that closes on output, from the gate-to-drain links of its transistors."""
+def device_terminals(words, models):
+    """Model and terminals of a device line whose model is one of models, or None for another line."""
+    model = next((word for word in words[1:] if word in models), None)
+    if model is None:
+        return None
+    count = NOISY.get(model, 2)
+    nodes = words[1:words.index(model)]
+    if len(nodes) != count:
+        raise waves.MeasureError(f"{words[0]} has {len(nodes)} terminals, not {count}")
+    return model, nodes
+
+
+def channels(body):
+    """Noisy devices of a flattened body, as (name, drain-side net, source-side net); a shorted channel is silent."""
+    found = []
+    for line in body:
+        words = line.split()
+        device = device_terminals(words, NOISY)
+        if device is None:
+            continue
+        model, nodes = device
+        first, second = nodes[0], nodes[2] if model in TRANSISTORS else nodes[1]
+        if first != second:
+            found.append((words[0], first, second))
+    return found
+
+
+def ring_groups(body, nodes):
+    """Noise group of every transistor and capacitor of the ring leaf, from its connections.
+
+    stage: gate and one side of the channel on ring nodes. bank: the band capacitors and the
+    transistors whose channel reaches a capacitor's plate. fixed and control: the transistors gated
+    by the rail sources' gates. An extracted ring lists drain and source in either order and its
+    fingers one by one, so the channel's two sides are treated alike. Parasitic capacitors and
+    shorted channels are left out, and any other device, or one that falls in two groups, fails.
+    """
+    nodes = set(nodes)
+    devices, plates = [], set()
+    for line in body:
+        words = line.split()
+        if words[0][0] == "c":
+            continue
+        device = device_terminals(words, (*NOISY, *CAPACITORS))
+        if device is None:
+            raise waves.MeasureError(f"ring device {words[0]} has no model that the noise groups know")
+        model, terminals_at = device
+        if model in CAPACITORS:
+            ends = [node for node in terminals_at if node not in nodes]
+            if len(ends) == 1 and ends[0] not in SUPPLIES:
+                plates.add(ends[0])
+        devices.append((words[0], model, terminals_at))
+
+    found = {}
+    for name, model, terminals_at in devices:
+        if model in CAPACITORS:
+            fits = ["bank"] if sum(node in nodes for node in terminals_at) == 1 else []
+        elif model in TRANSISTORS:
+            drain, gate, source = terminals_at[:3]
+            if drain == source:
+                continue
+            channel = {drain, source}
+            fits = [group for group, test in (("stage", gate in nodes and bool(channel & nodes)),
+                                              ("bank", bool(channel & plates)),
+                                              ("fixed", gate in FIXED_GATES),
+                                              ("control", gate in CONTROL_GATES)) if test]
+        else:
+            fits = []
+        if len(fits) != 1:
+            raise waves.MeasureError(f"ring device {name} falls in {len(fits)} noise groups, not one")
+        found[name] = fits[0]
+    return found
+
+
+def bias_cell_groups(body):
+    """Noise group of every noisy device of vco_bias, by its name."""
+    found = {}
+    for name, _, _ in channels(body):
+        fits = [group for group, pattern in BIAS_CELL_GROUPS if re.fullmatch(pattern, name)]
+        if len(fits) != 1:
+            raise waves.MeasureError(f"vco_bias device {name} falls in {len(fits)} noise groups, not one")
+        found[name] = fits[0]
+    return found
+
+
+def ring_nodes(body, output):
+    """Nodes of the inverter ring that closes on output, from the gate-to-channel links of its transistors."""
     links = {}
     for line in body:
-        words = line.lower().split()
-        model = next((word for word in words[1:] if word in ("sg13_lv_nmos", "sg13_lv_pmos")), None)
-        if model is None:
+        words = line.split()
+        device = device_terminals(words, TRANSISTORS)
+        if device is None:
             continue
-        drain, gate = words[1], words[2]
-        if drain != gate and drain not in SUPPLIES and gate not in SUPPLIES:
-            links.setdefault(gate, set()).add(drain)
+        drain, gate, source = device[1][:3]
+        for side in (drain, source):
+            if side != gate and side not in SUPPLIES and gate not in SUPPLIES:
+                links.setdefault(gate, set()).add(side)
     paths, seen = [[output]], {output}
     while paths:
         grown = []
@@ -200,19 +311,19 @@ def supply_power(table, name, vdd, since):
     return total * vdd
 
 
-def group_shares(devices, parts, groups=GROUPS):
-    """Each group's part of the phase noise, in percent, from every device's part; a device in no group or in two fails."""
+def group_shares(groups, parts):
+    """Each group's part of the phase noise, in percent, from every device's group and part."""
     parts = np.asarray(parts, float)
-    if len(devices) != len(parts) or not len(parts):
-        raise waves.MeasureError(f"{len(parts)} noise parts for {len(devices)} devices")
+    if len(groups) != len(parts) or not len(parts):
+        raise waves.MeasureError(f"{len(parts)} noise parts for {len(groups)} devices")
     if not np.all(np.isfinite(parts)) or np.any(parts < 0) or not np.sum(parts) > 0:
         raise waves.MeasureError("the devices' noise parts are not finite and positive")
-    found = {name: 0.0 for name, _ in groups}
-    for device, part in zip(devices, parts):
-        names = [name for name, pattern in groups if re.fullmatch(pattern, device)]
-        if len(names) != 1:
-            raise waves.MeasureError(f"device {device} falls in {len(names)} noise groups, not one")
-        found[names[0]] += part
+    unknown = sorted(set(groups) - set(GROUPS))
+    if unknown:
+        raise waves.MeasureError(f"no noise group {', '.join(unknown)}")
+    found = {name: 0.0 for name in GROUPS}
+    for group, part in zip(groups, parts):
+        found[group] += part
     return {name: value / np.sum(parts) * 100 for name, value in found.items()}
 
 
@@ -526,13 +637,31 @@ def check_solver(text):
     return text
 
 
+def shared_sources(devices):
+    """Net pairs of the test sources, the one that each device uses and the sign of its orientation on it.
+
+    Devices whose channels join the same two nets share one test source, since the transfer depends
+    on the nets alone; an extracted ring lists every finger apart, often with drain and source swapped.
+    """
+    pairs, shared, signs = {}, [], []
+    for _, first, second in devices:
+        if (second, first) in pairs:
+            shared.append(pairs[(second, first)])
+            signs.append(-1.0)
+        else:
+            shared.append(pairs.setdefault((first, second), len(pairs)))
+            signs.append(1.0)
+    return list(pairs), np.array(shared, int), np.array(signs)
+
+
 def held_run(folder, ring, band, vctrl, levels, devices, label):
     lines = band_params(band, vctrl)
     for index, (name, level) in enumerate(zip(ring.names, levels), start=1):
         lines += [f"vh{index} h{index} 0 {level:.6f}", f"vs{index} h{index} {name} 0", f"hs{index} s{index} 0 vs{index} 1"]
-    for index, (_, first, second) in enumerate(devices, start=1):
+    pairs, shared, signs = shared_sources(devices)
+    for index, (first, second) in enumerate(pairs, start=1):
         lines.append(f"it{index} {first} {second} dc 0 ac 0")
-    lines.append(f".csparam tests={len(devices)}")
+    lines.append(f".csparam tests={len(pairs)}")
     text = check_solver(run_deck(HELD_DECK, folder, "noise_held_run.spice", lines, minutes=5))
     paths = [device for device, _, _ in devices]
     per_node = []
@@ -545,7 +674,7 @@ def held_run(folder, ring, band, vctrl, levels, devices, label):
     if any(not np.allclose(entry[0], frequency) for entry in per_node):
         raise waves.MeasureError("the held nodes' noise runs have different frequencies")
     # a held source takes up what a device injects, so the injected current is the negative of its current
-    paths_in = -transfers(text, len(devices), len(ring.names))
+    paths_in = -transfers(text, len(pairs), len(ring.names))[shared] * signs[:, None]
     white = np.array([[entry[1][device] for entry in per_node] for device in paths])
     flicker = np.array([[entry[2][device] for entry in per_node] for device in paths])
     return frequency, white, flicker, paths_in
@@ -637,7 +766,7 @@ def vco_phase_noise(corner, folder, log):
     for name, (mean, rms) in zip(ring.names, stats):
         log(f"impulse sensitivity of {name}: mean {mean * 1e-15:.4f}, rms {rms * 1e-15:.4f} rad/fC")
 
-    devices = ring.devices()
+    devices = ring.devices
     collected = [held_run(folder, ring, band, vctrl, level, devices, index) for index, level in enumerate(levels)]
     stages.append(("held", waves.cpu_seconds()))
     frequency = collected[0][0]
@@ -648,7 +777,7 @@ def vco_phase_noise(corner, folder, log):
     total, per_device = phase_noise(sensitivity, white, flicker, paths, frequency, top)
     at_1mhz = int(np.argmin(np.abs(np.log(frequency / 1e6))))
     ranked = np.argsort(-per_device[:, at_1mhz])
-    groups = group_shares([device for device, _, _ in devices], per_device[:, at_1mhz])
+    groups = group_shares([ring.groups[device] for device, _, _ in devices], per_device[:, at_1mhz])
     power = supply_power(quiet, ring.names[-1], corner["vdd"], settled)
     log("groups at 1 MHz: " + ", ".join(f"{name} {value:.0f}%" for name, value in groups.items()))
     log("largest parts at 1 MHz: " + ", ".join(f"{devices[index][0]} {per_device[index, at_1mhz] / total[at_1mhz] * 100:.0f}%"

@@ -161,13 +161,13 @@ def test_noise_runs_must_use_the_sparse_solver():
         noise_ring.check_solver("")
 
 
-# ring discovery
+# ring discovery and noise groups
 
 RING_BODY = [
     "xp1 r1 out vdd vdd sg13_lv_pmos w=1u l=0.13u",
     "xn1 r1 out vss vss sg13_lv_nmos w=1u l=0.13u",
     "xp2 r2 r1 vdd vdd sg13_lv_pmos w=1u l=0.13u",
-    "xn2 r2 r1 vss vss sg13_lv_nmos w=1u l=0.13u",
+    "xn2 vss r1 r2 vss sg13_lv_nmos w=1u l=0.13u",
     "xp3 out r2 vdd vdd sg13_lv_pmos w=1u l=0.13u",
     "xn3 out r2 vss vss sg13_lv_nmos w=1u l=0.13u",
     "xsw s1 band0 vss vss sg13_lv_nmos w=1u l=0.13u",
@@ -175,13 +175,119 @@ RING_BODY = [
 ]
 
 
-def test_ring_nodes_found_from_gates_and_drains():
-    assert noise_ring.ring_nodes(["vdd", "vss", "out"], RING_BODY, "out") == ["r1", "r2", "out"]
+def test_ring_nodes_found_from_gates_and_either_channel_side():
+    assert noise_ring.ring_nodes(RING_BODY, "out") == ["r1", "r2", "out"]
+    assert noise_ring.ring_nodes(RING_BODY[:2] + RING_BODY[3:], "out") == ["r1", "r2", "out"]
 
 
 def test_open_ring_fails():
     with pytest.raises(MeasureError):
-        noise_ring.ring_nodes(["vdd", "vss", "out"], RING_BODY[:4], "out")
+        noise_ring.ring_nodes(RING_BODY[:4], "out")
+
+
+def oscillator(tmp_path, ring, cells="noise_cells.spice", name="cells.spice"):
+    """A netlist of the case's cells and ring, with the case's oscillator as its parent."""
+    netlist = tmp_path / name
+    netlist.write_text((CASES / cells).read_text() + "\n" + (CASES / ring).read_text())
+    return noise_ring.Ring(netlist, parents=(CASES / "noise_vco.spice",))
+
+
+SCHEMATIC_GROUPS = {
+    "xvco.xring.xpf": "fixed", "xvco.xring.xpk": "fixed", "xvco.xring.xpc": "control",
+    "xvco.xring.xpi1": "stage", "xvco.xring.xni1": "stage", "xvco.xring.xpi2": "stage", "xvco.xring.xni2": "stage",
+    "xvco.xring.xpi3": "stage", "xvco.xring.xni3": "stage",
+    "xvco.xring.xs10": "bank", "xvco.xring.xw10": "bank", "xvco.xring.xs30": "bank", "xvco.xring.xw30": "bank",
+    "xvco.xvb.xpin": "fixed", "xvco.xvb.xrf": "fixed", "xvco.xvb.xbf": "fixed",
+    "xvco.xvb.xnct": "control", "xvco.xvb.xrct": "control", "xbias.xn1": "bias", "xbias.xr": "bias",
+}
+# the extracted ring's fingers of xpf are x0 and x9, and those of xpi1 x3 and x16
+EXTRACTED_GROUPS = {
+    "xvco.xring.x0": "fixed", "xvco.xring.x9": "fixed", "xvco.xring.x4": "fixed", "xvco.xring.x12": "control",
+    "xvco.xring.x3": "stage", "xvco.xring.x16": "stage", "xvco.xring.x6": "stage", "xvco.xring.x10": "stage",
+    "xvco.xring.x1": "stage", "xvco.xring.x5": "stage", "xvco.xring.x11": "stage",
+    "xvco.xring.x2": "bank", "xvco.xring.x7": "bank", "xvco.xring.x14": "bank", "xvco.xring.x15": "bank",
+    **{path: group for path, group in SCHEMATIC_GROUPS.items() if not path.startswith("xvco.xring.")},
+}
+FINGERS = ("xvco.xring.x0", "xvco.xring.x9", "xvco.xring.x3", "xvco.xring.x16")
+
+
+def test_schematic_ring_grouped_by_connection(tmp_path):
+    ring = oscillator(tmp_path, "noise_ring_schematic.spice")
+    assert ring.names == ["xvco.xring.r1", "xvco.xring.r2", "ring"]
+    assert ring.groups == SCHEMATIC_GROUPS
+    nets = {path: (first, second) for path, first, second in ring.devices}
+    assert nets["xvco.xring.xpf"] == ("xvco.xring.vf", "vdd")
+    assert nets["xvco.xvb.xrf"] == ("ib_vco", "xvco.pfx")
+    assert nets["xbias.xr"] == ("xbias.nr", "0")
+
+
+def test_extracted_ring_gives_the_schematic_groups(tmp_path):
+    schematic = oscillator(tmp_path, "noise_ring_schematic.spice")
+    extracted = oscillator(tmp_path, "noise_ring_extracted.spice", name="extracted.spice")
+    assert extracted.names == schematic.names
+    # the parasitic capacitors, the band capacitors and the shorted dummy x17 carry no channel noise
+    assert extracted.groups == EXTRACTED_GROUPS
+    nets = {path: (first, second) for path, first, second in extracted.devices}
+    assert nets["xvco.xring.x0"] == ("vdd", "xvco.xring.vf")
+    assert nets["xvco.xring.x2"] == ("xvco.xring.a_212_n96#", "0")
+
+    # a part of one a device and of half a finger: stage 6, bank 4, fixed 5, control 3 and bias 2 of 20
+    expected = {"stage": 30.0, "bank": 20.0, "fixed": 25.0, "control": 15.0, "bias": 10.0}
+    for ring in (schematic, extracted):
+        paths = [path for path, _, _ in ring.devices]
+        parts = [0.5 if path in FINGERS else 1.0 for path in paths]
+        assert noise_ring.group_shares([ring.groups[path] for path in paths], parts) == pytest.approx(expected)
+
+
+def test_project_oscillator_groups_every_device(tmp_path):
+    cells = Path(noise_ring.__file__).resolve().parent.parent / "spice"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((cells / f"{name}.spice").read_text() for name in ("bias", "vco_bias", "ring")))
+    ring = noise_ring.Ring(netlist)
+    assert ring.names == ["xvco.xring.r1", "xvco.xring.r2", "ring"]
+    stages = sorted(path for path, group in ring.groups.items() if group == "stage")
+    assert stages == [f"xvco.xring.x{kind}i{index}" for kind in "np" for index in (1, 2, 3)]
+    assert ring.groups["xvco.xring.xpf"] == "fixed" and ring.groups["xvco.xring.xpc"] == "control"
+    assert ring.groups["xvco.xvb.xpcd"] == "control" and ring.groups["xvco.xvb.xpkd"] == "fixed"
+    assert sum(group == "bank" for group in ring.groups.values()) == 30
+
+
+def test_ring_device_in_no_group_or_two_fails(tmp_path):
+    text = (CASES / "noise_ring_extracted.spice").read_text()
+    strays = ["X18 a_900_n40# band1 vdd vdd sg13_lv_pmos w=0.6u l=1u",
+              "X18 a_640_n96# pctl vss vss sg13_lv_nmos w=0.6u l=1u",
+              "X18 r1 vr vss rppd w=1u l=10u b=0",
+              "X18 r1 r2 cap_cmim w=3u l=3u"]
+    for stray in strays:
+        (tmp_path / "stray.spice").write_text(text.replace("Cw0 ", stray + "\nCw0 "))
+        with pytest.raises(MeasureError, match="x18"):
+            oscillator(tmp_path, tmp_path / "stray.spice")
+
+
+def test_vco_bias_device_outside_its_groups_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text((CASES / "noise_cells.spice").read_text().replace("cw1 ", "xnew pfx pfx vss vss sg13_lv_nmos w=1u l=1u\ncw1 "))
+    with pytest.raises(MeasureError, match="xnew"):
+        oscillator(tmp_path, "noise_ring_schematic.spice", cells=tmp_path / "cells.spice", name="joined.spice")
+
+
+def test_missing_ring_or_its_ports_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "noise_cells.spice").read_text())
+    with pytest.raises(MeasureError, match="ring"):
+        noise_ring.Ring(netlist, parents=(CASES / "noise_vco.spice",))
+    with pytest.raises(MeasureError, match="vco"):
+        noise_ring.Ring(netlist, parents=())
+    text = (CASES / "noise_ring_schematic.spice").read_text().replace("band1 band0 out", "band1 out band0")
+    (tmp_path / "swapped.spice").write_text(text)
+    with pytest.raises(MeasureError, match="ports"):
+        oscillator(tmp_path, tmp_path / "swapped.spice", name="joined.spice")
+
+
+def test_parallel_devices_share_a_test_source():
+    devices = [("xa", "vf", "vdd"), ("xb", "vdd", "vf"), ("xc", "r1", "vr"), ("xd", "vf", "vdd")]
+    pairs, shared, signs = noise_ring.shared_sources(devices)
+    assert pairs == [("vf", "vdd"), ("r1", "vr")]
+    assert list(shared) == [0, 0, 1, 0] and list(signs) == [1.0, -1.0, 1.0, 1.0]
 
 
 # device noise from the held runs
@@ -438,7 +544,7 @@ def test_figure_of_merit_by_hand():
         noise.fom_db(float("nan"), 1e9, 1e-3)
 
 
-GROUPED = ["xvco.xpi1", "xvco.xni3", "xvco.xpf", "xvco.xinput.xpin", "xvco.xpc", "xvco.xinput.xpcd", "xvco.xs10", "xbias.xn1"]
+GROUPED = ["stage", "stage", "fixed", "fixed", "control", "control", "bank", "bias"]
 
 
 def test_group_shares_in_both_orders():
@@ -450,12 +556,9 @@ def test_group_shares_in_both_orders():
     assert swapped["stage"] == pytest.approx(40.0) and swapped["fixed"] == pytest.approx(20.0)
 
 
-def test_group_shares_refuse_a_device_outside_or_in_two_groups():
+def test_group_shares_refuse_unknown_groups_and_bad_parts():
     with pytest.raises(MeasureError):
-        noise_ring.group_shares(GROUPED + ["xvco.xnew"], [1.0] * 9)
-    twice = noise_ring.GROUPS + (("sources", r"xvco\.xp[fc]"),)
-    with pytest.raises(MeasureError):
-        noise_ring.group_shares(GROUPED, [1.0] * 8, twice)
+        noise_ring.group_shares(GROUPED[:-1] + ["sources"], [1.0] * 8)
     with pytest.raises(MeasureError):
         noise_ring.group_shares(GROUPED, [1.0] * 7)
     with pytest.raises(MeasureError):
