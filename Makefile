@@ -7,7 +7,7 @@ NOISE_TABLE ?= build/signoff/fanclk/spec/noise/typ/noise_budget.txt
 DRAWN := prescaler counter_first ring
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell).lef)
 
-.PHONY: all test pytest layout layout_plots signoff loop front_schematic ring_schematic plots clean crossings nominal flow datasheet
+.PHONY: all test pytest layout extract layout_plots signoff loop front_schematic ring_schematic plots clean crossings nominal flow datasheet
 
 all: test
 
@@ -27,6 +27,9 @@ layout:
 		magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$$script.tcl < /dev/null > build/layout.$$script.log 2>&1 || { cat build/layout.$$script.log; exit 1; }; \
 	done
 	@for file in $(LAYOUTS); do test -s $$file || { echo "$$file was not written; see build/layout.*.log"; exit 1; }; done
+
+# Magic's extraction of the ring with its fingers joined, the netlist that both configurations simulate
+extract: layout
 	signoff extract layout/extract.toml ring > build/layout.extract.log 2>&1 || { cat build/layout.extract.log; exit 1; }
 	$(PYTHON) -m measure.fingers build/extracted/ring.spice build/layout/ring.spice
 
@@ -41,7 +44,7 @@ layout_plots: layout
 # that the last verdict is the main one's.
 SMALL_CORES ?= 2
 SMALL := front ring
-signoff: layout
+signoff: extract
 	@cores=$$(nproc); status=0; \
 	if [ $$cores -gt $(SMALL_CORES) ]; then \
 		( small=0; for name in $(SMALL); do signoff run -j $(SMALL_CORES) signoff/$$name.toml > build/$$name.signoff.log 2>&1 || small=1; done; exit $$small ) & first=$$!; \
@@ -54,7 +57,7 @@ signoff: layout
 	exit $$status
 
 # the closed transistor loop and its model at one corner and ratio
-loop:
+loop: extract
 	signoff sim signoff/fanclk.toml loop --corner $(CORNER) -D loop_ratio=$(RATIO) --out build/loop/n$(RATIO)/$(CORNER)
 
 # the front end's highest input frequency on the schematic, against the extracted figure that CI gives
@@ -75,7 +78,7 @@ flow:
 # the row tables of the datasheet from a run's values, in doc/rows.rst, and its simulation cost table, in doc/cost.rst
 DATASHEET_RUN ?= the run in build/signoff
 datasheet:
-	$(PYTHON) -m measure.datasheet '$(DATASHEET_RUN)' doc/rows.rst build/signoff/fanclk/spec signoff/fanclk.toml=build/signoff/fanclk/spec/values.csv signoff/front.toml=build/signoff/front/spec/values.csv
+	$(PYTHON) -m measure.datasheet '$(DATASHEET_RUN)' doc/rows.rst build/signoff/fanclk/spec signoff/fanclk.toml=build/signoff/fanclk/spec/values.csv signoff/front.toml=build/signoff/front/spec/values.csv signoff/ring.toml=build/signoff/ring/spec/values.csv
 	$(PYTHON) -m measure.cost '$(DATASHEET_RUN)' build/signoff/fanclk doc/cost.rst
 
 plots:
@@ -91,7 +94,7 @@ clean:
 # the whole transistor loop locked at N = 20 through a 60 mV drop of its supply, outside CI; the
 # configuration holds the corners and cells and this one bench, without the rows
 .PHONY: supply_drop
-supply_drop:
+supply_drop: extract
 	mkdir -p build/supply_drop
 	$(PYTHON) -m measure.supply --configuration > build/supply_drop/supply_drop.toml
 	signoff sim build/supply_drop/supply_drop.toml supply_drop --corner $(CORNER) --out build/supply_drop/$(CORNER)

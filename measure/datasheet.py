@@ -18,24 +18,25 @@ CORNERS = ("typ", "slow", "fast")
 
 # what each bench simulates
 SOURCES = {
-    "vco": "schematic",
+    "vco": "schematic, extracted ring",
     "divider": "schematic, extracted front end",
-    "divider_fhigh": "schematic, extracted front end",
+    "divider_fhigh": "schematic, extracted ring and front end",
     "divider_start": "schematic, extracted front end",
-    "mondiv": "schematic",
+    "mondiv": "schematic, extracted ring",
     "prescaler": "extracted",
     "outbuf": "schematic",
-    "pump": "schematic",
+    "pump": "schematic, extracted ring",
     "pfd": "schematic",
     "dutymon": "schematic",
     "dutymon_mismatch": "schematic",
-    "model": "model, fitted with the extracted front end",
-    "noise": "model, estimate",
-    "loop": "schematic, extracted front end",
+    "model": "model, fitted with the extracted ring and front end",
+    "noise": "model, estimate, extracted ring",
+    "loop": "schematic, extracted ring and front end",
     "logic": "logic and model",
     "flow": "routed logic",
     "front": "extracted",
     "front_fmax": "extracted",
+    "ring": "extracted ring, schematic bias and buffer",
 }
 
 GROUPS = (
