@@ -192,6 +192,30 @@ Edge count just below a whole number
 Divide-by-3 passing on its first ten periods
    At 3.006 GHz at the slow corner, on the schematic, divide-by-3 held for 17 periods and then fell to divide-by-4, and a judgement of the first ten periods passed it. Every edge after 30 ns is now judged.
 
+Drawn ring
+----------
+
+Switched plates shorted to vss
+   In the first layout the via stacks that take r1's switched plates down to their switches crossed the bank's vss strap, and LVS found two plates on vss. The cell was widened to the left so that the stacks clear the strap.
+
+Metal3 track short at one end
+   Moving each stage's drain connector away from its gate connector left one ring track under the metal3 minimum length and area at its end (KLayout rules M3.c1 and M3.d). The three tracks were lengthened alike, so the nodes keep equal wiring.
+
+Extracted ring five times slower to simulate
+   Magic extracts every finger as a device of its own, so the extracted ring held 567 transistors where the schematic holds 39, and the ring bench at slow took 395 CPU s against 67 on the schematic, which would have multiplied the cost of every oscillator, model, noise and loop run. Parallel fingers are now joined into one multiplied finger (make extract, measure/fingers.py), and the bench takes 77 CPU s for the same 1.2077 GHz.
+
+Joined fingers that ran 18% fast
+   The first join wrote each group of fingers as one device with ng fingers and the summed areas. The ring at slow then ran at 1.428 GHz against 1.2077 GHz on Magic's separate fingers, because the model's multi-finger form takes about 10% less gate capacitance than the same fingers apart (9.59 against 10.79 fF for four 2 um pmos fingers at slow; the drain capacitance fell from 9.56 to 7.34 fF for a stage's twelve fingers). The join now sets m to the finger count on one finger, which reproduces the separate fingers' current and capacitance exactly, so the extracted figures keep Magic's view of the drawn devices.
+
+Clock edges counted against the wrong ring edge after a band change
+   In the first CI run with the extracted ring, the model bench at slow stopped in its oscillator probe: after the change from band 0 to band 31 the ring paused for 5 ns, and in the 10 ns window that followed clk_int gave no rising edge in the half period either side of the last ring period's edges. The output buffer inverts, so its rising edge comes half a period and about 0.45 ns after the ring's (2.0 ns of a 3.05 ns period there), and the count had relied on the ring edge before the window to place it. The count now starts at clk_int's first rising edge after the window's first ring edge and spans the same periods (``clock_count`` in ``measure/fit.py``), so any fixed delay of the buffer is counted right, and a missing, doubled or halved clock still fails.
+
+Configuration that named the old oscillator cell
+   After the split, eight benches still listed vco among their cells, and signoff stopped the whole configuration at load with "vco is not in library.cells". They now list vco_bias and ring.
+
+A planted layout fault that stopped the build
+   With the extraction inside ``make layout``, the planted band-gate fault made ``signoff extract`` refuse the layout, so the fault's build failed before LVS could catch it. The extraction and the join are now their own target, ``make extract``, which ``make signoff`` runs after ``make layout``, and the fault's build remakes the GDS alone.
+
 Loop bench
 ----------
 

@@ -554,14 +554,27 @@ def level_frequency(time, ring, clock, vdd, start, stop, judged=False):
         if abs(last / before - 1) > CONVERGED:
             raise waves.MeasureError(f"the ring is not settled between {start * 1e9:.2f} and {stop * 1e9:.2f} ns "
                                      f"(last periods {(last / before - 1) * 100:+.3f}% from those before)")
-    # clk_int's edge may come a little before or after the ring's, whose swing ends well under vdd,
-    # so each clock edge is counted in the half period either side of its ring edge
-    clocked = waves.crossings(time, clock, vdd / 2, "rise") + last / periods / 2
-    count = int(np.sum((clocked > edges[-(periods + 1)]) & (clocked <= edges[-1])))
+    count = clock_count(waves.crossings(time, clock, vdd / 2, "rise"), edges[-(periods + 1)], edges[-1], periods)
     if count != periods:
         raise waves.MeasureError(f"clk_int gave {count} rising edges for {periods} ring periods "
                                  f"between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
     return float(periods / last)
+
+
+def clock_count(clocked, first, last, periods):
+    """clk_int's rising edges over the ring's periods from first to last.
+
+    The buffer inverts, and its delay is a fixed part of a fast band's period but not of a slow
+    one's, so the count starts at the first clock edge after first and spans the same periods, less
+    half a period. A clock that follows the ring edge for edge gives periods."""
+    after = clocked[clocked >= first]
+    if not len(after):
+        return 0
+    period = (last - first) / periods
+    start = after[0]
+    if start - first >= period:
+        return 0
+    return int(np.sum((clocked >= start) & (clocked <= start + last - first - period / 2)))
 
 
 def oscillator_run(corner, folder, schedule, step, cal=False, judged=(), settled=None):

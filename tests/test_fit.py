@@ -228,6 +228,33 @@ def test_level_frequency_clock_glitch():
         fit.level_frequency(time, ring, clock, 1.2, 0.0, 20e-9)
 
 
+def test_level_frequency_clock_two_thirds_of_a_period_late():
+    # the inverting buffer at a slow band just after a band change: the ring starts at 34.1 ns and
+    # clk_int rises half a period and 0.45 ns after each ring edge
+    period, begin = 3.05e-9, 34.1e-9
+    time, ring = square_wave(period, stop=40e-9, points=400001, delay=begin)
+    _, clock = square_wave(period, stop=40e-9, points=400001, delay=begin + period / 2 + 0.45e-9)
+    ring[time < begin] = 0.0
+    clock[time < begin + period / 2 + 0.45e-9] = 0.0
+    assert fit.level_frequency(time, ring, clock, 1.2, 20e-9, 40e-9) == pytest.approx(1 / period, rel=1e-3)
+
+
+@pytest.mark.parametrize("clock_period", [2.0e-9, 0.5e-9])
+def test_clock_count_half_and_double_rate(clock_period):
+    # ring periods of 1 ns from 10 to 14 ns; the clock's edges start 0.3 ns after the ring's
+    edges = 0.3e-9 + clock_period * np.arange(80)
+    assert fit.clock_count(edges, 10e-9, 14e-9, 4) == (2 if clock_period > 1e-9 else 8)
+
+
+def test_clock_count_known_and_dead():
+    edges = 0.3e-9 + 1e-9 * np.arange(40)
+    assert fit.clock_count(edges, 10e-9, 14e-9, 4) == 4
+    assert fit.clock_count(edges[:5], 10e-9, 14e-9, 4) == 0
+    assert fit.clock_count(np.array([]), 10e-9, 14e-9, 4) == 0
+    # a missing edge at the start of the span
+    assert fit.clock_count(np.delete(edges, 10), 10e-9, 14e-9, 4) != 4
+
+
 def test_level_frequency_too_few_edges():
     time, ring = square_wave(25e-9)
     with pytest.raises(waves.MeasureError):
