@@ -3,7 +3,7 @@ fanclk datasheet
 
 fanclk is an integer-N charge-pump PLL that clocks one tile of a many-core processor. It multiplies a 50 MHz reference by N = 2P + S, from 10 to 20, so that the output steps from 0.5 to 1.0 GHz in 50 MHz steps. A tristate PFD drives a current-steering charge pump into a passive second-order filter of rppd and cap_cmim. The filter voltage tunes a three-stage current-fed ring with a 32-band switched-capacitor bank, and an output buffer squares the ring into the tile clock and the divider clock. The feedback divider is a pulse-swallowing divider whose TSPC 2/3 prescaler powers off its second latch in divide-by-2, with one down counter shared by P and S. A frequency monitor divides the ring by 8, and a duty-cycle monitor reads clk_out's duty cycle. The logic (sequencer, band search and table, lock detector, registers, frequency and duty-cycle monitors) is synthesisable SystemVerilog, routed through the kit's OpenROAD flow.
 
-The prescaler and the counter's first stage are drawn, and every bench that uses them simulates their extracted netlist, with its wiring capacitance. Every other transistor figure comes from the schematic, with the kit's junction areas and estimated wire loads. Model figures come from the real-number model fitted to the blocks at the same corner in the same run, and the jitter is an estimate. Every figure in the generated tables below was made by one ``make signoff`` run of commit e075287, whose circuits equal those of the last CI run (36971c5). That run did not sign off: model_agreement failed at slow (fixed in 2f93c1f, 18.4% in a run by hand and in CI), the duty-cycle monitor at typ was refused for its retry note (fixed in 36971c5), and supply_drop_lock failed at slow (open). The CI run of 36971c5 gave the same oscillator, model and noise figures and ended SIGNOFF FAIL because the loop bench at fast stopped on an oscillator run's 5 minute time-out, which 80bc79e raises to 20 minutes without a CI run.
+The ring oscillator, the prescaler and the counter's first stage are drawn, and every bench that uses them simulates their extracted netlists, with their wiring capacitance. Every other transistor figure comes from the schematic, with the kit's junction areas and estimated wire loads. Model figures come from the real-number model fitted to the blocks at the same corner in the same run, and the jitter is an estimate. Every figure in the generated tables below was made by one run of ``bash .ci/run`` in a fresh clone of commit 225f4c2, which exited 0: ``signoff/front.toml`` and ``signoff/ring.toml`` ended SIGNOFF PASS and ``signoff/fanclk.toml`` SIGNOFF OPEN, with the supply drop at slow and three goals open on the pending list.
 
 Pins
 ----
@@ -338,6 +338,90 @@ On the schematic, with no wiring, the same sweep at the slow corner reaches 2.89
 
 Two faults are planted in copies of the project in every run. A contact left out under the drain of the prescaler's output nmos (``tests/faults/front_missing_contact.patch``) is caught by LVS of the prescaler, and the power-off feet driven from the inverse of mc, in the schematic and the layout alike (``tests/faults/prescaler_foot_polarity.patch``), is caught by front_divides, which reads 1 at typ.
 
+Drawn ring
+----------
+
+The oscillator is two leaves under the parent cell vco (``spice/vco.spice``). ring (``spice/ring.spice``) holds the three stages, the rail sources that feed them and the three band banks, and is drawn. vco_bias (``spice/vco_bias.spice``) holds the control input, the fixed current with its filter, and the cascode bias with its diodes, and stays a schematic with estimated wire loads. The rail sources belong to the ring because their drains are the ring's own rail nets; their gates pfx, pcas and pctl are the ports between the two leaves.
+
+``layout/ring.tcl`` places the kit's generators (``sg13_lv_pmos``, ``sg13_lv_nmos`` and ``cap_cmim``) in three columns, one for each ring node. Each column holds its stage, pmos above nmos, and below it the node's band bank with bit 4 at the bottom. Each node's metal3 track spans all three stages with the same length, every stage has the same metal2 drain and gate connectors, and each node rises to top metal in its own column and runs down over its five capacitors, so r1, r2 and out carry equal wiring. Each switch and its keeper sit under their capacitor, and every bank row has a substrate tie under its vss rail and a well tie under its vdd rail. The rail sources sit above the rail in the stages' well, the cascode and the control source next to the rail and the fixed source (four parallel 18-finger devices) above them. The ports are labelled on metal in the top cell, and r1, r2, vr and vf are labelled inside it for the benches' probes. ``make layout`` writes ``build/layout/ring.gds`` and a LEF abstract of each drawn cell.
+
+.. image:: plots/layout_ring.png
+   :width: 60%
+
+Magic extracts each finger as a device of its own, 567 transistors where the schematic has 39, and an oscillator run on that netlist took five times as long (the ring bench at slow: 395 CPU s against 77). ``make extract`` therefore runs ``signoff extract`` on ``layout/extract.toml`` and joins each group of parallel fingers into one finger with m set to their count and the mean diffusion area and perimeter of each of its nets (``measure/fingers.py``), which the kit's model sums into the same currents and charges. The ring bench at slow gives 1.2077 GHz from either netlist. The model's multi-finger form (ng) is not used for the join, because it takes about 10% less gate capacitance than the same fingers apart (9.59 against 10.79 fF for four 2 um pmos fingers at the slow corner), and the ring at slow then ran at 1.428 GHz. ``signoff/ring.toml`` and ``signoff/fanclk.toml`` both simulate the joined netlist (their ``extracted`` key), which signoff's pex check holds to the schematic and to Magic's own capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted wiring, fF
+     - largest parts, fF
+   * - r1
+     - 23.3
+     - vss 9.3, vr 4.4, r2 2.8, out 1.4
+   * - r2
+     - 23.4
+     - vss 8.1, vr 4.4, out 2.8, r1 2.8
+   * - out
+     - 23.2
+     - vss 8.7, vr 4.6, r2 2.8, vdd 1.7
+   * - vr
+     - 48.4
+     - vf 21.3, vdd 6.2, pcas 6.0, out 4.6
+   * - pfx
+     - 162.1
+     - vdd 127.7, vf 33.1
+   * - r1's plates s10 to s14
+     - 2.7, 4.2, 6.4, 10.3, 17.1
+     - mostly vss and the band bit
+
+The cell is 49.1 by 91.7 um (4,500.8 um2, ring.area_um2) with 501.4 fF of wiring in all (ring.wiring_fF), read from Magic's extraction of the layout of commit 68c4e18. The schematic had carried 3 fF on each ring node and 5 fF on the rail. An off plate loads its node through the wiring and junctions of its switched side, in series with the plate, which is why the fastest band loses more than the ring nodes' own wiring suggests.
+
+The ring's own configuration, ``signoff/ring.toml`` of kind analog, includes the locked limits of ``signoff/ring.limits.toml``. Its checks are DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, the LEF abstract, and the ring bench on the extracted ring at every corner, with vco_bias, the bias generator and the output buffer on the schematic. The bench holds cal high for 150 ns, as a band search does, then releases it with band 0 and vctrl at vdd - 0.35 V and times ten periods of clk_int after 30 ns. ``make ring_schematic CORNER=C`` runs the same bench on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+     - from
+   * - ring_fmax, fastest band at vdd - 0.35 V, GHz (at least 1.0; goal at least 1.15 at slow)
+     - 1.424
+     - 1.208
+     - 1.665
+     - extracted ring, ring bench
+   * - the same on the schematic, GHz
+     - 1.944
+     - 1.673
+     - 2.233
+     - schematic, make ring_schematic
+   * - extracted over schematic
+     - 0.732
+     - 0.722
+     - 0.746
+     -
+   * - Kvco/f at vmid, mean of the bands (least to largest), per volt
+     - 0.547 (0.466 to 0.615)
+     - 0.481 (0.384 to 0.560)
+     - 0.598 (0.495 to 0.694)
+     - extracted ring, oscillator bench
+   * - ring's figure of merit at 1 MHz from 1.0 GHz, dB (goal at least 150)
+     - 149.66
+     - 150.69
+     - 149.41
+     - extracted ring, noise bench, estimate
+   * - the same on the schematic split, dB
+     - 149.58
+     - 150.58
+     - 149.38
+     - schematic, noise bench runs by hand
+
+The extracted figures are from the CI run of 225f4c2. The schematic ring bench ran by hand at each corner on commits 5d5c80c to c4131d0, and the schematic noise figures on the split of 137aa4a, whose ring schematic and benches equal those of that run. The drawn wiring takes 25 to 28% off the fastest band and leaves 5% above the 1.15 GHz goal at slow, where the oscillator bench's highest frequency is 1.194 GHz (1.195 GHz with ss devices at -40 C). The noise hardly moves: at typ the extracted ring reaches 1.0 GHz three bands lower (band 3 at 0.572 V, against band 6 at 0.585 V on the schematic), with 0.892 mW in the ring and its bias against 0.901 mW, so its current and its devices' noise are much the same.
+
+A band plate's switch gate wired to the wrong band bit in ``layout/ring.tcl`` (``tests/faults/ring_band_gate.patch``) is planted in every run and caught by LVS of the ring.
+
 Blocks and area
 ---------------
 
@@ -359,8 +443,11 @@ Blocks and area
    * - filter
      - 8.4 kohm rppd in series with 38 pF, and 1.2 pF, cap_cmim
      - not drawn
-   * - vco
-     - three-stage ring on a current-fed top rail, 32 binary bands of cap_cmim with a weak pull-up on each off plate, filtered fixed rail source, degenerated control input with its own diode (vco_input)
+   * - ring
+     - three-stage ring on a current-fed top rail with its fixed, cascode and control sources, 32 binary bands of cap_cmim with a weak pull-up on each off plate
+     - 4,500.8 um2, drawn
+   * - vco_bias
+     - filtered fixed-current gate with its bypass under cal, cascode bias, degenerated control input with its own diode
      - not drawn
    * - outbuf
      - AC-coupled self-biased input, clk_out into 200 fF held low under cal, clk_int to the dividers
@@ -389,25 +476,10 @@ The power of each block at its operating point is in the Power by block table ab
 Simulation cost
 ---------------
 
-CPU seconds of each bench at each point of a CI run, generated by ``make datasheet`` (``measure/cost.py``) from the run's folder, ``build/signoff/fanclk``, which names its run in its first line. Each bench prints its own CPU time (cpu_s, or bench_cpu_s for the loop), counting its own process and every simulator that it ran, and the generator fails on a point that prints none or an unreadable one. Other points are the crossings, the prescaler's cold point and the mismatch samples. Benches share no results: each runs the block fits that its own figures need, and a planted fault reruns the bench of its row whole in a copy of the project. Those runs are listed apart and counted in the total, which is held against an aim of at most 10,000 CPU s. The two configurations split the cores with signoff's ``-j``, and no bench changes its own priority. A bench that runs simulators side by side (the oscillator bench's sweeps, the pump bench's gain and its two ends, the duty-cycle monitor's two polarities, the block fits, the model's drift ends and the loop preset's runs ahead) counts every core that it used.
+CPU seconds of each bench at each point of a CI run, generated by ``make datasheet`` (``measure/cost.py``) from the run's folder, ``build/signoff/fanclk``, which names its run in its first line. Each bench prints its own CPU time (cpu_s, or bench_cpu_s for the loop), counting its own process and every simulator that it ran, and the generator fails on a point that prints none or an unreadable one. Other points are the crossings, the prescaler's cold point and the mismatch samples. Benches share no results: each runs the block fits that its own figures need, and a planted fault reruns the bench of its row whole in a copy of the project. Those runs are listed apart and counted in the total, which is held against an aim of at most 10,000 CPU s. The main configuration and the two small ones split the cores with signoff's ``-j``, and no bench changes its own priority. A bench that runs simulators side by side (the oscillator bench's sweeps, the pump bench's gain and its two ends, the duty-cycle monitor's two polarities, the block fits, the model's drift ends and the loop preset's runs ahead) counts every core that it used.
 
 .. include:: cost.rst
 
 Benches share no results and write no cache. The model, noise and loop benches each run the block fits that their own figures need, at their own corner and in their own run folder, and a planted fault reruns its bench whole, block fits included.
 
-The run of e075287 shared the host with a transistor supply-drop run and other runs by hand, so its CPU figures are higher than an unshared run's. Its ``signoff run signoff/fanclk.toml`` spent 2,956 s in its rows and 716 s in its three planted faults, each caught. The CI run of 36971c5 took 3,073 s (51.2 minutes) on 8 cores, against the 30 minutes that CI aims at, while loop runs by hand shared the host for part of it; its faults took 566 s. The current-fed ring costs more than the starved one: every oscillator fit holds cal for 150 ns after its start, waits longer for each control step and for the return of each walk, and the loop bench's oscillator runs hold cal as well. The attempts are in runs/attempts/cpu_total.md and runs/attempts/ci_time.md, and both aims stay on the pending list.
-
-The power of each block at its operating point is in the Power by block table above, from the block benches of the same run. Their sum comes within a few percent of the loop bench's whole-top figure, which includes every block together in lock.
-
-Simulation cost
----------------
-
-CPU seconds of each bench at each point of a CI run, generated by ``make datasheet`` (``measure/cost.py``) from the run's folder, ``build/signoff/fanclk``, which names its run in its first line. Each bench prints its own CPU time (cpu_s, or bench_cpu_s for the loop), counting its own process and every simulator that it ran, and the generator fails on a point that prints none or an unreadable one. Other points are the crossings, the prescaler's cold point and the mismatch samples. Benches share no results: each runs the block fits that its own figures need, and a planted fault reruns the bench of its row whole in a copy of the project. Those runs are listed apart and counted in the total, which is held against an aim of at most 10,000 CPU s. The two configurations split the cores with signoff's ``-j``, and no bench changes its own priority. A bench that runs simulators side by side (the oscillator bench's sweeps, the pump bench's gain and its two ends, the duty-cycle monitor's two polarities, the block fits, the model's drift ends and the loop preset's runs ahead) counts every core that it used.
-
-.. include:: cost.rst
-
-Benches share no results and write no cache. The model, noise and loop benches each run the block fits that their own figures need, at their own corner and in their own run folder, and a planted fault reruns its bench whole, block fits included. In the run above the noise bench and the faults' model runs still read block fits kept by other benches' runs, so their figures there are lower than those benches now cost.
-
-``signoff run signoff/fanclk.toml`` spent 1,482 s in its rows and 134 s in its three planted faults, each caught: search_wrong_way by ``logic_bench`` (17 failures), half_loop_resistor by ``phase_margin_20`` (35.8 deg at fast) and mc_keeper_missing by ``divider_start`` (73 periods at slow). The front end's configuration took 1,200 s in its rows at its lower priority, beside the main one, and 123 s in its two faults. The whole ``.ci/run`` took 1,626 s (27.1 minutes) on 8 cores, under the 30 minutes that CI aims at.
-
-The margin is small. The CI run of commit 7319684, whose benches run the same simulations (its values.csv equal this run's line for line), took 1,932 s (32.2 minutes): the same benches took 14,503 s there against 12,180 s here, the loop's transistor run at the fast corner alone 1,228 CPU s against 998 for the same 69,572 time steps. The longest path is the loop bench at the fast corner. It waits for the locked rows listed before it (256 s here, 335 s there, of oscillator, divider, monitor and pump runs with the pump's eight samples), spends about 200 s on its preset and start runs, and then runs its transistor loop, which the plan's 40 compared cycles fix in length; the duty-cycle monitor in the loop deck makes each step about a third dearer (a run by hand of a 100 ns slice: 148.6 s with the cell against 109.8 s with an empty one). Here it ended 1,459 s into the rows and the last of the other rows at 1,481 s, so the rows' CPU binds as much as the loop does. The attempts that brought CI from 41.6 minutes to this are in runs/attempts/ci_time.md, and the margin stays on the pending list.
+In the CI run of 225f4c2, which had the host to itself, ``signoff run signoff/fanclk.toml`` spent 2,428 s in its rows and 595 s in its three planted faults, each caught, while the front end's and the ring's configurations ran one after the other beside it on two cores, both ending SIGNOFF PASS. The whole ``.ci/run`` took 3,046 s (50.8 minutes) on 8 cores, against the 30 minutes that CI aims at, and its longest path was the loop bench at the fast corner (2,580 CPU s). The current-fed ring costs more than the starved one did: every oscillator fit holds cal for 150 ns after its start and waits longer for each control step and for the return of each walk, and the loop bench's oscillator runs hold cal as well. The extracted ring, with its fingers joined, costs no more than its schematic did (the oscillator bench took 244 to 268 CPU s a point, against 318 to 332 on the schematic ring in the run of e075287). The attempts are in runs/attempts/cpu_total.md and runs/attempts/ci_time.md, and both aims stay on the pending list.

@@ -267,7 +267,7 @@ The oscillator and bias changes (a falling gate-source current for the ring, a f
 Review of the complete design
 -----------------------------
 
-The complete design and its new section on margin were reviewed against the specification. The findings on the drawn ring (RV3-4) and on the modes (PX-1, PX-2, PX-3 and PX-6) belong to blocks not built yet and are listed in ``signoff/pending``.
+The complete design and its new section on margin were reviewed against the specification. The findings on the modes (PX-1, PX-2, PX-3 and PX-6) belong to blocks not built yet and are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -293,6 +293,11 @@ The complete design and its new section on margin were reviewed against the spec
      - serious
      - The stages share a rail fed by current sources, so the ring follows their current rather than vdd.
      - Row ``pushing`` (at most 20%/V) at every corner, oscillator bench (``benches/vco_push.sp``); model row ``supply_drop_lock`` at every corner; ``make supply_drop CORNER=typ`` on the transistor loop, recorded in the model chapter; ``tests/test_vco.py`` and ``tests/test_supply.py``.
+   * - RV3-4
+     - The ring, whose wiring sets the range and Kvco, was a schematic with 3 fF wire estimates, and an extracted ring runs at 0.45 to 0.8 of its schematic, so the fastest band's 1.46 GHz at slow could have fallen below 1.0 GHz.
+     - serious
+     - The oscillator is split into the drawn leaf ring and the schematic leaf vco_bias. The ring is drawn in ``layout/ring.tcl``, and its extraction, fingers joined, replaces the schematic in every bench of both configurations.
+     - ``signoff/ring.toml``: DRC, LVS, extraction, LEF, row ``ring_fmax`` (at least 1.0 GHz) and the goal ``ring_fmax_margin`` (at least 1.15 GHz at slow), the planted ``ring_band_gate`` fault. Every row of ``signoff/fanclk.toml`` on the extracted ring in the CI run of 225f4c2; ``make ring_schematic`` for the extracted-to-schematic ratio; ``tests/test_fingers.py``.
    * - RV3-5
      - The least phase margin was 52.4 degrees at slow, where Kvco/f peaked at 0.84 per volt.
      - moderate
@@ -311,7 +316,7 @@ The complete design and its new section on margin were reviewed against the spec
    * - RV3-8
      - The loop bench raised its own priority, and the front end's configuration ran at a lower one.
      - moderate
-     - No bench or rule changes a priority. ``make signoff`` splits the cores between the two configurations with signoff's -j, and every simulator runs one thread in its own folder.
+     - No bench or rule changes a priority. ``make signoff`` splits the cores between the main configuration and the small ones with signoff's -j, and every simulator runs one thread in its own folder.
      - The Makefile's signoff rule; the cost table of each CI run.
    * - PX-4
      - Removing all of the bias diodes' noise leaves the stages' own share, so 155 dB and 6 ps at every corner were out of reach of the split alone.

@@ -340,7 +340,7 @@ The transistor loop has no logic, so late_run is set against the four comparison
 Results
 ~~~~~~~
 
-The model figures come from the model bench at each corner in a signoff run of e075287 (model, fitted on the schematic with the extracted front end), on the current-fed ring. The drop holds lock at typ and fast and loses it at slow, where the fixed source and its cascode have under 0.3 V below 1.14 V and the pushing from 1.14 to 1.08 V is three and a half times that over the supply range (16.6%/V in the oscillator bench's row). The row supply_drop_lock is on the pending list at slow, with its attempts in runs/attempts/supply_drop_lock.md.
+The model figures come from the model bench at each corner in the CI run of 225f4c2 (model, fitted on the schematic with the extracted ring and front end). The drop holds lock at typ and fast and loses it at slow, where the fixed source and its cascode have under 0.3 V below 1.14 V and the pushing from 1.14 to 1.08 V is nearly twice that over the supply range (17.6%/V in the oscillator bench's row). The row supply_drop_lock is on the pending list at slow, with its attempts in runs/attempts/supply_drop_lock.md. On the schematic ring of e075287 the same cases gave +9.82, +35.43 and +5.95% per volt, 0.353, 1.388 and 0.204 ns of skew, and 13 late comparisons in a row at slow.
 
 .. list-table::
    :header-rows: 1
@@ -350,29 +350,29 @@ The model figures come from the model bench at each corner in a signoff run of e
      - slow
      - fast
    * - pushing at the preset for 1.0 GHz, vdd - 60 mV to vdd
-     - +9.82% per volt (band 6)
-     - +35.43% per volt (band 4)
-     - +5.95% per volt (band 9)
+     - +9.62% per volt (band 3)
+     - +32.38% per volt (band 1)
+     - +5.22% per volt (band 6)
    * - supply_drop_failures
      - 0
      - 2
      - 0
    * - largest skew
-     - 0.353 ns
-     - 1.388 ns
-     - 0.204 ns
+     - 0.332 ns
+     - 1.209 ns
+     - 0.177 ns
    * - comparisons with late high, most in a row
      - 0, 0
-     - 13, 13
+     - 9, 9
      - 0, 0
    * - divided periods back within 0.1%
      - 0.16 us
-     - 0.76 us
-     - 0.14 us
+     - 0.70 us
+     - 0.12 us
 
 On the starved ring that came before, whose stages ran from vdd, the same cases pushed +87.3, +110.7 and +61.4% per volt and lost lock at every corner, with 2.886, 4.277 and 1.838 ns of skew and 24, 33 and 17 late comparisons in a row.
 
-At the typical corner the transistor figures come from ``make supply_drop CORNER=typ`` (schematic with the extracted front end) on the ring of e075287, whose loop preset did not yet hold cal high in its oscillator runs, so its ring started with the filtered gate some millivolts from where the bypass settles it and was still drifting back through the run. The transistors hold lock through the drop.
+At the typical corner the transistor figures come from ``make supply_drop CORNER=typ`` (schematic with the extracted front end) on the schematic ring of e075287, whose loop preset did not yet hold cal high in its oscillator runs, so its ring started with the filtered gate some millivolts from where the bypass settles it and was still drifting back through the run. The transistors hold lock through the drop. The model column is that commit's model bench, on the schematic ring.
 
 .. list-table::
    :header-rows: 1

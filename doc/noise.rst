@@ -132,7 +132,7 @@ Figures
 Results
 -------
 
-The figures below are estimates on the schematic with the extracted front end, from the noise bench of a signoff run of e075287, one run a corner, with the loop fitted in the same run, on the current-fed ring. They meet the specification's 12 ps at every corner. The goals of 6 ps and of a ring figure of merit of 150 dB are missed by 0.6 to 1.7 ps and by up to 0.6 dB, and are on the pending list with their attempts in ``runs/attempts/ring_fom.md``.
+The figures below are estimates on the schematic with the extracted ring and front end, from the noise bench of the CI run of 225f4c2, one run a corner, with the loop fitted in the same run. They meet the specification's 12 ps at every corner. The goals of 6 ps and of a ring figure of merit of 150 dB are missed by 0.6 to 1.6 ps and by up to 0.6 dB, and are on the pending list with their attempts in ``runs/attempts/ring_fom.md``.
 
 .. list-table::
    :header-rows: 1
@@ -147,32 +147,32 @@ The figures below are estimates on the schematic with the extracted front end, f
      - share_reference_pct
      - slope_check_pct
    * - typ
-     - 6, 0.612 V
-     - 7.47
-     - 94.3
-     - 3.89
-     - 1.65
+     - 3, 0.572 V
+     - 7.37
+     - 93.9
+     - 4.13
+     - 1.78
      - 0.008
-     - 0.177
-     - 3.1
+     - 0.189
+     - 3.6
    * - slow
-     - 4, 0.623 V
-     - 7.66
-     - 92.4
-     - 5.71
-     - 1.75
-     - 0.015
-     - 0.158
-     - 2.9
+     - 1, 0.567 V
+     - 7.59
+     - 91.8
+     - 6.09
+     - 1.91
+     - 0.016
+     - 0.171
+     - 3.3
    * - fast
-     - 9, 0.664 V
+     - 6, 0.636 V
      - 6.58
-     - 95.1
-     - 3.01
-     - 1.69
+     - 95.0
+     - 3.06
+     - 1.73
      - 0.005
-     - 0.239
-     - 2.8
+     - 0.243
+     - 3.1
 
 The ring's own figures, with its groups' parts of its phase noise at 1 MHz (the bank's part is under 1%):
 
@@ -188,31 +188,31 @@ The ring's own figures, with its groups' parts of its phase noise at 1 MHz (the 
      - share_bias_pct
      - share_stage_pct
    * - typ
-     - -89.2
-     - 0.921
-     - 149.6
-     - 70.2
-     - 20.0
-     - 5.2
+     - -89.1
+     - 0.892
+     - 149.7
+     - 72.1
+     - 18.1
+     - 5.3
      - 4.1
    * - slow
-     - -89.6
-     - 0.794
+     - -89.5
+     - 0.765
      - 150.7
-     - 61.4
-     - 24.4
-     - 4.4
-     - 9.0
+     - 64.4
+     - 21.7
+     - 4.6
+     - 8.6
    * - fast
-     - -89.8
-     - 1.106
+     - -89.7
+     - 1.082
      - 149.4
-     - 68.8
-     - 22.5
+     - 70.1
+     - 21.3
      - 5.2
      - 3.1
 
-The ring still sets the figure, now at -89.2 to -89.8 dBc/Hz at 1 MHz against -84.3 to -85.3 for the starved ring of the CI run of 622c0e5 (10.2, 11.6 and 8.8 ps). With the bias generator's noise filtered on both the fixed source's gate and the cascode's bias, what is left is the fixed source itself (xpf, 360 um by 2 um) and the control source, whose 0.5 um devices were chosen for the control node's settling.
+The ring still sets the figure, now at -89.1 to -89.7 dBc/Hz at 1 MHz against -84.3 to -85.3 for the starved ring of the CI run of 622c0e5 (10.2, 11.6 and 8.8 ps). With the bias generator's noise filtered on both the fixed source's gate and the cascode's bias, what is left is the fixed source itself (xpf, 360 um by 2 um) and the control source, whose 0.5 um devices were chosen for the control node's settling.
 
 The plot ``doc/plots/phase_noise.png`` was drawn by ``make plots`` from the typical corner's run above (its noise_budget.txt).
 

@@ -49,7 +49,7 @@ def draw(path=TABLE, out=OUT):
     axes.grid(True, which="both", lw=0.3)
     axes.set_xlabel("offset from 1.0 GHz (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title("output phase noise by source, typical corner (schematic, estimated)", fontsize=9)
+    axes.set_title("output phase noise by source, typical corner (extracted ring, estimated)", fontsize=9)
     axes.legend(fontsize=7, ncol=2, loc="upper right")
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)

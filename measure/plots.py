@@ -75,7 +75,7 @@ def lock_transient(folder, corner, out):
     for axis, place in ((top, "lower right"), (bottom, "upper right")):
         axis.tick_params(labelsize=7)
         axis.legend(fontsize=7, loc=place)
-    title = "transistors (schematic, extracted front end) and model" if model else "transistors (schematic, extracted front end), no model run"
+    title = "transistors (schematic, extracted ring and front end) and model" if model else "transistors (schematic, extracted ring and front end), no model run"
     top.set_title(f"N = {ratio}, {loop.PHASE_STEP * 1e9:g} ns phase step, {corner} corner\n{title}", fontsize=8)
     figure.text(0.01, 0.005, f"run {relative(folder)}", fontsize=6, color="0.4")
     return save(figure, out, relative(folder))
@@ -112,7 +112,7 @@ def tuning_curves(folder, out=OUT / "tuning_curves.png"):
     axis.set_ylabel("frequency (GHz)")
     corner = Path(folder).name
     where = f"{corner} corner" if corner in CORNERS else "one corner"
-    axis.set_title(f"oscillator bands {min(bands)} (top) to {max(bands)}, {where} (schematic)", fontsize=9)
+    axis.set_title(f"oscillator bands {min(bands)} (top) to {max(bands)}, {where} (extracted ring)", fontsize=9)
     figure.text(0.01, 0.005, f"run {relative(folder)}", fontsize=6, color="0.4")
     return save(figure, out, relative(folder))
 

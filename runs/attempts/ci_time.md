@@ -39,3 +39,7 @@ What was run: the CI run of 36971c5 in a fresh clone with an empty HOME, with tw
 Figure: 3,073 s (51.2 minutes), exit 2: the loop bench at the fast corner stopped when an oscillator run of its preset passed its 5 minute time-out, and the faults took 566 s.
 
 Why it failed: the store is gone, every fit of the current-fed ring holds cal for 150 ns after its start and waits longer for its control steps, and the loop's oscillator runs hold cal too. The time-out is 20 minutes from 80bc79e, which has had no CI run.
+
+## Figure on the drawn ring
+
+The CI run of 225f4c2 took 3,046 s (50.8 minutes) on 8 cores with the host to itself, the loop bench at the fast corner the longest path at 2,580 CPU s. The margin stays on the pending list.

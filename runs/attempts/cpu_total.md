@@ -25,3 +25,7 @@ What was run: `make signoff` on e075287 (with a transistor supply drop run and o
 Figure: 19,029 CPU s, 16,846 in the rows (loop 4,970, vco 2,393, noise 1,961, model 1,818, pump 1,179, divider_fhigh 1,176) and 2,183 in the faults (half_loop_resistor's three model runs 1,820).
 
 Why it failed: the current-fed ring's filtered gate and control node settle more slowly than the starved ring's, so every oscillator fit now holds cal for 150 ns after the start, the fits wait longer for each control step and for the return of each walk, and the transistor loop and its preset run longer. Every bench fits its own blocks. The aim stays on the pending list with the total of each CI run.
+
+## Figure on the drawn ring
+
+The CI run of 225f4c2, with the ring extracted and its fingers joined (the host to itself): 18,285 CPU s, 16,385 in the rows (loop 6,421) and 1,901 in the faults. Joining the fingers kept the extracted ring's runs as cheap as the schematic's; without it every ring run took about five times as long. The aim stays on the pending list.

@@ -29,3 +29,7 @@ Why it failed: the wider cascode moved part of the headroom to the fixed source 
 ## Next
 
 The stack needs more voltage at the slow corner: a lower rail (wider stage devices, which moves the bands and the range) or fixed devices with less saturation voltage at the same current and gate area. The row stays on the pending list at the slow corner with the figure of attempt 2.
+
+## Figure on the drawn ring
+
+The CI run of 225f4c2, with the ring extracted: pushing +9.62, +32.38 and +5.22%/V at typ, slow and fast; skew 0.332, 1.209 and 0.177 ns; late 0, 9 and 0 in a row. The row still fails at slow (2 failures) and stays on the pending list.
