@@ -418,7 +418,7 @@ The ring's own configuration, ``signoff/ring.toml`` of kind analog, includes the
      - 149.38
      - schematic, noise bench runs by hand
 
-The extracted figures are from the CI run of 225f4c2. The schematic ring bench ran by hand at each corner on commits 5d5c80c to c4131d0, and the schematic noise figures on the split of 137aa4a, whose ring schematic and benches equal those of that run. The drawn wiring takes 25 to 28% off the fastest band and leaves 5% above the 1.15 GHz goal at slow, where the oscillator bench's highest frequency is 1.194 GHz (1.195 GHz with ss devices at -40 C). The noise hardly moves: at typ the extracted ring reaches 1.0 GHz three bands lower (band 3 at 0.572 V, against band 6 at 0.585 V on the schematic), with 0.892 mW in the ring and its bias against 0.901 mW, so its current and its devices' noise are much the same.
+The extracted figures are from the CI run of 225f4c2. The schematic ring bench ran by hand at each corner on commits 5d5c80c to c4131d0, and the schematic noise figures on the split of 137aa4a, whose ring schematic and benches equal those of that run. The extraction takes 25 to 28% off the fastest band. About half of that is the wiring and half the model's view of separate fingers: with the fingers joined by ng the extracted ring ran at 1.428 GHz at slow, 15% under its schematic, whose devices the model evaluates in the multi-finger form. The schematic is therefore the more optimistic view of the same devices, and the extracted figures are the ones that the rows judge. The ring leaves 5% above the 1.15 GHz goal at slow, where the oscillator bench's highest frequency is 1.194 GHz (1.195 GHz with ss devices at -40 C). The noise hardly moves: at typ the extracted ring reaches 1.0 GHz three bands lower (band 3 at 0.572 V, against band 6 at 0.585 V on the schematic), with 0.892 mW in the ring and its bias against 0.901 mW, so its current and its devices' noise are much the same.
 
 A band plate's switch gate wired to the wrong band bit in ``layout/ring.tcl`` (``tests/faults/ring_band_gate.patch``) is planted in every run and caught by LVS of the ring.
 
