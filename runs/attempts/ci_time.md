@@ -43,3 +43,4 @@ Why it failed: the store is gone, every fit of the current-fed ring holds cal fo
 ## Figure on the drawn ring
 
 The CI run of 225f4c2 took 3,046 s (50.8 minutes) on 8 cores with the host to itself, the loop bench at the fast corner the longest path at 2,580 CPU s. The margin stays on the pending list.
+The CI run of cf86386, whose simulations equal those of 225f4c2, took 3,493 s (58.2 minutes), its main configuration's rows 2,819 s against 2,428 s, so the same work moves by some 15% from one run to the next.
