@@ -27,6 +27,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import waves
+from measure.deck import PARENT_CELLS
 
 REFERENCE_HZ = 50e6
 BANDS = 32
@@ -37,7 +38,7 @@ WINDOW_MARGIN = 0.35
 OUTER_MARGIN = 0.1
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ("spice/vco.spice", "spice/divider.spice", "spice/fanclk.spice")
+PARENTS = (*PARENT_CELLS, "spice/divider.spice", "spice/fanclk.spice")
 
 KEYS = ("vdd", "vmid", "window", "oscillator", "pump", "cal_ohm", "r_ohm", "c1_f", "c2_f", "c_load_f",
         "pfd_delay_s", "pfd_reset_s", "late_up_s", "late_dn_s", "late_window_s", "divider_delay_s")

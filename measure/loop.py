@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import waves
-from measure.fit import CAL_HOLD
+from measure.fit import CAL_HOLD, PARENTS as fit_parents
 
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
@@ -50,7 +50,7 @@ LONGEST_CYCLES = 80
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-PARENTS = ("spice/vco.spice", "spice/divider.spice", "spice/fanclk.spice", "benches/drivers.spice")
+PARENTS = (*fit_parents, "benches/drivers.spice")
 TOP = "fanclk"
 
 # the analog top's instances that each state run holds, copied from the top
@@ -210,7 +210,7 @@ def oscillator_measured(table, vdd, stop):
 
 
 def oscillator_frequency(folder, band, vctrl, vdd, ratio=RATIO, stop=None):
-    """clk_int's frequency over the second half of a run's periods after cal falls."""
+    """An oscillator run at band and vctrl, and its clk_int frequency."""
     stop = oscillator_run(ratio) if stop is None else stop
     table, _, _ = run_deck("loop_oscillator", folder, oscillator_values(band, vctrl, ratio, stop), minutes=20)
     frequency = oscillator_measured(table, vdd, stop)
