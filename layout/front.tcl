@@ -6,38 +6,16 @@
 # and an nmos terminal share a column, the pmos net's track must lie above the nmos net's, and the
 # track lists below are ordered so.
 
+source layout/draw.tcl
+
 set pitch 1.44
 set offset 0.48
 set track_pitch 0.52
-set grid 0.005
-
-proc snap {value} {
-    global grid
-    return [expr {round($value / $grid) * $grid}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc shift {name dx dy} {
-    select cell $name
-    if {$dx > 0} {move e [snap $dx]} elseif {$dx < 0} {move w [snap [expr {-$dx}]]}
-    if {$dy > 0} {move n [snap $dy]} elseif {$dy < 0} {move s [snap [expr {-$dy}]]}
-    select clear
-}
 
 # a stub runs past the centre of its track's via by half a via
 proc stub_end {type y} {
     if {$type eq "p"} {return [expr {$y - 0.1}]}
     return [expr {$y + 0.1}]
-}
-
-proc terminal {name pin} {
-    findlabel $name/$pin
-    set found [box values]
-    return [list [lindex $found 0] [lindex $found 1]]
 }
 
 # one transistor from the kit's generator, centred on its column, pmos diffusion bottom on
@@ -188,14 +166,7 @@ proc front_cell {cell devices tracks ports} {
         incr index
     }
 
-    select top cell
-    drc check
-    drc catchup
-    puts "$cell: [drc list count total] drc errors in magic"
-    foreach {why boxes} [drc listall why] {puts "  $why: [llength $boxes] [lindex $boxes 0]"}
-    file mkdir build/layout
-    gds write build/layout/$cell.gds
-    lef write build/layout/$cell.lef
+    finish $cell
 }
 
 # tspc prescaler, flop 1 on the left, the output inverters, then flop 2

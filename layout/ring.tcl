@@ -5,38 +5,16 @@
 # capacitor. Each node's channel track spans all three stages, so every node has the same wire.
 # The rail sources sit above the core in the well that the core's pmos row shares.
 
-set grid 0.005
+source layout/draw.tcl
+
 set column_pitch 16.0
 set left -8.5
 set right 40.0
 set caps {3.18 4.5 6.34 8.98 12.72}
 set nodes {r1 r2 out}
 
-proc snap {value} {
-    global grid
-    return [expr {round($value / $grid) * $grid}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc shift {name dx dy} {
-    select cell $name
-    if {$dx > 0} {move e [snap $dx]} elseif {$dx < 0} {move w [snap [expr {-$dx}]]}
-    if {$dy > 0} {move n [snap $dy]} elseif {$dy < 0} {move s [snap [expr {-$dy}]]}
-    select clear
-}
-
-proc terminal {name pin} {
-    findlabel $name/$pin
-    set found [box values]
-    return [list [lindex $found 0] [lindex $found 1]]
 }
 
 # one transistor from the kit's generator with its diffusion centred on (x, y) and its gate
@@ -322,12 +300,5 @@ foreach {net layer x y} [list r1 metal3 -0.8 $track(r1) r2 metal3 -0.8 $track(r2
     label $net c $layer
 }
 
-select top cell
-drc check
-drc catchup
-puts "ring: [drc list count total] drc errors in magic"
-foreach {why boxes} [drc listall why] {puts "  $why: [llength $boxes] [lindex $boxes 0]"}
-file mkdir build/layout
-gds write build/layout/ring.gds
-lef write build/layout/ring.lef
+finish ring
 quit -noprompt
