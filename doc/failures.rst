@@ -210,6 +210,9 @@ Joined fingers that ran 18% fast
 Clock edges counted against the wrong ring edge after a band change
    In the first CI run with the extracted ring, the model bench at slow stopped in its oscillator probe: after the change from band 0 to band 31 the ring paused for 5 ns, and in the 10 ns window that followed clk_int gave no rising edge in the half period either side of the last ring period's edges. The output buffer inverts, so its rising edge comes half a period and about 0.45 ns after the ring's (2.0 ns of a 3.05 ns period there), and the count had relied on the ring edge before the window to place it. The count now starts at clk_int's first rising edge after the window's first ring edge and spans the same periods (``clock_count`` in ``measure/fit.py``), so any fixed delay of the buffer is counted right, and a missing, doubled or halved clock still fails.
 
+Loop bench at the fast corner past its 45 minutes
+   In the CI run of 1ae182b, whose simulations equal those of two green runs before it, the host ran about a third slower (the loop bench at typ took 2,824 CPU s against 2,116) and the loop bench at fast passed signoff's 45-minute guard, so its six lock rows had no figure. The guard is wall-clock time, not a count of steps, and the fast corner had taken 2,580 CPU s in the run of 225f4c2. The loop bench's guard is now 90 minutes. That commit has not been through CI.
+
 Configuration that named the old oscillator cell
    After the split, eight benches still listed vco among their cells, and signoff stopped the whole configuration at load with "vco is not in library.cells". They now list vco_bias and ring.
 
